@@ -1,0 +1,47 @@
+CXX ?= g++
+CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra -Werror
+CPPFLAGS += -Isrc
+
+LIB_SOURCES := $(wildcard src/lira/*.cpp)
+LIB_OBJECTS := $(patsubst src/%.cpp,build/obj/%.o,$(LIB_SOURCES))
+TOOLS := $(patsubst src/tools/%.cpp,build/bin/%,$(wildcard src/tools/*.cpp))
+UNIT_TESTS := $(patsubst tests/unit/%.cpp,build/test/%,$(wildcard tests/unit/*_test.cpp))
+
+SIGNOFF_CONFIG := signoff/lira_rx.toml
+
+.PHONY: all tools test lane delay channel signoff clean
+all: tools
+
+tools: $(TOOLS)
+
+build/obj/%.o: src/%.cpp $(wildcard src/lira/*.hpp)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CPPFLAGS) $(CXXFLAGS) -c $< -o $@
+
+build/lib/liblira.a: $(LIB_OBJECTS)
+	@mkdir -p $(dir $@)
+	rm -f $@
+	ar rcs $@ $^
+
+build/bin/%: src/tools/%.cpp build/lib/liblira.a
+	@mkdir -p $(dir $@)
+	$(CXX) $(CPPFLAGS) $(CXXFLAGS) $< build/lib/liblira.a -o $@
+
+build/test/%: tests/unit/%.cpp $(wildcard tests/unit/*.hpp) build/lib/liblira.a
+	@mkdir -p $(dir $@)
+	$(CXX) $(CPPFLAGS) -Itests/unit $(CXXFLAGS) $< build/lib/liblira.a -o $@
+
+# UNIT TESTS
+test: $(UNIT_TESTS) $(TOOLS)
+	tests/run_unit.sh $(UNIT_TESTS)
+
+# BENCHES, ONE CORNER
+CORNER ?= tt
+lane delay channel: tools
+	signoff sim $(SIGNOFF_CONFIG) $@ --corner $(CORNER)
+
+signoff: tools
+	signoff run $(SIGNOFF_CONFIG)
+
+clean:
+	rm -rf build

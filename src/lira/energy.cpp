@@ -1,0 +1,32 @@
+#include "lira/energy.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <stdexcept>
+
+#include "lira/wave.hpp"
+
+namespace lira {
+
+double energy_per_bit(const std::vector<double> &time, const std::vector<double> &vdd,
+                      const std::vector<double> &supply_current, double begin, double end, double iref,
+                      double bit_rate) {
+    if (!(bit_rate > 0)) throw std::runtime_error("bit rate must be positive");
+    if (!(iref >= 0)) throw std::runtime_error("reference current must not be negative");
+
+    double current = mean_between(time, supply_current, begin, end);
+    if (!(current < 0)) {
+        char text[160];
+        std::snprintf(text, sizeof text,
+                      "mean vdd source current is %.4g A; a delivering source reads negative, so the supply "
+                      "absorbs power or the probe is reversed", current);
+        throw std::runtime_error(text);
+    }
+
+    std::vector<double> power(time.size());
+    for (std::size_t i = 0; i < time.size(); ++i) power[i] = -vdd[i] * supply_current[i];
+    double mean_power = mean_between(time, power, begin, end) + iref * mean_between(time, vdd, begin, end);
+    return mean_power / bit_rate;
+}
+
+}  // namespace lira

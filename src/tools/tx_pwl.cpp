@@ -1,0 +1,45 @@
+#include <cstdio>
+#include <fstream>
+#include <stdexcept>
+
+#include "lira/options.hpp"
+#include "lira/prbs.hpp"
+#include "lira/transmitter.hpp"
+
+int main(int argc, char **argv) {
+    try {
+        lira::Options options(argc, argv, {"pattern", "symbols", "t0-ns", "out-source", "out-bits", "amplitude-v",
+                                           "edge-ps", "node-plus", "node-minus"});
+        if (!options.positional().empty()) throw std::runtime_error("unexpected argument " + options.positional()[0]);
+
+        long count = options.integer("symbols");
+        if (count < 1) throw std::runtime_error("--symbols must be at least 1");
+        std::string pattern = options.text("pattern");
+
+        std::vector<int> symbols;
+        if (pattern == "prbs7")
+            symbols = lira::symbols_from_bits(lira::prbs7(2 * static_cast<std::size_t>(count)));
+        else if (pattern == "training")
+            symbols = lira::training_symbols(static_cast<std::size_t>(count));
+        else
+            throw std::runtime_error("--pattern must be prbs7 or training, not '" + pattern + "'");
+
+        lira::PwmSettings settings;
+        settings.t0 = options.number("t0-ns") * 1e-9;
+        settings.amplitude = options.number("amplitude-v", 0.4);
+        settings.edge = options.number("edge-ps", 60) * 1e-12;
+        auto points = lira::pwm_points(symbols, settings);
+
+        std::string path = options.text("out-source");
+        std::ofstream source(path);
+        if (!source) throw std::runtime_error("cannot write " + path);
+        source << lira::pwl_source(points, options.text("node-plus", "tx_open"), options.text("node-minus", "vtt_tx"));
+        if (!source) throw std::runtime_error("write failed on " + path);
+
+        lira::write_bits(options.text("out-bits"), lira::bits_from_symbols(symbols));
+        return 0;
+    } catch (const std::exception &error) {
+        std::fprintf(stderr, "tx_pwl: %s\n", error.what());
+        return 1;
+    }
+}

@@ -1,0 +1,40 @@
+#!/usr/bin/env bash
+# Runs every unit-test binary given and prints one closing count. A case listed in
+# tests/known_misses is a known miss: printed, kept in the run, and not counted as a failure.
+set -u
+misses_file="$(dirname "$0")/known_misses"
+passed=0
+failed=0
+missed=0
+for binary in "$@"; do
+    if [ ! -x "$binary" ]; then
+        echo "FAIL $binary: not built"
+        failed=$((failed + 1))
+        continue
+    fi
+    output=$("$binary" 2>&1)
+    status=$?
+    echo "$output"
+    cases=$(grep -c '^\(PASS\|FAIL\) ' <<<"$output")
+    if [ "$status" -gt 1 ] || [ "$cases" -eq 0 ]; then
+        echo "FAIL $binary: exit $status with $cases cases"
+        failed=$((failed + 1))
+    fi
+    while read -r line; do
+        case "$line" in
+            PASS\ *) passed=$((passed + 1)) ;;
+            FAIL\ *)
+                name=${line#FAIL }
+                name=${name%%:*}
+                if [ -f "$misses_file" ] && grep -qx "$name" "$misses_file"; then
+                    echo "listed miss: $name"
+                    missed=$((missed + 1))
+                else
+                    failed=$((failed + 1))
+                fi ;;
+        esac
+    done <<<"$output"
+done
+echo "listed misses: $missed"
+echo "$passed passed, $failed failed"
+[ "$failed" -eq 0 ]
