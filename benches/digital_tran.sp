@@ -214,8 +214,8 @@ cword0 word0 0 10f
 cclk_word clk_word 0 10f
 
 * DIVIDER START STATE
-.ic v(xdivider.xbit0.slave)={start0*vdd} v(xdivider.xbit0.slave_q)={(1-start0)*vdd}
-+ v(xdivider.xbit1.slave)={start1*vdd} v(xdivider.xbit1.slave_q)={(1-start1)*vdd}
+.ic v(xdivider.xslave0.store)={(1-start0)*vdd} v(xdivider.count0)={start0*vdd}
++ v(xdivider.xslave1.store)={(1-start1)*vdd} v(xdivider.count1)={start1*vdd}
 
 * DECODER TRUTH TABLE
 * A second decoder counts through all 32 input rows, 1 ns each from 1 ns, with
@@ -234,31 +234,33 @@ xtable tab_t1 tab_t2 tab_t3 tab_sel1 tab_sel0 tab_sym1 tab_sym0 drive 0 thermo_d
 ctab_sym1 tab_sym1 0 3f
 ctab_sym0 tab_sym0 0 3f
 
-.option interp
+.save v(vdd) v(launch) v(sym1) v(sym0) v(load) v(clk_word) v(xdivider.count1) v(xdivider.count0)
+.save v(word7) v(word6) v(word5) v(word4) v(word3) v(word2) v(word1) v(word0)
+.save v(tab_sym1) v(tab_sym0) i(vsupply) i(vlaunch_sense)
 
 .control
 * PRBS7 from all ones, bits in pairs with the first bit as the MSB
 compose symbols values 0 0 0 2 0 0 3 0 0 2 2 0 3 3 0 2 0 2 3 0 3 2 2 2 1 3 3 1 0 0 3 2 0 2 1 0 3 1 2 2 3 1 3 2 3 0 1 2 2 1 1 3 1 3 0 3 0 2 2 2 3 3 3 2 0 0 1 0 0 1 2 0 1 1 0 1 3 2 1 0 1 1 2 1 3 1 1 0 3 3 2 2 0 1 3 0 1 0 2 1 2 3 1 1 2 3 3 1 2 0 3 1 0 2 3 2 3 2 1 2 1 1 1 1 3 3 3 0
 
 * RUNS
-* Run 0 is the long count-mode run. Runs 1 to 3 start the divider from its
-* other states, and runs 4 to 6 pass one latch through for training.
-compose run_sel values 0 0 0 0 1 2 3
-compose run_start values 0 1 3 2 0 0 0
-compose run_symbols values 128 32 32 32 32 32 32
+* Run 0 is the long count-mode run. Runs 1 to 3 pass one latch through for
+* training and start the divider from each of its other states.
+compose run_sel values 0 1 2 3
+compose run_start values 0 1 3 2
+compose run_symbols values 128 32 32 32
 
 set words_checked = 0
 set words_wrong = 0
 set rows_wrong = 0
 set steps_wrong = 0
-set capture_setup = 1
-set capture_hold = 1
-set load_setup = 1
-set load_hold = 1
-set word_setup = 1
-set word_hold = 1
+set capture_setup = 100
+set capture_hold = 100
+set load_setup = 100
+set load_hold = 100
+set word_setup = 100
+set word_hold = 100
 
-foreach run 0 1 2 3 4 5 6
+foreach run 0 1 2 3
   let sel_code = run_sel[$run]
   let start = run_start[$run]
   let nsym = run_symbols[$run]
@@ -272,10 +274,11 @@ foreach run 0 1 2 3 4 5 6
   alterparam start0 = $&init0
   reset
   let tstop = (2 * nsym + 2) * 1e-9
-  tran 5p $&tstop
+  tran 5p $&tstop 0 50p
+  linearize
 
   * EVENT VECTORS
-  * Output is interpolated on the 5 ps grid, so index = time / step.
+  * The waveforms are put on a 5 ps grid, so index = time / step.
   let step = 5e-12
   let vs = v(vdd)[0]
   let th = vs / 2
@@ -319,12 +322,12 @@ foreach run 0 1 2 3 4 5 6
   let checked = 0
   let wrong = 0
   let bad_steps = 0
-  let setup_min = 1
-  let hold_min = 1
-  let load_setup_min = 1
-  let load_hold_min = 1
-  let word_setup_min = 1
-  let word_hold_min = 1
+  let setup_min = 1e-7
+  let hold_min = 1e-7
+  let load_setup_min = 1e-7
+  let load_hold_min = 1e-7
+  let word_setup_min = 1e-7
+  let word_hold_min = 1e-7
   let charge = 0
   let edges = 0
 
@@ -537,6 +540,7 @@ foreach run 0 1 2 3 4 5 6
   if total lt $word_hold
     set word_hold = "$&total"
   end
+  destroy all
 end
 
 * FIGURES

@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path.cwd()
 BIN = ROOT / "build" / "bin"
 
-SYMBOLS = 160
+SYMBOLS = 152
 SETTLE_SYMBOLS = 8
 T0_NS = 10.0
 RIPPLE_VPP = 0.040
@@ -81,7 +81,32 @@ def characterise(folder):
     table = folder / "delay_table.txt"
     text, _ = figures([BIN / "delay_table", "delay_wave.txt", "--table-out", table.name], folder)
     sys.stdout.write("".join(f"char_{line}\n" for line in text.splitlines() if " = " in line))
-    _, codes = figures([BIN / "choose_codes", "--table", table.name, "--targets-ns", TARGETS_NS], folder)
+    delays = {}
+    for line in table.read_text().splitlines():
+        code, delay = line.split()
+        delays[int(code)] = float(delay)
+    return delays
+
+
+# The aperture is measured once, at the middle tap's code, and applied to all three latches.
+def aperture(folder, delays):
+    _, codes = figures([BIN / "choose_codes", "--table", "delay_table.txt", "--targets-ns", TARGETS_NS], folder)
+    code = int(codes["code_2"])
+    deck = folder / "aperture.sp"
+    lines = header_lines("* lane latch aperture")
+    lines += [f".param code_value={code}", f".param t_expected_ns={delays[code]:.6f}"]
+    lines += bench_body(ROOT / "benches" / "aperture.sp") + [".end"]
+    deck.write_text("\n".join(lines) + "\n")
+    ngspice(deck, folder)
+    _, values = figures([BIN / "aperture", "aperture_wave.txt"], folder)
+    print(f"aperture_ps = {values['aperture_ps']:.3f}")
+    print(f"aperture_out_of_order = {int(values['aperture_out_of_order'])}")
+    return values["aperture_ps"]
+
+
+def choose(folder, aperture_ps):
+    _, codes = figures([BIN / "choose_codes", "--table", "delay_table.txt", "--targets-ns", TARGETS_NS,
+                        "--aperture-ps", f"{aperture_ps:.3f}"], folder)
     return [int(codes[f"code_{latch}"]) for latch in (1, 2, 3)]
 
 
@@ -139,9 +164,12 @@ def lane_deck(folder, vdd, codes):
 
     probes = ["v(outp)", "v(outn)", "v(launch)", "v(dly1)", "v(dly2)", "v(dly3)", "v(sym1)", "v(sym0)",
               "v(load)", "v(clk_word)"] + [f"v(word{bit})" for bit in range(7, -1, -1)] + ["v(vdd)", "i(vvdd)"]
+    # Only the probes are kept, and the step is capped at 10 ps. A 5 ps cap took 1.5 times as long
+    # and moved the latch clock crossings by 2.3 ps at most over 40 ns at tt.
     lines += [
         "",
-        f".tran 2p {stop_ns:.1f}n 0 5p",
+        ".save " + " ".join(probes),
+        f".tran 5p {stop_ns:.1f}n 0 10p",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -160,7 +188,9 @@ def main():
     folder, vdd = environment()
     (folder / ".spiceinit").write_text("set num_threads=1\n")
 
-    codes = characterise(folder)
+    delays = characterise(folder)
+    aperture_ps = aperture(folder, delays)
+    codes = choose(folder, aperture_ps)
     for latch, code in enumerate(codes, start=1):
         print(f"code_{latch} = {code}")
 
@@ -168,7 +198,8 @@ def main():
     ngspice(deck, folder)
 
     text, _ = figures([BIN / "lane_measure", "--wave", "lane_wave.txt", "--bits", "sent_bits.txt",
-                       "--t0-ns", str(T0_NS), "--settle-symbols", str(SETTLE_SYMBOLS)], folder)
+                       "--t0-ns", str(T0_NS), "--settle-symbols", str(SETTLE_SYMBOLS),
+                       "--aperture-ps", f"{aperture_ps:.3f}"], folder)
     sys.stdout.write(text)
 
 

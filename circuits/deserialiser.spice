@@ -1,150 +1,120 @@
 .subckt deserialiser sym1 sym0 launch load word7 word6 word5 word4 word3 word2 word1 word0 vdd vss
 
-* SHIFT FLIP-FLOP
-* Static master-slave, rising edge. The clock enters through one small inverter
-* because launch also clocks the divider and the three delay lines.
-.subckt deserialiser_dff d clk q vdd vss
-* min, the only load on launch
-xm1 clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* LATCH
+* Pass gate and inverter. A low is held by an n stack that is clocked off while
+* the pass gate is open, a high by a long p that the pass gate overdrives.
+* q is the inverse of d.
+.subckt deserialiser_latch d pass passb q vdd vss
+* min pass gate
+xm1 d pass store vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* min pass gate
+xm2 d passb store vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* min, two pass gates and the keeper
+xm3 q store vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * 2x n for equal edges
-xm2 clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* min, six local gates
-xm3 clkp clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 2x n for equal edges
-xm4 clkp clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* min, isolates the master from the route
-xm5 datab d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 2x n for equal edges
-xm6 datab d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* min pass gate, open while clk is low
-xm7 datab clkb master vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* min pass gate, open while clk is low
-xm8 datab clkp master vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* min, one load
-xm9 master_q master vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 2x n for equal edges
-xm10 master_q master vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* min keeper, clocked off while the pass gate is open
-xm11 master_keep_p master_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm4 q store vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * min keeper
-xm12 master clkb master_keep_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* min keeper
-xm13 master clkp master_keep_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* min keeper
-xm14 master_keep_n master_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* min pass gate, open while clk is high
-xm15 master_q clkp slave vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* min pass gate, open while clk is high
-xm16 master_q clkb slave vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* min, two loads
-xm17 slave_q slave vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 2x n for equal edges
-xm18 slave_q slave vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* min keeper, clocked off while the pass gate is open
-xm19 slave_keep_p slave_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* min keeper
-xm20 slave clkp slave_keep_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* min keeper
-xm21 slave clkb slave_keep_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* min keeper
-xm22 slave_keep_n slave_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* min, next stage and one word mux
-xm23 q slave_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 2x n for equal edges
-xm24 q slave_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-.ends deserialiser_dff
+xm5 store q keep_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* min keeper, off while the pass gate is open
+xm6 keep_n passb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* l=1 keeper, a tenth of the pass gate
+xm7 store q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends deserialiser_latch
 
-* WORD FLIP-FLOP WITH LOAD ENABLE
-* The same flip-flop behind an AOI22 that holds q unless load is set. load
-* changes just after the launch edge that clocks this register, so the mux
-* settles long before the next edge.
-.subckt deserialiser_dffe d load loadb clk q vdd vss
-* min, the only load on launch
-xm1 clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 2x n for equal edges
-xm2 clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* min, six local gates
-xm3 clkp clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 2x n for equal edges
-xm4 clkp clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* 2-stack, 2x min
-xm5 datab load mux_n1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* 2-stack, 2x min
-xm6 mux_n1 d vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* 2-stack, 2x min
-xm7 datab loadb mux_n2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* 2-stack, 2x min
-xm8 mux_n2 q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* 2-stack, 1.5x the n for equal edges
-xm9 mux_p load vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-* 2-stack, 1.5x the n for equal edges
-xm10 mux_p d vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-* 2-stack, 1.5x the n for equal edges
-xm11 datab loadb mux_p vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-* 2-stack, 1.5x the n for equal edges
-xm12 datab q mux_p vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-* min pass gate, open while clk is low
-xm13 datab clkb master vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* min pass gate, open while clk is low
-xm14 datab clkp master vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* min, one load
-xm15 master_q master vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 2x n for equal edges
-xm16 master_q master vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* min keeper, clocked off while the pass gate is open
-xm17 master_keep_p master_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* min keeper
-xm18 master clkb master_keep_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* min keeper
-xm19 master clkp master_keep_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* min keeper
-xm20 master_keep_n master_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* min pass gate, open while clk is high
-xm21 master_q clkp slave vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* min pass gate, open while clk is high
-xm22 master_q clkb slave vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* min, two loads
-xm23 slave_q slave vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 2x n for equal edges
-xm24 slave_q slave vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* min keeper, clocked off while the pass gate is open
-xm25 slave_keep_p slave_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* min keeper
-xm26 slave clkp slave_keep_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* min keeper
-xm27 slave clkb slave_keep_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* min keeper
-xm28 slave_keep_n slave_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* OUTPUT LATCH
+* The same latch with a 2x inverter for the word route.
+.subckt deserialiser_latch_drive d pass passb q vdd vss
+* min pass gate
+xm1 d pass store vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* min pass gate
+xm2 d passb store vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * 2x min, 10 fF of logic input and route
-xm29 q slave_q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xm3 q store vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * 2x the n for equal edges
-xm30 q slave_q vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-.ends deserialiser_dffe
+xm4 q store vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+* min keeper
+xm5 store q keep_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* min keeper, off while the pass gate is open
+xm6 keep_n passb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* l=1 keeper, a tenth of the pass gate
+xm7 store q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends deserialiser_latch_drive
 
-* LOAD ENABLE
-* 2x min, eight mux inputs
-xm1 loadb load vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* CLOCK PHASES
+* One buffer pair clocks all sixteen flip-flops. A master is open while launch
+* is low and a slave while it is high.
+* 4x min, 24 pass gates and 16 keepers a phase
+xm1 clkb launch vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 * 2x the n for equal edges
-xm2 loadb load vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xm2 clkb launch vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
+* 4x min, 24 pass gates and 16 keepers a phase
+xm3 clkp clkb vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+* 2x the n for equal edges
+xm4 clkp clkb vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
+* estimated wire
+cwire_clkb clkb vss 5f
+* estimated wire
+cwire_clkp clkp vss 5f
+
+* WORD LOAD WINDOW
+* The word masters are open only in the low half of launch before a load edge.
+* load moves while launch is high, so the window has no glitch. It closes on
+* launch itself, one stage ahead of the shift outputs that feed it.
+* min, one gate
+xm5 loadb load vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 2x n for equal edges
+xm6 loadb load vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* 2x min, closes the window fast
+xm7 window launch vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* 2x min
+xm8 window loadb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* 2-stack, opening is not timed
+xm9 window launch window_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* 2-stack, opening is not timed
+xm10 window_p loadb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* 2x min, eight pass gates
+xm11 windowb window vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* 2x n for equal edges
+xm12 windowb window vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+* estimated wire
+cwire_window window vss 3f
+* estimated wire
+cwire_windowb windowb vss 3f
 
 * SHIFT REGISTER, NEWEST SYMBOL IN STAGE 1
-xshift1_1 sym1 launch shift1_1 vdd vss deserialiser_dff
-xshift1_0 sym0 launch shift1_0 vdd vss deserialiser_dff
-xshift2_1 shift1_1 launch shift2_1 vdd vss deserialiser_dff
-xshift2_0 shift1_0 launch shift2_0 vdd vss deserialiser_dff
-xshift3_1 shift2_1 launch shift3_1 vdd vss deserialiser_dff
-xshift3_0 shift2_0 launch shift3_0 vdd vss deserialiser_dff
-xshift4_1 shift3_1 launch shift4_1 vdd vss deserialiser_dff
-xshift4_0 shift3_0 launch shift4_0 vdd vss deserialiser_dff
+xshift1_1_master sym1 clkb clkp shift1_1_mid vdd vss deserialiser_latch
+xshift1_1_slave shift1_1_mid clkp clkb shift1_1 vdd vss deserialiser_latch
+xshift1_0_master sym0 clkb clkp shift1_0_mid vdd vss deserialiser_latch
+xshift1_0_slave shift1_0_mid clkp clkb shift1_0 vdd vss deserialiser_latch
+xshift2_1_master shift1_1 clkb clkp shift2_1_mid vdd vss deserialiser_latch
+xshift2_1_slave shift2_1_mid clkp clkb shift2_1 vdd vss deserialiser_latch
+xshift2_0_master shift1_0 clkb clkp shift2_0_mid vdd vss deserialiser_latch
+xshift2_0_slave shift2_0_mid clkp clkb shift2_0 vdd vss deserialiser_latch
+xshift3_1_master shift2_1 clkb clkp shift3_1_mid vdd vss deserialiser_latch
+xshift3_1_slave shift3_1_mid clkp clkb shift3_1 vdd vss deserialiser_latch
+xshift3_0_master shift2_0 clkb clkp shift3_0_mid vdd vss deserialiser_latch
+xshift3_0_slave shift3_0_mid clkp clkb shift3_0 vdd vss deserialiser_latch
+xshift4_1_master shift3_1 clkb clkp shift4_1_mid vdd vss deserialiser_latch
+xshift4_1_slave shift4_1_mid clkp clkb shift4_1 vdd vss deserialiser_latch
+xshift4_0_master shift3_0 clkb clkp shift4_0_mid vdd vss deserialiser_latch
+xshift4_0_slave shift4_0_mid clkp clkb shift4_0 vdd vss deserialiser_latch
 
 * WORD REGISTER, OLDEST SYMBOL IN WORD7 AND WORD6
-xword7 shift4_1 load loadb launch word7 vdd vss deserialiser_dffe
-xword6 shift4_0 load loadb launch word6 vdd vss deserialiser_dffe
-xword5 shift3_1 load loadb launch word5 vdd vss deserialiser_dffe
-xword4 shift3_0 load loadb launch word4 vdd vss deserialiser_dffe
-xword3 shift2_1 load loadb launch word3 vdd vss deserialiser_dffe
-xword2 shift2_0 load loadb launch word2 vdd vss deserialiser_dffe
-xword1 shift1_1 load loadb launch word1 vdd vss deserialiser_dffe
-xword0 shift1_0 load loadb launch word0 vdd vss deserialiser_dffe
+xword7_master shift4_1 window windowb word7_mid vdd vss deserialiser_latch
+xword7_slave word7_mid clkp clkb word7 vdd vss deserialiser_latch_drive
+xword6_master shift4_0 window windowb word6_mid vdd vss deserialiser_latch
+xword6_slave word6_mid clkp clkb word6 vdd vss deserialiser_latch_drive
+xword5_master shift3_1 window windowb word5_mid vdd vss deserialiser_latch
+xword5_slave word5_mid clkp clkb word5 vdd vss deserialiser_latch_drive
+xword4_master shift3_0 window windowb word4_mid vdd vss deserialiser_latch
+xword4_slave word4_mid clkp clkb word4 vdd vss deserialiser_latch_drive
+xword3_master shift2_1 window windowb word3_mid vdd vss deserialiser_latch
+xword3_slave word3_mid clkp clkb word3 vdd vss deserialiser_latch_drive
+xword2_master shift2_0 window windowb word2_mid vdd vss deserialiser_latch
+xword2_slave word2_mid clkp clkb word2 vdd vss deserialiser_latch_drive
+xword1_master shift1_1 window windowb word1_mid vdd vss deserialiser_latch
+xword1_slave word1_mid clkp clkb word1 vdd vss deserialiser_latch_drive
+xword0_master shift1_0 window windowb word0_mid vdd vss deserialiser_latch
+xword0_slave word0_mid clkp clkb word0 vdd vss deserialiser_latch_drive
 
 .ends deserialiser

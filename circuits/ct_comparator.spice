@@ -1,0 +1,92 @@
+.subckt ct_comparator inp inn launch ibias vdd vss
+
+* BIAS
+* long diode so every mirror below matches it (20 uA)
+xmbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 1:1 reference for the pmos bias of the output converter
+xmpref pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pmos diode at 20 uA
+xmpdio pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* FIRST GAIN STAGE
+* 25x reference, 500 uA tail
+xmtail1 tail1 ibias vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=10 ad=7.98 as=7.98 pd=58.2 ps=58.2
+* gain of 2.6 into 1.19 kohm, about 10 fF on each ctle output
+xmin1p s1n inp tail1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.9 ps=12.9
+* matched to min1p
+xmin1n s1p inn tail1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.9 ps=12.9
+* 1.19 kohm with heads, 0.3 V drop keeps the second pair saturated
+xrl1p vdd s1n vss sky130_fd_pr__res_high_po w=0.69 l=1.4
+* matched to rl1p
+xrl1n vdd s1p vss sky130_fd_pr__res_high_po w=0.69 l=1.4
+
+* HYSTERESIS
+* The output steers 35 uA into the first-stage load on the side that holds the present state. This moves the
+* threshold by about 8 mV either way, so a kicked input must cross the full window before launch can turn back.
+* 35 uA sets a 17 mV window at tt (11 mV at ff, 22 mV at ss)
+xmhys hys ibias vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
+* small switch, little load on s1n
+xmswp s1n out3 hys vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* small switch, little load on s1p
+xmswn s1p out4 hys vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* SECOND GAIN STAGE
+* 20x reference, 400 uA tail
+xmtail2 tail2 ibias vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=6.52 as=6.52 pd=47.6 ps=47.6
+* gain of 2.9 into 1.75 kohm
+xmin2p s2n s1p tail2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.9 ps=12.9
+* matched to min2p
+xmin2n s2p s1n tail2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.9 ps=12.9
+* 1.75 kohm with heads, 0.7 V full swing for the followers
+xrl2p vdd s2p vss sky130_fd_pr__res_high_po w=0.69 l=2.6
+* matched to rl2p
+xrl2n vdd s2n vss sky130_fd_pr__res_high_po w=0.69 l=2.6
+
+* LEVEL SHIFT
+* The followers drop the second-stage outputs by about one threshold so that a pmos pair can take them.
+* wide follower, low gate overdrive so the shift stays near one threshold
+xmsfp vdd s2p lsp vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6
+* matched to msfp
+xmsfn vdd s2n lsn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6
+* 150 uA, since 250 uA gained only 6 ps
+xmsbp lsp ibias vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.9 as=2.9 pd=21.2 ps=21.2
+* matched to msbp
+xmsbn lsn ibias vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.9 as=2.9 pd=21.2 ps=21.2
+
+* OUTPUT CONVERTER
+* The tail runs in triode (0.1 to 0.2 V across it) with the follower levels of this process, so it limits the
+* stage current rather than setting it. Its share of the supply ripple was measured with the rest of the block.
+* 30x reference if saturated, passes 350 to 450 uA in triode
+xmptail3 tail3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=20 ad=18.3 as=18.3 pd=132 ps=132
+* pmos pair, the only input type that fits the shifted levels
+xmin3a d3a lsp tail3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.9 ps=12.9
+* matched to min3a, drives out3 high directly for the rising launch edge
+xmin3b out3 lsn tail3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.9 ps=12.9
+* small diode for a fast mirror pole
+xmld3 d3a d3a vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 1:1 mirror, pulls out3 low for the falling launch edge
+xmmr3 out3 d3a vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* OUTPUT BUFFER
+* low threshold for a fast fall of out4, which starts the rising launch edge
+xminv1n out4 out3 vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6
+* fanout of about 3 from out3, balances the falling launch edge
+xminv1p out4 out3 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* low threshold, 70 fF falls in 35 ps (20 to 80 %) at ss
+xminv2n launch out4 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.45 as=1.45 pd=11.4 ps=11.4
+* 70 fF rises in 50 ps (20 to 80 %) at ss
+xminv2p launch out4 vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=4 ad=2.54 as=2.54 pd=18.9 ps=18.9
+
+* WIRES
+* estimated wire
+cwire_s2p s2p vss 3f
+* estimated wire
+cwire_s2n s2n vss 3f
+* estimated wire
+cwire_lsp lsp vss 2f
+* estimated wire
+cwire_lsn lsn vss 2f
+* estimated wire
+cwire_out4 out4 vss 3f
+
+.ends ct_comparator

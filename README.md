@@ -1,0 +1,71 @@
+# lira-edge
+
+lira-edge is a PLL-free receiver slice for single-ended die-to-die lanes in SKY130 at 1.8 V. It receives
+2-bit pulse-width-modulated symbols on a 500 MHz carrier (1 Gb/s) and delivers an 8-bit word at 125 MHz.
+Every symbol starts with a rising edge, and its value is the position of its falling edge. The falling
+edge is timed against the symbol's own rising edge, so no clock is forwarded and no PLL or DLL is needed.
+The technique follows "Self Referenced Edge Detection for CMOS PWM Transceiver" (K. Mounika,
+P. Chiranjeevi), sections II and III.
+
+```
+ TX model -- trace 8/25 mm -- pad --+-- rx_term (50 ohm to vtt)
+ (50 ohm)   200 fF at each end      +-- ctle --+-- ct_comparator -- launch --+-- tap_slice x3 -- t1 t2 t3 -- thermo_decoder -- sym1 sym0
+                                     vtt ------+   outp/outn ----------------+   (delay line, swap,                         |
+                                                   (latch inputs)                 StrongARM, SR latch)                     |
+                                     launch -- deserialiser (1:4, load from word_divider) -- word[7:0] -- logic
+                                            +- word_divider (/4) -- clk_word -- logic
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Blocks
+
+Each block is one hand-written SPICE subcircuit under `circuits/`, built from the kit's devices
+(sky130_fd_pr) with junction areas on every transistor and estimated wire loads on long nets.
+`circuits/lira_rx.spice` joins them and is never listed to sign-off by itself.
+
+| Block | Ports | Function |
+|---|---|---|
+| rx_term | pad vtt vss | 50 ohm poly termination to vtt, MIM decoupling on vtt |
+| ctle | pad vtt outp outn boost1 boost0 ibias vdd vss | source-degenerated pair, pad against vtt, 0 to 6 dB of boost near 2 GHz |
+| ct_comparator | inp inn launch ibias vdd vss | two gain stages, hysteresis, CMOS replica of the PWM waveform |
+| tap_slice | launch inp inn code6..code0 trim4..trim0 swap dly t ibias vdd vss | starved delay line with switched loads, StrongARM latch with trim and swap, SR latch |
+| thermo_decoder | t1 t2 t3 sel1 sel0 sym1 sym0 vdd vss | ones count, or one latch alone for training |
+| deserialiser | sym1 sym0 launch load word7..word0 vdd vss | 4-symbol shift register and word register on launch |
+| word_divider | launch load clk_word vdd vss | self-starting Johnson counter, load decode |
+| bias | iref vdd vss ibias_ctle ibias_comp ibias_tap1..3 | mirrors the 20 uA bench reference |
+
+The package traces (`channel/`) are RLGC ladders with skin-effect and dielectric branches and 200 fF of pad
+capacitance at each end. They and the transmitter, a PWL source written by `build/bin/tx_pwl`, are bench
+models and not part of the IP. No compliance with any standard is claimed for them.
+
+## Running it
+
+The project needs the `signoff` command, ngspice and the SKY130 PDK under `PDK_ROOT`, as installed on the
+machines this project runs on. `signoff` is the project's sign-off: its last line is the verdict, and only
+`SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in
+`signoff/pending`, which is printed by CI.
+
+On a fresh machine:
+
+```
+make test                                  # builds the measurement tools and runs their unit tests
+make lane CORNER=tt                        # one lane run at one corner, through signoff sim
+```
+
+`make delay` and `make channel` run the other benches the same way, and `make signoff` runs the whole
+sign-off. `.ci/run` installs what it needs, runs `make test` and then `signoff run` on every configuration
+in `signoff/`.
+
+## Benches
+
+| Bench | Kind | What it prints |
+|---|---|---|
+| channel | deck and post | loss of both traces at 2 GHz, the 25 mm ladder's pulse against the inverse FFT of its S21 |
+| delay | deck and post | sampling delay from the comparator input at all 128 codes: code 0, code 127, largest step, non-monotonic steps |
+| lane | command | characterises the delay line, picks the codes, runs PRBS7 through the 25 mm trace with 40 mVpp of 125 MHz ripple on vdd, and compares the words with the bits sent |
+
+The measurements (`src/`) are C++ with unit tests under `tests/unit/`. Design failures met on the way
+are in `doc/design_failures.rst`, and the review of the plan in `doc/design_review.rst`.
