@@ -58,6 +58,7 @@ cdecoder2 t2 vss 5f
 cdecoder3 t3 vss 5f
 
 .control
+save v(inp) v(inn) v(dly_under_test)
 tran 10p 532n
 set wr_singlescale
 set wr_vecnames

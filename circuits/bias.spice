@@ -16,7 +16,7 @@ xcomp ibias_comp pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd
 
 * SUPPLY-TRACKING TAP CURRENT
 * Each tap gets one fixed unit (6.7 uA) plus twice the resistor current (vdd - vgs)/R, about 23 uA in all at tt.
-* The sum rises about 0.065 % per mV of vdd, a little faster than a line that switches at vdd/2 needs.
+* The resistor share makes the tap current rise with vdd.
 * 95 kohm of xhigh_po with its heads, 8.4 uA at 1.8 V
 xsense vdd sense vss sky130_fd_pr__res_xhigh_po w=0.35 l=16
 * diode under the resistor, long for matching
