@@ -42,3 +42,86 @@ CTLE and termination
   sweep. The deck now sweeps to 100 GHz.
 - **Time step too small.** A transient at ss with code 1 stopped at 23 ns on the vtt source branch.
   A 5 ps maximum step lets it complete with the same results, so the lane sets one.
+
+Comparator
+----------
+
+- **Latched hysteresis stage swung rail to rail.** A second stage with diode and cross-coupled PMOS
+  loads (ratio 1.25) swung about +-1.36 V, and the first cut took 266 ps at tt. Under full steering
+  the cross-coupled device pulls the off side to vdd. The gain stages are now resistor-loaded with a
+  bounded swing, and the hysteresis is a 35 uA current steered by the output into the first-stage
+  load on the side of the present state.
+- **Slow PMOS-mirror converters.** Double-mirror and NMOS-input converters with PMOS mirrors took 65
+  to 85 ps a stage, and one never reached the rail. The PMOS diodes, sized too small for the weaker
+  device, needed 1.1 to 1.3 V and pushed the pair into triode. The converter now has a PMOS input pair
+  with an NMOS mirror, behind NMOS source followers.
+- **Self-biased converter far from its balance point.** After the followers (0.63 to 0.75 V) a
+  complementary self-biased stage took 170 to 255 ps because it slewed through stacked PMOS. It was
+  dropped.
+- **Single-ended inverters after the followers.** They were fast (150 ps) but launch stuck high at
+  +-50 mV and in the hysteresis ramp. The follower level sat below the inverter threshold, so they
+  switched only when the second stage steered fully. A differential converter replaced them.
+- **Offset from a common-mode resistor.** A resistor that gave the converter tail headroom moved the
+  systematic offset to -4.7 mV, and to -8.6 mV with little hysteresis, because the converter's low
+  gain refers the gap between its balance level and the buffer threshold to the input. It was removed.
+- **BSIM4 fatal error at ss.** An nfet of l = 0.15, w = 5 with nf = 5 or nf = 10 stops ss runs with a
+  negative Pclm. Devices with such fingers use nf = 2 or w = 3, nf = 3.
+
+Known open point: the converter tail runs in triode (0.1 to 0.2 V across it) at every corner, so it
+limits rather than sets the stage current. A saturated version drew 2.11 mA at tt and was slower
+(233 ps at ss), so it was not kept.
+
+Tap slice
+---------
+
+- **Rejected device sizes.** nf = 8 devices and a w = 0.5, l = 0.5 device failed the model's parameter
+  check. Units are now replicated with ``m``, and trim capacitors use l = 0.55.
+- **MOS loads behind a bottom switch.** With the switch open the floating plate was driven below
+  ground and clamped, so an off load still loaded the node and a stage took 220 ps. The loads are MIM
+  capacitors, and each node's switch goes to the rail it rests at.
+- **Transmission-gate load switches.** Their mid-rail resistance gave a 20 to 50 ps time constant, so
+  the node stalled, code 63 to 64 went back by 17 to 63 ps and the gates' own load skewed the low bits.
+  The loads now use bottom switches at full gate drive.
+- **Starving sources in triode.** Oversized sources left the saturation region, so the delay per unit
+  load grew with load. Wide, low-overdrive diodes now keep them saturated.
+- **Pulse swallowed at high codes.** With loads on even nodes only, each node's full swing outlasted
+  the pulse, which vanished above code 107 at tt. Every one of the eight nodes is now loaded.
+- **Pulse shrinking.** The PMOS starving current was half the NMOS current. The PMOS diode is now
+  w = 8 and its sources w = 87.
+- **Steps at bit-4 carries.** Uneven node loading gave steps of down to -10.6 ps at tt (codes 48, 80,
+  112). Bits 4 to 6 are now spread evenly over all nodes. One step at tt (-1.0 ps at code 120) and
+  seven at ff (down to -2.7 ps) remain.
+- **Code 0 too slow.** Unloaded, eight starved stages and the clock buffer take 0.29 ns at tt and
+  0.40 ns at ss from launch, before switch parasitics and the comparator, and the MIM spread over
+  corners (+35 % at ss, -28 % at ff) forces a wide range at tt. This stays open: see
+  ``signoff/pending``.
+
+Logic after the latches
+-----------------------
+
+- **Slow first decoder.** A full-adder ones count with the training select after it took 0.32 to
+  0.48 ns at tt and up to 0.66 ns at ss, because minimum inverters drove about 12 um of gates through
+  five or six stages. The decoder is now two AOI22 output muxes steered by t3, which decides last, so
+  the t3 path is one inverter and a mux (0.16 ns at ss).
+- **Pass-gate muxes on t3.** They shared charge with weakly driven static inputs (a node sagged from
+  1.8 to 1.19 V), and t3 to sym took up to 0.24 ns at tt. The muxes are AOI22 gates whose inputs only
+  drive gates, and pass gates remain only on the static select.
+- **Unclocked keepers.** Latches held by an unclocked long-channel keeper (w = 0.42, l = 1) lost
+  against the pass gate, because at that width the NMOS keeper still gave 56 uA, and 36 of 49 words
+  were wrong at tt. The keeper's pull-down is now switched off while the pass gate is open, and only a
+  weak PMOS stays on.
+- **Too many transistors for the lane transient.** The first cut had 604 transistors in the decoder,
+  deserialiser and divider, more than half of the lane, whose transient cost about 24 ms a time step.
+  One shared clock buffer pair now drives all flip-flops, the latches have seven transistors, and the
+  word register's enable gates its master clock. The three blocks have 354 transistors, and their own
+  deck takes half the CPU time.
+
+Lane
+----
+
+- **Simulation time.** The first lane run took 27 minutes at tt, with every net saved and a 5 ps step
+  cap. The lane now saves only its probes and caps the step at 10 ps. A 40 ns comparison at tt moved
+  the latch clock crossings by 2.3 ps at most.
+- **Aperture outside the sweep.** The first aperture deck swept the input's falling crossing over
+  +-40 ps around the latch clock, and every decision was low. The latch samples 62 ps after its clock's
+  50 % crossing at tt (code 52), so the sweep now runs from -60 to +140 ps in 5 ps steps.

@@ -18,7 +18,30 @@ P. Chiranjeevi), sections II and III.
 
 ## Results
 
-RESULTS_TABLE
+All figures below are schematic runs (no layout exists yet) of the lane and delay benches, through
+`signoff sim` at this revision. The lane carries 152 PRBS7 symbols (304 bits) through the 25 mm trace
+with 40 mVpp of 125 MHz ripple on vdd, and compares 272 to 280 of them after settling. A transistor run
+this short proves no low error rate, and ngspice's devices are noiseless in transient.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| PRBS7 bit errors (lane) | 0 | 32 | 4 | 0 |
+| Bits compared (lane) | 280 | 272 | 280 | 254 or more |
+| Timing margin, worst latch (lane) | 80.6 ps | 40.1 ps | 11.2 ps | 50 ps or more |
+| Receiver energy (lane, vdd and iref) | 7.06 pJ/bit | 6.08 pJ/bit | 8.08 pJ/bit | 20 pJ/bit at tt |
+| Sampling delay at code 0 (delay) | 0.699 ns | 0.866 ns | 0.571 ns | 0.6 ns or less |
+| Sampling delay at code 127 (delay) | 2.141 ns | 2.963 ns | 1.595 ns | 1.4 ns or more |
+| Largest delay step (delay) | 15.7 ps | 20.8 ps | 12.1 ps | 20 ps or less |
+| Non-monotonic steps (delay) | 1 | 0 | 7 | 0 |
+| Latch aperture (lane characterisation) | 62.9 ps | 92.7 ps | 37.7 ps | |
+| Shift-register capture setup / hold (lane) | 492 / 1096 ps | 328 / 1427 ps | 605 / 982 ps | |
+| Trace loss at 2 GHz, 8 mm / 25 mm (channel, tt only) | 2.10 / 6.15 dB | | | 2.0 to 2.2 / 6.0 to 6.3 dB |
+| 25 mm pulse against IFFT of S21 (channel) | 0.0035 % | | | 5 % or less |
+
+The lane's codes come from its own delay characterisation at the same corner, because the training
+logic and the link model are not built yet. The lane meets its rows at tt. At ss the delay line cannot
+reach down to the first tap, and at ff one latch keeps too little margin, so those corners and every
+other unmet row stand in `signoff/pending` with their reasons.
 
 ## Blocks
 
