@@ -115,6 +115,8 @@ xcodeinv6p code6_b code6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436
 * to vdd, so a floating bottom plate never swings past a junction. A code must change only while the line
 * is idle, or the next edge sees a clamped plate. Bits 4 to 6 load every node alike, because the delay of a
 * node grows a little faster than its load and uneven loading made the steps at codes 80 and 112 negative.
+* Bits 0 to 3 sit on a few nodes only, whose weight per unit differs from the average, so their capacitors
+* are sized off the 0.8 um unit until every carry step is positive at tt, ss and ff.
 * bit 6, 2 units, 3x nmos width for the same resistance
 xsw1_0 plate1_0 code6_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 * bit 6 load, 2 units
@@ -145,8 +147,8 @@ xsw1_6 plate1_6 code4_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 
 xcap1_6 node1 plate1_6 sky130_fd_pr__cap_mim_m3_1 w=0.8 l=0.8 m=2
 * bit 3, 2 units, 3x nmos width for the same resistance
 xsw1_7 plate1_7 code3_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-* bit 3 load, 2 units
-xcap1_7 node1 plate1_7 sky130_fd_pr__cap_mim_m3_1 w=0.8 l=0.8 m=2
+* bit 3 load, 2 units of 0.83 um, 8 % over unit so bit 3 outweighs bits 0 to 2 at high codes
+xcap1_7 node1 plate1_7 sky130_fd_pr__cap_mim_m3_1 w=0.83 l=0.83 m=2
 * bit 6, 2 units
 xsw2_0 plate2_0 code6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * bit 6 load, 2 units
@@ -205,8 +207,8 @@ xsw3_6 plate3_6 code4_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 
 xcap3_6 node3 plate3_6 sky130_fd_pr__cap_mim_m3_1 w=0.8 l=0.8 m=2
 * bit 3, 2 units, 3x nmos width for the same resistance
 xsw3_7 plate3_7 code3_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-* bit 3 load, 2 units
-xcap3_7 node3 plate3_7 sky130_fd_pr__cap_mim_m3_1 w=0.8 l=0.8 m=2
+* bit 3 load, 2 units of 0.83 um, 8 % over unit so bit 3 outweighs bits 0 to 2 at high codes
+xcap3_7 node3 plate3_7 sky130_fd_pr__cap_mim_m3_1 w=0.83 l=0.83 m=2
 * bit 6, 2 units
 xsw4_0 plate4_0 code6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * bit 6 load, 2 units
@@ -237,12 +239,12 @@ xsw4_6 plate4_6 code4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 xcap4_6 node4 plate4_6 sky130_fd_pr__cap_mim_m3_1 w=0.8 l=0.8 m=2
 * bit 2, 2 units
 xsw4_7 plate4_7 code2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* bit 2 load, 2 units
-xcap4_7 node4 plate4_7 sky130_fd_pr__cap_mim_m3_1 w=0.8 l=0.8 m=2
+* bit 2 load, 2 units of 0.785 um, trimmed with bits 0 and 1 against bit 3
+xcap4_7 node4 plate4_7 sky130_fd_pr__cap_mim_m3_1 w=0.785 l=0.785 m=2
 * bit 0, 1 unit, twice the length keeps the time constant
 xsw4_8 plate4_8 code0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* bit 0 load, 1 unit
-xcap4_8 node4 plate4_8 sky130_fd_pr__cap_mim_m3_1 w=0.8 l=0.8
+* bit 0 load, 1 unit of 0.77 um, trimmed with bit 1
+xcap4_8 node4 plate4_8 sky130_fd_pr__cap_mim_m3_1 w=0.77 l=0.77
 * bit 6, 2 units, 3x nmos width for the same resistance
 xsw5_0 plate5_0 code6_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 * bit 6 load, 2 units
@@ -273,8 +275,8 @@ xsw5_6 plate5_6 code4_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 
 xcap5_6 node5 plate5_6 sky130_fd_pr__cap_mim_m3_1 w=0.8 l=0.8 m=2
 * bit 2, 2 units, 3x nmos width for the same resistance
 xsw5_7 plate5_7 code2_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-* bit 2 load, 2 units
-xcap5_7 node5 plate5_7 sky130_fd_pr__cap_mim_m3_1 w=0.8 l=0.8 m=2
+* bit 2 load, 2 units of 0.785 um, trimmed with bits 0 and 1 against bit 3
+xcap5_7 node5 plate5_7 sky130_fd_pr__cap_mim_m3_1 w=0.785 l=0.785 m=2
 * bit 6, 2 units
 xsw6_0 plate6_0 code6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * bit 6 load, 2 units
@@ -305,12 +307,12 @@ xsw6_6 plate6_6 code4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 xcap6_6 node6 plate6_6 sky130_fd_pr__cap_mim_m3_1 w=0.8 l=0.8 m=2
 * bit 3, 2 units
 xsw6_7 plate6_7 code3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* bit 3 load, 2 units
-xcap6_7 node6 plate6_7 sky130_fd_pr__cap_mim_m3_1 w=0.8 l=0.8 m=2
+* bit 3 load, 2 units of 0.83 um, 8 % over unit so bit 3 outweighs bits 0 to 2 at high codes
+xcap6_7 node6 plate6_7 sky130_fd_pr__cap_mim_m3_1 w=0.83 l=0.83 m=2
 * bit 1, 2 units
 xsw6_8 plate6_8 code1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* bit 1 load, 2 units
-xcap6_8 node6 plate6_8 sky130_fd_pr__cap_mim_m3_1 w=0.8 l=0.8 m=2
+* bit 1 load, 2 units of 0.74 um, 14 % under unit because node 6 weighs more at high codes
+xcap6_8 node6 plate6_8 sky130_fd_pr__cap_mim_m3_1 w=0.74 l=0.74 m=2
 * bit 6, 2 units, 3x nmos width for the same resistance
 xsw7_0 plate7_0 code6_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 * bit 6 load, 2 units
@@ -369,8 +371,8 @@ xsw8_6 plate8_6 code4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 xcap8_6 node8 plate8_6 sky130_fd_pr__cap_mim_m3_1 w=0.8 l=0.8 m=2
 * bit 3, 2 units
 xsw8_7 plate8_7 code3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* bit 3 load, 2 units
-xcap8_7 node8 plate8_7 sky130_fd_pr__cap_mim_m3_1 w=0.8 l=0.8 m=2
+* bit 3 load, 2 units of 0.83 um, 8 % over unit so bit 3 outweighs bits 0 to 2 at high codes
+xcap8_7 node8 plate8_7 sky130_fd_pr__cap_mim_m3_1 w=0.83 l=0.83 m=2
 
 * LATCH CLOCK BUFFER
 * small, so node8 stays light

@@ -91,6 +91,14 @@ Tap slice
 - **Steps at bit-4 carries.** Uneven node loading gave steps of down to -10.6 ps at tt (codes 48, 80,
   112). Bits 4 to 6 are now spread evenly over all nodes. One step at tt (-1.0 ps at code 120) and
   seven at ff (down to -2.7 ps) remain.
+- **Carry steps of the low bits.** With every unit at 0.8 um, the delay bench gave one step of
+  -1.0 ps at tt (code 119 to 120) and six at ff down to -2.6 ps, every one at a bit-3 carry, and the
+  bit-1 carries reached 20.8 ps at ss. Bits 0 to 3 sit on a few nodes (1, 3, 4, 5, 6 and 8), whose
+  delay per unit of load differs from the average of the eight nodes over which bits 4 to 6 are
+  spread. Bit 3's capacitors are now 0.83 um, bit 2's 0.785 um, bit 1's 0.74 um and bit 0's 0.77 um.
+  The delay bench then gives no non-monotonic step at any corner, the smallest step is 8.6 ps at tt,
+  13.6 ps at ss and 6.1 ps at ff, and the largest 14.4, 18.7 and 9.7 ps. A first trim (0.84, 0.78,
+  0.72 and 0.76 um) overshot to 23.8 ps at the bit-3 carries at ss.
 - **Code 0 too slow.** Unloaded, eight starved stages and the clock buffer take 0.29 ns at tt and
   0.40 ns at ss from launch, before switch parasitics and the comparator, and the MIM spread over
   corners (+35 % at ss, -28 % at ff) forces a wide range at tt. This stays open: see

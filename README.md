@@ -43,6 +43,13 @@ logic and the link model are not built yet. The lane meets its rows at tt. At ss
 reach down to the first tap, and at ff one latch keeps too little margin, so those corners and every
 other unmet row stand in `signoff/pending` with their reasons.
 
+![Eye at the latch inputs, tt](doc/lane_eye_tt.png)
+
+The eye above is outp - outn at the latch inputs from the tt lane run (schematic), folded on each
+symbol's own rising crossing, with the three sampling instants (latch clock plus aperture). It is drawn
+by `scripts/plot_eye.py` from that run's `lane_wave.txt`. `doc/channel_loss.png` shows the loss of both
+traces, drawn by `scripts/plot_channel.py` from a channel bench run.
+
 ## Blocks
 
 Each block is one hand-written SPICE subcircuit under `circuits/`, built from the kit's devices
