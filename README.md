@@ -18,23 +18,25 @@ P. Chiranjeevi), sections II and III.
 
 ## Results
 
-All figures below are schematic runs (no layout exists yet) of the lane and delay benches, through
-`signoff sim` at this revision. The lane carries 152 PRBS7 symbols (304 bits) through the 25 mm trace
-with 40 mVpp of 125 MHz ripple on vdd, and compares 272 to 280 of them after settling. A transistor run
-this short proves no low error rate, and ngspice's devices are noiseless in transient.
+All figures below come from one whole CI run (`.ci/run` on a clean clone, `signoff run
+signoff/lira_rx.toml`), on the schematic: no layout exists yet. The lane carries 152 PRBS7 symbols
+(304 bits) through the 25 mm trace with 40 mVpp of 125 MHz ripple on vdd, and compares 272 to 280 bits
+after settling. A transistor run this short proves no low error rate, and ngspice's devices are
+noiseless in transient.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | PRBS7 bit errors (lane) | 0 | 32 | 4 | 0 |
 | Bits compared (lane) | 280 | 272 | 280 | 254 or more |
-| Timing margin, worst latch (lane) | 80.6 ps | 40.1 ps | 11.2 ps | 50 ps or more |
+| Timing margin, worst latch (lane) | 80.6 ps | 40.1 ps | 11.0 ps | 50 ps or more |
 | Receiver energy (lane, vdd and iref) | 7.06 pJ/bit | 6.08 pJ/bit | 8.08 pJ/bit | 20 pJ/bit at tt |
-| Sampling delay at code 0 (delay) | 0.699 ns | 0.866 ns | 0.571 ns | 0.6 ns or less |
-| Sampling delay at code 127 (delay) | 2.141 ns | 2.963 ns | 1.595 ns | 1.4 ns or more |
-| Largest delay step (delay) | 15.7 ps | 20.8 ps | 12.1 ps | 20 ps or less |
-| Non-monotonic steps (delay) | 1 | 0 | 7 | 0 |
-| Latch aperture (lane characterisation) | 62.9 ps | 92.7 ps | 37.7 ps | |
-| Shift-register capture setup / hold (lane) | 492 / 1096 ps | 328 / 1427 ps | 605 / 982 ps | |
+| Sampling delay at code 0 (delay) | 0.699 ns | 0.871 ns | 0.576 ns | 0.6 ns or less |
+| Sampling delay at code 127 (delay) | 2.141 ns | 2.968 ns | 1.601 ns | 1.4 ns or more |
+| Largest delay step (delay) | 14.4 ps | 18.7 ps | 9.7 ps | 20 ps or less |
+| Non-monotonic steps (delay) | 0 | 0 | 0 | 0 |
+| Latch aperture (lane characterisation) | 63.0 ps | 92.7 ps | 37.8 ps | |
+| Codes found for latches 1, 2, 3 (lane characterisation) | 0, 24, 47 | 0, 3, 19 | 21, 54, 84 | |
+| Shift-register capture setup / hold (lane) | 495 / 1096 ps | 335 / 1425 ps | 600 / 981 ps | |
 | Trace loss at 2 GHz, 8 mm / 25 mm (channel, tt only) | 2.10 / 6.15 dB | | | 2.0 to 2.2 / 6.0 to 6.3 dB |
 | 25 mm pulse against IFFT of S21 (channel) | 0.0035 % | | | 5 % or less |
 
@@ -45,10 +47,11 @@ other unmet row stand in `signoff/pending` with their reasons.
 
 ![Eye at the latch inputs, tt](doc/lane_eye_tt.png)
 
-The eye above is outp - outn at the latch inputs from the tt lane run (schematic), folded on each
+The eye above is outp - outn at the latch inputs from the tt lane run of that CI run (schematic), folded on each
 symbol's own rising crossing, with the three sampling instants (latch clock plus aperture). It is drawn
 by `scripts/plot_eye.py` from that run's `lane_wave.txt`. `doc/channel_loss.png` shows the loss of both
-traces, drawn by `scripts/plot_channel.py` from a channel bench run.
+traces, drawn by `scripts/plot_channel.py` from a channel bench run. Both scripts need Debian's
+`python3-matplotlib` and run with `/usr/bin/python3`; CI does not redraw the plots.
 
 ## Blocks
 
@@ -99,3 +102,10 @@ in `signoff/`.
 
 The measurements (`src/`) are C++ with unit tests under `tests/unit/`. Design failures met on the way
 are in `doc/design_failures.rst`, and the review of the plan in `doc/design_review.rst`.
+
+## CI time
+
+The whole `.ci/run` took 20 minutes on 8 cores on a clean clone. `signoff run` took 1171 s of it: the
+spec check (channel, delay and lane benches at every corner, run in parallel) 789 s, with the lane the
+longest at about 13 minutes a corner, and the planted fault (the delay bench again at three corners)
+382 s. Building the tools and the unit tests take under a minute.
