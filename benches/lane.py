@@ -13,7 +13,7 @@ T0_NS = 10.0
 RIPPLE_VPP = 0.040
 RIPPLE_HZ = 125e6
 TARGETS_NS = "0.75,1.0,1.25"
-BOOST = (1, 0)  # boost1 boost0
+BOOST = (1, 0)  # boost1 boost0, the cleanest crossings over the 25 mm trace at ss
 TRACE = "trace_25mm"
 
 
@@ -23,11 +23,11 @@ def fail(message):
 
 
 def environment():
-    needed = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
+    needed = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
     missing = [name for name in needed if not os.environ.get(name)]
     if missing:
         fail("not run by signoff: " + ", ".join(missing) + " unset")
-    return Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
+    return Path(os.environ["SIGNOFF_DIR"])
 
 
 def run(command, log, cwd):
@@ -119,7 +119,7 @@ def bit_sources(prefix, value, width):
     return lines
 
 
-def lane_deck(folder, vdd, codes):
+def lane_deck(folder, codes):
     run([BIN / "tx_pwl", "--pattern", "prbs7", "--symbols", str(SYMBOLS), "--t0-ns", str(T0_NS),
          "--out-source", "tx_source.spice", "--out-bits", "sent_bits.txt"], folder / "tx_pwl.log", folder)
 
@@ -185,7 +185,7 @@ def lane_deck(folder, vdd, codes):
 
 
 def main():
-    folder, vdd = environment()
+    folder = environment()
     (folder / ".spiceinit").write_text("set num_threads=1\n")
 
     delays = characterise(folder)
@@ -194,7 +194,7 @@ def main():
     for latch, code in enumerate(codes, start=1):
         print(f"code_{latch} = {code}")
 
-    deck = lane_deck(folder, vdd, codes)
+    deck = lane_deck(folder, codes)
     ngspice(deck, folder)
 
     text, _ = figures([BIN / "lane_measure", "--wave", "lane_wave.txt", "--bits", "sent_bits.txt",
