@@ -1,6 +1,4 @@
 #!/usr/bin/env bash
-# Runs every unit-test binary given and prints one closing count. A case listed in
-# tests/known_misses is a known miss: printed, kept in the run, and not counted as a failure.
 set -u
 misses_file="$(dirname "$0")/known_misses"
 passed=0
@@ -26,6 +24,7 @@ for binary in "$@"; do
             FAIL\ *)
                 name=${line#FAIL }
                 name=${name%%:*}
+                # A case listed in tests/known_misses stays in the run and is printed, but does not fail it.
                 if [ -f "$misses_file" ] && grep -qx "$name" "$misses_file"; then
                     echo "listed miss: $name"
                     missed=$((missed + 1))
