@@ -21,14 +21,16 @@ xrl1p vdd s1n vss sky130_fd_pr__res_high_po w=0.69 l=1.4
 xrl1n vdd s1p vss sky130_fd_pr__res_high_po w=0.69 l=1.4
 
 * HYSTERESIS
-* The output steers 35 uA into the first-stage load on the side that holds the present state. This moves the
-* threshold by about 8 mV either way, so a kicked input must cross the full window before launch can turn back.
-* 35 uA sets a 17 mV window at tt (11 mV at ff, 22 mV at ss)
-xmhys hys ibias vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
-* small switch, little load on s1n
+* Only the high state steers current into the first stage (into s1n), so the rising trip point stays at zero
+* and the falling one sits a full window below it. The rising crossing is the timing reference, and a trip at
+* zero keeps the input's slope out of the latency. In the low state the current is dumped into vdd, so the
+* tail never collapses. A kicked input must still cross the whole window before launch can turn back.
+* 90 uA, an 18 mV window at tt, 16 mV at ss and 9 mV at ff
+xmhys hys ibias vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
+* small switch, little load on s1n; out3 is the first node at full swing
 xmswp s1n out3 hys vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* small switch, little load on s1p
-xmswn s1p out4 hys vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* dump switch, matched to mswp
+xmswn vdd out4 hys vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * SECOND GAIN STAGE
 * 20x reference, 400 uA tail
@@ -48,28 +50,30 @@ xrl2n vdd s2n vss sky130_fd_pr__res_high_po w=0.69 l=2.6
 xmsfp vdd s2p lsp vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6
 * matched to msfp
 xmsfn vdd s2n lsn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6
-* 150 uA, since 250 uA gained only 6 ps
-xmsbp lsp ibias vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.9 as=2.9 pd=21.2 ps=21.2
+* 200 uA, 3 ps faster than 150 uA at ss and a lower level that gives the converter tail more room
+xmsbp lsp ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=3.63 as=3.63 pd=26.5 ps=26.5
 * matched to msbp
-xmsbn lsn ibias vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.9 as=2.9 pd=21.2 ps=21.2
+xmsbn lsn ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=3.63 as=3.63 pd=26.5 ps=26.5
 
 * OUTPUT CONVERTER
-* The tail runs in triode (0.1 to 0.2 V across it) with the follower levels of this process, so it limits the
-* stage current rather than setting it. Its share of the supply ripple was measured with the rest of the block.
-* 30x reference if saturated, passes 350 to 450 uA in triode
-xmptail3 tail3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=20 ad=18.3 as=18.3 pd=132 ps=132
-* pmos pair, the only input type that fits the shifted levels
-xmin3a d3a lsp tail3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.9 ps=12.9
+* The tail runs in triode (0.1 V across it at ss), so its width and not the mirror ratio sets the stage current.
+* A follower level lowered by 0.2 V through a bypassed resistor saturated a 30x tail (600 uA), but that was
+* 47 ps slower at ss for 0.4 mA less in total, so the latency follows the converter's current, not its region.
+* 90x reference if saturated; twice the first cut's width gave 22 ps at ss and three times 5 ps more
+xmptail3 tail3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=360 l=0.5 nf=60 ad=54.9 as=54.9 pd=396 ps=396
+* pmos pair, the only input type that fits the shifted levels, wide for a low source level
+xmin3a d3a lsp tail3 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.9 as=2.9 pd=22.9 ps=22.9
 * matched to min3a, drives out3 high directly for the rising launch edge
-xmin3b out3 lsn tail3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.9 ps=12.9
+xmin3b out3 lsn tail3 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.9 as=2.9 pd=22.9 ps=22.9
 * small diode for a fast mirror pole
 xmld3 d3a d3a vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 1:1 mirror, pulls out3 low for the falling launch edge
-xmmr3 out3 d3a vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The 1.29:1 mirror places the rising trip point at zero, about 5 mV for each 0.1 of ratio. It pulls out3 low
+* for the falling launch edge.
+xmmr3 out3 d3a vss vss sky130_fd_pr__nfet_01v8 w=5.15 l=0.15 ad=1.49 as=1.49 pd=10.88 ps=10.88
 
 * OUTPUT BUFFER
-* low threshold for a fast fall of out4, which starts the rising launch edge
-xminv1n out4 out3 vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6
+* low threshold, a little wide for a fast fall of out4, which starts the rising launch edge
+xminv1n out4 out3 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
 * fanout of about 3 from out3, balances the falling launch edge
 xminv1p out4 out3 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
 * low threshold, 70 fF falls in 35 ps (20 to 80 %) at ss
