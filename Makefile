@@ -9,7 +9,7 @@ UNIT_TESTS := $(patsubst tests/unit/%.cpp,build/test/%,$(wildcard tests/unit/*_t
 
 SIGNOFF_CONFIG := signoff/lira_rx.toml
 
-.PHONY: all tools test lane delay channel signoff clean
+.PHONY: all tools test rtl-test lane delay channel signoff clean
 all: tools
 
 tools: $(TOOLS)
@@ -31,9 +31,16 @@ build/test/%: tests/unit/%.cpp $(wildcard tests/unit/*.hpp) build/lib/liblira.a
 	@mkdir -p $(dir $@)
 	$(CXX) $(CPPFLAGS) -Itests/unit $(CXXFLAGS) $< build/lib/liblira.a -o $@
 
+include model/model.mk
+
 # UNIT TESTS
-test: $(UNIT_TESTS) $(TOOLS)
+test: $(UNIT_TESTS) $(TOOLS) $(MODEL_TOOLS) rtl-test
 	tests/run_unit.sh $(UNIT_TESTS)
+
+# LOGIC TESTS
+rtl-test:
+	tests/logic/run_sv_tests.sh
+	tests/logic/run_reset_test.sh
 
 # BENCHES, ONE CORNER
 CORNER ?= tt

@@ -1,0 +1,756 @@
+// Training sequencer that finds the pattern phase, trims each latch and centres its delay code.
+module lira_cal_seq #(
+  parameter logic [6:0] RESET_CODE1 = 7'd32,
+  parameter logic [6:0] RESET_CODE2 = 7'd64,
+  parameter logic [6:0] RESET_CODE3 = 7'd96
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        start,
+  input  logic [7:0]  word,
+  output logic [1:0]  sel,
+  output logic [2:0]  swap,
+  output logic [6:0]  code1,
+  output logic [6:0]  code2,
+  output logic [6:0]  code3,
+  output logic [4:0]  trim1,
+  output logic [4:0]  trim2,
+  output logic [4:0]  trim3,
+  output logic        busy,
+  output logic        done,
+  output logic        fail,
+  output logic [3:0]  fail_phase,
+  output logic        e0_extrapolated,
+  output logic [2:0]  phase,
+  output logic [11:0] edge0,         // signed, below 0 only when extrapolated
+  output logic [10:0] edge1,
+  output logic [10:0] edge2,
+  output logic [10:0] edge3,
+  output logic [15:0] cal_clocks
+);
+
+  // CONSTANTS
+  // Ten words put exactly eight samples on every pattern index, so counts need no totals.
+  localparam logic [3:0]  WORDS        = 4'd10;
+  localparam logic [4:0]  HALF         = 5'd8;      // symbol counts are out of 16
+  localparam logic [4:0]  CHECK_WORDS  = 5'd16;
+  localparam logic [9:0]  TIMEOUT      = 10'd1023;
+  localparam logic [11:0] MIN_SPACING  = 12'd128;   // 8 codes in 7.4 fixed point
+  localparam logic [6:0]  CODE_MAX     = 7'd127;
+  localparam logic [6:0]  SWEEP_STEP   = 7'd8;
+  localparam logic [3:0]  COARSE       = 4'd8;
+
+  localparam logic [3:0]  PHASE_ALIGN  = 4'd1;
+  localparam logic [3:0]  PHASE_TRIM   = 4'd2;      // plus latch - 1
+  localparam logic [3:0]  PHASE_SEARCH = 4'd5;      // plus latch - 1
+  localparam logic [3:0]  PHASE_CHECK  = 4'd8;
+
+  typedef enum logic [4:0] {
+    IDLE,
+    ALIGN_PROBE,
+    ALIGN_CLASSIFY,
+    ALIGN_EVAL,
+    TRIM_BEGIN,
+    TRIM_TEST,
+    TRIM_SWAPPED,
+    TRIM_COMPARE,
+    TRIM_EVAL,
+    SEARCH_BEGIN,
+    SEARCH_LOWER,
+    SEARCH_LOWER_DONE,
+    SEARCH_EXTRAPOLATE,
+    SEARCH_SUM,
+    SEARCH_CENTRE,
+    CHECK_BEGIN,
+    CHECK_RUN,
+    MEASURE,
+    EDGE_LOW,
+    EDGE_LOW_EVAL,
+    EDGE_HIGH,
+    EDGE_HIGH_EVAL,
+    EDGE_BISECT,
+    EDGE_BISECT_EVAL,
+    EDGE_DIVIDE,
+    FAILED
+  } state_t;
+
+  // ARITHMETIC
+  function automatic logic [2:0] mod5(input logic [3:0] value);
+    if (value >= 4'd10)
+      return 3'(value - 4'd10);
+    else if (value >= 4'd5)
+      return 3'(value - 4'd5);
+    else
+      return 3'(value);
+  endfunction
+
+  // Rounded centre code of two 7.4 edges, bit 7 set when it lies below code 0.
+  // The lower edge is signed because an extrapolated E0 can lie below code 0,
+  // and the sum keeps a bit above the code range because two edges near the
+  // top add up to more than 128 codes.
+  function automatic logic [7:0] centre_code(input logic [11:0] lower, input logic [10:0] upper);
+    return 8'(({lower[11], lower} + {2'b00, upper} + 13'd16) >> 5);
+  endfunction
+
+  // Offset-binary trial (t + 16) to sign and magnitude, with -16 taken as -15
+  function automatic logic [4:0] sign_magnitude(input logic [4:0] offset_binary);
+    logic [4:0] value;
+    value = offset_binary - 5'd16;
+    if (offset_binary == 5'd0)
+      return 5'b11111;
+    else if (value[4])
+      return {1'b1, 4'(-value)};
+    else
+      return {1'b0, value[3:0]};
+  endfunction
+
+  // Lower end of the 8-code bracket left by the alignment sweep
+  function automatic logic [6:0] coarse_bracket(input logic [6:0] first);
+    return (first >= 7'd8) ? first - 7'd8 : 7'd0;
+  endfunction
+
+  // STATE
+  state_t state, measure_return, edge_return;
+  logic [1:0]       latch;
+  logic [3:1][6:0]  code_q;
+  logic [3:1][4:0]  trim_q;
+  logic [2:0]       swap_q;
+  logic [1:0]       sel_q;
+  logic [3:0]       phase_id;
+  logic [9:0]       phase_clock;
+  logic [15:0]      cal_count;
+  logic [2:0]       base;                 // pattern class of word[7:6] with phase 0
+  logic [2:0]       phase_q;
+  logic [4:0][3:0]  ones;                 // per pattern index, 0..8
+  logic [4:0]       measure_count;
+
+  // alignment
+  logic [6:0]       sweep_code;
+  logic             class_found;
+  logic [2:0]       symbol0_class;
+  logic [3:0]       previous_low;        // symbols read low at the last step
+  logic [3:0][6:0]  first_low;
+  logic [3:0]       first_low_valid;
+
+  // edge search
+  logic [1:0]       edge_symbol;
+  logic [6:0]       edge_lo, edge_hi;
+  logic [3:0]       edge_width;
+  logic [4:0]       count_lo, count_hi;
+  logic             hi_known;
+  logic             edge_below;
+  logic [10:0]      edge_value;
+  logic [5:0]       div_remainder;
+  logic [4:0]       div_divisor;
+  logic [5:0]       div_quotient;         // 1/32 code
+  logic [2:0]       div_step;
+
+  // trim
+  logic [4:0]       sar_result;
+  logic [2:0]       sar_bit;
+  logic [4:0]       best_trim;
+  logic [10:0]      best_distance;
+  logic             unswapped_later;
+  logic [10:0]      trim_distance_q;
+  logic [10:0]      edge_unswapped;
+  logic [6:0]       unswapped_lo;
+  logic [3:0]       unswapped_width;
+  logic [3:1][6:0]  own_edge_lo;
+
+  // centring and results
+  logic [10:0]      edge_upper;
+  logic [11:0]      edge_lower;             // signed
+  logic [3:1][10:0] edge_q;
+  logic [7:0]       centre_q;
+  logic             spacing_ok_q;
+  logic [11:0]      edge0_q;
+
+  // SYMBOL COUNTS
+  logic [3:0][2:0]  symbol_index;
+  logic [4:0][3:0]  ones_add;
+  logic [3:0][4:0]  symbol_count;
+
+  always_comb begin
+    for (int p = 0; p < 4; p++)
+      symbol_index[p] = mod5({1'b0, base} + 4'(p) + {1'b0, phase_q});
+    for (int c = 0; c < 5; c++) begin
+      ones_add[c] = 4'd0;
+      for (int p = 0; p < 4; p++)
+        if (symbol_index[p] == 3'(c) && word[7 - 2 * p])
+          ones_add[c] = 4'd1;
+    end
+  end
+
+  // Symbols 0 to 2 own one pattern index each and symbol 3 owns two.
+  always_comb begin
+    for (int k = 0; k < 3; k++)
+      symbol_count[k] = {ones[k], 1'b0};
+    symbol_count[3] = {1'b0, ones[3]} + {1'b0, ones[4]};
+  end
+
+  // ALIGNMENT CLASSIFICATION
+  // The first classes to read low form a run that starts at symbol 0. After
+  // that the symbols must fall in order, with the two classes of symbol 3
+  // judged together because either can cross first. The classes are sorted
+  // into symbols in ALIGN_CLASSIFY and judged a clock later in ALIGN_EVAL.
+  logic [4:0] low_set;
+  logic [4:0] pair_low;                   // classes c and c + 1 together
+  logic [4:0] run_starts;
+  logic [2:0] run_start;
+  logic [2:0] align_class;
+  logic [3:0] symbol_low;
+
+  always_comb begin
+    for (int c = 0; c < 5; c++) begin
+      low_set[c]  = ones[c] <= 4'd4;
+      pair_low[c] = {1'b0, ones[c]} + {1'b0, ones[(c + 1) % 5]} <= HALF;
+    end
+    run_start = 3'd0;
+    for (int c = 0; c < 5; c++) begin
+      run_starts[c] = low_set[c] && !low_set[(c + 4) % 5];
+      if (run_starts[c])
+        run_start = 3'(c);
+    end
+    align_class = class_found ? symbol0_class : run_start;
+    for (int k = 0; k < 3; k++)
+      symbol_low[k] = low_set[mod5({1'b0, align_class} + 4'(k))];
+    symbol_low[3] = pair_low[mod5({1'b0, align_class} + 4'd3)];
+  end
+
+  logic [3:0] symbol_low_q;
+  logic [2:0] align_class_q;
+  logic       none_low_q;
+  logic       single_run_q;
+  logic       align_valid;
+
+  always_comb
+    align_valid = (class_found || none_low_q || single_run_q)
+                  && !(symbol_low_q[1] && !symbol_low_q[0])
+                  && !(symbol_low_q[2] && !symbol_low_q[1])
+                  && !(symbol_low_q[3] && !symbol_low_q[2])
+                  && (previous_low & ~symbol_low_q) == 4'b0000;
+
+  // EDGE HELPERS
+  logic [4:0]  edge_count;
+  logic [6:0]  edge_mid;
+  logic [6:0]  coarse_lo;
+  logic [7:0]  hi_plus_width;
+  logic [10:0] trim_distance;
+  logic [4:0]  sar_trial;
+  logic [2:0]  latch_swap;
+  logic [6:0]  rounded_fraction;
+  logic [11:0] extrapolated;
+  logic [7:0]  centre;
+  logic [12:0] spacing;
+
+  always_comb begin
+    edge_count       = symbol_count[edge_symbol];
+    edge_mid         = 7'(({1'b0, edge_lo} + {1'b0, edge_hi}) >> 1);
+    hi_plus_width    = {1'b0, edge_hi} + {4'b0000, edge_width};
+    trim_distance    = (edge_unswapped > edge_value) ? edge_unswapped - edge_value
+                                                     : edge_value - edge_unswapped;
+    sar_trial        = sar_result | (5'd1 << sar_bit);
+    latch_swap       = 3'b001 << (latch - 2'd1);
+    rounded_fraction = ({1'b0, div_quotient} + 7'd1) >> 1;
+    extrapolated     = {edge_upper, 1'b0} - {1'b0, edge_value};
+    centre           = centre_code(edge_lower, edge_upper);
+    spacing          = {2'b00, edge_upper} - {edge_lower[11], edge_lower};
+  end
+
+  // Training pattern 0, 1, 2, 3, 3 at the phase found
+  logic check_mismatch;
+
+  always_comb begin
+    logic [2:0] index;
+    logic [1:0] expected;
+    check_mismatch = 1'b0;
+    for (int p = 0; p < 4; p++) begin
+      index    = symbol_index[p];
+      expected = (index >= 3'd3) ? 2'd3 : index[1:0];
+      if ({word[7 - 2 * p], word[6 - 2 * p]} != expected)
+        check_mismatch = 1'b1;
+    end
+  end
+
+  always_comb coarse_lo = coarse_bracket(first_low[latch]);
+
+  // SEQUENCER
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state           <= IDLE;
+      measure_return  <= IDLE;
+      edge_return     <= IDLE;
+      latch           <= 2'd1;
+      code_q          <= {RESET_CODE3, RESET_CODE2, RESET_CODE1};
+      trim_q          <= '0;
+      swap_q          <= 3'b000;
+      sel_q           <= 2'd0;
+      phase_id        <= 4'd0;
+      phase_clock     <= 10'd0;
+      cal_count       <= 16'd0;
+      base            <= 3'd0;
+      phase_q         <= 3'd0;
+      ones            <= '0;
+      measure_count   <= 5'd0;
+      sweep_code      <= 7'd0;
+      class_found     <= 1'b0;
+      symbol0_class   <= 3'd0;
+      previous_low    <= 4'b0000;
+      symbol_low_q    <= 4'b0000;
+      align_class_q   <= 3'd0;
+      none_low_q      <= 1'b1;
+      single_run_q    <= 1'b0;
+      first_low       <= '0;
+      first_low_valid <= 4'b0000;
+      edge_symbol     <= 2'd0;
+      edge_lo         <= 7'd0;
+      edge_hi         <= 7'd0;
+      edge_width      <= 4'd0;
+      count_lo        <= 5'd0;
+      count_hi        <= 5'd0;
+      hi_known        <= 1'b0;
+      edge_below      <= 1'b0;
+      edge_value      <= 11'd0;
+      div_remainder   <= 6'd0;
+      div_divisor     <= 5'd0;
+      div_quotient    <= 6'd0;
+      div_step        <= 3'd0;
+      sar_result      <= 5'd0;
+      sar_bit         <= 3'd0;
+      best_trim       <= 5'd0;
+      best_distance   <= 11'd0;
+      unswapped_later <= 1'b0;
+      trim_distance_q <= 11'd0;
+      edge_unswapped  <= 11'd0;
+      unswapped_lo    <= 7'd0;
+      unswapped_width <= 4'd0;
+      own_edge_lo     <= '0;
+      edge_upper      <= 11'd0;
+      edge_lower      <= 12'd0;
+      edge_q          <= '0;
+      edge0_q         <= 12'd0;
+      centre_q        <= 8'd0;
+      spacing_ok_q    <= 1'b0;
+      busy            <= 1'b0;
+      done            <= 1'b0;
+      fail            <= 1'b0;
+      fail_phase      <= 4'd0;
+      e0_extrapolated <= 1'b0;
+    end else begin
+      base <= mod5({1'b0, base} + 4'd4);
+
+      if (busy) begin
+        phase_clock <= phase_clock + 10'd1;
+        if (cal_count != 16'hffff)
+          cal_count <= cal_count + 16'd1;
+      end
+
+      if (busy && phase_clock == TIMEOUT) begin
+        state <= FAILED;
+      end else begin
+        case (state)
+
+          // START
+          IDLE: begin
+            if (start) begin
+              busy            <= 1'b1;
+              done            <= 1'b0;
+              fail            <= 1'b0;
+              fail_phase      <= 4'd0;
+              e0_extrapolated <= 1'b0;
+              cal_count       <= 16'd0;
+              code_q          <= {RESET_CODE3, RESET_CODE2, RESET_CODE1};
+              trim_q          <= '0;
+              swap_q          <= 3'b000;
+              edge_q          <= '0;
+              edge0_q         <= 12'd0;
+              phase_q         <= 3'd0;
+              class_found     <= 1'b0;
+              previous_low    <= 4'b0000;
+              first_low_valid <= 4'b0000;
+              sweep_code      <= 7'd0;
+              latch           <= 2'd1;
+              phase_id        <= PHASE_ALIGN;
+              phase_clock     <= 10'd0;
+              state           <= ALIGN_PROBE;
+            end
+          end
+
+          // PHASE ALIGNMENT
+          ALIGN_PROBE: begin
+            sel_q          <= 2'd1;
+            code_q[1]      <= sweep_code;
+            measure_count  <= 5'd0;
+            measure_return <= ALIGN_CLASSIFY;
+            state          <= MEASURE;
+          end
+
+          // One start of a run means a cyclic run of 1 to 4 low classes.
+          ALIGN_CLASSIFY: begin
+            symbol_low_q  <= symbol_low;
+            align_class_q <= align_class;
+            none_low_q    <= low_set == 5'd0;
+            single_run_q  <= run_starts != 5'd0 && (run_starts & (run_starts - 5'd1)) == 5'd0;
+            state         <= ALIGN_EVAL;
+          end
+
+          ALIGN_EVAL: begin
+            if (!align_valid) begin
+              state <= FAILED;
+            end else begin
+              previous_low <= symbol_low_q;
+              if (!none_low_q) begin
+                class_found   <= 1'b1;
+                symbol0_class <= align_class_q;
+              end
+              for (int k = 0; k < 4; k++)
+                if (symbol_low_q[k] && !first_low_valid[k]) begin
+                  first_low[k]       <= sweep_code;
+                  first_low_valid[k] <= 1'b1;
+                end
+              if (symbol_low_q[3]) begin
+                phase_q <= mod5(4'd5 - {1'b0, align_class_q});
+                latch   <= 2'd1;
+                state   <= TRIM_BEGIN;
+              end else if (sweep_code == CODE_MAX) begin
+                state <= FAILED;
+              end else begin
+                sweep_code <= (sweep_code >= CODE_MAX - SWEEP_STEP) ? CODE_MAX : sweep_code + SWEEP_STEP;
+                state      <= ALIGN_PROBE;
+              end
+            end
+          end
+
+          // OFFSET TRIM
+          // Each trim value is judged by the interpolated edge with the input
+          // swapped and not swapped. The edges agree only at zero offset.
+          TRIM_BEGIN: begin
+            phase_id        <= PHASE_TRIM + {2'b00, latch} - 4'd1;
+            phase_clock     <= 10'd0;
+            sel_q           <= latch;
+            swap_q          <= 3'b000;
+            sar_result      <= 5'd0;
+            sar_bit         <= 3'd4;
+            best_trim       <= 5'd0;
+            best_distance   <= 11'h7ff;
+            unswapped_lo    <= coarse_lo;
+            unswapped_width <= COARSE;
+            state           <= TRIM_TEST;
+          end
+
+          TRIM_TEST: begin
+            trim_q[latch] <= sign_magnitude(sar_trial);
+            swap_q        <= 3'b000;
+            edge_symbol   <= latch;
+            edge_lo       <= unswapped_lo;
+            edge_hi       <= unswapped_lo + {3'b000, unswapped_width};
+            edge_width    <= unswapped_width;
+            hi_known      <= 1'b0;
+            edge_below    <= 1'b0;
+            edge_return   <= TRIM_SWAPPED;
+            state         <= EDGE_LOW;
+          end
+
+          TRIM_SWAPPED: begin
+            if (edge_below) begin
+              state <= FAILED;
+            end else begin
+              edge_unswapped  <= edge_value;
+              unswapped_lo    <= edge_lo;
+              unswapped_width <= 4'd1;
+              swap_q          <= latch_swap;
+              edge_hi         <= edge_lo + 7'd1;
+              edge_width      <= 4'd1;
+              hi_known        <= 1'b0;
+              edge_return     <= TRIM_COMPARE;
+              state           <= EDGE_LOW;
+            end
+          end
+
+          TRIM_COMPARE: begin
+            if (edge_below) begin
+              state <= FAILED;
+            end else begin
+              unswapped_later <= edge_unswapped > edge_value;
+              trim_distance_q <= trim_distance;
+              state           <= TRIM_EVAL;
+            end
+          end
+
+          TRIM_EVAL: begin
+            swap_q <= 3'b000;
+            // keep the trial bit unless the unswapped edge is still later
+            if (!unswapped_later)
+              sar_result <= sar_trial;
+            if (trim_distance_q < best_distance) begin
+              best_distance <= trim_distance_q;
+              best_trim     <= sign_magnitude(sar_trial);
+            end
+            if (sar_bit == 3'd0) begin
+              trim_q[latch]      <= (trim_distance_q < best_distance) ? sign_magnitude(sar_trial) : best_trim;
+              own_edge_lo[latch] <= unswapped_lo;
+              if (latch == 2'd3) begin
+                latch <= 2'd1;
+                state <= SEARCH_BEGIN;
+              end else begin
+                latch <= latch + 2'd1;
+                state <= TRIM_BEGIN;
+              end
+            end else begin
+              sar_bit <= sar_bit - 3'd1;
+              state   <= TRIM_TEST;
+            end
+          end
+
+          // DELAY SEARCH
+          SEARCH_BEGIN: begin
+            phase_id    <= PHASE_SEARCH + {2'b00, latch} - 4'd1;
+            phase_clock <= 10'd0;
+            sel_q       <= latch;
+            swap_q      <= 3'b000;
+            edge_symbol <= latch;
+            edge_lo     <= own_edge_lo[latch];
+            edge_hi     <= own_edge_lo[latch] + 7'd1;
+            edge_width  <= 4'd1;
+            hi_known    <= 1'b0;
+            edge_below  <= 1'b0;
+            edge_return <= SEARCH_LOWER;
+            state       <= EDGE_LOW;
+          end
+
+          SEARCH_LOWER: begin
+            if (edge_below) begin
+              state <= FAILED;
+            end else begin
+              edge_upper  <= edge_value;
+              edge_symbol <= latch - 2'd1;
+              edge_lo     <= coarse_bracket(first_low[latch - 2'd1]);
+              edge_hi     <= coarse_bracket(first_low[latch - 2'd1]) + 7'd8;
+              edge_width  <= COARSE;
+              hi_known    <= 1'b0;
+              edge_return <= SEARCH_LOWER_DONE;
+              state       <= EDGE_LOW;
+            end
+          end
+
+          // E0 below code 0 is taken as E1 - (E2 - E1), with E2 seen by latch 1,
+          // and is then negative in most cases. E2 at least 8 codes above E1
+          // keeps it within 12 signed bits.
+          SEARCH_LOWER_DONE: begin
+            if (!edge_below) begin
+              edge_lower <= {1'b0, edge_value};
+              state      <= SEARCH_SUM;
+            end else if (latch == 2'd1) begin
+              edge_symbol <= 2'd2;
+              edge_lo     <= coarse_bracket(first_low[2]);
+              edge_hi     <= coarse_bracket(first_low[2]) + 7'd8;
+              edge_width  <= COARSE;
+              hi_known    <= 1'b0;
+              edge_below  <= 1'b0;
+              edge_return <= SEARCH_EXTRAPOLATE;
+              state       <= EDGE_LOW;
+            end else begin
+              state <= FAILED;
+            end
+          end
+
+          SEARCH_EXTRAPOLATE: begin
+            if (edge_below || {1'b0, edge_value} < {1'b0, edge_upper} + MIN_SPACING) begin
+              state <= FAILED;
+            end else begin
+              edge_lower      <= extrapolated;
+              e0_extrapolated <= 1'b1;
+              state           <= SEARCH_SUM;
+            end
+          end
+
+          SEARCH_SUM: begin
+            centre_q     <= centre;
+            spacing_ok_q <= !spacing[12] && spacing >= {1'b0, MIN_SPACING};
+            state        <= SEARCH_CENTRE;
+          end
+
+          SEARCH_CENTRE: begin
+            if (!spacing_ok_q || centre_q[7]) begin
+              state <= FAILED;
+            end else begin
+              code_q[latch] <= centre_q[6:0];
+              edge_q[latch] <= edge_upper;
+              if (latch == 2'd1)
+                edge0_q <= edge_lower;
+              if (latch == 2'd3) begin
+                state <= CHECK_BEGIN;
+              end else begin
+                latch <= latch + 2'd1;
+                state <= SEARCH_BEGIN;
+              end
+            end
+          end
+
+          // FINAL CHECK
+          CHECK_BEGIN: begin
+            phase_id      <= PHASE_CHECK;
+            phase_clock   <= 10'd0;
+            sel_q         <= 2'd0;
+            swap_q        <= 3'b000;
+            measure_count <= 5'd0;
+            state         <= CHECK_RUN;
+          end
+
+          CHECK_RUN: begin
+            measure_count <= measure_count + 5'd1;
+            if (measure_count != 5'd0 && check_mismatch) begin
+              state <= FAILED;
+            end else if (measure_count == CHECK_WORDS) begin
+              done  <= 1'b1;
+              busy  <= 1'b0;
+              state <= IDLE;
+            end
+          end
+
+          // MEASUREMENT
+          // The first word after any change is dropped, because the symbol in
+          // flight was launched with the old setting.
+          MEASURE: begin
+            measure_count <= measure_count + 5'd1;
+            if (measure_count == 5'd0) begin
+              ones <= '0;
+            end else begin
+              for (int c = 0; c < 5; c++)
+                ones[c] <= ones[c] + ones_add[c];
+            end
+            if (measure_count == {1'b0, WORDS})
+              state <= measure_return;
+          end
+
+          // EDGE SEARCH
+          // The bracket [edge_lo, edge_hi] is moved by its own width until
+          // symbol edge_symbol reads high at edge_lo and low at edge_hi, then
+          // halved down to one code.
+          EDGE_LOW: begin
+            code_q[latch]  <= edge_lo;
+            measure_count  <= 5'd0;
+            measure_return <= EDGE_LOW_EVAL;
+            state          <= MEASURE;
+          end
+
+          EDGE_LOW_EVAL: begin
+            if (edge_count > HALF) begin
+              count_lo <= edge_count;
+              if (hi_known)
+                state <= EDGE_BISECT;
+              else
+                state <= EDGE_HIGH;
+            end else if (edge_lo == 7'd0) begin
+              edge_below <= 1'b1;
+              state      <= edge_return;
+            end else begin
+              edge_hi  <= edge_lo;
+              count_hi <= edge_count;
+              hi_known <= 1'b1;
+              edge_lo  <= (edge_lo > {3'b000, edge_width}) ? edge_lo - {3'b000, edge_width} : 7'd0;
+              state    <= EDGE_LOW;
+            end
+          end
+
+          EDGE_HIGH: begin
+            code_q[latch]  <= edge_hi;
+            measure_count  <= 5'd0;
+            measure_return <= EDGE_HIGH_EVAL;
+            state          <= MEASURE;
+          end
+
+          // The code saturates at 127 and fails there rather than wrapping.
+          EDGE_HIGH_EVAL: begin
+            if (edge_count <= HALF) begin
+              count_hi <= edge_count;
+              state    <= EDGE_BISECT;
+            end else if (edge_hi == CODE_MAX) begin
+              state <= FAILED;
+            end else begin
+              edge_lo  <= edge_hi;
+              count_lo <= edge_count;
+              edge_hi  <= hi_plus_width[7] ? CODE_MAX : hi_plus_width[6:0];
+              state    <= EDGE_HIGH;
+            end
+          end
+
+          EDGE_BISECT: begin
+            if (edge_hi - edge_lo == 7'd1) begin
+              div_remainder <= {1'b0, count_lo - HALF};
+              div_divisor   <= count_lo - count_hi;
+              div_quotient  <= 6'd0;
+              div_step      <= 3'd0;
+              state         <= EDGE_DIVIDE;
+            end else begin
+              code_q[latch]  <= edge_mid;
+              measure_count  <= 5'd0;
+              measure_return <= EDGE_BISECT_EVAL;
+              state          <= MEASURE;
+            end
+          end
+
+          EDGE_BISECT_EVAL: begin
+            if (edge_count > HALF) begin
+              edge_lo  <= edge_mid;
+              count_lo <= edge_count;
+            end else begin
+              edge_hi  <= edge_mid;
+              count_hi <= edge_count;
+            end
+            state <= EDGE_BISECT;
+          end
+
+          // Crossing of one half at lo + (n_lo - 8) / (n_lo - n_hi), one
+          // quotient bit a clock, then rounded to 1/16 code
+          EDGE_DIVIDE: begin
+            if (div_step == 3'd6) begin
+              edge_value <= {edge_lo, 4'b0000} + {4'b0000, rounded_fraction};
+              state      <= edge_return;
+            end else begin
+              div_step <= div_step + 3'd1;
+              if (div_remainder >= {1'b0, div_divisor}) begin
+                div_quotient  <= {div_quotient[4:0], 1'b1};
+                div_remainder <= 6'(div_remainder - {1'b0, div_divisor}) << 1;
+              end else begin
+                div_quotient  <= {div_quotient[4:0], 1'b0};
+                div_remainder <= div_remainder << 1;
+              end
+            end
+          end
+
+          // FAILURE
+          FAILED: begin
+            fail       <= 1'b1;
+            fail_phase <= phase_id;
+            busy       <= 1'b0;
+            code_q     <= {RESET_CODE3, RESET_CODE2, RESET_CODE1};
+            trim_q     <= '0;
+            swap_q     <= 3'b000;
+            sel_q      <= 2'd0;
+            state      <= IDLE;
+          end
+
+          default: state <= IDLE;
+        endcase
+      end
+    end
+  end
+
+  // OUTPUTS
+  assign sel        = sel_q;
+  assign swap       = swap_q;
+  assign code1      = code_q[1];
+  assign code2      = code_q[2];
+  assign code3      = code_q[3];
+  assign trim1      = trim_q[1];
+  assign trim2      = trim_q[2];
+  assign trim3      = trim_q[3];
+  assign phase      = phase_q;
+  assign edge0      = edge0_q;
+  assign edge1      = edge_q[1];
+  assign edge2      = edge_q[2];
+  assign edge3      = edge_q[3];
+  assign cal_clocks = cal_count;
+
+endmodule

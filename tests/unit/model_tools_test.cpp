@@ -1,0 +1,149 @@
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+
+#include "check.hpp"
+#include "lira/prbs.hpp"
+#include "tool_run.hpp"
+
+namespace {
+
+const std::string ideal = "tests/cases/model/ideal.txt";
+
+std::string write_symbols(const std::string &name, const std::vector<int> &symbols) {
+    std::string path = scratch(name);
+    std::ofstream out(path);
+    for (int symbol : symbols) out << symbol << '\n';
+    return path;
+}
+
+}  // namespace
+
+// REPLAY
+TEST_CASE(replay_of_centred_codes) {
+    auto symbols = lira::symbols_from_bits(lira::prbs7(270));
+    std::string path = write_symbols("replay_symbols.txt", symbols);
+    auto run = run_tool("link_model", "--params " + ideal + " --replay " + path +
+                                          " --trace 25mm --codes 50,75,100 --trims 0,0,0 --t0-ns 10 --ripple-phase-deg 0");
+    CHECK(run.status == 0);
+    for (int latch = 1; latch <= 3; ++latch)
+        CHECK_NEAR(figure(run, "margin_ps_latch" + std::to_string(latch)), 125.0, 0.1);
+    CHECK_NEAR(figure(run, "margin_ps"), 125.0, 0.1);
+
+    run = run_tool("link_model", "--params " + ideal + " --replay " + path +
+                                     " --trace 8mm --codes 50,65,100 --trims 0,0,0 --t0-ns 10 --ripple-phase-deg 0");
+    CHECK(run.status == 0);
+    CHECK_NEAR(figure(run, "margin_ps_latch2"), 25.0, 0.1);
+    CHECK_NEAR(figure(run, "margin_ps"), 25.0, 0.1);
+}
+
+TEST_CASE(replay_reads_the_transmitter_bit_file) {
+    std::string bits = scratch("replay_bits.txt");
+    lira::write_bits(bits, lira::prbs7(270));
+    auto run = run_tool("link_model", "--params " + ideal + " --replay " + bits +
+                                          " --replay-format bits --trace 25mm --codes 45,75,100 --trims 0,0,0");
+    CHECK(run.status == 0);
+    CHECK_NEAR(figure(run, "margin_ps_latch1"), 75.0, 0.1);
+    CHECK(figure(run, "replay_symbols") == 127);
+}
+
+TEST_CASE(replay_rejects_bad_input) {
+    auto symbols = write_symbols("bad_symbols.txt", {0, 1, 4, 2});
+    auto run = run_tool("link_model", "--params " + ideal + " --replay " + symbols +
+                                          " --trace 25mm --codes 50,75,100 --trims 0,0,0");
+    CHECK(run.status != 0);
+    CHECK(run.figures.empty());
+
+    std::string good = write_symbols("good_symbols.txt", lira::symbols_from_bits(lira::prbs7(270)));
+    for (const std::string &arguments :
+         {"--params tests/cases/model/missing_table.txt --replay " + good + " --trace 25mm --codes 1,2,3 --trims 0,0,0",
+          "--params tests/cases/model/garbled_number.txt --replay " + good + " --trace 25mm --codes 1,2,3 --trims 0,0,0",
+          "--params " + ideal + " --replay " + good + " --trace 12mm --codes 1,2,3 --trims 0,0,0",
+          "--params " + ideal + " --replay " + good + " --trace 25mm --codes 1,2 --trims 0,0,0",
+          "--params " + ideal + " --replay " + good + " --trace 25mm --codes 1,2,3 --trims 0,0,16",
+          "--params " + ideal + " --replay build/test/tmp/no_such_file --trace 25mm --codes 1,2,3 --trims 0,0,0"}) {
+        run = run_tool("link_model", arguments);
+        CHECK(run.status != 0);
+        CHECK(run.figures.empty());
+    }
+}
+
+// TRAINING AND PRBS
+TEST_CASE(training_on_the_ideal_front_end) {
+    std::string codes = scratch("codes_out.txt");
+    std::remove(codes.c_str());
+    auto run = run_tool("link_model", "--params " + ideal + " --bits 4000 --codes-out " + codes);
+    CHECK(run.status == 0);
+    for (const char *trace : {"8mm", "25mm"}) {
+        std::string t = trace;
+        CHECK(figure(run, "cal_word_clocks_" + t) > 100);
+        CHECK(figure(run, "cal_word_clocks_" + t) <= 4096);
+        CHECK(figure(run, "bit_errors_" + t) == 0);
+        CHECK(figure(run, "checker_errors_" + t) == 0);
+        // sampling at E + 12.5 codes of 10 ps from each falling edge, less jitter and the search's rounding
+        CHECK(figure(run, "margin_ps_" + t) > 100);
+        CHECK(figure(run, "margin_ps_" + t) < 126);
+        CHECK_NEAR(figure(run, "code_1_" + t), 50, 1);
+        CHECK_NEAR(figure(run, "code_2_" + t), 75, 1);
+        CHECK_NEAR(figure(run, "code_3_" + t), 100, 1);
+    }
+    CHECK(figure(run, "bits_per_trace") >= 4000);
+    CHECK(figure(run, "jitter_ps_rms") == 3);
+    CHECK(figure(run, "noise_mv_rms") == 1);
+    CHECK(run.figures.count("cal_failed_25mm") == 0);
+
+    std::string written = slurp(codes);
+    CHECK(written.find("code_3 = ") != std::string::npos);
+    CHECK(written.find("trim_1 = ") != std::string::npos);
+}
+
+TEST_CASE(failed_calibration_gives_no_figure) {
+    auto run = run_tool("link_model", "--params tests/cases/model/no_e3.txt --bits 1000");
+    CHECK(run.status == 0);
+    for (const char *trace : {"8mm", "25mm"}) {
+        std::string t = trace;
+        CHECK(figure(run, "cal_failed_" + t) == 1);
+        CHECK(run.figures.count("cal_word_clocks_" + t) == 0);
+        CHECK(run.figures.count("bit_errors_" + t) == 0);
+        CHECK(run.figures.count("margin_ps_" + t) == 0);
+    }
+    CHECK(figure(run, "bits_per_trace") == 0);
+
+    std::string codes = scratch("codes_after_fail.txt");
+    std::remove(codes.c_str());
+    run = run_tool("link_model", "--params tests/cases/model/no_e3.txt --bits 1000 --codes-out " + codes);
+    CHECK(run.status != 0);
+    CHECK(!std::ifstream(codes).good());
+}
+
+TEST_CASE(missing_parameters_give_no_figure) {
+    auto run = run_tool("link_model", "--params tests/cases/model/missing_table.txt --bits 1000");
+    CHECK(run.status != 0);
+    CHECK(run.figures.empty());
+    run = run_tool("link_model", "--params tests/cases/model/no_such_file.txt --bits 1000");
+    CHECK(run.status != 0);
+    CHECK(run.figures.empty());
+}
+
+// TRIM SEARCH
+TEST_CASE(trim_residual_of_a_known_offset) {
+    // offset = 2.5 mV + 1 mV a trim step, zero at trim -2.5; the edge codes resolve 0.625 ps,
+    // 2.5 mV at 4 mV/ps, so the search may stop a few steps away but never on the wrong side
+    auto run = run_tool("trim_residual", "--params " + ideal + " --offset-table tests/cases/model/offset_sample.txt");
+    CHECK(run.status == 0);
+    double trim = figure(run, "trim_found");
+    CHECK(trim <= 0 && trim >= -5);
+    CHECK_NEAR(figure(run, "residual_v"), 2.5e-3 + 1e-3 * trim, 1e-9);
+    CHECK(std::fabs(figure(run, "residual_v")) <= 3e-3);
+}
+
+TEST_CASE(trim_residual_rejects_bad_tables) {
+    for (const char *table : {"tests/cases/model/ideal.txt", "tests/cases/model/no_such_file.txt",
+                              "tests/cases/model/garbled_number.txt"}) {
+        auto run = run_tool("trim_residual", "--params " + ideal + " --offset-table " + table);
+        CHECK(run.status != 0);
+        CHECK(run.figures.empty());
+    }
+}
+
+TEST_MAIN("model_tools")
