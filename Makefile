@@ -38,7 +38,10 @@ test: $(UNIT_TESTS) $(TOOLS) $(MODEL_TOOLS) rtl-test
 	tests/run_unit.sh $(UNIT_TESTS)
 
 # LOGIC TESTS
+# Yosys reads the logic as the flow will, and Verilator lints it with every warning on.
 rtl-test:
+	yosys -q -p "read_slang $(wildcard rtl/*.sv) --top lira_rx_logic; hierarchy -check -top lira_rx_logic; proc; check -assert"
+	verilator --lint-only -Wall --top-module lira_rx_logic $(wildcard rtl/*.sv)
 	tests/logic/run_sv_tests.sh
 	tests/logic/run_reset_test.sh
 
