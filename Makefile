@@ -9,7 +9,7 @@ UNIT_TESTS := $(patsubst tests/unit/%.cpp,build/test/%,$(wildcard tests/unit/*_t
 
 SIGNOFF_CONFIG := signoff/lira_rx.toml
 
-.PHONY: all tools test rtl-test lane delay channel signoff clean
+.PHONY: all tools test rtl-test lane model-bench delay delay_supply latch_offset channel logic boost-step signoff clean
 all: tools
 
 tools: $(TOOLS)
@@ -47,8 +47,18 @@ rtl-test:
 
 # BENCHES, ONE CORNER
 CORNER ?= tt
-lane delay channel: tools
+lane delay delay_supply latch_offset channel: tools $(MODEL_TOOLS)
 	signoff sim $(SIGNOFF_CONFIG) $@ --corner $(CORNER)
+
+model-bench: tools $(MODEL_TOOLS)
+	signoff sim $(SIGNOFF_CONFIG) model --corner $(CORNER)
+
+logic: tools $(MODEL_TOOLS)
+	signoff sim $(SIGNOFF_CONFIG) logic
+
+# BOOST STEP, ONE CORNER, OUTSIDE CI
+boost-step: tools $(MODEL_TOOLS)
+	signoff sim benches/boost_step.toml boost_step --corner $(CORNER) --out build/boost_step/$(CORNER) -j 1
 
 signoff: tools
 	signoff run $(SIGNOFF_CONFIG)

@@ -1,20 +1,30 @@
 #!/usr/bin/env python3
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path.cwd()
 BIN = ROOT / "build" / "bin"
+BENCHES = ROOT / "benches"
 
-SYMBOLS = 152
-SETTLE_SYMBOLS = 8
 T0_NS = 10.0
+SETTLE_SYMBOLS = 8
 RIPPLE_VPP = 0.040
 RIPPLE_HZ = 125e6
-TARGETS_NS = "0.75,1.0,1.25"
+RIPPLE_PHASE_DEG = 0.0  # the vdd source is a plain sine from time zero
 BOOST = (1, 0)  # boost1 boost0, the cleanest crossings over the 25 mm trace at ss
 TRACE = "trace_25mm"
+LANE_SYMBOLS = 152
+LANE_TRAINING_BITS = 20000  # enough for the checker to lock; the model bench runs the million
+
+# The boost register moves during PRBS7 at these times (ns), to these codes.
+BOOST_STEP_SYMBOLS = 80
+BOOST_STEP_CODES = [(40.0, 3), (70.0, 0), (100.0, 1), (130.0, 2)]
+BOOST_STEP_LATCH_CODES = (20, 45, 70)
+REGISTER_EDGE_PS = 100
+REGISTER_OHMS = "1k"
 
 
 def fail(message):
@@ -22,31 +32,64 @@ def fail(message):
     sys.exit(1)
 
 
+def note(message):
+    print(f"lane: {message}", file=sys.stderr)
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+class Step:
+    """Notes the CPU time of the simulations and tools that a step ran, on stderr."""
+
+    def __init__(self, name):
+        self.name = name
+
+    def __enter__(self):
+        self.start = child_cpu()
+
+    def __exit__(self, kind, value, traceback):
+        if kind is None:
+            note(f"{self.name}: {child_cpu() - self.start:.0f} s CPU")
+
+
 def environment():
-    needed = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+    needed = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
     missing = [name for name in needed if not os.environ.get(name)]
     if missing:
         fail("not run by signoff: " + ", ".join(missing) + " unset")
     return Path(os.environ["SIGNOFF_DIR"])
 
 
+def require(path, what):
+    if not Path(path).exists():
+        fail(f"{what} is missing ({path}), so this characterisation cannot run")
+    return Path(path)
+
+
 def run(command, log, cwd):
     with open(log, "w") as out:
-        result = subprocess.run(command, cwd=cwd, stdout=out, stderr=subprocess.STDOUT)
+        result = subprocess.run([str(part) for part in command], cwd=cwd, stdout=out, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         fail(f"{' '.join(map(str, command))} exited {result.returncode}, see {log}")
 
 
 def figures(command, cwd):
-    result = subprocess.run(command, cwd=cwd, capture_output=True, text=True)
+    result = subprocess.run([str(part) for part in command], cwd=cwd, capture_output=True, text=True)
     sys.stderr.write(result.stderr)
     if result.returncode != 0:
+        sys.stdout.write(result.stdout)
         fail(f"{' '.join(map(str, command))} exited {result.returncode}")
     values = {}
     for line in result.stdout.splitlines():
         name, _, value = line.partition(" = ")
         if value:
-            values[name.strip()] = float(value)
+            try:
+                values[name.strip()] = float(value)
+            except ValueError:
+                fail(f"{command[0]} printed '{line}', which is not a figure")
     return result.stdout, values
 
 
@@ -69,45 +112,135 @@ def header_lines(title):
 
 def bench_body(path):
     lines = path.read_text().splitlines()
-    return [line for line in lines[1:] if line.strip().lower() != ".end"]
+    return [line.replace("$ROOT", str(ROOT)) for line in lines[1:] if line.strip().lower() != ".end"]
 
 
-# DELAY CHARACTERISATION
+def write_deck(folder, name, title, body, params=None):
+    lines = header_lines(title)
+    lines += [f".param {key}={value}" for key, value in (params or {}).items()]
+    lines += body + [".end"]
+    deck = folder / name
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+# CHARACTERISATION
+def step_responses(folder):
+    deck_source = require(BENCHES / "frontend_step.sp", "the front-end step deck")
+    run([BIN / "tx_pwl", "--pattern", "step", "--t0-ns", "1", "--out-source", "tx_step.spice"],
+        folder / "tx_step.log", folder)
+    deck = write_deck(folder, "frontend_step.sp", "* lane characterisation, front-end step",
+                      bench_body(deck_source), {"boost1_level": BOOST[0], "boost0_level": BOOST[1]})
+    ngspice(deck, folder)
+    text, _ = figures([BIN / "step_table", "--wave-8mm", "frontend_step_8mm.txt", "--wave-25mm",
+                       "frontend_step_25mm.txt", "--out", "step_tables.txt"], folder)
+    sys.stdout.write("".join(f"{line}\n" for line in text.splitlines() if " = " in line))
+    return "step_tables.txt"
+
+
+def block_table(folder, name, deck_name, tool, arguments, scalars=(), out_option="--out"):
+    """Runs a block's characterisation deck and its tool. Returns the table file the tool wrote, if
+    any, and the values it printed as figures that params.txt needs."""
+    deck_source = require(BENCHES / deck_name, f"the {name} characterisation deck")
+    tool_path = require(BIN / tool, f"the {name} tool")
+    deck = write_deck(folder, deck_name, f"* lane characterisation, {name}", bench_body(deck_source))
+    ngspice(deck, folder)
+    out = f"{name}_table.txt"
+    text, values = figures([tool_path, *arguments] + ([out_option, out] if out_option else []), folder)
+    for line in text.splitlines():
+        if " = " in line:
+            print(line if line.startswith(name) else f"{name}_{line}")
+    missing = [key for key in scalars if key not in values]
+    if missing:
+        fail(f"{tool} printed no {', '.join(missing)}")
+    table = require(folder / out, f"the {name} table").name if out_option else None
+    return table, {key: values[key] for key in scalars}
+
+
+def netlist_source():
+    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text(errors="replace").lower()
+    return "from the schematic with extracted layout" if "extract" in text else "from the schematic"
+
+
 def characterise(folder):
-    deck = folder / "delay_char.sp"
-    lines = header_lines("* lane delay characterisation") + bench_body(ROOT / "benches" / "delay.sp") + [".end"]
-    deck.write_text("\n".join(lines) + "\n")
-    ngspice(deck, folder)
-    table = folder / "delay_table.txt"
-    text, _ = figures([BIN / "delay_table", "delay_wave.txt", "--table-out", table.name], folder)
-    sys.stdout.write("".join(f"char_{line}\n" for line in text.splitlines() if " = " in line))
-    delays = {}
-    for line in table.read_text().splitlines():
-        code, delay = line.split()
-        delays[int(code)] = float(delay)
-    return delays
+    if not os.environ.get("SIGNOFF_VTT"):
+        fail("the corner gives no vtt (SIGNOFF_VTT unset)")
+    parts = []
+    values = {}
+    with Step("front-end step"):
+        parts.append(step_responses(folder))
+    with Step("comparator"):
+        parts.append(block_table(folder, "comparator", "comparator_char.sp", "comparator_table",
+                                 ["comparator_char.txt", "--up", "comparator_char_up.txt", "--down",
+                                  "comparator_char_down.txt"])[0])
+    with Step("line at the 2 ns period"):
+        parts.append(block_table(folder, "line", "delay_2ns.sp", "delay_spread", ["delay_period_wave.txt"],
+                                 out_option="--table-out")[0])
+    with Step("line supply"):
+        values.update(block_table(folder, "line_supply", "delay_supply.sp", "supply_post",
+                                  ["supply_nominal.txt", "supply_low.txt", "supply_high.txt", "supply_ripple.txt"],
+                                  scalars=["line_supply_s_per_v"], out_option=None)[1])
+    with Step("latch"):
+        parts.append(block_table(folder, "latch", "latch_char.sp", "latch_table", [])[0])
+
+    # params_write checks that every table and value is there once, in range, before the model reads it.
+    command = [BIN / "params_write", *parts, "--corner", os.environ["SIGNOFF_CORNER"],
+               "--vdd", os.environ["SIGNOFF_VDD"], "--vtt", os.environ["SIGNOFF_VTT"],
+               "--boost", str(2 * BOOST[0] + BOOST[1]), "--source", netlist_source(), "--out", "params.txt"]
+    if values:
+        command += ["--values", ",".join(f"{key}={value:.6e}" for key, value in values.items())]
+    run(command, folder / "params_write.log", folder)
+    return folder / "params.txt"
 
 
-# The aperture is measured once, at the middle tap's code, and applied to all three latches.
-def aperture(folder, delays):
-    _, codes = figures([BIN / "choose_codes", "--table", "delay_table.txt", "--targets-ns", TARGETS_NS], folder)
-    code = int(codes["code_2"])
-    deck = folder / "aperture.sp"
-    lines = header_lines("* lane latch aperture")
-    lines += [f".param code_value={code}", f".param t_expected_ns={delays[code]:.6f}"]
-    lines += bench_body(ROOT / "benches" / "aperture.sp") + [".end"]
-    deck.write_text("\n".join(lines) + "\n")
-    ngspice(deck, folder)
-    _, values = figures([BIN / "aperture", "aperture_wave.txt"], folder)
-    print(f"aperture_ps = {values['aperture_ps']:.3f}")
-    print(f"aperture_out_of_order = {int(values['aperture_out_of_order'])}")
-    return values["aperture_ps"]
+# TRAINING ON THE MODEL
+def link_model():
+    return require(BIN / "link_model", "the link model (make model)")
 
 
-def choose(folder, aperture_ps):
-    _, codes = figures([BIN / "choose_codes", "--table", "delay_table.txt", "--targets-ns", TARGETS_NS,
-                        "--aperture-ps", f"{aperture_ps:.3f}"], folder)
-    return [int(codes[f"code_{latch}"]) for latch in (1, 2, 3)]
+def train(folder, bits=None):
+    command = [link_model(), "--params", "params.txt", "--codes-out", "codes.txt"]
+    if bits is not None:
+        command += ["--bits", str(bits)]
+    return figures(command, folder)
+
+
+def read_codes(folder):
+    values = {}
+    for line in require(folder / "codes.txt", "the trained codes").read_text().splitlines():
+        name, _, value = line.partition(" = ")
+        if value:
+            values[name.strip()] = int(value)
+    try:
+        codes = [values[f"code_{latch}"] for latch in (1, 2, 3)]
+        trims = [values[f"trim_{latch}"] for latch in (1, 2, 3)]
+    except KeyError as missing:
+        fail(f"codes.txt lacks {missing}")
+    if any(not 0 <= code <= 127 for code in codes) or any(not -15 <= trim <= 15 for trim in trims):
+        fail(f"codes.txt holds codes {codes} and trims {trims}, out of range")
+    return codes, trims
+
+
+def aperture_at(params, trim):
+    rows = []
+    inside = False
+    for line in params.read_text().splitlines():
+        words = line.split("#")[0].split()
+        if words[:2] == ["table", "aperture"]:
+            inside = True
+            continue
+        if inside:
+            if words == ["end"]:
+                break
+            if words:
+                rows.append((float(words[0]), float(words[1])))
+    if len(rows) < 2:
+        fail("params.txt has no aperture table")
+    rows.sort()
+    for (t_low, a_low), (t_high, a_high) in zip(rows, rows[1:]):
+        if t_low <= trim <= t_high:
+            return a_low + (a_high - a_low) * (trim - t_low) / (t_high - t_low)
+    fail(f"trim {trim} lies outside the aperture table")
 
 
 # LANE DECK
@@ -115,15 +248,39 @@ def bit_sources(prefix, value, width):
     lines = []
     for bit in range(width - 1, -1, -1):
         level = "vdd" if (value >> bit) & 1 else "0"
-        lines.append(f"r{prefix}_{bit} {prefix}_{bit} {level} 1k")
+        lines.append(f"r{prefix}_{bit} {prefix}_{bit} {level} {REGISTER_OHMS}")
     return lines
 
 
-def lane_deck(folder, codes):
-    run([BIN / "tx_pwl", "--pattern", "prbs7", "--symbols", str(SYMBOLS), "--t0-ns", str(T0_NS),
+def trim_bits(trim):
+    return (16 if trim < 0 else 0) | abs(trim)
+
+
+def boost_sources(steps):
+    # A register output: edges of 100 ps behind 1 kohm, like every other control bit of the lane.
+    lines = []
+    for bit, name in ((1, "boost1"), (0, "boost0")):
+        level = (2 * BOOST[0] + BOOST[1]) >> bit & 1
+        if not steps:
+            lines.append(f"r{name} {name} {'vdd' if level else '0'} {REGISTER_OHMS}")
+            continue
+        points = [f"0 {{vdd*{level}}}"]
+        for at_ns, code in steps:
+            new = code >> bit & 1
+            if new != level:
+                points.append(f"{at_ns}n {{vdd*{level}}}")
+                points.append(f"{at_ns + REGISTER_EDGE_PS / 1000}n {{vdd*{new}}}")
+                level = new
+        lines.append(f"v{name}_drive {name}_drive 0 pwl({' '.join(points)})")
+        lines.append(f"r{name} {name}_drive {name} {REGISTER_OHMS}")
+    return lines
+
+
+def lane_deck(folder, codes, trims, symbols, boost_steps=()):
+    run([BIN / "tx_pwl", "--pattern", "prbs7", "--symbols", str(symbols), "--t0-ns", str(T0_NS),
          "--out-source", "tx_source.spice", "--out-bits", "sent_bits.txt"], folder / "tx_pwl.log", folder)
 
-    stop_ns = T0_NS + 2.0 * SYMBOLS + 4.0
+    stop_ns = T0_NS + 2.0 * symbols + 4.0
     lines = header_lines("* lira-edge lane, PRBS7 through the 25 mm trace")
     lines += [
         f".include {ROOT / 'circuits' / 'lira_rx.spice'}",
@@ -131,7 +288,7 @@ def lane_deck(folder, codes):
         ".include tx_source.spice",
         "",
         "* SUPPLIES",
-        f"vvdd vdd 0 dc {{vdd}} sin({{vdd}} {RIPPLE_VPP / 2} {RIPPLE_HZ} 0 0 0)",
+        f"vvdd vdd 0 dc {{vdd}} sin({{vdd}} {RIPPLE_VPP / 2} {RIPPLE_HZ} 0 0 {RIPPLE_PHASE_DEG})",
         "vvtt vtt 0 {vtt}",
         "vvtt_tx vtt_tx 0 {vtt}",
         "vref_supply ref_supply 0 {vdd}",
@@ -143,13 +300,12 @@ def lane_deck(folder, codes):
         "",
         "* REGISTER SETTINGS",
     ]
-    for latch, code in enumerate(codes, start=1):
+    for latch, (code, trim) in enumerate(zip(codes, trims), start=1):
         lines += bit_sources(f"code{latch}", code, 7)
-        lines += bit_sources(f"trim{latch}", 0, 5)
-        lines.append(f"rswap{latch} swap{latch} 0 1k")
-    lines += ["rsel1 sel1 0 1k", "rsel0 sel0 0 1k"]
-    lines.append(f"rboost1 boost1 {'vdd' if BOOST[0] else '0'} 1k")
-    lines.append(f"rboost0 boost0 {'vdd' if BOOST[1] else '0'} 1k")
+        lines += bit_sources(f"trim{latch}", trim_bits(trim), 5)
+        lines.append(f"rswap{latch} swap{latch} 0 {REGISTER_OHMS}")
+    lines += [f"rsel1 sel1 0 {REGISTER_OHMS}", f"rsel0 sel0 0 {REGISTER_OHMS}"]
+    lines += boost_sources(list(boost_steps))
 
     ports = ["pad", "vtt", "iref", "boost1", "boost0"]
     ports += [f"code{latch}_{bit}" for latch in (1, 2, 3) for bit in range(6, -1, -1)]
@@ -164,6 +320,8 @@ def lane_deck(folder, codes):
 
     probes = ["v(outp)", "v(outn)", "v(launch)", "v(dly1)", "v(dly2)", "v(dly3)", "v(sym1)", "v(sym0)",
               "v(load)", "v(clk_word)"] + [f"v(word{bit})" for bit in range(7, -1, -1)] + ["v(vdd)", "i(vvdd)"]
+    if boost_steps:
+        probes += ["v(boost1)", "v(boost0)"]
     # Only the probes are kept, and the step is capped at 10 ps. A 5 ps cap took 1.5 times as long
     # and moved the latch clock crossings by 2.3 ps at most over 40 ns at tt.
     lines += [
@@ -184,23 +342,81 @@ def lane_deck(folder, codes):
     return deck
 
 
+def measure(folder, apertures_ps):
+    return figures([BIN / "lane_measure", "--wave", "lane_wave.txt", "--bits", "sent_bits.txt",
+                    "--t0-ns", str(T0_NS), "--settle-symbols", str(SETTLE_SYMBOLS),
+                    "--aperture-ps", ",".join(f"{a:.3f}" for a in apertures_ps)], folder)
+
+
+def replay(folder, codes, trims):
+    return figures([link_model(), "--params", "params.txt", "--replay", "sent_bits.txt", "--replay-format", "bits",
+                    "--trace", "25mm", "--codes", ",".join(map(str, codes)), "--trims", ",".join(map(str, trims)),
+                    "--t0-ns", str(T0_NS), "--ripple-phase-deg", str(RIPPLE_PHASE_DEG),
+                    "--settle", str(SETTLE_SYMBOLS)], folder)
+
+
+# MODES
+def model_bench(folder):
+    characterise(folder)
+    with Step("training and a million bits a trace"):
+        text, _ = train(folder)
+    sys.stdout.write(text)
+
+
+def lane_bench(folder):
+    params = characterise(folder)
+    with Step("training"):
+        _, trained = train(folder, LANE_TRAINING_BITS)
+    for name in ("cal_word_clocks_25mm", "e0_extrapolated_25mm"):
+        if name in trained:
+            print(f"model_{name} = {trained[name]:g}")
+    codes, trims = read_codes(folder)
+    for latch in (1, 2, 3):
+        print(f"code_{latch} = {codes[latch - 1]}")
+        print(f"trim_{latch} = {trims[latch - 1]}")
+
+    with Step("transistor lane"):
+        deck = lane_deck(folder, codes, trims, LANE_SYMBOLS)
+        ngspice(deck, folder)
+        apertures_ps = [aperture_at(params, trim) * 1e12 for trim in trims]
+        text, lane = measure(folder, apertures_ps)
+    sys.stdout.write(text)
+
+    with Step("model replay"):
+        _, model = replay(folder, codes, trims)
+    if "margin_ps" not in lane or "margin_ps" not in model:
+        fail("the lane or the model replay printed no margin_ps")
+    for latch in (1, 2, 3):
+        name = f"margin_ps_latch{latch}"
+        print(f"model_{name} = {model[name]:.3f}")
+    print(f"model_margin_ps = {model['margin_ps']:.3f}")
+    # A negative transistor margin (a sample on the wrong side) still gives a figure, and a large one.
+    if lane["margin_ps"] == 0:
+        note("the transistor margin is exactly zero, so no agreement can be computed")
+        return
+    agreement = 100.0 * abs(model["margin_ps"] - lane["margin_ps"]) / abs(lane["margin_ps"])
+    print(f"margin_agreement_pct = {agreement:.3f}")
+
+
+def boost_step_bench(folder):
+    note(f"boost register stepped through {BOOST_STEP_CODES} (ns, code); latch codes fixed at "
+         f"{BOOST_STEP_LATCH_CODES}, trims 0, so only launch edges are judged")
+    with Step("transistor lane, boost stepped"):
+        deck = lane_deck(folder, BOOST_STEP_LATCH_CODES, (0, 0, 0), BOOST_STEP_SYMBOLS, BOOST_STEP_CODES)
+        ngspice(deck, folder)
+        text, values = measure(folder, [0.0, 0.0, 0.0])
+    sys.stdout.write(text)
+    if values.get("launch_edges") != values.get("symbols_sent"):
+        fail(f"{values.get('launch_edges')} launch edges for {values.get('symbols_sent')} symbols sent")
+
+
 def main():
+    modes = {"model": model_bench, "lane": lane_bench, "boost-step": boost_step_bench}
+    if len(sys.argv) != 2 or sys.argv[1] not in modes:
+        fail("usage: lane.py " + "|".join(modes))
     folder = environment()
     (folder / ".spiceinit").write_text("set num_threads=1\n")
-
-    delays = characterise(folder)
-    aperture_ps = aperture(folder, delays)
-    codes = choose(folder, aperture_ps)
-    for latch, code in enumerate(codes, start=1):
-        print(f"code_{latch} = {code}")
-
-    deck = lane_deck(folder, codes)
-    ngspice(deck, folder)
-
-    text, _ = figures([BIN / "lane_measure", "--wave", "lane_wave.txt", "--bits", "sent_bits.txt",
-                       "--t0-ns", str(T0_NS), "--settle-symbols", str(SETTLE_SYMBOLS),
-                       "--aperture-ps", f"{aperture_ps:.3f}"], folder)
-    sys.stdout.write(text)
+    modes[sys.argv[1]](folder)
 
 
 if __name__ == "__main__":

@@ -112,6 +112,7 @@ Receiver::Receiver(const Params &params, const std::string &trace)
     : step_(params.table("step_" + trace)),
       comparator_(params.table("comparator"), "overdrive", "slope", "latency"),
       line_(params.table("line"), "code", "delay"),
+      line_spread_(params.table("line"), "code", "spread"),
       aperture_(params.table("aperture"), "trim", "aperture"),
       line_supply_(params.scalar("line_supply_s_per_v")),
       comparator_supply_(params.scalar("comparator_supply_s_per_v")) {
@@ -136,11 +137,12 @@ std::optional<SymbolTiming> Receiver::launch(const std::function<double(double)>
 }
 
 void Receiver::sample(const std::function<double(double)> &v, SymbolTiming &timing, const Settings &settings,
-                      const Ripple &ripple, double fall) const {
+                      const Ripple &ripple, double fall, const std::array<double, 3> &history) const {
     const double line_ripple = line_supply_ * ripple(timing.launch);
     for (int i = 0; i < 3; ++i) {
         const LatchSetting &latch = settings.latch[i];
-        timing.sample[i] = timing.launch + line_delay(latch.code) + line_ripple + aperture(latch.trim);
+        timing.sample[i] = timing.launch + line_delay(latch.code) + line_ripple + aperture(latch.trim) +
+                           history[i] * line_spread(latch.code);
         timing.level[i] = v(timing.sample[i]);
     }
 

@@ -95,7 +95,9 @@ public:
     const StepResponse &step() const { return step_; }
 
     double latency(double overdrive, double slope) const { return comparator_(overdrive, slope); }
-    double line_delay(int code) const { return line_(code); }
+    // The 2 ns run covers the band that training searches; the line is linear in code beyond it.
+    double line_delay(int code) const { return line_.extrapolate(code); }
+    double line_spread(int code) const { return line_spread_(code); }
     double aperture(int trim) const { return aperture_(trim); }
     double offset(int latch, int trim) const { return offset_[latch](trim) + extra_offset_[latch]; }
 
@@ -109,8 +111,10 @@ public:
 
     // Sampling instants and levels with the settings in force at launch, and the falling crossing
     // when `fall` (the nominal transmitter fall) is a number.
+    // `history` moves each latch's instant by a share (-1 to 1) of its code's spread over the symbol
+    // history, measured in the 2 ns run.
     void sample(const std::function<double(double)> &v, SymbolTiming &timing, const Settings &settings,
-                const Ripple &ripple, double fall) const;
+                const Ripple &ripple, double fall, const std::array<double, 3> &history = {0, 0, 0}) const;
 
     // Latch i says high when v (negated with swap) plus its offset and the noise is positive; a
     // swapped output is inverted back.
@@ -120,6 +124,7 @@ private:
     StepResponse step_;
     Surface comparator_;
     Curve line_;
+    Curve line_spread_;
     Curve aperture_;
     std::array<Curve, 3> offset_;
     std::array<double, 3> extra_offset_{0, 0, 0};

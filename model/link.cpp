@@ -155,7 +155,9 @@ void Link::process_event() {
 void Link::launch_symbol(const SentSymbol &sent, SymbolTiming timing) {
     const Settings now = settings();
     auto v = [this](double t) { return line_(t); };
-    receiver_.sample(v, timing, now, ripple_, NAN);
+    std::array<double, 3> history;
+    for (double &share : history) share = uniform_(random_);
+    receiver_.sample(v, timing, now, ripple_, NAN, history);
 
     std::array<bool, 3> taps;
     for (int i = 0; i < 3; ++i)

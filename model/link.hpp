@@ -97,6 +97,7 @@ private:
     Superposition ideal_line_;
     std::mt19937_64 random_;
     std::normal_distribution<double> gauss_{0.0, 1.0};
+    std::uniform_real_distribution<double> uniform_{-1.0, 1.0};  // share of the line's spread
 
     std::unique_ptr<VerilatedContext> context_;
     std::unique_ptr<Vlira_rx_logic> logic_;

@@ -176,6 +176,16 @@ double Curve::operator()(double key) const {
     return values_[i - 1] + fraction * (values_[i] - values_[i - 1]);
 }
 
+double Curve::extrapolate(double key) const {
+    if (keys_.empty()) throw std::runtime_error("extrapolation in an empty curve");
+    std::size_t n = keys_.size();
+    if (key < keys_.front())
+        return values_[0] + (key - keys_[0]) * (values_[1] - values_[0]) / (keys_[1] - keys_[0]);
+    if (key > keys_.back())
+        return values_[n - 1] + (key - keys_[n - 1]) * (values_[n - 1] - values_[n - 2]) / (keys_[n - 1] - keys_[n - 2]);
+    return (*this)(key);
+}
+
 Surface::Surface(const Table &table, const std::string &first, const std::string &second, const std::string &value) {
     auto a = table.column(first);
     auto b = table.column(second);

@@ -43,6 +43,8 @@ public:
     Curve(const Table &table, const std::string &key, const std::string &value);
 
     double operator()(double key) const;
+    // Linear beyond either end, from the two outermost points.
+    double extrapolate(double key) const;
     double first_key() const { return keys_.front(); }
     double last_key() const { return keys_.back(); }
     bool empty() const { return keys_.empty(); }

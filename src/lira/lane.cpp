@@ -237,14 +237,15 @@ LaneReport measure_lane(const Wave &wave, const std::vector<int> &bits, const La
                 if (std::isnan(edge))
                     throw std::runtime_error(symbol + ": dly" + std::to_string(i + 1) +
                                              " has no rising edge within 2 ns of " + nanoseconds(rise));
+                // Signed: a sample on the wrong side of the fall counts as a negative margin.
                 double sample = edge + settings.aperture[i];
-                double margin = std::fabs(fall - sample);
+                bool should_see_high = value >= i + 1;
+                double margin = should_see_high ? fall - sample : sample - fall;
                 if (margin < smallest[i]) {
                     smallest[i] = margin;
                     where[i] = k;
                 }
-                bool sees_high = sample < fall;
-                if (sees_high != (value >= i + 1)) ++wrong_side;
+                if (margin < 0) ++wrong_side;
             }
         }
         add("margin_ps", *std::min_element(smallest.begin(), smallest.end()) * 1e12);

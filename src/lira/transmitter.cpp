@@ -13,11 +13,13 @@ double falling_offset(int symbol) {
     return 0.625e-9 + 0.25e-9 * symbol;
 }
 
+double ramp_time(const PwmSettings &settings) { return settings.edge * ramp_per_edge; }
+
 std::vector<PwlPoint> pwm_points(const std::vector<int> &symbols, const PwmSettings &settings) {
-    const double half = 0.5 * settings.edge;
+    const double half = 0.5 * ramp_time(settings);
     const double high = settings.amplitude;
     const double low = -settings.amplitude;
-    if (!(settings.edge > 0 && settings.edge < 0.2e-9)) throw std::runtime_error("edge time out of range");
+    if (!(settings.edge > 0 && ramp_time(settings) < 0.2e-9)) throw std::runtime_error("edge time out of range");
     if (!(settings.amplitude > 0)) throw std::runtime_error("amplitude must be positive");
     if (!(settings.t0 > half)) throw std::runtime_error("t0 must leave room for half an edge after time zero");
 
@@ -31,6 +33,15 @@ std::vector<PwlPoint> pwm_points(const std::vector<int> &symbols, const PwmSetti
         points.push_back({fall + half, low});
     }
     return points;
+}
+
+std::vector<PwlPoint> step_points(const PwmSettings &settings) {
+    const double half = 0.5 * ramp_time(settings);
+    if (!(settings.edge > 0 && ramp_time(settings) < 0.2e-9)) throw std::runtime_error("edge time out of range");
+    if (!(settings.amplitude > 0)) throw std::runtime_error("amplitude must be positive");
+    if (!(settings.t0 > half)) throw std::runtime_error("t0 must leave room for half an edge after time zero");
+    return {{0.0, -settings.amplitude}, {settings.t0 - half, -settings.amplitude},
+            {settings.t0 + half, settings.amplitude}};
 }
 
 std::string pwl_source(const std::vector<PwlPoint> &points, const std::string &plus, const std::string &minus) {

@@ -12,28 +12,41 @@ int main(int argc, char **argv) {
                                            "edge-ps", "node-plus", "node-minus"});
         if (!options.positional().empty()) throw std::runtime_error("unexpected argument " + options.positional()[0]);
 
+        lira::PwmSettings settings;
+        settings.t0 = options.number("t0-ns") * 1e-9;
+        settings.amplitude = options.number("amplitude-v", 0.4);
+        settings.edge = options.number("edge-ps", 60) * 1e-12;
+        std::string pattern = options.text("pattern");
+        std::string path = options.text("out-source");
+        std::string plus = options.text("node-plus", "tx_open");
+        std::string minus = options.text("node-minus", "vtt_tx");
+
+        // STEP
+        if (pattern == "step") {
+            if (options.has("symbols") || options.has("out-bits"))
+                throw std::runtime_error("a step has no symbols and no bits");
+            std::ofstream source(path);
+            if (!source) throw std::runtime_error("cannot write " + path);
+            source << lira::pwl_source(lira::step_points(settings), plus, minus);
+            if (!source) throw std::runtime_error("write failed on " + path);
+            return 0;
+        }
+
+        // SYMBOLS
         long count = options.integer("symbols");
         if (count < 1) throw std::runtime_error("--symbols must be at least 1");
-        std::string pattern = options.text("pattern");
-
         std::vector<int> symbols;
         if (pattern == "prbs7")
             symbols = lira::symbols_from_bits(lira::prbs7(2 * static_cast<std::size_t>(count)));
         else if (pattern == "training")
             symbols = lira::training_symbols(static_cast<std::size_t>(count));
         else
-            throw std::runtime_error("--pattern must be prbs7 or training, not '" + pattern + "'");
-
-        lira::PwmSettings settings;
-        settings.t0 = options.number("t0-ns") * 1e-9;
-        settings.amplitude = options.number("amplitude-v", 0.4);
-        settings.edge = options.number("edge-ps", 60) * 1e-12;
+            throw std::runtime_error("--pattern must be prbs7, training or step, not '" + pattern + "'");
         auto points = lira::pwm_points(symbols, settings);
 
-        std::string path = options.text("out-source");
         std::ofstream source(path);
         if (!source) throw std::runtime_error("cannot write " + path);
-        source << lira::pwl_source(points, options.text("node-plus", "tx_open"), options.text("node-minus", "vtt_tx"));
+        source << lira::pwl_source(points, plus, minus);
         if (!source) throw std::runtime_error("write failed on " + path);
 
         lira::write_bits(options.text("out-bits"), lira::bits_from_symbols(symbols));

@@ -205,7 +205,16 @@ TEST_CASE(sample_after_the_fall_is_wrong_side) {
     auto report = measure(s);
     CHECK(report.failures.empty());
     CHECK(report.value("margin_wrong_side") == 1);
-    CHECK_NEAR(report.value("margin_ps_latch2"), 20, 1e-3);
+    CHECK_NEAR(report.value("margin_ps_latch2"), -20, 1e-3);
+    CHECK_NEAR(report.value("margin_ps"), -20, 1e-3);
+
+    // latch 2 on a symbol 1 must sample after the fall
+    Scenario early;
+    long b = first_symbol_of(early, [](int v) { return v == 1; }, 10);
+    early.planted[{b, 1}] = falling_offset(1) - 15e-12;
+    report = measure(early);
+    CHECK(report.value("margin_wrong_side") == 1);
+    CHECK_NEAR(report.value("margin_ps_latch2"), -15, 1e-3);
 }
 
 TEST_CASE(swapped_input_polarity_caught) {

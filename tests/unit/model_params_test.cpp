@@ -88,6 +88,18 @@ TEST_CASE(curve_rising_and_falling) {
     CHECK_NEAR(falling(12), 1.5, 1e-12);
 }
 
+TEST_CASE(curve_extrapolates_both_ends) {
+    Curve line({0, 8, 16}, {0.3e-9, 0.4e-9, 0.6e-9}, "line");
+    CHECK_NEAR(line.extrapolate(24), 0.8e-9, 1e-18);
+    CHECK_NEAR(line.extrapolate(-8), 0.2e-9, 1e-18);
+    CHECK_NEAR(line.extrapolate(12), 0.5e-9, 1e-18);
+    CHECK_NEAR(line(24), 0.6e-9, 1e-18);
+
+    Curve falling({0, 8, 16}, {4.0, 2.0, 1.0}, "falling");
+    CHECK_NEAR(falling.extrapolate(24), 0.0, 1e-12);
+    CHECK_NEAR(falling.extrapolate(-8), 6.0, 1e-12);
+}
+
 TEST_CASE(curve_keys_in_either_order) {
     Curve up({-15, 0, 15}, {-0.015, 0.0, 0.03}, "up");
     Curve down({15, 0, -15}, {0.03, 0.0, -0.015}, "down");

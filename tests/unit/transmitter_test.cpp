@@ -1,3 +1,5 @@
+#include <tuple>
+
 #include "check.hpp"
 #include "lira/prbs.hpp"
 #include "lira/transmitter.hpp"
@@ -35,14 +37,63 @@ TEST_CASE(levels_and_edges) {
     auto points = pwm_points({1}, settings);
     CHECK(points.size() == 5);
     CHECK_NEAR(points[0].value, -0.25, 1e-15);
-    CHECK_NEAR(points[1].time, 0.97e-9, 1e-18);
-    CHECK_NEAR(points[2].time, 1.03e-9, 1e-18);
+    CHECK_NEAR(points[1].time, 0.95e-9, 1e-18);
+    CHECK_NEAR(points[2].time, 1.05e-9, 1e-18);
     CHECK_NEAR(points[2].value, 0.25, 1e-15);
-    CHECK_NEAR(points[4].time - points[3].time, 60e-12, 1e-18);
+    CHECK_NEAR(points[4].time - points[3].time, 100e-12, 1e-18);
     CHECK_NEAR(points[4].value, -0.25, 1e-15);
-    settings.t0 = 20e-12;
+    settings.t0 = 40e-12;
     CHECK_THROWS(pwm_points({1}, settings));
     CHECK_THROWS(pwm_points({4}, PwmSettings{}));
+    settings = PwmSettings{};
+    settings.edge = 130e-12;
+    CHECK_THROWS(pwm_points({1}, settings));
+}
+
+// 20 % to 80 % of the swing on the rising edge and 80 % to 20 % on the falling one.
+static std::pair<double, double> edge_times(const std::vector<PwlPoint> &points, double amplitude) {
+    std::vector<double> time, value;
+    for (const auto &p : points) {
+        time.push_back(p.time);
+        value.push_back(p.value);
+    }
+    auto low = crossings(time, value, -0.6 * amplitude);
+    auto high = crossings(time, value, 0.6 * amplitude);
+    CHECK(low.size() == 2 && high.size() == 2);
+    CHECK(low[0].rising && high[0].rising && !low[1].rising && !high[1].rising);
+    return {high[0].time - low[0].time, low[1].time - high[1].time};
+}
+
+TEST_CASE(edge_is_60_ps_from_20_to_80_percent) {
+    PwmSettings settings;
+    settings.t0 = 2e-9;
+    auto [rise, fall] = edge_times(pwm_points({2}, settings), settings.amplitude);
+    CHECK_NEAR(rise, 60e-12, 1e-16);
+    CHECK_NEAR(fall, 60e-12, 1e-16);
+    CHECK_NEAR(ramp_time(settings), 100e-12, 1e-18);
+
+    // rail to rail
+    auto points = pwm_points({2}, settings);
+    CHECK_NEAR(points[2].time - points[1].time, 100e-12, 1e-18);
+    CHECK_NEAR(points[4].time - points[3].time, 100e-12, 1e-18);
+
+    settings.edge = 30e-12;
+    std::tie(rise, fall) = edge_times(pwm_points({0}, settings), settings.amplitude);
+    CHECK_NEAR(rise, 30e-12, 1e-16);
+    CHECK_NEAR(fall, 30e-12, 1e-16);
+}
+
+TEST_CASE(step_is_one_rising_edge) {
+    PwmSettings settings;
+    settings.t0 = 1e-9;
+    auto points = step_points(settings);
+    CHECK(points.size() == 3);
+    CHECK_NEAR(points[0].value, -0.4, 1e-15);
+    CHECK_NEAR(points[1].time, 0.95e-9, 1e-18);
+    CHECK_NEAR(points[2].time, 1.05e-9, 1e-18);
+    CHECK_NEAR(points[2].value, 0.4, 1e-15);
+    settings.t0 = 40e-12;
+    CHECK_THROWS(step_points(settings));
 }
 
 TEST_CASE(tool_writes_source_and_bits) {
@@ -74,6 +125,19 @@ TEST_CASE(tool_training_pattern) {
                                       scratch("tx_training.sp") + " --out-bits " + bits);
     CHECK(run.status == 0);
     CHECK(read_bits(bits) == (std::vector<int>{0, 0, 0, 1, 1, 0, 1, 1, 1, 1, 0, 0}));
+}
+
+TEST_CASE(tool_step) {
+    std::string source = scratch("tx_step.sp");
+    auto run = run_tool("tx_pwl", "--pattern step --t0-ns 1 --out-source " + source);
+    CHECK(run.status == 0);
+    auto points = parse_pwl_source(slurp(source));
+    CHECK(points.size() == 3);
+    CHECK_NEAR(points[2].time - points[1].time, 100e-12, 1e-18);
+    CHECK_NEAR(0.5 * (points[1].time + points[2].time), 1e-9, 1e-18);
+
+    run = run_tool("tx_pwl", "--pattern step --t0-ns 1 --symbols 4 --out-source " + source);
+    CHECK(run.status != 0);
 }
 
 TEST_CASE(tool_rejects_bad_arguments) {
