@@ -1,17 +1,33 @@
-lira-edge tap sampling delay against code
+lira-edge tap sampling delay against code, spaced edges and the 2 ns period
+
+.param sweep=1 period=0 a=0.2
 
 * SUPPLY AND REFERENCE
 vsupply vdd 0 {vdd}
 vground vss 0 0
 iiref vdd iref 20u
 xbias iref vdd vss ibias_ctle ibias_comp ibias_tap1 ibias_tap2 ibias_tap3 bias
-* stands in for the ctle bias diode
+* stand in for the ctle bias and the two other line biases
 xctle_diode ibias_ctle ibias_ctle vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtap2_diode ibias_tap2 ibias_tap2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtap3_diode ibias_tap3 ibias_tap3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * CTLE-LIKE INPUT
-* Symbol k rises at 20 ns + k*4 ns and stays high 1 ns, so the lines are idle when the code moves.
-vstim_p stim_p 0 pulse(1.1 1.5 19.95n 100p 100p 0.9n 4n)
-vstim_n stim_n 0 pulse(1.5 1.1 19.95n 100p 100p 0.9n 4n)
+* Spaced edges: symbol k rises at 20 ns + k*4 ns and stays high 1 ns, so the line is idle when the code
+* moves. 2 ns period: the training symbols 0 1 2 3 3 repeated from 20 ns, with no ripple.
+vcm cm 0 1.3
+vspaced_p spaced_p cm pulse({-a*sweep} {a*sweep} 19.95n 100p 100p 0.9n 4n)
+vspaced_n spaced_n cm pulse({a*sweep} {-a*sweep} 19.95n 100p 100p 0.9n 4n)
+vpwm_p stim_p spaced_p pwl(0n {-a*period} 19.95n {-a*period} 20n {-a*period} 20.05n {a*period} 20.575n {a*period}
++ 20.675n {-a*period} 21.95n {-a*period} 22.05n {a*period} 22.825n {a*period} 22.925n {-a*period}
++ 23.95n {-a*period} 24.05n {a*period} 25.075n {a*period} 25.175n {-a*period} 25.95n {-a*period}
++ 26.05n {a*period} 27.325n {a*period} 27.425n {-a*period} 27.95n {-a*period} 28.05n {a*period}
++ 29.325n {a*period} 29.425n {-a*period} 30n {-a*period}) r=20n
+vpwm_n stim_n spaced_n pwl(0n {a*period} 19.95n {a*period} 20n {a*period} 20.05n {-a*period} 20.575n {-a*period}
++ 20.675n {a*period} 21.95n {a*period} 22.05n {-a*period} 22.825n {-a*period} 22.925n {a*period}
++ 23.95n {a*period} 24.05n {-a*period} 25.075n {-a*period} 25.175n {a*period} 25.95n {a*period}
++ 26.05n {-a*period} 27.325n {-a*period} 27.425n {a*period} 27.95n {a*period} 28.05n {-a*period}
++ 29.325n {-a*period} 29.425n {a*period} 30n {a*period}) r=20n
 rsource_p stim_p inp 400
 rsource_n stim_n inn 400
 cwire_inp inp vss 15f
@@ -22,16 +38,37 @@ xcomp inp inn launch ibias_comp vdd vss ct_comparator
 cwire_launch launch vss 20f
 * deserialiser and divider clock inputs
 cclock_inputs launch vss 30f
+* launch inputs of the two other slices, same gate widths as the launch catcher
+xother2n other2 launch vss vss sky130_fd_pr__nfet_01v8 w=8.42 l=0.15 ad=2.442 as=2.442 pd=17.42 ps=17.42
+xother2p other2 launch vdd vdd sky130_fd_pr__pfet_01v8 w=8.84 l=0.15 ad=2.564 as=2.564 pd=18.26 ps=18.26
+xother3n other3 launch vss vss sky130_fd_pr__nfet_01v8 w=8.42 l=0.15 ad=2.442 as=2.442 pd=17.42 ps=17.42
+xother3p other3 launch vdd vdd sky130_fd_pr__pfet_01v8 w=8.84 l=0.15 ad=2.564 as=2.564 pd=18.26 ps=18.26
 
 * CODE UNDER TEST
-* Bit b toggles every 2^b symbols, 0.6 ns before a rising crossing.
-vcode0 code_drive0 0 pulse(0 {vdd} 23.35n 100p 100p 3.9n 8n)
-vcode1 code_drive1 0 pulse(0 {vdd} 27.35n 100p 100p 7.9n 16n)
-vcode2 code_drive2 0 pulse(0 {vdd} 35.35n 100p 100p 15.9n 32n)
-vcode3 code_drive3 0 pulse(0 {vdd} 51.35n 100p 100p 31.9n 64n)
-vcode4 code_drive4 0 pulse(0 {vdd} 83.35n 100p 100p 63.9n 128n)
-vcode5 code_drive5 0 pulse(0 {vdd} 147.35n 100p 100p 127.9n 256n)
-vcode6 code_drive6 0 pulse(0 {vdd} 275.35n 100p 100p 255.9n 512n)
+* Spaced edges: bit b toggles every 2^b symbols, 0.6 ns before a rising crossing.
+* 2 ns period: codes 0, 8, ..., 120 and 127, eight symbols each, moved 0.3 ns before a rising crossing.
+vcode0 code_drive0 code_period0 pulse(0 {vdd*sweep} 23.35n 100p 100p 3.9n 8n)
+vcode1 code_drive1 code_period1 pulse(0 {vdd*sweep} 27.35n 100p 100p 7.9n 16n)
+vcode2 code_drive2 code_period2 pulse(0 {vdd*sweep} 35.35n 100p 100p 15.9n 32n)
+vcode3 code_drive3 code_period3 pulse(0 {vdd*sweep} 51.35n 100p 100p 31.9n 64n)
+vcode4 code_drive4 code_period4 pulse(0 {vdd*sweep} 83.35n 100p 100p 63.9n 128n)
+vcode5 code_drive5 code_period5 pulse(0 {vdd*sweep} 147.35n 100p 100p 127.9n 256n)
+vcode6 code_drive6 code_period6 pulse(0 {vdd*sweep} 275.35n 100p 100p 255.9n 512n)
+vperiod0 code_period0 0 pwl(0n 0 275.65n 0 275.75n {vdd*period})
+vperiod1 code_period1 0 pwl(0n 0 275.65n 0 275.75n {vdd*period})
+vperiod2 code_period2 0 pwl(0n 0 275.65n 0 275.75n {vdd*period})
+vperiod3 code_period3 0 pwl(0n 0 35.65n 0 35.75n {vdd*period} 51.65n {vdd*period} 51.75n 0 67.65n 0
++ 67.75n {vdd*period} 83.65n {vdd*period} 83.75n 0 99.65n 0 99.75n {vdd*period} 115.65n {vdd*period}
++ 115.75n 0 131.65n 0 131.75n {vdd*period} 147.65n {vdd*period} 147.75n 0 163.65n 0
++ 163.75n {vdd*period} 179.65n {vdd*period} 179.75n 0 195.65n 0 195.75n {vdd*period}
++ 211.65n {vdd*period} 211.75n 0 227.65n 0 227.75n {vdd*period} 243.65n {vdd*period} 243.75n 0
++ 259.65n 0 259.75n {vdd*period})
+vperiod4 code_period4 0 pwl(0n 0 51.65n 0 51.75n {vdd*period} 83.65n {vdd*period} 83.75n 0 115.65n 0
++ 115.75n {vdd*period} 147.65n {vdd*period} 147.75n 0 179.65n 0 179.75n {vdd*period}
++ 211.65n {vdd*period} 211.75n 0 243.65n 0 243.75n {vdd*period})
+vperiod5 code_period5 0 pwl(0n 0 83.65n 0 83.75n {vdd*period} 147.65n {vdd*period} 147.75n 0 211.65n 0
++ 211.75n {vdd*period})
+vperiod6 code_period6 0 pwl(0n 0 147.65n 0 147.75n {vdd*period})
 rcode0 code_drive0 code0 1k
 rcode1 code_drive1 code1 1k
 rcode2 code_drive2 code2 1k
@@ -40,30 +77,26 @@ rcode4 code_drive4 code4 1k
 rcode5 code_drive5 code5 1k
 rcode6 code_drive6 code6 1k
 
-* TAP SLICES
-* The slice under test comes first. The other two sit at codes 42 and 85.
+* TAP SLICE
 xtap1 launch inp inn code6 code5 code4 code3 code2 code1 code0 vss vss vss vss vss vss
 + dly_under_test t1 ibias_tap1 vdd vss tap_slice
-xtap2 launch inp inn vss vdd vss vdd vss vdd vss vss vss vss vss vss vss
-+ dly2 t2 ibias_tap2 vdd vss tap_slice
-xtap3 launch inp inn vdd vss vdd vss vdd vss vdd vss vss vss vss vss vss
-+ dly3 t3 ibias_tap3 vdd vss tap_slice
 
 * OUTPUT LOADS
 cprobe1 dly_under_test vss 3f
-cprobe2 dly2 vss 3f
-cprobe3 dly3 vss 3f
 cdecoder1 t1 vss 5f
-cdecoder2 t2 vss 5f
-cdecoder3 t3 vss 5f
 
 .control
-save v(inp) v(inn) v(dly_under_test)
-tran 10p 532n
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata delay_wave.txt v(inp) v(inn) v(dly_under_test)
+save v(inp) v(inn) v(launch) v(dly_under_test) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
+tran 20p 532n
+wrdata delay_wave.txt v(inp) v(inn) v(launch) v(dly_under_test)
+alterparam sweep=0
+alterparam period=1
+reset
+tran 20p 300n
+wrdata delay_period_wave.txt v(inp) v(inn) v(launch) v(dly_under_test) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 .endc
 
 .end

@@ -9,8 +9,46 @@ namespace lira {
 
 // Sampling delay of every code in seconds. Symbol k is the k-th rising zero crossing of
 // inp - inn, and its delay runs to the next rising crossing of dly at half the peak of dly.
-// The columns are time, inp, inn and dly, in that order.
+// The columns are time, inp, inn, dly or time, inp, inn, launch, dly, in that order.
 std::vector<double> sampling_delays(const Wave &wave, std::size_t codes);
+
+// Line delay of every code, from the launch crossing at half its peak to the dly crossing.
+// Needs the five-column record.
+std::vector<double> line_delays(const Wave &wave, std::size_t codes);
+
+// One launch of a run at the symbol period. Columns time, inp, inn, launch, dly and, when the
+// code is recorded, code0 to code6 (bit high above half the launch peak).
+struct SymbolTiming {
+    double launch;    // launch rising crossing, seconds
+    double line;      // dly crossing minus launch; NaN when dly did not rise before the next launch
+    double sampling;  // dly crossing minus the last rising crossing of inp - inn before launch
+    long code;        // -1 when the record holds no code bits
+};
+
+std::vector<SymbolTiming> symbol_timings(const Wave &wave);
+
+struct PeriodRow {
+    long code;
+    double line_mean;  // seconds
+    double line_spread;  // (max - min) / 2 over the symbols kept
+    double sampling_mean;
+    std::size_t symbols;
+};
+
+// Groups the symbols by code in the order of the run and drops the first `settle` of each group.
+// Codes are kept up to and including the first whose mean sampling delay reaches last_sampling,
+// and up to the last code before one at which dly misses a launch. The caller prints the sampling
+// delay of the last row, so a table that stops short is seen.
+std::vector<PeriodRow> period_table(const std::vector<SymbolTiming> &symbols, std::size_t settle,
+                                    double last_sampling);
+
+double period_spread(const std::vector<PeriodRow> &rows);
+
+// Mean over the rows of the period-run delay minus the spaced-edge line delay of the same code.
+double period_offset(const std::vector<PeriodRow> &rows, const std::vector<double> &spaced_line_delays);
+
+// "table line code delay spread" block of the link-model parameter file, in seconds.
+void write_line_table(const std::string &path, const std::vector<PeriodRow> &rows);
 
 struct DelayFigures {
     double min_ns;            // delay at the lowest code
@@ -25,6 +63,20 @@ DelayFigures delay_figures(const std::vector<double> &delays);
 // "code delay_ns" lines, codes from 0 in order.
 void write_delay_table(const std::string &path, const std::vector<double> &delays);
 std::vector<double> read_delay_table(const std::string &path);
+
+// Supply sensitivity from four runs with the same stimulus at one code: nominal, static step down
+// and up by `step` volts, and a ripple of peak `ripple` volts. Symbols before `skip` are dropped,
+// and each later symbol of the ripple run is one ripple phase.
+struct SupplySensitivity {
+    double static_ps_per_mv;    // sampling delay, signed
+    double line_s_per_v;        // line delay, static, signed
+    std::vector<double> ripple_ps_per_mv;  // sampling delay against nominal per phase, signed
+    double worst_ps_per_mv;     // largest magnitude of all the above
+};
+
+SupplySensitivity supply_sensitivity(const std::vector<SymbolTiming> &nominal, const std::vector<SymbolTiming> &low,
+                                     const std::vector<SymbolTiming> &high, const std::vector<SymbolTiming> &ripple,
+                                     double step, double ripple_peak, std::size_t skip);
 
 struct CodeChoice {
     long code;

@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <cmath>
 
 #include "check.hpp"
@@ -213,3 +214,297 @@ TEST_CASE(bad_tables_fail) {
 }
 
 TEST_MAIN("delay")
+
+// PERIOD RUNS
+
+struct TestSymbol {
+    long code;
+    double width;    // high time of the input, seconds
+    double latency;  // input crossing to launch
+    double line;     // launch to dly; NaN for no dly edge
+};
+
+// A record at the 2 ns period sampled at its breakpoints only; the input crosses zero at
+// 2 ns + k * 2 ns and every signal ramps in 40 ps.
+static Wave period_wave(const std::vector<TestSymbol> &symbols, bool with_code = true) {
+    const double period = 2e-9, ramp = 20e-12, start = 2e-9;
+    std::vector<PwlPoint> inp{{0, 1.1}}, launch{{0, 0}}, dly{{0, 0}};
+    std::vector<std::vector<PwlPoint>> bits(7);
+    for (int bit = 0; bit < 7; ++bit) bits[bit].push_back({0, (symbols[0].code >> bit) & 1 ? 1.8 : 0.0});
+
+    for (std::size_t k = 0; k < symbols.size(); ++k) {
+        const auto &s = symbols[k];
+        double rise = start + period * static_cast<double>(k);
+        inp.insert(inp.end(), {{rise - ramp, 1.1}, {rise + ramp, 1.5}, {rise + s.width - ramp, 1.5},
+                               {rise + s.width + ramp, 1.1}});
+        double go = rise + s.latency;
+        launch.insert(launch.end(), {{go - ramp, 0}, {go + ramp, 1.8}, {go + s.width - ramp, 1.8},
+                                     {go + s.width + ramp, 0}});
+        if (std::isfinite(s.line)) {
+            double edge = go + s.line;
+            dly.insert(dly.end(), {{edge - ramp, 0}, {edge + ramp, 1.8}, {edge + 200e-12, 1.8}, {edge + 240e-12, 0}});
+        }
+        if (k > 0)
+            for (int bit = 0; bit < 7; ++bit) {
+                double before = (symbols[k - 1].code >> bit) & 1 ? 1.8 : 0.0;
+                double after = (s.code >> bit) & 1 ? 1.8 : 0.0;
+                bits[bit].insert(bits[bit].end(), {{rise - 0.35e-9, before}, {rise - 0.3e-9, after}});
+            }
+    }
+    // one more launch closes the window of the last symbol
+    double last = start + period * static_cast<double>(symbols.size());
+    inp.insert(inp.end(), {{last - ramp, 1.1}, {last + ramp, 1.5}});
+    launch.insert(launch.end(), {{last + 0.2e-9 - ramp, 0}, {last + 0.2e-9 + ramp, 1.8}});
+
+    std::vector<double> time{0};
+    for (const auto *points : {&inp, &launch, &dly})
+        for (const auto &p : *points) time.push_back(p.time);
+    for (const auto &b : bits)
+        for (const auto &p : b) time.push_back(p.time);
+    time.push_back(last + 1e-9);
+    std::sort(time.begin(), time.end());
+    time.erase(std::unique(time.begin(), time.end()), time.end());
+
+    Wave wave;
+    wave.names = {"time", "v(inp)", "v(inn)", "v(launch)", "v(dly)"};
+    wave.columns = {time, sample_pwl(inp, time), std::vector<double>(time.size(), 1.3), sample_pwl(launch, time),
+                    sample_pwl(dly, time)};
+    if (with_code)
+        for (int bit = 0; bit < 7; ++bit) {
+            wave.names.push_back("v(code" + std::to_string(bit) + ")");
+            wave.columns.push_back(sample_pwl(bits[bit], time));
+        }
+    return wave;
+}
+
+// Ten symbols a code with widths 0.625 to 1.375 ns; the line delay of code c is base + c * 10 ps
+// plus the history term, which depends on the symbol before.
+static std::vector<TestSymbol> training_run(const std::vector<long> &codes, double history) {
+    const double widths[5] = {0.625e-9, 0.875e-9, 1.125e-9, 1.375e-9, 1.375e-9};
+    std::vector<TestSymbol> symbols;
+    for (long code : codes)
+        for (int k = 0; k < 10; ++k) {
+            double before = widths[(k + 4) % 5];
+            symbols.push_back({code, widths[k % 5], 0.2e-9,
+                               0.3e-9 + 10e-12 * static_cast<double>(code) + history * (before - 1e-9) / 0.375e-9});
+        }
+    return symbols;
+}
+
+TEST_CASE(symbol_timings_known_answer) {
+    auto symbols = symbol_timings(period_wave(training_run({0, 8}, 0)));
+    CHECK(symbols.size() == 20);
+    CHECK(symbols[0].code == 0);
+    CHECK(symbols[12].code == 8);
+    CHECK_NEAR(symbols[12].line, 0.38e-9, 1e-15);
+    CHECK_NEAR(symbols[12].sampling, 0.58e-9, 1e-15);
+    CHECK_NEAR(symbols[3].launch, 8.2e-9, 1e-15);
+
+    auto plain = symbol_timings(period_wave(training_run({0, 8}, 0), false));
+    CHECK(plain[12].code == -1);
+    CHECK_NEAR(plain[12].line, 0.38e-9, 1e-15);
+}
+
+TEST_CASE(period_table_mean_and_spread) {
+    // history of +-4 ps around the mean: symbol 1 follows 0 (-4 ps), symbols 3 and 0 follow 3 (+4 ps)
+    auto rows = period_table(symbol_timings(period_wave(training_run({0, 8, 16}, 4e-12))), 5, 1.5e-9);
+    CHECK(rows.size() == 3);
+    CHECK(rows[1].code == 8);
+    CHECK(rows[1].symbols == 5);
+    CHECK_NEAR(rows[1].line_spread, 4e-12, 1e-16);
+    CHECK_NEAR(rows[1].line_mean, 0.38e-9 + 4e-12 * (-1 - 1.0 / 3 + 1.0 / 3 + 1 + 1) / 5, 1e-16);
+    CHECK_NEAR(rows[2].sampling_mean - rows[2].line_mean, 0.2e-9, 1e-15);
+    CHECK_NEAR(period_spread(rows), 4e-12, 1e-16);
+
+    // twice the history doubles the spread
+    rows = period_table(symbol_timings(period_wave(training_run({0, 8}, 8e-12))), 5, 1.5e-9);
+    CHECK_NEAR(period_spread(rows), 8e-12, 1e-16);
+}
+
+TEST_CASE(period_table_stops_after_last_code) {
+    // code 100 has a 1.3 ns line, 1.5 ns sampling delay: the table ends there and drops code 120
+    auto run = training_run({0, 8, 100, 120}, 0);
+    for (auto &s : run)
+        if (s.code == 120) s.line = NAN;
+    auto rows = period_table(symbol_timings(period_wave(run)), 5, 1.5e-9);
+    CHECK(rows.size() == 3);
+    CHECK(rows.back().code == 100);
+
+    // a missed launch ends the table before that code, below the last sampling delay too
+    run = training_run({0, 8, 16}, 0);
+    run[27].line = NAN;
+    rows = period_table(symbol_timings(period_wave(run)), 5, 1.5e-9);
+    CHECK(rows.size() == 2);
+    CHECK(rows.back().code == 8);
+    CHECK_NEAR(rows.back().sampling_mean, 0.58e-9, 1e-15);
+    // and fails when it leaves fewer than two codes
+    run = training_run({0, 8, 16}, 0);
+    run[17].line = NAN;
+    CHECK_THROWS(period_table(symbol_timings(period_wave(run)), 5, 1.5e-9));
+
+    // settling drops every symbol of a code
+    CHECK_THROWS(period_table(symbol_timings(period_wave(training_run({0, 8}, 0))), 10, 1.5e-9));
+    // no code bits
+    CHECK_THROWS(period_table(symbol_timings(period_wave(training_run({0, 8}, 0), false)), 5, 1.5e-9));
+}
+
+TEST_CASE(period_offset_sign) {
+    auto rows = period_table(symbol_timings(period_wave(training_run({0, 8}, 0))), 5, 1.5e-9);
+    auto spaced = linear_delays(0.3e-9, 10e-12);
+    CHECK_NEAR(period_offset(rows, spaced), 0, 1e-16);
+    spaced = linear_delays(0.29e-9, 10e-12);
+    CHECK_NEAR(period_offset(rows, spaced), 10e-12, 1e-16);
+    spaced[8] += 20e-12;
+    CHECK_NEAR(period_offset(rows, spaced), 0, 1e-16);
+    CHECK_THROWS(period_offset(rows, linear_delays(0.3e-9, 10e-12, 8)));
+}
+
+TEST_CASE(line_delays_from_launch) {
+    auto wave = delay_wave(linear_delays(0.45e-9, 10e-12, 8));
+    CHECK_THROWS(line_delays(wave, 8));
+
+    // launch 0.2 ns after each crossing: the line delay is the sampling delay less 0.2 ns
+    std::vector<PwlPoint> launch{{0, 0}};
+    for (int k = 0; k < 8; ++k) {
+        double go = 2e-9 + 2e-9 * k + 0.2e-9;
+        launch.insert(launch.end(), {{go - 20e-12, 0}, {go + 20e-12, 1.8}, {go + 0.2e-9, 1.8}, {go + 0.24e-9, 0}});
+    }
+    wave.names.insert(wave.names.begin() + 3, "v(launch)");
+    wave.columns.insert(wave.columns.begin() + 3, sample_pwl(launch, wave.columns[0]));
+    auto line = line_delays(wave, 8);
+    CHECK_NEAR(line[0], 0.25e-9, 1e-15);
+    CHECK_NEAR(line[7], 0.32e-9, 1e-15);
+    CHECK_NEAR(sampling_delays(wave, 8)[7], 0.52e-9, 1e-15);
+}
+
+TEST_CASE(delay_spread_tool) {
+    std::string wave = scratch("period_wave.txt");
+    std::string table = scratch("line_table.txt");
+    write_wave(wave, period_wave(training_run({0, 8, 16}, 3e-12)));
+    auto run = run_tool("delay_spread", wave + " --table-out " + table);
+    CHECK(run.status == 0);
+    CHECK_NEAR(figure(run, "period_spread_ps"), 3, 1e-3);
+    CHECK_NEAR(figure(run, "period_codes"), 3, 0);
+    CHECK_NEAR(figure(run, "period_last_code"), 16, 0);
+    // latency 0.2 ns, line 0.46 ns, and the mean history term over the seven symbols kept, 1 ps
+    CHECK_NEAR(figure(run, "period_last_sampling_ns"), 0.661, 1e-5);
+    auto text = slurp(table);
+    CHECK(text.rfind("table line code delay spread\n", 0) == 0);
+    CHECK(text.find("\n8 3.8") != std::string::npos);
+    CHECK(text.find("e-12\nend\n") != std::string::npos);
+
+    run = run_tool("delay_spread", "tests/cases/delay/period_short.txt");
+    CHECK(run.status == 0);
+    CHECK_NEAR(figure(run, "period_codes"), 2, 0);
+    CHECK_NEAR(figure(run, "period_spread_ps"), 5, 1e-3);
+
+    run = run_tool("delay_spread", "tests/cases/delay/three_columns.txt");
+    CHECK(run.status != 0);
+    CHECK(run.figures.empty());
+    run = run_tool("delay_spread", "tests/cases/wave/garbled.txt");
+    CHECK(run.status != 0);
+    CHECK(run.figures.empty());
+    run = run_tool("delay_spread", "tests/cases/delay/no_such_wave.txt");
+    CHECK(run.status != 0);
+}
+
+TEST_CASE(delay_table_with_period_run) {
+    // spaced edges with launch 0.2 ns after each crossing, line delay 0.3 ns + 10 ps a code
+    auto sweep = delay_wave(linear_delays(0.5e-9, 10e-12));
+    std::vector<PwlPoint> launch{{0, 0}};
+    for (int k = 0; k < 128; ++k) {
+        double go = 2e-9 + 2e-9 * k + 0.2e-9;
+        launch.insert(launch.end(), {{go - 20e-12, 0}, {go + 20e-12, 1.8}, {go + 0.2e-9, 1.8}, {go + 0.24e-9, 0}});
+    }
+    sweep.names.insert(sweep.names.begin() + 3, "v(launch)");
+    sweep.columns.insert(sweep.columns.begin() + 3, sample_pwl(launch, sweep.columns[0]));
+    std::string spaced = scratch("spaced_wave.txt");
+    std::string period = scratch("period_wave2.txt");
+    write_wave(spaced, sweep);
+    auto run_symbols = training_run({0, 8, 16}, 2e-12);
+    for (auto &s : run_symbols) s.line -= 6e-12;
+    write_wave(period, period_wave(run_symbols));
+
+    auto run = run_tool("delay_table", spaced + " --period-wave " + period + " --settle 5");
+    CHECK(run.status == 0);
+    CHECK(run.figures.size() == 9);
+    CHECK_NEAR(figure(run, "period_last_sampling_ns"), 0.2 + 0.46 - 0.006 + 0.0004, 1e-5);
+    CHECK_NEAR(figure(run, "step_max_ps"), 10, 1e-3);
+    CHECK_NEAR(figure(run, "period_spread_ps"), 2, 1e-3);
+    // -6 ps shift plus the mean of the history term, 2 ps * (2/3) / 5 * ... over the five phases
+    CHECK_NEAR(figure(run, "period_offset_ps"), -6 + 2 * (-1 - 1.0 / 3 + 1.0 / 3 + 1 + 1) / 5, 1e-3);
+
+    run = run_tool("delay_table", spaced + " --period-wave tests/cases/delay/no_such_wave.txt");
+    CHECK(run.status != 0);
+    CHECK(run.figures.empty());
+}
+
+// SUPPLY SENSITIVITY
+
+static std::vector<SymbolTiming> supply_run(std::vector<double> lines, double latency = 0.25e-9) {
+    std::vector<SymbolTiming> symbols;
+    for (std::size_t k = 0; k < lines.size(); ++k)
+        symbols.push_back({2e-9 + 10e-9 * static_cast<double>(k), lines[k], lines[k] + latency, -1});
+    return symbols;
+}
+
+TEST_CASE(supply_known_answer) {
+    // +-20 mV moves the delay by -+4 ps: -0.2 ps/mV; ripple phases move it by 1, -6, 2 and 0 ps
+    auto nominal = supply_run({1e-9, 1e-9, 1e-9, 1e-9, 1e-9});
+    auto low = supply_run({0, 1.004e-9, 1.004e-9, 1.004e-9, 1.004e-9});
+    auto high = supply_run({0, 0.996e-9, 0.996e-9, 0.996e-9, 0.996e-9});
+    auto ripple = supply_run({0, 1.001e-9, 0.994e-9, 1.002e-9, 1e-9});
+    auto result = supply_sensitivity(nominal, low, high, ripple, 0.02, 0.02, 1);
+    CHECK_NEAR(result.static_ps_per_mv, -0.2, 1e-9);
+    CHECK_NEAR(result.line_s_per_v, -0.2e-9, 1e-18);
+    CHECK(result.ripple_ps_per_mv.size() == 4);
+    CHECK_NEAR(result.ripple_ps_per_mv[1], -0.3, 1e-9);
+    CHECK_NEAR(result.worst_ps_per_mv, 0.3, 1e-9);
+
+    // the static term wins when it is the larger, in either sign
+    result = supply_sensitivity(nominal, high, low, supply_run({0, 1e-9, 1e-9, 1e-9, 1e-9}), 0.02, 0.02, 1);
+    CHECK_NEAR(result.static_ps_per_mv, 0.2, 1e-9);
+    CHECK_NEAR(result.worst_ps_per_mv, 0.2, 1e-9);
+    // half the step doubles the figure
+    result = supply_sensitivity(nominal, high, low, nominal, 0.01, 0.02, 1);
+    CHECK_NEAR(result.worst_ps_per_mv, 0.4, 1e-9);
+}
+
+TEST_CASE(supply_bad_runs_fail) {
+    auto nominal = supply_run({1e-9, 1e-9, 1e-9});
+    auto missed = supply_run({1e-9, NAN, 1e-9});
+    CHECK_THROWS(supply_sensitivity(nominal, missed, nominal, nominal, 0.02, 0.02, 1));
+    CHECK_THROWS(supply_sensitivity(nominal, nominal, nominal, supply_run({1e-9, 1e-9}), 0.02, 0.02, 1));
+    CHECK_THROWS(supply_sensitivity(nominal, nominal, nominal, nominal, 0.02, 0.02, 3));
+    CHECK_THROWS(supply_sensitivity(nominal, nominal, nominal, nominal, 0, 0.02, 1));
+
+    auto run = run_tool("supply_post", "tests/cases/delay/period_short.txt tests/cases/delay/period_short.txt "
+                                       "tests/cases/delay/period_short.txt tests/cases/delay/no_such_wave.txt");
+    CHECK(run.status != 0);
+    CHECK(run.figures.empty());
+    run = run_tool("supply_post", "tests/cases/delay/period_short.txt");
+    CHECK(run.status != 0);
+}
+
+TEST_CASE(supply_post_tool) {
+    // the same record four times: no sensitivity at all
+    std::string path = "tests/cases/delay/period_short.txt";
+    auto run = run_tool("supply_post", path + " " + path + " " + path + " " + path);
+    CHECK(run.status == 0);
+    CHECK_NEAR(figure(run, "sensitivity_ps_per_mv"), 0, 1e-9);
+    CHECK_NEAR(figure(run, "line_supply_s_per_v"), 0, 1e-18);
+
+    // a record 4 ps later as the low step gives -0.1 ps/mV
+    std::string late = scratch("supply_late.txt");
+    auto symbols = training_run({0, 8}, 0);
+    auto later = symbols;
+    for (auto &s : later) s.line += 4e-12;
+    write_wave(late, period_wave(later));
+    std::string base = scratch("supply_base.txt");
+    write_wave(base, period_wave(symbols));
+    run = run_tool("supply_post", base + " " + late + " " + base + " " + base);
+    CHECK(run.status == 0);
+    CHECK_NEAR(figure(run, "static_ps_per_mv"), -0.1, 1e-6);
+    CHECK_NEAR(figure(run, "sensitivity_ps_per_mv"), 0.1, 1e-6);
+    CHECK_NEAR(figure(run, "line_supply_s_per_v"), -0.1e-9, 1e-15);
+}

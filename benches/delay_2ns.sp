@@ -1,0 +1,89 @@
+lira-edge tap line delay at the 2 ns period, training symbols
+
+.param a=0.2
+
+* SUPPLY AND REFERENCE
+vsupply vdd 0 {vdd}
+vground vss 0 0
+iiref vdd iref 20u
+xbias iref vdd vss ibias_ctle ibias_comp ibias_tap1 ibias_tap2 ibias_tap3 bias
+* stand in for the ctle bias and the two other line biases
+xctle_diode ibias_ctle ibias_ctle vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtap2_diode ibias_tap2 ibias_tap2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtap3_diode ibias_tap3 ibias_tap3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* CTLE-LIKE INPUT
+* The training symbols 0 1 2 3 3 repeated every 10 ns from 20 ns, with no ripple.
+vcm cm 0 1.3
+vpwm_p stim_p cm pwl(0n {-a} 19.95n {-a} 20n {-a} 20.05n {a} 20.575n {a}
++ 20.675n {-a} 21.95n {-a} 22.05n {a} 22.825n {a} 22.925n {-a}
++ 23.95n {-a} 24.05n {a} 25.075n {a} 25.175n {-a} 25.95n {-a}
++ 26.05n {a} 27.325n {a} 27.425n {-a} 27.95n {-a} 28.05n {a}
++ 29.325n {a} 29.425n {-a} 30n {-a}) r=20n
+vpwm_n stim_n cm pwl(0n {a} 19.95n {a} 20n {a} 20.05n {-a} 20.575n {-a}
++ 20.675n {a} 21.95n {a} 22.05n {-a} 22.825n {-a} 22.925n {a}
++ 23.95n {a} 24.05n {-a} 25.075n {-a} 25.175n {a} 25.95n {a}
++ 26.05n {-a} 27.325n {-a} 27.425n {a} 27.95n {a} 28.05n {-a}
++ 29.325n {-a} 29.425n {a} 30n {a}) r=20n
+rsource_p stim_p inp 400
+rsource_n stim_n inn 400
+cwire_inp inp vss 15f
+cwire_inn inn vss 15f
+
+* COMPARATOR AND LAUNCH LOAD
+xcomp inp inn launch ibias_comp vdd vss ct_comparator
+cwire_launch launch vss 20f
+* deserialiser and divider clock inputs
+cclock_inputs launch vss 30f
+* launch inputs of the two other slices, same gate widths as the launch catcher
+xother2n other2 launch vss vss sky130_fd_pr__nfet_01v8 w=8.42 l=0.15 ad=2.442 as=2.442 pd=17.42 ps=17.42
+xother2p other2 launch vdd vdd sky130_fd_pr__pfet_01v8 w=8.84 l=0.15 ad=2.564 as=2.564 pd=18.26 ps=18.26
+xother3n other3 launch vss vss sky130_fd_pr__nfet_01v8 w=8.42 l=0.15 ad=2.442 as=2.442 pd=17.42 ps=17.42
+xother3p other3 launch vdd vdd sky130_fd_pr__pfet_01v8 w=8.84 l=0.15 ad=2.564 as=2.564 pd=18.26 ps=18.26
+
+* CODE UNDER TEST
+* Codes 0, 8, ..., 120 and 127, eight symbols each, moved 0.3 ns before a rising crossing.
+vcode0 code_drive0 0 pwl(0n 0 275.65n 0 275.75n {vdd})
+vcode1 code_drive1 0 pwl(0n 0 275.65n 0 275.75n {vdd})
+vcode2 code_drive2 0 pwl(0n 0 275.65n 0 275.75n {vdd})
+vcode3 code_drive3 0 pwl(0n 0 35.65n 0 35.75n {vdd} 51.65n {vdd} 51.75n 0 67.65n 0
++ 67.75n {vdd} 83.65n {vdd} 83.75n 0 99.65n 0 99.75n {vdd} 115.65n {vdd}
++ 115.75n 0 131.65n 0 131.75n {vdd} 147.65n {vdd} 147.75n 0 163.65n 0
++ 163.75n {vdd} 179.65n {vdd} 179.75n 0 195.65n 0 195.75n {vdd}
++ 211.65n {vdd} 211.75n 0 227.65n 0 227.75n {vdd} 243.65n {vdd} 243.75n 0
++ 259.65n 0 259.75n {vdd})
+vcode4 code_drive4 0 pwl(0n 0 51.65n 0 51.75n {vdd} 83.65n {vdd} 83.75n 0 115.65n 0
++ 115.75n {vdd} 147.65n {vdd} 147.75n 0 179.65n 0 179.75n {vdd}
++ 211.65n {vdd} 211.75n 0 243.65n 0 243.75n {vdd})
+vcode5 code_drive5 0 pwl(0n 0 83.65n 0 83.75n {vdd} 147.65n {vdd} 147.75n 0 211.65n 0
++ 211.75n {vdd})
+vcode6 code_drive6 0 pwl(0n 0 147.65n 0 147.75n {vdd})
+rcode0 code_drive0 code0 1k
+rcode1 code_drive1 code1 1k
+rcode2 code_drive2 code2 1k
+rcode3 code_drive3 code3 1k
+rcode4 code_drive4 code4 1k
+rcode5 code_drive5 code5 1k
+rcode6 code_drive6 code6 1k
+
+* TAP SLICE
+* the slice's own supply current is measured through vtap
+vtap vdd vdd_tap 0
+xtap1 launch inp inn code6 code5 code4 code3 code2 code1 code0 vss vss vss vss vss vss
++ dly_under_test t1 ibias_tap1 vdd_tap vss tap_slice
+
+* OUTPUT LOADS
+cprobe1 dly_under_test vss 3f
+cdecoder1 t1 vss 5f
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+save i(vtap) v(inp) v(inn) v(launch) v(dly_under_test) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
+tran 20p 300n
+meas tran tap_supply_current avg i(vtap) from=20n to=292n
+wrdata delay_period_wave.txt v(inp) v(inn) v(launch) v(dly_under_test) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
+.endc
+
+.end
