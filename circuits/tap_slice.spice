@@ -277,11 +277,10 @@ xresetp drain_p dly vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 xresetn drain_n dly vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * OFFSET TRIM
-* Signed trim is (trim4 ? -1 : +1) * trim[3:0]. A positive value loads drain_p, so the latch says low
-* more readily and its offset falls by about 6 mV a step. Note that this is the reverse of a trim
-* that favours high as it rises. Every bit and side drives its nmos varactors through an inverter of
-* its own, so a varactor channel never floats and sees one driver whatever the sign. NAND drivers,
-* with one or two pull-ups on, put 4 mV between +0 and -0.
+* Signed trim is (trim4 ? -1 : +1) * trim[3:0]. A positive value loads drain_n, so the latch says high
+* more readily and its offset rises by about 6 mV a step. Every bit and side drives its nmos varactors
+* through an inverter of its own, so a varactor channel never floats and sees one driver whatever the
+* sign. NAND drivers, with one or two pull-ups on, put 4 mV between +0 and -0.
 * static, minimum
 xsigninvn trim4_b trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * twice the nmos
@@ -304,112 +303,112 @@ xtriminvn3 trim3_b trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218
 xtriminvp3 trim3_b trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * varactor, 0.6 um wide so 15 steps cover 4 sigma at ss, 1 unit for bit 0
 xtrimc0p trimctl0p drain_p trimctl0p vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-* nor, bit 0 of a positive code
+* nor, bit 0 of a negative code
 xtrimna0p trimen0p trim0_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * nor, minimum
-xtrimnb0p trimen0p trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrimnb0p trimen0p trim4_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * nor, stacked pull-up
 xtrimpa0p trimmid0p trim0_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * nor, stacked pull-up
-xtrimpb0p trimen0p trim4 trimmid0p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtrimpb0p trimen0p trim4_b trimmid0p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * varactor driver, minimum
 xtrimdn0p trimctl0p trimen0p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * holds the off varactors
 xtrimdp0p trimctl0p trimen0p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * varactor, 0.6 um wide so 15 steps cover 4 sigma at ss, 2 units for bit 1
 xtrimc1p trimctl1p drain_p trimctl1p vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 m=2
-* nor, bit 1 of a positive code
+* nor, bit 1 of a negative code
 xtrimna1p trimen1p trim1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * nor, minimum
-xtrimnb1p trimen1p trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrimnb1p trimen1p trim4_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * nor, stacked pull-up
 xtrimpa1p trimmid1p trim1_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * nor, stacked pull-up
-xtrimpb1p trimen1p trim4 trimmid1p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtrimpb1p trimen1p trim4_b trimmid1p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * varactor driver, minimum
 xtrimdn1p trimctl1p trimen1p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * holds the off varactors
 xtrimdp1p trimctl1p trimen1p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * varactor, 0.6 um wide so 15 steps cover 4 sigma at ss, 4 units for bit 2
 xtrimc2p trimctl2p drain_p trimctl2p vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 m=4
-* nor, bit 2 of a positive code
+* nor, bit 2 of a negative code
 xtrimna2p trimen2p trim2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * nor, minimum
-xtrimnb2p trimen2p trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrimnb2p trimen2p trim4_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * nor, stacked pull-up
 xtrimpa2p trimmid2p trim2_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * nor, stacked pull-up
-xtrimpb2p trimen2p trim4 trimmid2p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtrimpb2p trimen2p trim4_b trimmid2p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * varactor driver, scaled with the 4 units so the channel charge moves the node as little as bit 0's
 xtrimdn2p trimctl2p trimen2p vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * holds the off varactors
 xtrimdp2p trimctl2p trimen2p vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * varactor, 0.6 um wide so 15 steps cover 4 sigma at ss, 8 units for bit 3
 xtrimc3p trimctl3p drain_p trimctl3p vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 m=8
-* nor, bit 3 of a positive code
+* nor, bit 3 of a negative code
 xtrimna3p trimen3p trim3_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * nor, minimum
-xtrimnb3p trimen3p trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrimnb3p trimen3p trim4_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * nor, stacked pull-up
 xtrimpa3p trimmid3p trim3_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * nor, stacked pull-up
-xtrimpb3p trimen3p trim4 trimmid3p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtrimpb3p trimen3p trim4_b trimmid3p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * varactor driver, scaled with the 8 units so the channel charge moves the node as little as bit 0's
 xtrimdn3p trimctl3p trimen3p vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * holds the off varactors
 xtrimdp3p trimctl3p trimen3p vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * varactor, 0.6 um wide so 15 steps cover 4 sigma at ss, 1 unit for bit 0
 xtrimc0n trimctl0n drain_n trimctl0n vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-* nor, bit 0 of a negative code
+* nor, bit 0 of a positive code
 xtrimna0n trimen0n trim0_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * nor, minimum
-xtrimnb0n trimen0n trim4_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrimnb0n trimen0n trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * nor, stacked pull-up
 xtrimpa0n trimmid0n trim0_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * nor, stacked pull-up
-xtrimpb0n trimen0n trim4_b trimmid0n vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtrimpb0n trimen0n trim4 trimmid0n vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * varactor driver, minimum
 xtrimdn0n trimctl0n trimen0n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * holds the off varactors
 xtrimdp0n trimctl0n trimen0n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * varactor, 0.6 um wide so 15 steps cover 4 sigma at ss, 2 units for bit 1
 xtrimc1n trimctl1n drain_n trimctl1n vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 m=2
-* nor, bit 1 of a negative code
+* nor, bit 1 of a positive code
 xtrimna1n trimen1n trim1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * nor, minimum
-xtrimnb1n trimen1n trim4_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrimnb1n trimen1n trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * nor, stacked pull-up
 xtrimpa1n trimmid1n trim1_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * nor, stacked pull-up
-xtrimpb1n trimen1n trim4_b trimmid1n vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtrimpb1n trimen1n trim4 trimmid1n vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * varactor driver, minimum
 xtrimdn1n trimctl1n trimen1n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * holds the off varactors
 xtrimdp1n trimctl1n trimen1n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * varactor, 0.6 um wide so 15 steps cover 4 sigma at ss, 4 units for bit 2
 xtrimc2n trimctl2n drain_n trimctl2n vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 m=4
-* nor, bit 2 of a negative code
+* nor, bit 2 of a positive code
 xtrimna2n trimen2n trim2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * nor, minimum
-xtrimnb2n trimen2n trim4_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrimnb2n trimen2n trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * nor, stacked pull-up
 xtrimpa2n trimmid2n trim2_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * nor, stacked pull-up
-xtrimpb2n trimen2n trim4_b trimmid2n vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtrimpb2n trimen2n trim4 trimmid2n vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * varactor driver, scaled with the 4 units so the channel charge moves the node as little as bit 0's
 xtrimdn2n trimctl2n trimen2n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * holds the off varactors
 xtrimdp2n trimctl2n trimen2n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * varactor, 0.6 um wide so 15 steps cover 4 sigma at ss, 8 units for bit 3
 xtrimc3n trimctl3n drain_n trimctl3n vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 m=8
-* nor, bit 3 of a negative code
+* nor, bit 3 of a positive code
 xtrimna3n trimen3n trim3_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * nor, minimum
-xtrimnb3n trimen3n trim4_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrimnb3n trimen3n trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * nor, stacked pull-up
 xtrimpa3n trimmid3n trim3_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * nor, stacked pull-up
-xtrimpb3n trimen3n trim4_b trimmid3n vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtrimpb3n trimen3n trim4 trimmid3n vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * varactor driver, scaled with the 8 units so the channel charge moves the node as little as bit 0's
 xtrimdn3n trimctl3n trimen3n vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * holds the off varactors

@@ -140,8 +140,9 @@ void require_link_params(const Params &params) {
 
     const Table &line = params.table("line");
     auto codes = line.column("code");
-    if (*std::min_element(codes.begin(), codes.end()) > 0 || *std::max_element(codes.begin(), codes.end()) < 127)
-        throw std::runtime_error(params.path + ": table line must span codes 0 to 127");
+    // The 2 ns run covers code 0 up to the first spaced code past E3; beyond it the line is extrapolated.
+    if (*std::min_element(codes.begin(), codes.end()) > 0 || *std::max_element(codes.begin(), codes.end()) < 16)
+        throw std::runtime_error(params.path + ": table line must run from code 0 to code 16 at least");
     for (const char *name : {"aperture", "latch_offset"}) {
         auto trims = params.table(name).column("trim");
         if (*std::min_element(trims.begin(), trims.end()) > -15 || *std::max_element(trims.begin(), trims.end()) < 15)

@@ -35,7 +35,6 @@ module lira_cal_seq #(
   localparam logic [4:0]  HALF         = 5'd8;      // symbol counts are out of 16
   localparam logic [4:0]  CHECK_WORDS  = 5'd16;
   localparam logic [9:0]  TIMEOUT      = 10'd1023;
-  localparam logic [11:0] MIN_SPACING  = 12'd128;   // 8 codes in 7.4 fixed point
   localparam logic [6:0]  CODE_MAX     = 7'd127;
   localparam logic [6:0]  SWEEP_STEP   = 7'd8;
   localparam logic [3:0]  COARSE       = 4'd8;
@@ -54,12 +53,15 @@ module lira_cal_seq #(
     TRIM_TEST,
     TRIM_SWAPPED,
     TRIM_COMPARE,
+    TRIM_DISTANCE,
     TRIM_EVAL,
     SEARCH_BEGIN,
     SEARCH_LOWER,
     SEARCH_LOWER_DONE,
     SEARCH_EXTRAPOLATE,
+    SEARCH_E0,
     SEARCH_SUM,
+    SEARCH_HIGH,
     SEARCH_CENTRE,
     CHECK_BEGIN,
     CHECK_RUN,
@@ -70,6 +72,7 @@ module lira_cal_seq #(
     EDGE_HIGH_EVAL,
     EDGE_BISECT,
     EDGE_BISECT_EVAL,
+    EDGE_HALVED,
     EDGE_DIVIDE,
     FAILED
   } state_t;
@@ -84,12 +87,21 @@ module lira_cal_seq #(
       return 3'(value);
   endfunction
 
-  // Rounded centre code of two 7.4 edges, bit 7 set when it lies below code 0.
-  // The lower edge is signed because an extrapolated E0 can lie below code 0,
-  // and the sum keeps a bit above the code range because two edges near the
-  // top add up to more than 128 codes.
-  function automatic logic [7:0] centre_code(input logic [11:0] lower, input logic [10:0] upper);
-    return 8'(({lower[11], lower} + {2'b00, upper} + 13'd16) >> 5);
+  // Rounded centre code of two 7.4 edges, (lower + upper + 16) / 32, taken in
+  // two halves so that no carry runs through more than seven bits in a clock.
+  // centre_low keeps the low half's carry and code bits 1:0, and centre_code
+  // sets bit 7 when the centre lies below code 0. The lower edge is signed
+  // because an extrapolated E0 can lie below code 0, and the high half keeps a
+  // bit above the code range because two edges near the top exceed 128 codes.
+  function automatic logic [2:0] centre_low(input logic [6:0] lower_low, input logic [6:0] upper_low);
+    return 3'(({1'b0, lower_low} + {1'b0, upper_low} + 8'd16) >> 5);
+  endfunction
+
+  function automatic logic [7:0] centre_code(input logic [4:0] lower_high, input logic [3:0] upper_high,
+                                             input logic [2:0] low);
+    logic [5:0] high;
+    high = {lower_high[4], lower_high} + {2'b00, upper_high} + {5'd0, low[2]};
+    return {high, low[1:0]};
   endfunction
 
   // Offset-binary trial (t + 16) to sign and magnitude, with -16 taken as -15
@@ -118,10 +130,12 @@ module lira_cal_seq #(
   logic [1:0]       sel_q;
   logic [3:0]       phase_id;
   logic [9:0]       phase_clock;
+  logic             timed_out;
   logic [15:0]      cal_count;
   logic [2:0]       base;                 // pattern class of word[7:6] with phase 0
   logic [2:0]       phase_q;
   logic [4:0][3:0]  ones;                 // per pattern index, 0..8
+  logic [4:0]       symbol3_ones;         // pattern indices 3 and 4, 0..16
   logic [4:0]       measure_count;
 
   // alignment
@@ -149,9 +163,11 @@ module lira_cal_seq #(
   logic [4:0]       sar_result;
   logic [2:0]       sar_bit;
   logic [4:0]       best_trim;
-  logic [10:0]      best_distance;
+  logic [7:0]       best_distance;
   logic             unswapped_later;
-  logic [10:0]      trim_distance_q;
+  logic [7:0]       trim_distance_q;      // saturates at 16 codes
+  logic [7:0]       later_low_q;          // low halves with borrow in bit 7
+  logic [7:0]       earlier_low_q;
   logic [10:0]      edge_unswapped;
   logic [6:0]       unswapped_lo;
   logic [3:0]       unswapped_width;
@@ -161,18 +177,37 @@ module lira_cal_seq #(
   logic [10:0]      edge_upper;
   logic [11:0]      edge_lower;             // signed
   logic [3:1][10:0] edge_q;
+  logic [2:0]       centre_low_q;         // carry and code bits 1:0
+  logic             spacing_borrow_q;
+  logic [7:0]       e0_low_q;
+  logic             gap_borrow_q;
+  logic             gap_ok_q;             // E2 of latch 1 far enough above E1
   logic [7:0]       centre_q;
-  logic             spacing_ok_q;
+  logic             order_ok_q;
   logic [11:0]      edge0_q;
 
   // SYMBOL COUNTS
+  // The pattern index of each symbol is registered a clock ahead, from the
+  // next value of base. A new phase takes effect a clock late, which no
+  // measurement sees because each drops its first word.
+  logic [2:0]       next_base;
   logic [3:0][2:0]  symbol_index;
   logic [4:0][3:0]  ones_add;
   logic [3:0][4:0]  symbol_count;
 
+  always_comb next_base = mod5({1'b0, base} + 4'd4);
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      base         <= 3'd0;
+      symbol_index <= {3'd3, 3'd2, 3'd1, 3'd0};
+    end else begin
+      base <= next_base;
+      for (int p = 0; p < 4; p++)
+        symbol_index[p] <= mod5({1'b0, next_base} + 4'(p) + {1'b0, phase_q});
+    end
+
   always_comb begin
-    for (int p = 0; p < 4; p++)
-      symbol_index[p] = mod5({1'b0, base} + 4'(p) + {1'b0, phase_q});
     for (int c = 0; c < 5; c++) begin
       ones_add[c] = 4'd0;
       for (int p = 0; p < 4; p++)
@@ -181,11 +216,12 @@ module lira_cal_seq #(
     end
   end
 
-  // Symbols 0 to 2 own one pattern index each and symbol 3 owns two.
+  // Symbols 0 to 2 own one pattern index each and symbol 3 owns two, which
+  // are also counted together as they come in.
   always_comb begin
     for (int k = 0; k < 3; k++)
       symbol_count[k] = {ones[k], 1'b0};
-    symbol_count[3] = {1'b0, ones[3]} + {1'b0, ones[4]};
+    symbol_count[3] = symbol3_ones;
   end
 
   // ALIGNMENT CLASSIFICATION
@@ -235,27 +271,58 @@ module lira_cal_seq #(
   logic [6:0]  edge_mid;
   logic [6:0]  coarse_lo;
   logic [7:0]  hi_plus_width;
+  logic [7:0]  lo_less_width;
+  logic [4:0]  later_high;
+  logic [3:0]  earlier_high;
+  logic        edges_differ;
   logic [10:0] trim_distance;
   logic [4:0]  sar_trial;
   logic [2:0]  latch_swap;
-  logic [6:0]  rounded_fraction;
-  logic [11:0] extrapolated;
+  logic [4:0]  rounded_fraction;
+  logic [4:0]  e0_high;
+  logic [4:0]  gap_high;
   logic [7:0]  centre;
-  logic [12:0] spacing;
+  logic [5:0]  spacing_high;
 
   always_comb begin
-    edge_count       = symbol_count[edge_symbol];
-    edge_mid         = 7'(({1'b0, edge_lo} + {1'b0, edge_hi}) >> 1);
-    hi_plus_width    = {1'b0, edge_hi} + {4'b0000, edge_width};
-    trim_distance    = (edge_unswapped > edge_value) ? edge_unswapped - edge_value
-                                                     : edge_value - edge_unswapped;
+    edge_count    = symbol_count[edge_symbol];
+    edge_mid      = 7'(({1'b0, edge_lo} + {1'b0, edge_hi}) >> 1);
+    hi_plus_width = {1'b0, edge_hi} + {4'b0000, edge_width};
+    lo_less_width = {1'b0, edge_lo} - {4'b0000, edge_width};
+    later_high    = {1'b0, edge_unswapped[10:7]} - {1'b0, edge_value[10:7]} - {4'd0, later_low_q[7]};
+    earlier_high  = edge_value[10:7] - edge_unswapped[10:7] - {3'd0, earlier_low_q[7]};
+    edges_differ  = {later_high, later_low_q[6:0]} != 12'd0;
+    trim_distance = (!later_high[4] && edges_differ) ? {later_high[3:0], later_low_q[6:0]}
+                                                        : {earlier_high, earlier_low_q[6:0]};
     sar_trial        = sar_result | (5'd1 << sar_bit);
     latch_swap       = 3'b001 << (latch - 2'd1);
-    rounded_fraction = ({1'b0, div_quotient} + 7'd1) >> 1;
-    extrapolated     = {edge_upper, 1'b0} - {1'b0, edge_value};
-    centre           = centre_code(edge_lower, edge_upper);
-    spacing          = {2'b00, edge_upper} - {edge_lower[11], edge_lower};
+    rounded_fraction = 5'(({1'b0, div_quotient} + 7'd1) >> 1);
+    e0_high          = edge_upper[10:6] - {1'b0, edge_value[10:7]} - {4'd0, e0_low_q[7]};
+    gap_high         = {1'b0, edge_value[10:7]} - {1'b0, edge_upper[10:7]} - {4'd0, gap_borrow_q};
+    centre           = centre_code(edge_lower[11:7], edge_upper[10:7], centre_low_q);
+    spacing_high     = {2'b00, edge_upper[10:7]} - {edge_lower[11], edge_lower[11:7]} - {5'd0, spacing_borrow_q};
   end
+
+  // BRACKET ARITHMETIC
+  // Registered from the bracket every clock. The bracket is steady through
+  // each measurement, so the evaluating states find these ready.
+  logic [6:0] edge_mid_q;
+  logic [6:0] lower_step_q;               // edge_lo less its width, down to 0
+  logic [6:0] upper_step_q;               // edge_hi plus its width, up to 127
+  logic       unit_bracket_q;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      edge_mid_q     <= 7'd0;
+      lower_step_q   <= 7'd0;
+      upper_step_q   <= 7'd0;
+      unit_bracket_q <= 1'b0;
+    end else begin
+      edge_mid_q     <= edge_mid;
+      lower_step_q   <= lo_less_width[7] ? 7'd0 : lo_less_width[6:0];
+      upper_step_q   <= hi_plus_width[7] ? CODE_MAX : hi_plus_width[6:0];
+      unit_bracket_q <= edge_lo + 7'd1 == edge_hi;
+    end
 
   // Training pattern 0, 1, 2, 3, 3 at the phase found
   logic check_mismatch;
@@ -277,75 +344,87 @@ module lira_cal_seq #(
   // SEQUENCER
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state           <= IDLE;
-      measure_return  <= IDLE;
-      edge_return     <= IDLE;
-      latch           <= 2'd1;
-      code_q          <= {RESET_CODE3, RESET_CODE2, RESET_CODE1};
-      trim_q          <= '0;
-      swap_q          <= 3'b000;
-      sel_q           <= 2'd0;
-      phase_id        <= 4'd0;
-      phase_clock     <= 10'd0;
-      cal_count       <= 16'd0;
-      base            <= 3'd0;
-      phase_q         <= 3'd0;
-      ones            <= '0;
-      measure_count   <= 5'd0;
-      sweep_code      <= 7'd0;
-      class_found     <= 1'b0;
-      symbol0_class   <= 3'd0;
-      previous_low    <= 4'b0000;
-      symbol_low_q    <= 4'b0000;
-      align_class_q   <= 3'd0;
-      none_low_q      <= 1'b1;
-      single_run_q    <= 1'b0;
-      first_low       <= '0;
-      first_low_valid <= 4'b0000;
-      edge_symbol     <= 2'd0;
-      edge_lo         <= 7'd0;
-      edge_hi         <= 7'd0;
-      edge_width      <= 4'd0;
-      count_lo        <= 5'd0;
-      count_hi        <= 5'd0;
-      hi_known        <= 1'b0;
-      edge_below      <= 1'b0;
-      edge_value      <= 11'd0;
-      div_remainder   <= 6'd0;
-      div_divisor     <= 5'd0;
-      div_quotient    <= 6'd0;
-      div_step        <= 3'd0;
-      sar_result      <= 5'd0;
-      sar_bit         <= 3'd0;
-      best_trim       <= 5'd0;
-      best_distance   <= 11'd0;
-      unswapped_later <= 1'b0;
-      trim_distance_q <= 11'd0;
-      edge_unswapped  <= 11'd0;
-      unswapped_lo    <= 7'd0;
-      unswapped_width <= 4'd0;
-      own_edge_lo     <= '0;
-      edge_upper      <= 11'd0;
-      edge_lower      <= 12'd0;
-      edge_q          <= '0;
-      edge0_q         <= 12'd0;
-      centre_q        <= 8'd0;
-      spacing_ok_q    <= 1'b0;
-      busy            <= 1'b0;
-      done            <= 1'b0;
-      fail            <= 1'b0;
-      fail_phase      <= 4'd0;
-      e0_extrapolated <= 1'b0;
+      state            <= IDLE;
+      measure_return   <= IDLE;
+      edge_return      <= IDLE;
+      latch            <= 2'd1;
+      code_q           <= {RESET_CODE3, RESET_CODE2, RESET_CODE1};
+      trim_q           <= '0;
+      swap_q           <= 3'b000;
+      sel_q            <= 2'd0;
+      phase_id         <= 4'd0;
+      phase_clock      <= 10'd0;
+      timed_out        <= 1'b0;
+      cal_count        <= 16'd0;
+      phase_q          <= 3'd0;
+      ones             <= '0;
+      symbol3_ones     <= 5'd0;
+      measure_count    <= 5'd0;
+      sweep_code       <= 7'd0;
+      class_found      <= 1'b0;
+      symbol0_class    <= 3'd0;
+      previous_low     <= 4'b0000;
+      symbol_low_q     <= 4'b0000;
+      align_class_q    <= 3'd0;
+      none_low_q       <= 1'b1;
+      single_run_q     <= 1'b0;
+      first_low        <= '0;
+      first_low_valid  <= 4'b0000;
+      edge_symbol      <= 2'd0;
+      edge_lo          <= 7'd0;
+      edge_hi          <= 7'd0;
+      edge_width       <= 4'd0;
+      count_lo         <= 5'd0;
+      count_hi         <= 5'd0;
+      hi_known         <= 1'b0;
+      edge_below       <= 1'b0;
+      edge_value       <= 11'd0;
+      div_remainder    <= 6'd0;
+      div_divisor      <= 5'd0;
+      div_quotient     <= 6'd0;
+      div_step         <= 3'd0;
+      sar_result       <= 5'd0;
+      sar_bit          <= 3'd0;
+      best_trim        <= 5'd0;
+      best_distance    <= 8'd0;
+      unswapped_later  <= 1'b0;
+      trim_distance_q  <= 8'd0;
+      later_low_q      <= 8'd0;
+      earlier_low_q    <= 8'd0;
+      edge_unswapped   <= 11'd0;
+      unswapped_lo     <= 7'd0;
+      unswapped_width  <= 4'd0;
+      own_edge_lo      <= '0;
+      edge_upper       <= 11'd0;
+      edge_lower       <= 12'd0;
+      edge_q           <= '0;
+      edge0_q          <= 12'd0;
+      centre_low_q     <= 3'd0;
+      spacing_borrow_q <= 1'b0;
+      e0_low_q         <= 8'd0;
+      gap_borrow_q     <= 1'b0;
+      gap_ok_q         <= 1'b1;
+      centre_q         <= 8'd0;
+      order_ok_q       <= 1'b0;
+      busy             <= 1'b0;
+      done             <= 1'b0;
+      fail             <= 1'b0;
+      fail_phase       <= 4'd0;
+      e0_extrapolated  <= 1'b0;
     end else begin
-      base <= mod5({1'b0, base} + 4'd4);
-
+      // The time-out flag is registered, so that the 10-bit compare stays off
+      // the state logic. Every phase start clears it with the clock count.
       if (busy) begin
         phase_clock <= phase_clock + 10'd1;
-        if (cal_count != 16'hffff)
-          cal_count <= cal_count + 16'd1;
+        timed_out   <= phase_clock == TIMEOUT - 10'd1;
+        if (cal_count != 16'hffff) begin
+          cal_count[7:0] <= cal_count[7:0] + 8'd1;
+          if (cal_count[7:0] == 8'hff)
+            cal_count[15:8] <= cal_count[15:8] + 8'd1;
+        end
       end
 
-      if (busy && phase_clock == TIMEOUT) begin
+      if (busy && timed_out) begin
         state <= FAILED;
       end else begin
         case (state)
@@ -372,6 +451,7 @@ module lira_cal_seq #(
               latch           <= 2'd1;
               phase_id        <= PHASE_ALIGN;
               phase_clock     <= 10'd0;
+              timed_out       <= 1'b0;
               state           <= ALIGN_PROBE;
             end
           end
@@ -427,12 +507,13 @@ module lira_cal_seq #(
           TRIM_BEGIN: begin
             phase_id        <= PHASE_TRIM + {2'b00, latch} - 4'd1;
             phase_clock     <= 10'd0;
+            timed_out       <= 1'b0;
             sel_q           <= latch;
             swap_q          <= 3'b000;
             sar_result      <= 5'd0;
             sar_bit         <= 3'd4;
             best_trim       <= 5'd0;
-            best_distance   <= 11'h7ff;
+            best_distance   <= 8'hff;
             unswapped_lo    <= coarse_lo;
             unswapped_width <= COARSE;
             state           <= TRIM_TEST;
@@ -467,14 +548,21 @@ module lira_cal_seq #(
             end
           end
 
+          // Distance between the two edges, low halves first
           TRIM_COMPARE: begin
             if (edge_below) begin
               state <= FAILED;
             end else begin
-              unswapped_later <= edge_unswapped > edge_value;
-              trim_distance_q <= trim_distance;
-              state           <= TRIM_EVAL;
+              later_low_q   <= {1'b0, edge_unswapped[6:0]} - {1'b0, edge_value[6:0]};
+              earlier_low_q <= {1'b0, edge_value[6:0]} - {1'b0, edge_unswapped[6:0]};
+              state         <= TRIM_DISTANCE;
             end
+          end
+
+          TRIM_DISTANCE: begin
+            unswapped_later <= !later_high[4] && edges_differ;
+            trim_distance_q <= (trim_distance[10:8] != 3'd0) ? 8'hff : trim_distance[7:0];
+            state           <= TRIM_EVAL;
           end
 
           TRIM_EVAL: begin
@@ -506,6 +594,7 @@ module lira_cal_seq #(
           SEARCH_BEGIN: begin
             phase_id    <= PHASE_SEARCH + {2'b00, latch} - 4'd1;
             phase_clock <= 10'd0;
+            timed_out   <= 1'b0;
             sel_q       <= latch;
             swap_q      <= 3'b000;
             edge_symbol <= latch;
@@ -514,6 +603,7 @@ module lira_cal_seq #(
             edge_width  <= 4'd1;
             hi_known    <= 1'b0;
             edge_below  <= 1'b0;
+            gap_ok_q    <= 1'b1;
             edge_return <= SEARCH_LOWER;
             state       <= EDGE_LOW;
           end
@@ -554,24 +644,42 @@ module lira_cal_seq #(
             end
           end
 
+          // 2 E1 - E2 and E2 - E1, low halves first
           SEARCH_EXTRAPOLATE: begin
-            if (edge_below || {1'b0, edge_value} < {1'b0, edge_upper} + MIN_SPACING) begin
+            if (edge_below) begin
               state <= FAILED;
             end else begin
-              edge_lower      <= extrapolated;
-              e0_extrapolated <= 1'b1;
-              state           <= SEARCH_SUM;
+              e0_low_q     <= {1'b0, edge_upper[5:0], 1'b0} - {1'b0, edge_value[6:0]};
+              gap_borrow_q <= edge_value[6:0] < edge_upper[6:0];
+              state        <= SEARCH_E0;
             end
           end
 
-          SEARCH_SUM: begin
-            centre_q     <= centre;
-            spacing_ok_q <= !spacing[12] && spacing >= {1'b0, MIN_SPACING};
-            state        <= SEARCH_CENTRE;
+          // E2 must lie at least 8 codes (128 in 7.4) above E1.
+          SEARCH_E0: begin
+            edge_lower      <= {e0_high, e0_low_q[6:0]};
+            e0_extrapolated <= 1'b1;
+            gap_ok_q        <= !gap_high[4] && gap_high != 5'd0;
+            state           <= SEARCH_SUM;
           end
 
+          // Centre and spacing, low halves first, then the high halves a
+          // clock before the decision
+          SEARCH_SUM: begin
+            centre_low_q     <= centre_low(edge_lower[6:0], edge_upper[6:0]);
+            spacing_borrow_q <= edge_upper[6:0] < edge_lower[6:0];
+            state            <= SEARCH_HIGH;
+          end
+
+          SEARCH_HIGH: begin
+            centre_q   <= centre;
+            order_ok_q <= !spacing_high[5] && spacing_high != 6'd0;
+            state      <= SEARCH_CENTRE;
+          end
+
+          // The edges must be in order and at least 8 codes apart.
           SEARCH_CENTRE: begin
-            if (!spacing_ok_q || centre_q[7]) begin
+            if (!order_ok_q || !gap_ok_q || centre_q[7]) begin
               state <= FAILED;
             end else begin
               code_q[latch] <= centre_q[6:0];
@@ -591,6 +699,7 @@ module lira_cal_seq #(
           CHECK_BEGIN: begin
             phase_id      <= PHASE_CHECK;
             phase_clock   <= 10'd0;
+            timed_out     <= 1'b0;
             sel_q         <= 2'd0;
             swap_q        <= 3'b000;
             measure_count <= 5'd0;
@@ -614,10 +723,12 @@ module lira_cal_seq #(
           MEASURE: begin
             measure_count <= measure_count + 5'd1;
             if (measure_count == 5'd0) begin
-              ones <= '0;
+              ones         <= '0;
+              symbol3_ones <= 5'd0;
             end else begin
               for (int c = 0; c < 5; c++)
                 ones[c] <= ones[c] + ones_add[c];
+              symbol3_ones <= symbol3_ones + {4'd0, ones_add[3][0]} + {4'd0, ones_add[4][0]};
             end
             if (measure_count == {1'b0, WORDS})
               state <= measure_return;
@@ -648,7 +759,7 @@ module lira_cal_seq #(
               edge_hi  <= edge_lo;
               count_hi <= edge_count;
               hi_known <= 1'b1;
-              edge_lo  <= (edge_lo > {3'b000, edge_width}) ? edge_lo - {3'b000, edge_width} : 7'd0;
+              edge_lo  <= lower_step_q;
               state    <= EDGE_LOW;
             end
           end
@@ -670,20 +781,20 @@ module lira_cal_seq #(
             end else begin
               edge_lo  <= edge_hi;
               count_lo <= edge_count;
-              edge_hi  <= hi_plus_width[7] ? CODE_MAX : hi_plus_width[6:0];
+              edge_hi  <= upper_step_q;
               state    <= EDGE_HIGH;
             end
           end
 
           EDGE_BISECT: begin
-            if (edge_hi - edge_lo == 7'd1) begin
+            if (unit_bracket_q) begin
               div_remainder <= {1'b0, count_lo - HALF};
               div_divisor   <= count_lo - count_hi;
               div_quotient  <= 6'd0;
               div_step      <= 3'd0;
               state         <= EDGE_DIVIDE;
             end else begin
-              code_q[latch]  <= edge_mid;
+              code_q[latch]  <= edge_mid_q;
               measure_count  <= 5'd0;
               measure_return <= EDGE_BISECT_EVAL;
               state          <= MEASURE;
@@ -692,20 +803,23 @@ module lira_cal_seq #(
 
           EDGE_BISECT_EVAL: begin
             if (edge_count > HALF) begin
-              edge_lo  <= edge_mid;
+              edge_lo  <= edge_mid_q;
               count_lo <= edge_count;
             end else begin
-              edge_hi  <= edge_mid;
+              edge_hi  <= edge_mid_q;
               count_hi <= edge_count;
             end
-            state <= EDGE_BISECT;
+            state <= EDGE_HALVED;
           end
+
+          // one clock for the bracket registers to follow the new bracket
+          EDGE_HALVED: state <= EDGE_BISECT;
 
           // Crossing of one half at lo + (n_lo - 8) / (n_lo - n_hi), one
           // quotient bit a clock, then rounded to 1/16 code
           EDGE_DIVIDE: begin
             if (div_step == 3'd6) begin
-              edge_value <= {edge_lo, 4'b0000} + {4'b0000, rounded_fraction};
+              edge_value <= {edge_lo + {6'd0, rounded_fraction[4]}, rounded_fraction[3:0]};
               state      <= edge_return;
             end else begin
               div_step <= div_step + 3'd1;

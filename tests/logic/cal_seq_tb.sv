@@ -73,6 +73,11 @@ module cal_seq_tb;
                      code1, code2, code3, trim1, trim2, trim3, fail, fail_phase, cal_clocks);
   endfunction
 
+  // the sequencer's two-clock centring, both halves in a row
+  function automatic logic [7:0] centre_of(input logic [11:0] lower, input logic [10:0] upper);
+    return dut.centre_code(lower[11:7], upper[10:7], dut.centre_low(lower[6:0], upper[6:0]));
+  endfunction
+
   function automatic int trim_value(input logic [4:0] trim);
     return trim[4] ? -int'(trim[3:0]) : int'(trim[3:0]);
   endfunction
@@ -88,21 +93,23 @@ module cal_seq_tb;
     bit ok;
 
     // centring arithmetic, 7.4 edges in, bit 7 of the result flags a centre below code 0
-    centre = dut.centre_code(12'd160, 11'd384);
+    centre = centre_of(12'd160, 11'd384);
     report("centre_10.01_24.01", centre == 8'd17, $sformatf("got %0d, expected 17", centre));
-    centre = dut.centre_code(12'd384, 11'd160);
+    centre = centre_of(12'd384, 11'd160);
     report("centre_24.01_10.01", centre == 8'd17, $sformatf("got %0d, expected 17", centre));
-    centre = dut.centre_code(12'd161, 11'd385);
+    centre = centre_of(12'd161, 11'd385);
     report("centre_rounds_down", centre == 8'd17, $sformatf("got %0d, expected 17", centre));
-    centre = dut.centre_code(12'd168, 11'd392);
+    centre = centre_of(12'd168, 11'd392);
     report("centre_half_up", centre == 8'd18, $sformatf("got %0d, expected 18", centre));
-    centre = dut.centre_code(12'd1400, 11'd1928);
+    centre = centre_of(12'd1400, 11'd1928);
     report("centre_88_121_sum", centre == 8'd104, $sformatf("got %0d, expected 104", centre));
-    centre = dut.centre_code(12'd2032, 11'd2016);
+    centre = centre_of(12'd2032, 11'd2016);
     report("centre_top", centre == 8'd127, $sformatf("got %0d, expected 127", centre));
-    centre = dut.centre_code(-12'sd24, 11'd392);
+    centre = centre_of(12'd127, 11'd1);
+    report("centre_low_carry", centre == 8'd4, $sformatf("got %0d, expected 4", centre));
+    centre = centre_of(-12'sd24, 11'd392);
     report("centre_negative_e0", centre == 8'd12, $sformatf("got %0d, expected 12", centre));
-    centre = dut.centre_code(-12'sd600, 11'd392);
+    centre = centre_of(-12'sd600, 11'd392);
     report("centre_below_code0", centre[7], $sformatf("got %h, expected bit 7 set", centre));
 
     repeat (3) @(posedge clk);
@@ -166,6 +173,11 @@ module cal_seq_tb;
     calibrate(3, clocks);
     report("e0_extrapolated_negative", done && e0_extrapolated && code1 == 7'd12 && edge0 == 12'hfe8,
            $sformatf("%s e0_extrapolated %0b edge0 %h", show_codes(), e0_extrapolated, edge0));
+
+    // E0 below code 0 with E2 too close above E1 fails in the search of latch 1
+    lane.set_edges(-1.0, 20.5, 25.5, 60.5);
+    calibrate(1, clocks);
+    report("e0_gap_fails", fail && !done && fail_phase == 4'd5, show_codes());
 
     // E3 beyond code 127 fails in the sweep and leaves reset codes
     lane.set_edges(20.5, 45.5, 87.5, 135.0);

@@ -71,7 +71,7 @@ TEST_CASE(wrong_columns_fail) {
     swapped.replace(swapped.find("table aperture trim aperture"), 28, "table aperture aperture trim");
     CHECK_THROWS(require_link_params(parse_params(swapped, "swapped")));
     std::string short_line = good;
-    short_line.replace(short_line.find("127 1.5200e-09 0"), 16, "120 1.4500e-09 0");
+    short_line.replace(short_line.find("0 2.5000e-10 0"), 14, "8 3.3000e-10 0");
     CHECK_THROWS(require_link_params(parse_params(short_line, "short line")));
 }
 

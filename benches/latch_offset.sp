@@ -1,0 +1,152 @@
+lira-edge latch offset against trim, one mismatch sample
+* Signed trim -15 to 15 in one transient. A successive-approximation loop in the testbench moves the
+* differential input after every decision, halving its step, so the input converges on the level at
+* which the latch turns over. Code -15 gets a wide search from zero, every later code a narrow one
+* from the level of the code before.
+
+.param period=2n t0=4n n_dummy=2 n_wide=9 n_warm=5 wide_v=128m warm_v=16m
+.csparam t_stop={t0+(n_dummy+n_wide+30*n_warm+1)*period}
+
+* SUPPLY AND REFERENCE
+vsupply vdd 0 {vdd}
+vground vss 0 0
+vvtt vtt 0 {vtt}
+iiref vdd iref 20u
+xbias iref vdd vss ibias_ctle ibias_comp ibias_tap1 ibias_tap2 ibias_tap3 bias
+* stand in for the comparator and the other two slices
+xcomp_diode ibias_comp ibias_comp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtap2_diode ibias_tap2 ibias_tap2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtap3_diode ibias_tap3 ibias_tap3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* COMMON MODE
+* The CTLE with its pad at vtt sets the latch inputs' common mode, as in the lane between edges.
+* boost 2
+rboost1 boost1 vdd 1k
+rboost0 boost0 vss 1k
+xctle vtt vtt outp outn boost1 boost0 ibias_ctle vdd vss ctle
+* comparator, three slices and their wires on each output
+cload_outp outp vss 40f
+cload_outn outn vss 40f
+
+* SEARCH LOOP
+* vin holds the differential input. After each decision it steps down if t is high and up if t is
+* low, by wide_v or warm_v halved at every cycle of the code. The update window opens 1.3 ns after
+* the launch edge, after the slowest decision at ss, and closes 0.3 ns before the earliest latch
+* clock.
+bweight weight 0 v = (floor((time-t0)/period)-n_dummy < 0 ? 0 :
++ (floor((time-t0)/period)-n_dummy < n_wide ? wide_v*pow(0.5, floor((time-t0)/period)-n_dummy) :
++ (floor((time-t0)/period)-n_dummy >= n_wide+30*n_warm ? 0 :
++ warm_v*pow(0.5, floor((time-t0)/period)-n_dummy-n_wide
++ - n_warm*floor((floor((time-t0)/period)-n_dummy-n_wide)/n_warm)))))
++ * min(1, max(0, (time-t0-period*floor((time-t0)/period)-1.3n)/100p))
++ * min(1, max(0, (1.95n-(time-t0-period*floor((time-t0)/period)))/100p))
+* a window is worth 0.55 ns at full height, so it moves vin by the peak of v(weight)
+bstep 0 vin i = 1p/0.55n * v(weight) * (v(t) > {0.5*vdd} ? -1 : 1)
+cstep vin 0 1p
+rstep vin 0 1T
+
+* LATCH INPUTS
+* 700 ohm and 40 fF stand in for the CTLE's load resistors and the wiring, so kickback reaches the
+* inputs as it would in the lane.
+bsource_p source_p 0 v = 0.5*(v(outp)+v(outn)) + 0.5*v(vin)
+bsource_n source_n 0 v = 0.5*(v(outp)+v(outn)) - 0.5*v(vin)
+rsource_p source_p inp 700
+rsource_n source_n inn 700
+cwire_inp inp vss 40f
+cwire_inn inn vss 40f
+
+* TRIM CODES
+* One code a window: -15 for the wide search, then -14 to 15. Each code changes 1.5 ns after the
+* launch edge of the last cycle of the window before, once that cycle's decision is held.
+vtrim4 trim_drive4 0 pwl(
++ 0 {1*vdd}
++ {t0+(n_dummy+n_wide+14*n_warm-1)*period+1.5n} {1*vdd} {t0+(n_dummy+n_wide+14*n_warm-1)*period+1.5n+50p} {0*vdd}
++ )
+rtrim4 trim_drive4 trim4 1k
+vtrim3 trim_drive3 0 pwl(
++ 0 {1*vdd}
++ {t0+(n_dummy+n_wide+7*n_warm-1)*period+1.5n} {1*vdd} {t0+(n_dummy+n_wide+7*n_warm-1)*period+1.5n+50p} {0*vdd}
++ {t0+(n_dummy+n_wide+22*n_warm-1)*period+1.5n} {0*vdd} {t0+(n_dummy+n_wide+22*n_warm-1)*period+1.5n+50p} {1*vdd}
++ )
+rtrim3 trim_drive3 trim3 1k
+vtrim2 trim_drive2 0 pwl(
++ 0 {1*vdd}
++ {t0+(n_dummy+n_wide+3*n_warm-1)*period+1.5n} {1*vdd} {t0+(n_dummy+n_wide+3*n_warm-1)*period+1.5n+50p} {0*vdd}
++ {t0+(n_dummy+n_wide+7*n_warm-1)*period+1.5n} {0*vdd} {t0+(n_dummy+n_wide+7*n_warm-1)*period+1.5n+50p} {1*vdd}
++ {t0+(n_dummy+n_wide+11*n_warm-1)*period+1.5n} {1*vdd} {t0+(n_dummy+n_wide+11*n_warm-1)*period+1.5n+50p} {0*vdd}
++ {t0+(n_dummy+n_wide+18*n_warm-1)*period+1.5n} {0*vdd} {t0+(n_dummy+n_wide+18*n_warm-1)*period+1.5n+50p} {1*vdd}
++ {t0+(n_dummy+n_wide+22*n_warm-1)*period+1.5n} {1*vdd} {t0+(n_dummy+n_wide+22*n_warm-1)*period+1.5n+50p} {0*vdd}
++ {t0+(n_dummy+n_wide+26*n_warm-1)*period+1.5n} {0*vdd} {t0+(n_dummy+n_wide+26*n_warm-1)*period+1.5n+50p} {1*vdd}
++ )
+rtrim2 trim_drive2 trim2 1k
+vtrim1 trim_drive1 0 pwl(
++ 0 {1*vdd}
++ {t0+(n_dummy+n_wide+1*n_warm-1)*period+1.5n} {1*vdd} {t0+(n_dummy+n_wide+1*n_warm-1)*period+1.5n+50p} {0*vdd}
++ {t0+(n_dummy+n_wide+3*n_warm-1)*period+1.5n} {0*vdd} {t0+(n_dummy+n_wide+3*n_warm-1)*period+1.5n+50p} {1*vdd}
++ {t0+(n_dummy+n_wide+5*n_warm-1)*period+1.5n} {1*vdd} {t0+(n_dummy+n_wide+5*n_warm-1)*period+1.5n+50p} {0*vdd}
++ {t0+(n_dummy+n_wide+7*n_warm-1)*period+1.5n} {0*vdd} {t0+(n_dummy+n_wide+7*n_warm-1)*period+1.5n+50p} {1*vdd}
++ {t0+(n_dummy+n_wide+9*n_warm-1)*period+1.5n} {1*vdd} {t0+(n_dummy+n_wide+9*n_warm-1)*period+1.5n+50p} {0*vdd}
++ {t0+(n_dummy+n_wide+11*n_warm-1)*period+1.5n} {0*vdd} {t0+(n_dummy+n_wide+11*n_warm-1)*period+1.5n+50p} {1*vdd}
++ {t0+(n_dummy+n_wide+13*n_warm-1)*period+1.5n} {1*vdd} {t0+(n_dummy+n_wide+13*n_warm-1)*period+1.5n+50p} {0*vdd}
++ {t0+(n_dummy+n_wide+16*n_warm-1)*period+1.5n} {0*vdd} {t0+(n_dummy+n_wide+16*n_warm-1)*period+1.5n+50p} {1*vdd}
++ {t0+(n_dummy+n_wide+18*n_warm-1)*period+1.5n} {1*vdd} {t0+(n_dummy+n_wide+18*n_warm-1)*period+1.5n+50p} {0*vdd}
++ {t0+(n_dummy+n_wide+20*n_warm-1)*period+1.5n} {0*vdd} {t0+(n_dummy+n_wide+20*n_warm-1)*period+1.5n+50p} {1*vdd}
++ {t0+(n_dummy+n_wide+22*n_warm-1)*period+1.5n} {1*vdd} {t0+(n_dummy+n_wide+22*n_warm-1)*period+1.5n+50p} {0*vdd}
++ {t0+(n_dummy+n_wide+24*n_warm-1)*period+1.5n} {0*vdd} {t0+(n_dummy+n_wide+24*n_warm-1)*period+1.5n+50p} {1*vdd}
++ {t0+(n_dummy+n_wide+26*n_warm-1)*period+1.5n} {1*vdd} {t0+(n_dummy+n_wide+26*n_warm-1)*period+1.5n+50p} {0*vdd}
++ {t0+(n_dummy+n_wide+28*n_warm-1)*period+1.5n} {0*vdd} {t0+(n_dummy+n_wide+28*n_warm-1)*period+1.5n+50p} {1*vdd}
++ )
+rtrim1 trim_drive1 trim1 1k
+vtrim0 trim_drive0 0 pwl(
++ 0 {1*vdd}
++ {t0+(n_dummy+n_wide+0*n_warm-1)*period+1.5n} {1*vdd} {t0+(n_dummy+n_wide+0*n_warm-1)*period+1.5n+50p} {0*vdd}
++ {t0+(n_dummy+n_wide+1*n_warm-1)*period+1.5n} {0*vdd} {t0+(n_dummy+n_wide+1*n_warm-1)*period+1.5n+50p} {1*vdd}
++ {t0+(n_dummy+n_wide+2*n_warm-1)*period+1.5n} {1*vdd} {t0+(n_dummy+n_wide+2*n_warm-1)*period+1.5n+50p} {0*vdd}
++ {t0+(n_dummy+n_wide+3*n_warm-1)*period+1.5n} {0*vdd} {t0+(n_dummy+n_wide+3*n_warm-1)*period+1.5n+50p} {1*vdd}
++ {t0+(n_dummy+n_wide+4*n_warm-1)*period+1.5n} {1*vdd} {t0+(n_dummy+n_wide+4*n_warm-1)*period+1.5n+50p} {0*vdd}
++ {t0+(n_dummy+n_wide+5*n_warm-1)*period+1.5n} {0*vdd} {t0+(n_dummy+n_wide+5*n_warm-1)*period+1.5n+50p} {1*vdd}
++ {t0+(n_dummy+n_wide+6*n_warm-1)*period+1.5n} {1*vdd} {t0+(n_dummy+n_wide+6*n_warm-1)*period+1.5n+50p} {0*vdd}
++ {t0+(n_dummy+n_wide+7*n_warm-1)*period+1.5n} {0*vdd} {t0+(n_dummy+n_wide+7*n_warm-1)*period+1.5n+50p} {1*vdd}
++ {t0+(n_dummy+n_wide+8*n_warm-1)*period+1.5n} {1*vdd} {t0+(n_dummy+n_wide+8*n_warm-1)*period+1.5n+50p} {0*vdd}
++ {t0+(n_dummy+n_wide+9*n_warm-1)*period+1.5n} {0*vdd} {t0+(n_dummy+n_wide+9*n_warm-1)*period+1.5n+50p} {1*vdd}
++ {t0+(n_dummy+n_wide+10*n_warm-1)*period+1.5n} {1*vdd} {t0+(n_dummy+n_wide+10*n_warm-1)*period+1.5n+50p} {0*vdd}
++ {t0+(n_dummy+n_wide+11*n_warm-1)*period+1.5n} {0*vdd} {t0+(n_dummy+n_wide+11*n_warm-1)*period+1.5n+50p} {1*vdd}
++ {t0+(n_dummy+n_wide+12*n_warm-1)*period+1.5n} {1*vdd} {t0+(n_dummy+n_wide+12*n_warm-1)*period+1.5n+50p} {0*vdd}
++ {t0+(n_dummy+n_wide+13*n_warm-1)*period+1.5n} {0*vdd} {t0+(n_dummy+n_wide+13*n_warm-1)*period+1.5n+50p} {1*vdd}
++ {t0+(n_dummy+n_wide+14*n_warm-1)*period+1.5n} {1*vdd} {t0+(n_dummy+n_wide+14*n_warm-1)*period+1.5n+50p} {0*vdd}
++ {t0+(n_dummy+n_wide+15*n_warm-1)*period+1.5n} {0*vdd} {t0+(n_dummy+n_wide+15*n_warm-1)*period+1.5n+50p} {1*vdd}
++ {t0+(n_dummy+n_wide+16*n_warm-1)*period+1.5n} {1*vdd} {t0+(n_dummy+n_wide+16*n_warm-1)*period+1.5n+50p} {0*vdd}
++ {t0+(n_dummy+n_wide+17*n_warm-1)*period+1.5n} {0*vdd} {t0+(n_dummy+n_wide+17*n_warm-1)*period+1.5n+50p} {1*vdd}
++ {t0+(n_dummy+n_wide+18*n_warm-1)*period+1.5n} {1*vdd} {t0+(n_dummy+n_wide+18*n_warm-1)*period+1.5n+50p} {0*vdd}
++ {t0+(n_dummy+n_wide+19*n_warm-1)*period+1.5n} {0*vdd} {t0+(n_dummy+n_wide+19*n_warm-1)*period+1.5n+50p} {1*vdd}
++ {t0+(n_dummy+n_wide+20*n_warm-1)*period+1.5n} {1*vdd} {t0+(n_dummy+n_wide+20*n_warm-1)*period+1.5n+50p} {0*vdd}
++ {t0+(n_dummy+n_wide+21*n_warm-1)*period+1.5n} {0*vdd} {t0+(n_dummy+n_wide+21*n_warm-1)*period+1.5n+50p} {1*vdd}
++ {t0+(n_dummy+n_wide+22*n_warm-1)*period+1.5n} {1*vdd} {t0+(n_dummy+n_wide+22*n_warm-1)*period+1.5n+50p} {0*vdd}
++ {t0+(n_dummy+n_wide+23*n_warm-1)*period+1.5n} {0*vdd} {t0+(n_dummy+n_wide+23*n_warm-1)*period+1.5n+50p} {1*vdd}
++ {t0+(n_dummy+n_wide+24*n_warm-1)*period+1.5n} {1*vdd} {t0+(n_dummy+n_wide+24*n_warm-1)*period+1.5n+50p} {0*vdd}
++ {t0+(n_dummy+n_wide+25*n_warm-1)*period+1.5n} {0*vdd} {t0+(n_dummy+n_wide+25*n_warm-1)*period+1.5n+50p} {1*vdd}
++ {t0+(n_dummy+n_wide+26*n_warm-1)*period+1.5n} {1*vdd} {t0+(n_dummy+n_wide+26*n_warm-1)*period+1.5n+50p} {0*vdd}
++ {t0+(n_dummy+n_wide+27*n_warm-1)*period+1.5n} {0*vdd} {t0+(n_dummy+n_wide+27*n_warm-1)*period+1.5n+50p} {1*vdd}
++ {t0+(n_dummy+n_wide+28*n_warm-1)*period+1.5n} {1*vdd} {t0+(n_dummy+n_wide+28*n_warm-1)*period+1.5n+50p} {0*vdd}
++ {t0+(n_dummy+n_wide+29*n_warm-1)*period+1.5n} {0*vdd} {t0+(n_dummy+n_wide+29*n_warm-1)*period+1.5n+50p} {1*vdd}
++ )
+rtrim0 trim_drive0 trim0 1k
+
+* SLICE UNDER TEST
+* Code 0, swap low. The comparator's launch edge rises at the start of every cycle for 1 ns.
+vlaunch launch 0 pulse(0 {vdd} {t0} 40p 40p 1n {period})
+xtap launch inp inn vss vss vss vss vss vss vss trim4 trim3 trim2 trim1 trim0 vss
++ dly t ibias_tap1 vdd vss tap_slice
+cprobe dly vss 3f
+cdecoder t vss 5f
+
+.control
+save v(vin) v(dly) v(t) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+tran 5p $&t_stop 0 100p
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata latch_offset_wave.txt v(vin) v(dly) v(t) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+.endc
+
+.end

@@ -1,0 +1,295 @@
+#include <cmath>
+#include <fstream>
+
+#include "check.hpp"
+#include "lira/latch.hpp"
+#include "tool_run.hpp"
+
+using namespace lira;
+
+// One latch clock of a synthetic search record.
+struct Cycle {
+    int trim;
+    int mode;         // 0 level, 1 falling edge, -1 rising edge
+    double level;     // level searches: the differential input
+    double crossing;  // edge searches: the zero crossing, seconds after the clock
+    bool high;
+};
+
+// Search record with a clock every 2 ns from 2 ns: dly 40 ps ramps, t settling 150 ps after its clock,
+// code, mode and level changing 1.5 ns after the clock before theirs, edges of 3 mV/ps between +-0.15 V.
+static Wave record(const std::vector<Cycle> &cycles, bool edges) {
+    const double period = 2e-9, start = 2e-9, slope = 3e9, swing = 0.15;
+    std::vector<PwlPoint> dly{{0, 0}}, t{{0, 0}}, vin{{0, cycles.front().level}}, mode{{0, 1.0 * cycles.front().mode}};
+    std::vector<std::vector<PwlPoint>> bit(5);
+    auto bits = [](int trim) {
+        int magnitude = std::abs(trim);
+        return std::vector<double>{1.8 * (magnitude & 1), 1.8 * ((magnitude >> 1) & 1), 1.8 * ((magnitude >> 2) & 1),
+                                   1.8 * ((magnitude >> 3) & 1), trim < 0 ? 1.8 : 0.0};
+    };
+    for (int b = 0; b < 5; ++b) bit[b].push_back({0, bits(cycles.front().trim)[b]});
+    std::vector<PwlPoint> diff{{0, swing}};
+
+    for (std::size_t k = 0; k <= cycles.size(); ++k) {
+        double clock = start + period * static_cast<double>(k);
+        dly.push_back({clock - 20e-12, 0});
+        dly.push_back({clock + 20e-12, 1.8});
+        dly.push_back({clock + 1e-9, 1.8});
+        dly.push_back({clock + 1.04e-9, 0});
+        if (k == cycles.size()) break;
+        const Cycle &c = cycles[k];
+        t.push_back({clock + 130e-12, t.back().value});
+        t.push_back({clock + 170e-12, c.high ? 1.8 : 0.0});
+        if (k + 1 < cycles.size()) {
+            const Cycle &next = cycles[k + 1];
+            double change = clock + 1.5e-9;
+            vin.push_back({change, c.level});
+            vin.push_back({change + 50e-12, next.level});
+            mode.push_back({change, 1.0 * c.mode});
+            mode.push_back({change + 50e-12, 1.0 * next.mode});
+            for (int b = 0; b < 5; ++b) {
+                bit[b].push_back({change, bits(c.trim)[b]});
+                bit[b].push_back({change + 50e-12, bits(next.trim)[b]});
+            }
+        }
+        double sign = c.mode == -1 ? -1.0 : 1.0;
+        double cross = clock + (c.mode == 0 ? 0.5e-9 : c.crossing);
+        diff.push_back({clock - 0.5e-9, sign * swing});
+        diff.push_back({cross - swing / slope, sign * swing});
+        diff.push_back({cross + swing / slope, -sign * swing});
+        diff.push_back({clock + 1.3e-9, -sign * swing});
+        diff.push_back({clock + 1.6e-9, sign * swing});
+    }
+
+    Wave wave;
+    std::vector<double> time;
+    double stop = start + period * static_cast<double>(cycles.size() + 1);
+    for (long i = 0; i * 2e-12 <= stop; ++i) time.push_back(static_cast<double>(i) * 2e-12);
+    wave.names = {"time", "v(vin)", "v(dly)", "v(t)", "v(trim4)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)"};
+    wave.columns = {time, sample_pwl(vin, time), sample_pwl(dly, time), sample_pwl(t, time), sample_pwl(bit[4], time),
+                    sample_pwl(bit[3], time), sample_pwl(bit[2], time), sample_pwl(bit[1], time), sample_pwl(bit[0], time)};
+    if (edges) {
+        auto d = sample_pwl(diff, time);
+        std::vector<double> inp, inn;
+        for (double v : d) {
+            inp.push_back(1.3 + 0.5 * v);
+            inn.push_back(1.3 - 0.5 * v);
+        }
+        wave.names.insert(wave.names.end(), {"v(mode)", "v(inp)", "v(inn)"});
+        wave.columns.push_back(sample_pwl(mode, time));
+        wave.columns.push_back(inp);
+        wave.columns.push_back(inn);
+    }
+    return wave;
+}
+
+// Offset 12 mV at trim 0, falling 5 mV a code: the latch says high above a level of -offset. A bump
+// raises one code's offset to make a reversed step.
+static int bumped_trim = 99;
+static double known_offset(int trim) { return 12e-3 - 5e-3 * trim + (trim == bumped_trim ? 8e-3 : 0); }
+
+// Level searches as the deck runs them: wide from zero for the first code, narrow after.
+static std::vector<Cycle> level_searches(const std::vector<int> &trims) {
+    std::vector<Cycle> cycles;
+    double level = 0;
+    for (std::size_t i = 0; i < trims.size(); ++i) {
+        double step = i == 0 ? 0.128 : 0.008;
+        int count = i == 0 ? 9 : 4;
+        for (int j = 0; j < count; ++j) {
+            bool high = level > -known_offset(trims[i]);
+            cycles.push_back({trims[i], 0, level, 0, high});
+            level += high ? -step : step;
+            step *= 0.5;
+        }
+    }
+    return cycles;
+}
+
+static std::vector<int> every_code() {
+    std::vector<int> trims;
+    for (int trim = -15; trim <= 15; ++trim) trims.push_back(trim);
+    return trims;
+}
+
+TEST_CASE(level_search_gives_known_offsets) {
+    auto points = offsets_from_levels(latch_decisions(record(level_searches(every_code()), false)), true);
+    CHECK(points.size() == 31);
+    for (const auto &point : points) CHECK_NEAR(point.offset * 1e3, known_offset(point.trim) * 1e3, 1.0);
+    CHECK_NEAR(points.front().offset * 1e3, 87.0, 1.0);
+    CHECK_NEAR(points.back().offset * 1e3, -63.0, 1.0);
+}
+
+TEST_CASE(stray_decision_before_the_search_is_ignored) {
+    // A clock before the first launch edge reads low at zero, far from a threshold of -87 mV.
+    auto cycles = level_searches({-15, -14});
+    cycles.insert(cycles.begin(), Cycle{-15, 0, 0.0, 0, false});
+    auto points = offsets_from_levels(latch_decisions(record(cycles, false)), false);
+    CHECK_NEAR(points.front().offset * 1e3, 87.0, 1.0);
+}
+
+TEST_CASE(missing_code_fails) {
+    auto trims = every_code();
+    trims.erase(trims.begin() + 20);
+    auto decisions = latch_decisions(record(level_searches(trims), false));
+    CHECK_THROWS(offsets_from_levels(decisions, true));
+    CHECK(offsets_from_levels(decisions, false).size() == 30);
+}
+
+TEST_CASE(search_that_never_turns_fails) {
+    std::vector<Cycle> cycles;
+    for (int j = 0; j < 6; ++j) cycles.push_back({0, 0, 0.01 * j, 0, true});
+    CHECK_THROWS(offsets_from_levels(latch_decisions(record(cycles, false)), false));
+}
+
+TEST_CASE(code_coming_back_fails) {
+    auto cycles = level_searches({-1, 0, -1});
+    CHECK_THROWS(offsets_from_levels(latch_decisions(record(cycles, false)), false));
+}
+
+TEST_CASE(missing_column_fails) {
+    auto wave = record(level_searches({0, 1}), false);
+    wave.names.erase(wave.names.begin() + 3);
+    wave.columns.erase(wave.columns.begin() + 3);
+    CHECK_THROWS(latch_decisions(wave));
+}
+
+// Edge searches around a sampling instant 20 ps after the clock and a threshold of +30 mV, which moves
+// the falling flip to 30 ps and the rising one to 10 ps.
+static std::vector<Cycle> edge_sweeps(int trim) {
+    std::vector<Cycle> cycles;
+    for (int mode : {1, -1}) {
+        double crossing = 0, step = 64e-12;
+        for (int k = 0; k < 10; ++k) {
+            bool high = mode == 1 ? crossing > 30e-12 : crossing < 10e-12;
+            cycles.push_back({trim, mode, 0, crossing, high});
+            crossing += (mode == 1) == high ? -step : step;
+            step *= 0.5;
+        }
+    }
+    return cycles;
+}
+
+TEST_CASE(edge_searches_give_aperture_and_offset) {
+    auto cycles = level_searches({3});
+    auto edges = edge_sweeps(3);
+    cycles.insert(cycles.end(), edges.begin(), edges.end());
+    auto points = apertures_from_edges(latch_decisions(record(cycles, true)), 3e9);
+    CHECK(points.size() == 1);
+    CHECK(points[0].trim == 3);
+    CHECK_NEAR(points[0].aperture * 1e12, 20.0, 1.0);
+    CHECK_NEAR(points[0].offset * 1e3, -30.0, 3.0);
+}
+
+TEST_CASE(edge_search_without_rising_partner_fails) {
+    auto cycles = edge_sweeps(0);
+    cycles.resize(10);
+    CHECK_THROWS(apertures_from_edges(latch_decisions(record(cycles, true)), 3e9));
+}
+
+TEST_CASE(step_slope_of_known_ramp) {
+    Wave step;
+    step.names = {"time", "v"};
+    for (int i = 0; i <= 400; ++i) {
+        double t = i * 5e-12;
+        step.columns.resize(2);
+        step.columns[0].push_back(t);
+        step.columns[1].push_back(std::min(0.2, std::max(-0.2, 3e9 * (t - 1e-9))));
+    }
+    CHECK_NEAR(step_slope(step) * 1e-9, 3.0, 0.03);
+
+    for (double &v : step.columns[1]) v = -v;
+    CHECK_THROWS(step_slope(step));
+}
+
+TEST_CASE(parameter_tables_read_and_write) {
+    std::string text = "# set\ncorner ss\ntable step_25mm time v  # comment\n0 -0.2\n1e-10 0.2\nend\n"
+                       "table other a b\n1 2\nend\n";
+    auto table = parameter_table_columns(text, "step_25mm");
+    CHECK(table.names.size() == 2);
+    CHECK_NEAR(table.columns[1][1], 0.2, 1e-12);
+    CHECK_THROWS(parameter_table_columns(text, "missing"));
+    CHECK_THROWS(parameter_table_columns("table step_25mm time v\n0 1 2\nend\n", "step_25mm"));
+    CHECK_THROWS(parameter_table_columns("table step_25mm time v\n0 1\n", "step_25mm"));
+
+    auto written = parameter_table("latch_offset", {"trim", "offset"}, {{-1, 2.5e-3}, {0, -1e-3}});
+    CHECK(written == "table latch_offset trim offset\n-1 2.500000e-03\n0 -1.000000e-03\nend\n");
+}
+
+TEST_CASE(trim_search_output_parsed) {
+    auto result = parse_trim_residual("trim_found = -4\nresidual_v = -0.0021\n");
+    CHECK(result.trim_found == -4);
+    CHECK_NEAR(result.residual, -0.0021, 1e-12);
+    CHECK_THROWS(parse_trim_residual("trim_found = 3\n"));
+    CHECK_THROWS(parse_trim_residual("trim_found = 3\nresidual_v = 1x\n"));
+}
+
+// TOOL
+TEST_CASE(tool_sample_mode_converts_residual_by_slope) {
+    std::string wave = scratch("latch_offset_wave.txt");
+    write_wave(wave, record(level_searches(every_code()), false));
+    std::string table = scratch("latch_offset_table.txt");
+
+    auto run = run_tool("latch_table", "--wave " + wave + " --out " + table +
+                                           " --params tests/cases/latch/params.txt"
+                                           " --residual-tool tests/cases/latch/trim_search_stub.sh");
+    CHECK(run.status == 0);
+    // The stub reports -3 mV at trim 2; the step table rises at 3 mV/ps.
+    CHECK_NEAR(figure(run, "residual_ps"), 1.0, 0.02);
+    CHECK_NEAR(figure(run, "residual_mv"), -3.0, 1e-6);
+    CHECK(figure(run, "trim_found") == 2);
+    CHECK_NEAR(figure(run, "offset_trim0_mv"), 12.0, 1.0);
+    CHECK_NEAR(figure(run, "slope_mv_per_ps"), 3.0, 0.03);
+    CHECK(figure(run, "trim_reversed_steps") == 0);
+    CHECK(slurp(table).rfind("table latch_offset trim offset\n-15 ", 0) == 0);
+
+    bumped_trim = 4;
+    write_wave(wave, record(level_searches(every_code()), false));
+    bumped_trim = 99;
+    auto bumped = run_tool("latch_table", "--wave " + wave + " --out " + table +
+                                              " --params tests/cases/latch/params.txt"
+                                              " --residual-tool tests/cases/latch/trim_search_stub.sh");
+    CHECK(bumped.status == 0);
+    CHECK(figure(bumped, "trim_reversed_steps") == 1);
+    CHECK_NEAR(figure(bumped, "trim_step_max_mv"), 13.0, 1.0);
+
+    auto failing = run_tool("latch_table", "--wave " + wave + " --out " + table +
+                                               " --params tests/cases/latch/params.txt"
+                                               " --residual-tool tests/cases/latch/trim_search_fails.sh");
+    CHECK(failing.status != 0);
+    CHECK(failing.figures.count("residual_ps") == 0);
+
+    auto no_params = run_tool("latch_table", "--wave " + wave + " --out " + table + " --params " +
+                                                 scratch("no_such_params.txt") +
+                                                 " --residual-tool tests/cases/latch/trim_search_stub.sh");
+    CHECK(no_params.status != 0);
+    auto garbled = run_tool("latch_table", "--wave tests/cases/wave/garbled.txt --params tests/cases/latch/params.txt"
+                                           " --residual-tool tests/cases/latch/trim_search_stub.sh");
+    CHECK(garbled.status != 0);
+    CHECK(garbled.figures.empty());
+}
+
+TEST_CASE(tool_characterisation_writes_both_tables) {
+    std::vector<Cycle> cycles;
+    for (int trim : {-15, -8, 0, 8, 15}) {
+        auto levels = level_searches({trim});
+        auto edges = edge_sweeps(trim);
+        cycles.insert(cycles.end(), levels.begin(), levels.end());
+        cycles.insert(cycles.end(), edges.begin(), edges.end());
+    }
+    std::string wave = scratch("latch_char_wave.txt");
+    write_wave(wave, record(cycles, true));
+    std::string out = scratch("latch_table.txt");
+    auto run = run_tool("latch_table", "--wave " + wave + " --out " + out);
+    CHECK(run.status == 0);
+    CHECK_NEAR(figure(run, "aperture_trim0_ps"), 20.0, 1.0);
+    CHECK_NEAR(figure(run, "offset_trim0_mv"), 12.0, 1.0);
+    CHECK_NEAR(figure(run, "trim_step_mv"), -5.0, 0.1);
+    std::string text = slurp(out);
+    CHECK(text.find("table aperture trim aperture\n-15 ") != std::string::npos);
+    CHECK(text.find("table latch_offset trim offset\n-15 ") != std::string::npos);
+
+    auto missing = run_tool("latch_table", "--wave " + scratch("no_such_wave.txt") + " --out " + out);
+    CHECK(missing.status != 0);
+}
+
+TEST_MAIN("latch")
