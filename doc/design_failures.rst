@@ -133,3 +133,83 @@ Lane
 - **Aperture outside the sweep.** The first aperture deck swept the input's falling crossing over
   +-40 ps around the latch clock, and every decision was low. The latch samples 62 ps after its clock's
   50 % crossing at tt (code 52), so the sweep now runs from -60 to +140 ps in 5 ps steps.
+
+Timing path after the first lane
+--------------------------------
+
+The first lane failed at ss and ff. The delay line, its bias, the comparator and the latch were
+reworked, and these cases failed on the way.
+
+- **Eight stages for code 0.** Four starved stages still took 0.32 ns at ss from launch before any
+  load, and six gate delays at code 0 could not meet the 0.33 ns budget of line and clock buffer. The
+  line now has two starved nodes, a launch catcher in front and one clock buffer behind.
+- **``m`` on a subcircuit line.** ngspice ignores ``m`` on the X line of a user subcircuit whose
+  devices are the kit's own subcircuits, so a load unit written with ``m=16`` was one unit, and
+  code 63 came out 224 ps slower than code 64. Each load unit now has its own instance line, and
+  ``m`` stands only on kit device lines.
+- **Reset overtaken by the timing edge.** A line reset by the launch's falling edge cannot work for a
+  symbol 0, so the line is reset from its own output after the latch clock. The first reset (4 and
+  12 um devices) needed 0.5 to 0.7 ns for about 400 fF of load, the next symbol started from a
+  half-reset node, and at ss the delay alternated by 80 ps from symbol to symbol at code 64. The
+  resets are now 12 and 30 um.
+- **Short control pulses at low codes.** With the control gate sized at minimum, the arming latch did
+  not clear at low codes at ss, so the reset waited for launch to fall and the line was still
+  resetting after a symbol 3. The control pull-ups are now 4 um and dly stays high 0.45 to 0.53 ns
+  whatever the symbol width.
+- **Bias kicked by the symbols.** Each symbol coupled into pbias through the source overlaps, and
+  pbias (0.8 pF of gates on a 28 uA diode) needed about 4 ns to recover, so the 2 ns run was slower
+  than the spaced sweep. The sources now have half the gate area and the PMOS diode twice the current.
+- **Switches setting the current.** The PMOS source sat at 0.27 V with its switch in saturation, so
+  the switch, driven by vdd, set the stage current, and the static supply term was -0.97 ps/mV.
+  Wider switches (8 and 24 um) brought it to -0.52 ps/mV at ss.
+- **Supply compensation lags at 125 MHz.** The tap current now falls with vdd (six fixed units less
+  1.5 copies of a resistor current), which holds the static term at -0.18 to -0.51 ps/mV. The
+  compensation reaches the sources through two poles near 1 ns, so a 125 MHz ripple sees it 70
+  degrees late and the ripple figure is 0.65 to 0.79 ps/mV. This stays open (``signoff/pending``).
+- **Comparator, centred hysteresis.** A window centred on zero cost about 30 ps at +-50 mV input.
+  The hysteresis now steers current only in the high state, so the rising trip sits at zero and the
+  falling trip a window below it. Note that a zero input (a pad floating at vtt) now sits on the
+  rising trip.
+- **Comparator, skewed buffers.** Strongly skewed inverters gave a 225 ps rise but a 320 to 360 ps
+  fall. Only the first inverter's NMOS was widened, and the converter's tail was tripled.
+- **Comparator, saturated converter tail.** A saturated tail drew 0.4 mA less, was 47 ps slower at ss
+  and collapsed the hysteresis to 3 to 5 mV, so the triode tail was kept.
+- **Floating trim channels.** MOS trim capacitors behind series switches floated when off, were
+  driven below ground and clamped, so the latch's drains did not precharge in time at ss and its
+  offset depended on the symbols before. The trim is now NMOS varactors, each bit and side driven by
+  an inverter of its own.
+- **Hysteresis from the SR latch.** The SR latch on the StrongARM outputs loaded them unequally and
+  gave 60 mV of hysteresis. Equal inverters now sit between the latch and a NOR SR latch.
+- **Unequal zero codes.** NAND varactor drivers left one or two pull-ups on depending on the sign, so
+  +0 and -0 differed by 10 mV. NOR decode with one inverter driver a bit and side holds them within
+  0.25 mV.
+- **Trim range.** With 0.42 um varactor units the range at ss was 58 mV against the 66 mV that
+  +-4 sigma needs, so the units are now 0.6 um. On the reworked line the latch's sigma rose to 22 mV
+  at ss, and the range (61 mV) again falls short. This stays open.
+- **Trim sign.** The first varactor wiring made a positive trim favour low, the reverse of the
+  register's definition, so the logic's search would run away from a real offset. The sign select
+  is now swapped, and a positive trim favours high.
+
+Logic and model
+---------------
+
+- **E0 below code 0.** The sequencer extrapolated E0 as 2 E1 - E2 and failed when the result was
+  negative, which it always is when the branch is taken. E0 is now kept signed, and training fails
+  only when the centre of E0 and E1 lies below code 0.
+- **Arithmetic over one clock.** Through the kit's stock flow at ss, the one-cycle interpolation
+  divider, the checker's error count and the centring sums missed 8 ns by up to 19 ns. The divider
+  now takes a bit a clock, the sums are taken in two halves, and the checker's count is pipelined.
+- **Line table for the whole code range.** The model first required the 2 ns run at every code up
+  to 127, but the line is not reset in 2 ns past the band that training searches. The 2 ns run now
+  stops at the first spaced code past E3, and the model extrapolates the linear line beyond it.
+
+Benches
+-------
+
+- **Lane time.** With the lane's 10 ps step cap, 152 symbols took 1114 to 1242 s of CPU on a loaded
+  machine. A 20 ps cap saved 40 % but moved launch and latch clock crossings by 3 to 6 ps, a third of
+  what the agreement row allows, so the cap stays at 10 ps.
+- **latch_offset search reach.** Searches of four decisions from 8 mV could not cross steps of 15 mV,
+  and 5 of 16 samples at tt failed. The search now takes five decisions from 16 mV.
+- **Power-up clock pulse.** The reworked line pulses dly once at power-up, before any launch, and the
+  first latch_offset window read it as a decision. The post now ignores it.

@@ -25,8 +25,8 @@ Findings of the first review
      - serious
      - Every delay is measured from the rising zero crossing at the comparator input. Code 0 must
        give 0.55 ns or less and code 127 1.45 ns or more at every corner.
-     - The ``delay`` bench (comparator input to latch clock, all 128 codes, every corner). The
-       model's calibration at ss is not built yet.
+     - The ``delay`` bench (comparator input to latch clock, all 128 codes, every corner), and the
+       ``model`` bench's calibration at ss, which prints ``e0_extrapolated_25mm``.
    * - 2
      - The word register and the shift register were clocked through different paths, with about
        -50 ps of hold.
@@ -46,27 +46,29 @@ Findings of the first review
      - serious
      - The swapped output is inverted back inside the slice, and trim is searched until the two
        fractions agree.
-     - The inversion is in ``tap_slice``. The trim search (logic) and the ``latch_offset`` bench are
-       not built yet.
+     - The ``latch_offset`` bench (16 mismatch samples at every corner, the logic's own search run on
+       each sample by ``trim_residual``) and the logic bench's cases ``offset_plus_10mv`` and
+       ``offset_minus_10mv``.
    * - 5
      - The margin budget did not close (centring error up to a step, offset, transfer).
      - serious
      - Edges to a fraction of a step, rounded once, a 5 ps target for residual offset, and a transfer
        line in the budget.
-     - The lane's ``margin_ps`` at tt. The centring arithmetic unit test lives with the logic, not
-       built yet.
+     - The lane's ``margin_ps`` at every corner, and the cases ``centre_10.01_24.01`` and
+       ``centre_24.01_10.01`` of ``tests/logic/cal_seq_tb.sv``.
    * - 6
      - A 4-symbol training pattern locked to the 125 MHz ripple biased every edge by one phase.
      - moderate
      - A 5-symbol pattern (0, 1, 2, 3, 3), ripple budgeted on the line and the comparator, and a
        125 MHz ripple case in the supply bench.
-     - ``tx_pwl --pattern training`` makes the pattern. The ``delay_supply`` bench and the model's
-       calibration at four phases are not built yet.
+     - The ``delay_supply`` bench (static step and four ripple phases) and the logic bench's case
+       ``ripple_phases`` (calibration at four phases, codes within a step).
    * - 7
      - The calibration rows passed on a failed calibration, and no data row used the 8 mm trace.
      - moderate
      - A failed calibration gives no figure, and the model runs a million bits on each trace.
-     - Not built yet (model rows ``calibration_*``, ``model_prbs_*``, ``model_bits``).
+     - The ``model`` bench's rows ``calibration_8mm``, ``calibration_25mm``, ``model_prbs_8mm``,
+       ``model_prbs_25mm`` and ``model_bits``, and the logic bench's case ``cal_impossible``.
    * - 8
      - CI CPU time was undercounted.
      - moderate
@@ -76,33 +78,35 @@ Findings of the first review
      - Training never checked its alignment or its pattern.
      - serious
      - One word dropped after every change, edge order and spacing checked, a final 16-word check.
-     - Not built yet (logic bench cases with a divider slip and early PRBS).
+     - The logic bench's cases ``divider_slip`` and ``prbs_early``.
    * - 10
      - The logic's only clock came from the lane, so a dead lane read as healthy.
      - serious
      - Registers on the host clock, synchronisers and handshakes, loss of signal from a
        ``clk_word``/8 toggle.
-     - Not built yet (logic bench case with a stopped transmitter).
+     - The logic bench's cases ``stopped_high`` and ``stopped_low``, and ``tests/logic/cdc_tb.sv``.
    * - 11
      - A boost write while running kicked the CTLE output through a switched plate.
      - moderate
      - Switched plates are held at their source level through a high-value kit resistor, and boost
        writes are taken only while idle.
-     - The resistors are in ``ctle``. The lane and model runs with boost stepped, and the idle-only
-       write in the logic, are not built yet.
+     - The resistors are in ``ctle``. ``make boost-step`` (a transistor lane with the boost stepped
+       four times, run outside CI) and the boost-write cases of ``tests/logic/cdc_tb.sv``. A model run
+       with the boost stepped is not built.
    * - 12
      - The sum of two edges overflowed 7 bits at ff.
      - moderate
      - Arithmetic one bit wider, a saturating code counter that fails at 127, logic bench on tt, ss
        and ff parameters.
-     - Not built yet (logic cases with edges 88 and 121, and a sweep that never finds E3).
+     - The logic bench's cases ``edges_88_121`` and ``e3_never_found`` on tt, ss and ff parameters,
+       ``tests/logic/cal_seq_tb.sv``, and the planted fault ``narrow_edge_sum``.
    * - 13
      - The PRBS checker locked on all-zero words and counted each error three times.
      - moderate
      - Seven zeros in a row count as an error, lock after 16 clean words, a free-running LFSR after
        lock, and the lane checks that what it sent is a true PRBS7.
-     - The ``lane`` bench prints ``sent_prbs7_ok``, tested in ``lane_test``. The checker's cases are
-       not built yet.
+     - The ``lane`` bench prints ``sent_prbs7_ok``, tested in ``lane_test``, the logic bench's case
+       ``all_zero_words`` and ``tests/logic/prbs7_check_tb.sv``.
 
 Cases of the second review
 --------------------------
@@ -120,14 +124,99 @@ Cases of the second review
        offsets when the sample is far from both crossings.
      - For each trim value, the interpolated edge code is found with swap off and on, and trim is
        searched until the two codes coincide. The ``latch_offset`` bench uses the same procedure.
-     - Not built yet. Pending under ``logic/trim_by_edge_codes``.
+     - Built in ``lira_cal_seq``. The ``latch_offset`` bench runs the same search through
+       ``trim_residual``.
    * - 2
      - After a recalibration the PRBS checker stays locked to the old phase and counts false errors.
      - Lock and the error count are cleared when calibration starts, and the checker seeds again
        until 16 clean words are seen. A logic case runs PRBS, recalibration and PRBS at another phase.
-     - Not built yet. Pending under ``logic/reseed_after_calibration``.
+     - Built. Covered by the logic bench's case ``recalibration_reseeds``.
    * - 3
      - The host can read the previous calibration's done flag after a new start.
      - A start write clears done and fail and sets busy at once in the host domain. Busy holds until
        the sequencer acknowledges the start and finishes, and starts are ignored while busy.
-     - Not built yet. Pending under ``logic/busy_on_start``.
+     - Built. Covered by the logic bench's case ``start_reads_busy`` and ``tests/logic/cdc_tb.sv``.
+
+Findings of the revision after the first lane
+---------------------------------------------
+
+The first lane's CI run was read as a design review reads it, and the revised timing path was then
+worked through by a reviewer who had no part in it. None of the findings eased a limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - Code 0 sampled at 0.87 ns at ss, after symbol 1's edge.
+     - serious
+     - Two starved nodes behind a launch catcher, counted from a budget of 0.22 ns for the comparator
+       and 0.33 ns for line and clock buffer at ss.
+     - ``delay_range_low`` at every corner and the lane at ss.
+   * - 15
+     - A code's delay in the lane differed from its lone-edge characterisation by up to 44 ps.
+     - serious
+     - The line is characterised at the 2 ns period with PWM symbols, and the model takes that table.
+     - The ``delay`` bench's 2 ns run (``period_offset_ps``, ``period_spread_ps``) and
+       ``model_agreement`` at every corner.
+   * - 16
+     - Load capacitors under the kit's minimum MIM size.
+     - serious
+     - Units are 2 by 2 um MIM.
+     - DRC of the drawn slice, not built yet (``layout/tap_slice``).
+   * - 17
+     - The supply compensation overshot to -1.15 ps/mV.
+     - moderate
+     - A tap current that falls with vdd, and wider switches so the sources set the current.
+     - The ``delay_supply`` bench at every corner. The ripple figure is still over the row.
+   * - 18
+     - The transmitter's 60 ps were a rail-to-rail ramp.
+     - moderate
+     - 60 ps from 20 to 80 %, a 100 ps ramp.
+     - ``transmitter_test`` on a known edge.
+   * - 19
+     - A line starved on its timing edge is overtaken by a reset from launch's falling edge.
+     - serious
+     - The line is reset from its own output after the latch clock.
+     - The ``delay`` bench's 2 ns run up to the first spaced code past E3, and the lane at every
+       corner.
+   * - 20
+     - The swing of a stage starved on both edges outlasts the pulse at code 127 at ss.
+     - serious
+     - No stage carries a pulse. The line starves only its timing edge.
+     - ``delay_range_high`` and ``delay_monotonic`` at ss.
+   * - 21
+     - A spread bound misses an offset common to every history.
+     - serious
+     - The model takes the mean delay of the 2 ns run, and the offset against the spaced sweep is
+       printed.
+     - ``delay.period_offset_ps``, ``model_agreement`` and ``timing_margin`` at every corner.
+   * - 22
+     - The CI caps did not add up.
+     - serious
+     - Faults on short benches, the logic bench on committed parameter sets, and a table of jobs.
+     - The per-check times in the README. The lane and ``latch_offset`` are still over their caps.
+   * - 23
+     - Code 0 ignored the aperture delay.
+     - moderate
+     - D plus the aperture at code 0 is budgeted, and the sequencer extrapolates E0 below code 0 and
+       sets a status bit.
+     - The logic bench's case ``e0_below_code0`` and the model's calibration at ss.
+   * - 24
+     - Trim moves the aperture delay.
+     - moderate
+     - The latch characterisation measures the aperture against trim, and the model takes it.
+     - ``model_agreement`` at every corner.
+   * - 25
+     - Bias decoupling against ripple tracking, unit size, ripple in the 2 ns run, comparator slope.
+     - moderate
+     - Less gate area on the bias instead of more decoupling, current set before the compensation
+       share, the 2 ns run without ripple, and the comparator's latency against overdrive and slope
+       in the model.
+     - ``delay_supply``, the 2 ns run, the ``comparator_char`` deck inside the ``model`` bench, and
+       ``model_agreement``.

@@ -63,6 +63,10 @@ PrbsRun run_prbs(Link &link, long bits, long lock_wait) {
     run.locked = wait_for_lock(link, lock_wait) >= 0;
     if (!run.locked) return run;
 
+    // The count is read at lock and again at the end. Before lock the checker counts every run of
+    // seven zeros, and the seam between the training pattern and PRBS7 can hold one.
+    const long errors_at_lock = link.read(reg::errors);
+
     const long first_bits = link.bits_compared();
     const long first_errors = link.bit_errors();
     link.compare(true);
@@ -81,7 +85,7 @@ PrbsRun run_prbs(Link &link, long bits, long lock_wait) {
     run.margins = link.margins();
 
     link.host_cycles(64);
-    run.checker_errors = link.read(reg::errors);
+    run.checker_errors = link.read(reg::errors) - errors_at_lock;
     return run;
 }
 
