@@ -198,8 +198,12 @@ def link_model():
     return require(BIN / "link_model", "the link model (make model)")
 
 
-def train(folder, bits=None):
-    command = [link_model(), "--params", "params.txt", "--codes-out", "codes.txt"]
+# The lane needs the 25 mm codes, so there a failed calibration stops the bench. The model bench
+# only reports it, as a calibration figure that is missing.
+def train(folder, bits=None, codes_out=True):
+    command = [link_model(), "--params", "params.txt"]
+    if codes_out:
+        command += ["--codes-out", "codes.txt"]
     if bits is not None:
         command += ["--bits", str(bits)]
     return figures(command, folder)
@@ -359,7 +363,7 @@ def replay(folder, codes, trims):
 def model_bench(folder):
     characterise(folder)
     with Step("training and a million bits a trace"):
-        text, _ = train(folder)
+        text, _ = train(folder, codes_out=False)
     sys.stdout.write(text)
 
 
