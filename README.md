@@ -10,48 +10,65 @@ P. Chiranjeevi), sections II and III.
 ```
  TX model -- trace 8/25 mm -- pad --+-- rx_term (50 ohm to vtt)
  (50 ohm)   200 fF at each end      +-- ctle --+-- ct_comparator -- launch --+-- tap_slice x3 -- t1 t2 t3 -- thermo_decoder -- sym1 sym0
-                                     vtt ------+   outp/outn ----------------+   (delay line, swap,                         |
-                                                   (latch inputs)                 StrongARM, SR latch)                     |
-                                     launch -- deserialiser (1:4, load from word_divider) -- word[7:0] -- logic
-                                            +- word_divider (/4) -- clk_word -- logic
+                                     vtt ------+   outp/outn ----------------+   (launch catcher, two starved                |
+                                                   (latch inputs)                 nodes, StrongARM with trim, SR latch)     |
+                                     launch -- deserialiser (1:4, load from word_divider) -- word[7:0] -----+
+                                            +- word_divider (/4) -- clk_word ---------------------------------+-- lira_rx_logic
+                                                                                                                  (training, PRBS7 check,
+                                     codes, trims, swap, sel, boost <---------------------------------------------  host registers)
 ```
+
+The logic (`rtl/`) trains the slice itself. The transmitter sends 0, 1, 2, 3, 3 repeated, the logic
+finds the pattern's phase, trims each latch's offset until its edge codes with the input swapped and
+unswapped coincide, centres each latch between two neighbouring edges, and checks 16 words before it
+sets done. The host then switches the transmitter to PRBS7, and the checker counts errors.
 
 ## Results
 
-All figures below come from one whole CI run (`.ci/run` on a clean clone, `signoff run
-signoff/lira_rx.toml`), on the schematic: no layout exists yet. The lane carries 152 PRBS7 symbols
-(304 bits) through the 25 mm trace with 40 mVpp of 125 MHz ripple on vdd, and compares 272 to 280 bits
-after settling. A transistor run this short proves no low error rate, and ngspice's devices are
-noiseless in transient.
+The figures below come from `signoff sim` runs of single benches at single corners on the committed
+netlists, all on the schematic (no layout exists yet). The lane carries 152 PRBS7 symbols (304 bits)
+through the 25 mm trace with 40 mVpp of 125 MHz ripple on vdd, using the codes and trims that the logic
+found on the link model at the same corner, and compares 272 to 280 bits after settling. A transistor
+run this short proves no low error rate, and ngspice's devices are noiseless in transient. The model's
+rates are estimates over a million bits a trace, with 3 ps rms of edge jitter on every transmitter edge
+and 1 mV rms of noise at every latch decision.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| PRBS7 bit errors (lane) | 0 | 32 | 4 | 0 |
-| Bits compared (lane) | 280 | 272 | 280 | 254 or more |
-| Timing margin, worst latch (lane) | 80.6 ps | 40.1 ps | 11.0 ps | 50 ps or more |
-| Receiver energy (lane, vdd and iref) | 7.06 pJ/bit | 6.08 pJ/bit | 8.08 pJ/bit | 20 pJ/bit at tt |
-| Sampling delay at code 0 (delay) | 0.699 ns | 0.871 ns | 0.576 ns | 0.6 ns or less |
-| Sampling delay at code 127 (delay) | 2.141 ns | 2.968 ns | 1.601 ns | 1.4 ns or more |
-| Largest delay step (delay) | 14.4 ps | 18.7 ps | 9.7 ps | 20 ps or less |
+| PRBS7 bit errors (lane, transistors) | 0 | 0 | see CI | 0 |
+| Bits compared (lane) | 280 | 272 | | 254 or more |
+| Timing margin, worst latch (lane) | 79.0 ps | 74.3 ps | | 50 ps or more |
+| Model margin on the same symbols (replay) | 111.2 ps | 111.0 ps | | |
+| Model against transistors (lane) | 40.6 % | 49.3 % | | 20 % or less |
+| Receiver energy (lane, vdd and iref) | 11.5 pJ/bit | 10.3 pJ/bit | | 20 pJ/bit at tt |
+| Codes, latches 1 to 3 (model training) | 35, 56, 74 | 25, 44, 61 | 48, 70, 89 | |
+| Shift-register capture setup / hold (lane) | 451 / 1063 ps | 277 / 1214 ps | | |
+| Calibration, 8 mm / 25 mm (model) | 1914 / 1966 | 1821 / 1821 | 1877 / 2059 | 4096 word clocks |
+| PRBS7 bit errors, 8 mm / 25 mm (model, 10^6 bits each) | 0 / 0 | 0 / 0 | 0 / 0 | 0 |
+| Model margin after training, 25 mm | 110.9 ps | 111.0 ps | 109.3 ps | |
+| Sampling delay at code 0 (delay) | 0.436 ns | 0.517 ns | 0.359 ns | 0.6 ns or less |
+| Sampling delay at code 127 (delay) | 1.830 ns | 2.111 ns | 1.551 ns | 1.4 ns or more |
+| Largest delay step (delay) | 14.9 ps | 16.2 ps | 12.3 ps | 20 ps or less |
 | Non-monotonic steps (delay) | 0 | 0 | 0 | 0 |
-| Latch aperture (lane characterisation) | 63.0 ps | 92.7 ps | 37.8 ps | |
-| Codes found for latches 1, 2, 3 (lane characterisation) | 0, 24, 47 | 0, 3, 19 | 21, 54, 84 | |
-| Shift-register capture setup / hold (lane) | 495 / 1096 ps | 335 / 1425 ps | 600 / 981 ps | |
+| 2 ns run against the spaced sweep, offset / spread (delay) | +47.8 / 2.3 ps | +32.3 / 5.3 ps | +65.2 / 4.0 ps | |
+| Supply sensitivity, worst of step and ripple (delay_supply) | 0.72 ps/mV | 0.79 ps/mV | 0.66 ps/mV | 0.5 ps/mV or less |
+| Latch residual after trim, 16 samples (latch_offset) | | 0.38 ps (2 samples) | 2.65 ps | 15 ps or less |
+| Comparator latency at 50 mV (model characterisation) | 182 ps | 216 ps | 143 ps | |
+| Latch aperture at trim 0 (model characterisation) | 12.8 ps | 24.4 ps | 3.9 ps | |
 | Trace loss at 2 GHz, 8 mm / 25 mm (channel, tt only) | 2.10 / 6.15 dB | | | 2.0 to 2.2 / 6.0 to 6.3 dB |
 | 25 mm pulse against IFFT of S21 (channel) | 0.0035 % | | | 5 % or less |
+| Logic bench cases failed (logic, no corner) | 3 of 48 | | | 0 |
 
-The lane's codes come from its own delay characterisation at the same corner, because the training
-logic and the link model are not built yet. The lane meets its rows at tt. At ss the delay line cannot
-reach down to the first tap, and at ff one latch keeps too little margin, so those corners and every
-other unmet row stand in `signoff/pending` with their reasons.
+The slice now trains itself and carries PRBS7 without error at tt and ss on transistors, with more than
+70 ps of margin. The model agrees with the transistors on the trained codes but not on the margin,
+because the line in the lane runs 22 to 31 ps faster than in the 2 ns characterisation run that the
+model takes. The supply sensitivity is over its row because the bias compensation lags a 125 MHz
+ripple. These rows and every other open item stand in `signoff/pending` with their reasons.
 
-![Eye at the latch inputs, tt](doc/lane_eye_tt.png)
-
-The eye above is outp - outn at the latch inputs from the tt lane run of that CI run (schematic), folded on each
-symbol's own rising crossing, with the three sampling instants (latch clock plus aperture). It is drawn
-by `scripts/plot_eye.py` from that run's `lane_wave.txt`. `doc/channel_loss.png` shows the loss of both
-traces, drawn by `scripts/plot_channel.py` from a channel bench run. Both scripts need Debian's
-`python3-matplotlib` and run with `/usr/bin/python3`; CI does not redraw the plots.
+`doc/lane_eye_tt.png` is the eye of the first lane (before this rework), kept until the plots are
+redrawn. `doc/channel_loss.png` shows the loss of both traces, drawn by `scripts/plot_channel.py` from
+a channel bench run. Both scripts need Debian's `python3-matplotlib` and run with `/usr/bin/python3`;
+CI does not redraw the plots.
 
 ## Blocks
 
@@ -64,44 +81,79 @@ Each block is one hand-written SPICE subcircuit under `circuits/`, built from th
 | rx_term | pad vtt vss | 50 ohm poly termination to vtt, MIM decoupling on vtt |
 | ctle | pad vtt outp outn boost1 boost0 ibias vdd vss | source-degenerated pair, pad against vtt, 0 to 6 dB of boost near 2 GHz |
 | ct_comparator | inp inn launch ibias vdd vss | two gain stages, hysteresis, CMOS replica of the PWM waveform |
-| tap_slice | launch inp inn code6..code0 trim4..trim0 swap dly t ibias vdd vss | starved delay line with switched loads, StrongARM latch with trim and swap, SR latch |
+| tap_slice | launch inp inn code6..code0 trim4..trim0 swap dly t ibias vdd vss | launch catcher and two starved nodes with 2 um MIM loads, reset from its own output; StrongARM latch with signed varactor trim and input swap; NOR SR latch |
 | thermo_decoder | t1 t2 t3 sel1 sel0 sym1 sym0 vdd vss | ones count, or one latch alone for training |
 | deserialiser | sym1 sym0 launch load word7..word0 vdd vss | 4-symbol shift register and word register on launch |
 | word_divider | launch load clk_word vdd vss | self-starting Johnson counter, load decode |
-| bias | iref vdd vss ibias_ctle ibias_comp ibias_tap1..3 | mirrors the 20 uA bench reference |
+| bias | iref vdd vss ibias_ctle ibias_comp ibias_tap1..3 | mirrors the 20 uA bench reference; the tap current falls with vdd to hold the line delay |
 
 The package traces (`channel/`) are RLGC ladders with skin-effect and dielectric branches and 200 fF of pad
 capacitance at each end. They and the transmitter, a PWL source written by `build/bin/tx_pwl`, are bench
 models and not part of the IP. No compliance with any standard is claimed for them.
 
+## Logic and link model
+
+The logic is synthesisable SystemVerilog under `rtl/`: `lira_cal_seq` (training sequencer with time-outs),
+`lira_prbs7_check`, `lira_regs` (host registers on `clk_host`), `lira_cdc` (start toggle, handshakes and
+loss of signal) and the top `lira_rx_logic`. Yosys reads it with `read_slang`, Verilator lints it with
+every warning on, and `tests/logic/` holds its Icarus benches and the reset test.
+
+| Address | Register | Fields |
+|---|---|---|
+| 0 | CONTROL | write: bit 0 start, bits 2:1 boost (taken only while idle, clears done), bit 3 override |
+| 1 | STATUS | bit 0 busy, 1 done, 2 fail, 3 lock, 4 loss of signal, 5 E0 extrapolated, bits 11:8 failing phase |
+| 2 to 4 | LATCH1 to LATCH3 | bits 6:0 code, bits 12:8 trim (bit 12 the sign); written while override is set |
+| 5 | ERRORS | PRBS7 error count, saturating |
+| 6 | CAL_CLOCKS | word clocks from start to done or fail |
+| 7 | PHASE | training pattern phase found |
+| 8 to 11 | EDGE0 to EDGE3 | edges in codes, 7.4 fixed point, EDGE0 signed |
+
+The link model (`model/`) is a bit-by-bit C++ simulator around the Verilated logic. For each symbol it
+superposes the step response of transmitter, trace, termination and CTLE, adds the comparator latency
+against overdrive and slope, the line delay of each code from the 2 ns period run, the aperture and
+offset of each latch against its trim, and the supply terms of the 125 MHz ripple. Its parameters come
+from block benches that the `model` and `lane` benches run at their own corner. `model/params/` holds
+the tt, ss and ff sets of one `model` bench run each, which the `logic` and `latch_offset` benches read.
+
 ## Running it
 
-The project needs the `signoff` command, ngspice and the SKY130 PDK under `PDK_ROOT`, as installed on the
-machines this project runs on. `signoff` is the project's sign-off: its last line is the verdict, and only
-`SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in
-`signoff/pending`, which is printed by CI.
+The project needs the `signoff` command, ngspice, Verilator, Icarus Verilog, Yosys and the SKY130 PDK
+under `PDK_ROOT`, as installed on the machines this project runs on. `signoff` is the project's
+sign-off: its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means
+that everything that failed is listed in `signoff/pending`, which is printed by CI.
 
 On a fresh machine:
 
 ```
-make test                                  # builds the measurement tools and runs their unit tests
+make test                                  # tools, link model, unit tests, logic lint and Icarus tests
 make lane CORNER=tt                        # one lane run at one corner, through signoff sim
 ```
 
-`make delay` and `make channel` run the other benches the same way, and `make signoff` runs the whole
-sign-off. `.ci/run` installs what it needs, runs `make test` and then `signoff run` on every configuration
-in `signoff/`.
+`make delay`, `make delay_supply`, `make latch_offset`, `make channel`, `make model-bench` and
+`make logic` run the other benches the same way, and `make signoff` runs the whole sign-off.
+`make boost-step CORNER=tt` runs the lane with the boost register stepped, outside CI. `.ci/run`
+installs what it needs, runs `make test` and then `signoff run` on every configuration in `signoff/`.
 
 ## Benches
 
 | Bench | Kind | What it prints |
 |---|---|---|
 | channel | deck and post | loss of both traces at 2 GHz, the 25 mm ladder's pulse against the inverse FFT of its S21 |
-| delay | deck and post | sampling delay from the comparator input at all 128 codes: code 0, code 127, largest step, non-monotonic steps |
-| lane | command | characterises the delay line, picks the codes, runs PRBS7 through the 25 mm trace with 40 mVpp of 125 MHz ripple on vdd, and compares the words with the bits sent |
+| delay | deck and post | sampling delay from the comparator input at all 128 codes (code 0, code 127, largest step, non-monotonic steps), and the 2 ns period run with its offset and spread |
+| delay_supply | deck and post | supply sensitivity at the code nearest 1.25 ns, the larger of a +-20 mV step and a 40 mVpp 125 MHz ripple at four phases |
+| latch_offset | deck and post, 16 mismatch samples | the latch's offset at every trim on transistors, then the logic's own trim search on it through `trim_residual`, and the residual in time |
+| model | command | characterises the blocks, trains the logic on the link model on both traces, and runs a million PRBS7 bits on each |
+| lane | command | the model bench's characterisation and training, then the transistor lane with the codes and trims found, and the model replayed on the same symbols |
+| logic | command, no corners | the logic bench's 16 cases on each of the tt, ss and ff parameter sets, and the Icarus reset test |
+
+Three planted faults come with the parts they test: `swapped_code_bits` (two code bits' loads swapped,
+caught by `delay_monotonic`), `tap_bias_units` (the bias's fixed tap units typed as 16 in place of 6,
+caught by `model_bits` because training fails) and `narrow_edge_sum` (the centring sum cut to 11 bits,
+caught by `logic_bench`).
 
 The measurements (`src/`) are C++ with unit tests under `tests/unit/`. Design failures met on the way
-are in `doc/design_failures.rst`, and the review of the plan in `doc/design_review.rst`.
+are in `doc/design_failures.rst`, the crossed corners in `doc/crossed_corners.rst`, and the review of
+the plan in `doc/design_review.rst`.
 
 ## CI time
 
