@@ -31,7 +31,7 @@ def main():
     parser.add_argument("--aperture-ps", type=float, required=True)
     parser.add_argument("--settle-ns", type=float, default=26.0)
     parser.add_argument("--title", required=True)
-    parser.add_argument("--out", default="doc/lane_eye_tt.png")
+    parser.add_argument("--out", required=True)
     arguments = parser.parse_args()
 
     wave = read_wave(arguments.wave)

@@ -65,10 +65,15 @@ because the line in the lane runs 22 to 31 ps faster than in the 2 ns characteri
 model takes. The supply sensitivity is over its row because the bias compensation lags a 125 MHz
 ripple. These rows and every other open item stand in `signoff/pending` with their reasons.
 
-`doc/lane_eye_tt.png` is the eye of the first lane (before this rework), kept until the plots are
-redrawn. `doc/channel_loss.png` shows the loss of both traces, drawn by `scripts/plot_channel.py` from
-a channel bench run. Both scripts need Debian's `python3-matplotlib` and run with `/usr/bin/python3`;
-CI does not redraw the plots.
+![Eye at the latch inputs, ss](doc/lane_eye_ss.png)
+
+The eye above is outp - outn at the latch inputs from the ss lane run of the table (`signoff sim`,
+schematic), folded on each symbol's own rising crossing, with the three sampling instants (latch clock
+plus the aperture at trim 0). Latch 3 sits nearer symbol 2's edge than symbol 3's, which is the model's
+22 to 31 ps error in the line delay. It is drawn by `scripts/plot_eye.py` from that run's
+`lane_wave.txt`. `doc/channel_loss.png` shows the loss of both traces, drawn by
+`scripts/plot_channel.py` from a channel bench run. Both scripts need Debian's `python3-matplotlib` and
+run with `/usr/bin/python3`; CI does not redraw the plots.
 
 ## Blocks
 
