@@ -25,45 +25,51 @@ sets done. The host then switches the transmitter to PRBS7, and the checker coun
 
 ## Results
 
-The figures below come from `signoff sim` runs of single benches at single corners on the committed
-netlists, all on the schematic (no layout exists yet). The lane carries 152 PRBS7 symbols (304 bits)
-through the 25 mm trace with 40 mVpp of 125 MHz ripple on vdd, using the codes and trims that the logic
-found on the link model at the same corner, and compares 272 to 280 bits after settling. A transistor
-run this short proves no low error rate, and ngspice's devices are noiseless in transient. The model's
-rates are estimates over a million bits a trace, with 3 ps rms of edge jitter on every transmitter edge
-and 1 mV rms of noise at every latch decision.
+The figures below come from the whole CI run on a clean clone (`signoff run signoff/lira_rx.toml`,
+commit de643a1), all on the schematic, because no layout exists yet. The lane carries 152 PRBS7 symbols
+(304 bits) through the 25 mm trace with 40 mVpp of 125 MHz ripple on vdd, using the codes and trims that
+the logic found on the link model at the same corner, and compares 272 to 280 bits after settling. A
+transistor run this short proves no low error rate, and ngspice's devices are noiseless in transient.
+The model's rates are estimates over a million bits a trace, with 3 ps rms of edge jitter on every
+transmitter edge and 1 mV rms of noise at every latch decision.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| PRBS7 bit errors (lane, transistors) | 0 | 0 | see CI | 0 |
-| Bits compared (lane) | 280 | 272 | | 254 or more |
-| Timing margin, worst latch (lane) | 79.0 ps | 74.3 ps | | 50 ps or more |
-| Model margin on the same symbols (replay) | 111.2 ps | 111.0 ps | | |
-| Model against transistors (lane) | 40.6 % | 49.3 % | | 20 % or less |
-| Receiver energy (lane, vdd and iref) | 11.5 pJ/bit | 10.3 pJ/bit | | 20 pJ/bit at tt |
-| Codes, latches 1 to 3 (model training) | 35, 56, 74 | 25, 44, 61 | 48, 70, 89 | |
-| Shift-register capture setup / hold (lane) | 451 / 1063 ps | 277 / 1214 ps | | |
+| PRBS7 bit errors (lane, transistors) | 0 | 0 | 0 | 0 |
+| Bits compared (lane) | 280 | 272 | 280 | 254 or more |
+| Timing margin, worst latch (lane) | 79.0 ps | 74.3 ps | 82.0 ps | 50 ps or more |
+| Model margin on the same symbols and codes (lane, model replay) | 111.2 ps | 111.0 ps | 109.9 ps | |
+| Model against transistors (lane) | 40.6 % | 49.3 % | 34.0 % | 20 % or less |
+| Receiver energy (lane, vdd and iref) | 11.5 pJ/bit | 10.3 pJ/bit | 12.7 pJ/bit | 20 pJ/bit at tt |
+| Codes, latches 1 to 3 (training on the model) | 35, 56, 74 | 25, 44, 61 | 48, 70, 89 | |
+| Shift-register capture setup / hold (lane) | 451 / 1063 ps | 277 / 1214 ps | 534 / 971 ps | |
 | Calibration, 8 mm / 25 mm (model) | 1914 / 1966 | 1821 / 1821 | 1877 / 2059 | 4096 word clocks |
 | PRBS7 bit errors, 8 mm / 25 mm (model, 10^6 bits each) | 0 / 0 | 0 / 0 | 0 / 0 | 0 |
-| Model margin after training, 25 mm | 110.9 ps | 111.0 ps | 109.3 ps | |
+| Model margin after training, 25 mm (model) | 110.9 ps | 111.0 ps | 109.3 ps | |
 | Sampling delay at code 0 (delay) | 0.436 ns | 0.517 ns | 0.359 ns | 0.6 ns or less |
 | Sampling delay at code 127 (delay) | 1.830 ns | 2.111 ns | 1.551 ns | 1.4 ns or more |
 | Largest delay step (delay) | 14.9 ps | 16.2 ps | 12.3 ps | 20 ps or less |
 | Non-monotonic steps (delay) | 0 | 0 | 0 | 0 |
 | 2 ns run against the spaced sweep, offset / spread (delay) | +47.8 / 2.3 ps | +32.3 / 5.3 ps | +65.2 / 4.0 ps | |
-| Supply sensitivity, worst of step and ripple (delay_supply) | 0.72 ps/mV | 0.79 ps/mV | 0.66 ps/mV | 0.5 ps/mV or less |
-| Latch residual after trim, 16 samples (latch_offset) | | 0.38 ps (2 samples) | 2.65 ps | 15 ps or less |
+| Supply sensitivity, worst of step and ripple (delay_supply) | 0.72 ps/mV | 0.79 ps/mV | 0.65 ps/mV | 0.5 ps/mV or less |
+| Static supply sensitivity (delay_supply) | -0.36 ps/mV | -0.51 ps/mV | -0.19 ps/mV | |
+| Latch residual after trim, worst of 16 mismatch samples (latch_offset) | 1.97 ps | | | 15 ps or less |
 | Comparator latency at 50 mV (model characterisation) | 182 ps | 216 ps | 143 ps | |
 | Latch aperture at trim 0 (model characterisation) | 12.8 ps | 24.4 ps | 3.9 ps | |
 | Trace loss at 2 GHz, 8 mm / 25 mm (channel, tt only) | 2.10 / 6.15 dB | | | 2.0 to 2.2 / 6.0 to 6.3 dB |
 | 25 mm pulse against IFFT of S21 (channel) | 0.0035 % | | | 5 % or less |
 | Logic bench cases failed (logic, no corner) | 3 of 48 | | | 0 |
+| Unknown outputs after reset (logic, Icarus) | 0 | | | 0 |
 
-The slice now trains itself and carries PRBS7 without error at tt and ss on transistors, with more than
-70 ps of margin. The model agrees with the transistors on the trained codes but not on the margin,
-because the line in the lane runs 22 to 31 ps faster than in the 2 ns characterisation run that the
-model takes. The supply sensitivity is over its row because the bias compensation lags a 125 MHz
-ripple. These rows and every other open item stand in `signoff/pending` with their reasons.
+The sign-off runs the mismatch samples at tt alone. Outside CI, `signoff sim` gave a worst residual of
+2.65 ps over 16 samples at ff and 0.38 ps over 2 samples at ss.
+
+The slice now trains itself on the model and carries PRBS7 without error at every corner on
+transistors, with 74 ps of margin or more. The model agrees with the transistors on the codes it finds
+but not on the margin, because the line in the lane runs 22 to 31 ps faster than in the 2 ns
+characterisation run that the model takes. The supply sensitivity is over its row because the bias
+compensation lags a 125 MHz ripple. These rows and every other open item stand in `signoff/pending`
+with their reasons.
 
 ![Eye at the latch inputs, ss](doc/lane_eye_ss.png)
 
@@ -162,7 +168,12 @@ the plan in `doc/design_review.rst`.
 
 ## CI time
 
-The whole `.ci/run` took 20 minutes on 8 cores on a clean clone. `signoff run` took 1171 s of it: the
-spec check (channel, delay and lane benches at every corner, run in parallel) 789 s, with the lane the
-longest at about 13 minutes a corner, and the planted fault (the delay bench again at three corners)
-382 s. Building the tools and the unit tests take under a minute.
+The whole `.ci/run` took 52 minutes (3104 s) on 8 cores on a clean clone, against an aim of 30. Building
+and the unit and logic tests took about 2 minutes, the spec check 2046 s and the three planted faults
+892 s. The lane is the critical path. In that run it took 30.5 to 31.7 CPU minutes a corner: 8.2 to
+9.3 minutes of characterisation (front-end step, comparator, the line at the 2 ns period, the line's
+supply terms and the latch) and 22.4 minutes of transistor lane. The faults then rerun the delay bench
+and the model bench at every corner and the logic bench once.
+
+Every time-out is at least twice the time its bench took with CI's other jobs running: lane 80
+minutes, model 30, delay 15, latch_offset 10 a sample, logic 10 and delay_supply 6.
