@@ -160,7 +160,8 @@ installs what it needs, runs `make test` and then `signoff run` on every configu
 Three planted faults come with the parts they test: `swapped_code_bits` (two code bits' loads swapped,
 caught by `delay_monotonic`), `tap_bias_units` (the bias's fixed tap units typed as 16 in place of 6,
 caught by `model_bits` because training fails) and `narrow_edge_sum` (the centring sum cut to 11 bits,
-caught by `logic_bench`).
+aimed at `logic_bench`). The sign-off caught the first two in CI. It cannot judge the third while
+`logic_bench` misses on the clean design, so that fault stands in `signoff/pending`.
 
 The measurements (`src/`) are C++ with unit tests under `tests/unit/`. Design failures met on the way
 are in `doc/design_failures.rst`, the crossed corners in `doc/crossed_corners.rst`, and the review of
