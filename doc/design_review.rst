@@ -99,7 +99,8 @@ Findings of the first review
      - Arithmetic one bit wider, a saturating code counter that fails at 127, logic bench on tt, ss
        and ff parameters.
      - The logic bench's cases ``edges_88_121`` and ``e3_never_found`` on tt, ss and ff parameters,
-       ``tests/logic/cal_seq_tb.sv``, and the planted fault ``narrow_edge_sum``.
+       and ``tests/logic/cal_seq_tb.sv``. The planted fault ``narrow_edge_sum`` stays open while the
+       logic bench misses on the clean design.
    * - 13
      - The PRBS checker locked on all-zero words and counted each error three times.
      - moderate
