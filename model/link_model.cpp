@@ -175,11 +175,7 @@ int train_and_run(const lira::Options &options, const model::Params &params) {
 }  // namespace
 
 int main(int argc, char **argv) {
-    for (int i = 1; i < argc; ++i)
-        if (std::string(argv[i]) == "--help") {
-            std::fputs(usage, stdout);
-            return 0;
-        }
+    if (lira::print_help(argc, argv, usage)) return 0;
     try {
         lira::Options options(argc, argv,
                               {"params", "bits", "jitter-ps-rms", "noise-mv-rms", "seed", "codes-out", "replay", "trace",

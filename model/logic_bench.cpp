@@ -43,11 +43,7 @@ long reset_unknown_outputs(const std::string &script) {
 }  // namespace
 
 int main(int argc, char **argv) {
-    for (int i = 1; i < argc; ++i)
-        if (std::string(argv[i]) == "--help") {
-            std::fputs(usage, stdout);
-            return 0;
-        }
+    if (lira::print_help(argc, argv, usage)) return 0;
     try {
         lira::Options options(argc, argv, {"params", "reset-test", "only"});
         if (!options.positional().empty()) throw std::runtime_error("unexpected argument " + options.positional()[0]);

@@ -19,11 +19,7 @@ const char *usage =
 }  // namespace
 
 int main(int argc, char **argv) {
-    for (int i = 1; i < argc; ++i)
-        if (std::string(argv[i]) == "--help") {
-            std::fputs(usage, stdout);
-            return 0;
-        }
+    if (lira::print_help(argc, argv, usage)) return 0;
     try {
         lira::Options options(argc, argv, {"params", "offset-table", "seed", "noise-mv-rms", "jitter-ps-rms"});
         if (!options.positional().empty()) throw std::runtime_error("unexpected argument " + options.positional()[0]);

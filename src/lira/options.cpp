@@ -88,4 +88,13 @@ void print_figure(const std::string &name, double value) {
 
 void print_figure(const std::string &name, long value) { std::printf("%s = %ld\n", name.c_str(), value); }
 
+bool print_help(int argc, char **argv, const char *usage) {
+    for (int i = 1; i < argc; ++i)
+        if (std::string(argv[i]) == "--help") {
+            std::fputs(usage, stdout);
+            return true;
+        }
+    return false;
+}
+
 }  // namespace lira

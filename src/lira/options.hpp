@@ -30,6 +30,9 @@ double parse_number(const std::string &text, const std::string &what);
 long parse_integer(const std::string &text, const std::string &what);
 std::vector<double> parse_list(const std::string &text, const std::string &what);
 
+// Prints usage and returns true when --help is among the arguments.
+bool print_help(int argc, char **argv, const char *usage);
+
 // The sign-off tool reads every "name = value" line on stdout.
 void print_figure(const std::string &name, double value);
 void print_figure(const std::string &name, long value);

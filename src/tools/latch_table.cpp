@@ -140,11 +140,7 @@ void sample(const lira::Options &options) {
 }  // namespace
 
 int main(int argc, char **argv) {
-    for (int i = 1; i < argc; ++i)
-        if (std::string(argv[i]) == "--help") {
-            std::fputs(usage, stdout);
-            return 0;
-        }
+    if (lira::print_help(argc, argv, usage)) return 0;
     try {
         lira::Options options(argc, argv, {"wave", "out", "params", "residual-tool", "edge-slope"});
         if (!options.positional().empty()) throw std::runtime_error("unexpected argument " + options.positional()[0]);
