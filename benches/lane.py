@@ -16,7 +16,11 @@ RIPPLE_HZ = 125e6
 RIPPLE_PHASE_DEG = 0.0  # the vdd source is a plain sine from time zero
 BOOST = (1, 0)  # boost1 boost0, the cleanest crossings over the 25 mm trace at ss
 TRACE = "trace_25mm"
-LANE_SYMBOLS = 152
+LANE_SYMBOLS = 160
+# The transistor lane runs as two decks at once, each measuring half of one PRBS7 sequence after its
+# own settling symbols. Each segment starts a whole number of ripple periods (4 symbols) into the
+# sequence, so every symbol sees the ripple phase that one long run would give it.
+LANE_SEGMENTS = 2
 LANE_TRAINING_BITS = 20000  # enough for the checker to lock; the model bench runs the million
 
 # The boost register moves during PRBS7 at these times (ns), to these codes.
@@ -93,13 +97,30 @@ def figures(command, cwd):
     return result.stdout, values
 
 
-def ngspice(deck, folder):
-    log = deck.with_suffix(".log")
-    run(["ngspice", "-b", deck.name], log, folder)
+def check_ngspice_log(log):
     text = log.read_text(errors="replace")
     for marker in ("Error", "error:", "Timestep too small", "simulation(s) aborted"):
         if marker in text:
             fail(f"ngspice reported '{marker}' in {log}")
+
+
+def ngspice_all(decks):
+    """Runs the decks at once, one ngspice thread each, each in its own deck's folder."""
+    running = []
+    for deck in decks:
+        log = deck.with_suffix(".log")
+        out = open(log, "w")
+        running.append((deck, log, out, subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent,
+                                                         stdout=out, stderr=subprocess.STDOUT)))
+    failed = []
+    for deck, log, out, process in running:
+        if process.wait() != 0:
+            failed.append(f"ngspice -b {deck.name} exited {process.returncode}, see {log}")
+        out.close()
+    if failed:
+        fail("; ".join(failed))
+    for deck, log, _, _ in running:
+        check_ngspice_log(log)
 
 
 def header_lines(title):
@@ -125,26 +146,31 @@ def write_deck(folder, name, title, body, params=None):
 
 
 # CHARACTERISATION
-def step_responses(folder):
+# Every block deck is written first and all run at once, and then each tool reads its deck's waves.
+def step_deck(folder):
     deck_source = require(BENCHES / "frontend_step.sp", "the front-end step deck")
     run([BIN / "tx_pwl", "--pattern", "step", "--t0-ns", "1", "--out-source", "tx_step.spice"],
         folder / "tx_step.log", folder)
-    deck = write_deck(folder, "frontend_step.sp", "* lane characterisation, front-end step",
+    return write_deck(folder, "frontend_step.sp", "* lane characterisation, front-end step",
                       bench_body(deck_source), {"boost1_level": BOOST[0], "boost0_level": BOOST[1]})
-    ngspice(deck, folder)
+
+
+def step_tables(folder):
     text, _ = figures([BIN / "step_table", "--wave-8mm", "frontend_step_8mm.txt", "--wave-25mm",
                        "frontend_step_25mm.txt", "--out", "step_tables.txt"], folder)
     sys.stdout.write("".join(f"{line}\n" for line in text.splitlines() if " = " in line))
     return "step_tables.txt"
 
 
-def block_table(folder, name, deck_name, tool, arguments, scalars=(), out_option="--out"):
-    """Runs a block's characterisation deck and its tool. Returns the table file the tool wrote, if
-    any, and the values it printed as figures that params.txt needs."""
+def block_deck(folder, name, deck_name):
     deck_source = require(BENCHES / deck_name, f"the {name} characterisation deck")
+    return write_deck(folder, deck_name, f"* lane characterisation, {name}", bench_body(deck_source))
+
+
+def block_table(folder, name, tool, arguments, scalars=(), out_option="--out"):
+    """Runs a block's tool on its deck's waves. Returns the table file the tool wrote, if any, and
+    the values it printed as figures that params.txt needs."""
     tool_path = require(BIN / tool, f"the {name} tool")
-    deck = write_deck(folder, deck_name, f"* lane characterisation, {name}", bench_body(deck_source))
-    ngspice(deck, folder)
     out = f"{name}_table.txt"
     text, values = figures([tool_path, *arguments] + ([out_option, out] if out_option else []), folder)
     for line in text.splitlines():
@@ -165,23 +191,24 @@ def netlist_source():
 def characterise(folder):
     if not os.environ.get("SIGNOFF_VTT"):
         fail("the corner gives no vtt (SIGNOFF_VTT unset)")
-    parts = []
-    values = {}
-    with Step("front-end step"):
-        parts.append(step_responses(folder))
-    with Step("comparator"):
-        parts.append(block_table(folder, "comparator", "comparator_char.sp", "comparator_table",
-                                 ["comparator_char.txt", "--up", "comparator_char_up.txt", "--down",
-                                  "comparator_char_down.txt"])[0])
-    with Step("line at the 2 ns period"):
-        parts.append(block_table(folder, "line", "delay_2ns.sp", "delay_spread", ["delay_period_wave.txt"],
-                                 out_option="--table-out")[0])
-    with Step("line supply"):
-        values.update(block_table(folder, "line_supply", "delay_supply.sp", "supply_post",
-                                  ["supply_nominal.txt", "supply_low.txt", "supply_high.txt", "supply_ripple.txt"],
-                                  scalars=["line_supply_s_per_v"], out_option=None)[1])
-    with Step("latch"):
-        parts.append(block_table(folder, "latch", "latch_char.sp", "latch_table", [])[0])
+    with Step("block decks, run at once"):
+        ngspice_all([
+            step_deck(folder),
+            block_deck(folder, "comparator", "comparator_char.sp"),
+            block_deck(folder, "line", "delay_2ns.sp"),
+            block_deck(folder, "line_supply", "delay_supply.sp"),
+            block_deck(folder, "latch", "latch_char.sp"),
+        ])
+
+    parts = [step_tables(folder)]
+    parts.append(block_table(folder, "comparator", "comparator_table",
+                             ["comparator_char.txt", "--up", "comparator_char_up.txt", "--down",
+                              "comparator_char_down.txt"])[0])
+    parts.append(block_table(folder, "line", "delay_spread", ["delay_period_wave.txt"], out_option="--table-out")[0])
+    values = block_table(folder, "line_supply", "supply_post",
+                         ["supply_nominal.txt", "supply_low.txt", "supply_high.txt", "supply_ripple.txt"],
+                         scalars=["line_supply_s_per_v"], out_option=None)[1]
+    parts.append(block_table(folder, "latch", "latch_table", [])[0])
 
     # params_write checks that every table and value is there once, in range, before the model reads it.
     command = [BIN / "params_write", *parts, "--corner", os.environ["SIGNOFF_CORNER"],
@@ -280,9 +307,10 @@ def boost_sources(steps):
     return lines
 
 
-def lane_deck(folder, codes, trims, symbols, boost_steps=()):
-    run([BIN / "tx_pwl", "--pattern", "prbs7", "--symbols", str(symbols), "--t0-ns", str(T0_NS),
-         "--out-source", "tx_source.spice", "--out-bits", "sent_bits.txt"], folder / "tx_pwl.log", folder)
+def lane_deck(folder, codes, trims, symbols, boost_steps=(), first_symbol=0):
+    run([BIN / "tx_pwl", "--pattern", "prbs7", "--symbols", str(symbols), "--first-symbol", str(first_symbol),
+         "--t0-ns", str(T0_NS), "--out-source", "tx_source.spice", "--out-bits", "sent_bits.txt"],
+        folder / "tx_pwl.log", folder)
 
     stop_ns = T0_NS + 2.0 * symbols + 4.0
     lines = header_lines("* lira-edge lane, PRBS7 through the 25 mm trace")
@@ -328,8 +356,10 @@ def lane_deck(folder, codes, trims, symbols, boost_steps=()):
         probes += ["v(boost1)", "v(boost0)"]
     # Only the probes are kept, and the step is capped at 10 ps. A 5 ps cap took 1.5 times as long
     # and moved the latch clock crossings by 2.3 ps at most over 40 ns at tt.
+    # KLU solves this deck 1.5 times as fast as the default solver, with crossings within 0.3 ps.
     lines += [
         "",
+        ".options klu",
         ".save " + " ".join(probes),
         f".tran 5p {stop_ns:.1f}n 0 10p",
         ".control",
@@ -346,8 +376,36 @@ def lane_deck(folder, codes, trims, symbols, boost_steps=()):
     return deck
 
 
-def measure(folder, apertures_ps):
-    return figures([BIN / "lane_measure", "--wave", "lane_wave.txt", "--bits", "sent_bits.txt",
+def lane_segments(folder, codes, trims):
+    measured = LANE_SYMBOLS - SETTLE_SYMBOLS
+    per_segment = measured // LANE_SEGMENTS
+    if per_segment * LANE_SEGMENTS != measured or per_segment % 4 or SETTLE_SYMBOLS % 4:
+        fail("each lane segment must measure the same whole number of ripple periods")
+    run([BIN / "tx_pwl", "--pattern", "prbs7", "--symbols", str(LANE_SYMBOLS), "--t0-ns", str(T0_NS),
+         "--out-source", "tx_whole.spice", "--out-bits", "sent_bits.txt"], folder / "tx_pwl.log", folder)
+    whole = (folder / "sent_bits.txt").read_text().split()
+
+    decks = []
+    for segment in range(LANE_SEGMENTS):
+        first = segment * per_segment
+        place = folder / f"segment{segment + 1}"
+        place.mkdir(exist_ok=True)
+        (place / ".spiceinit").write_text("set num_threads=1\n")
+        decks.append(lane_deck(place, codes, trims, SETTLE_SYMBOLS + per_segment, first_symbol=first))
+        sent = (place / "sent_bits.txt").read_text().split()
+        if sent != whole[2 * first:2 * (first + SETTLE_SYMBOLS + per_segment)]:
+            fail(f"segment {segment + 1} does not send its part of the sequence")
+    ngspice_all(decks)
+    return [deck.parent.name for deck in decks]
+
+
+def measure(folder, apertures_ps, segments=None):
+    if segments:
+        waves = ",".join(f"{name}/lane_wave.txt" for name in segments)
+        bits = ",".join(f"{name}/sent_bits.txt" for name in segments)
+    else:
+        waves, bits = "lane_wave.txt", "sent_bits.txt"
+    return figures([BIN / "lane_measure", "--wave", waves, "--bits", bits,
                     "--t0-ns", str(T0_NS), "--settle-symbols", str(SETTLE_SYMBOLS),
                     "--aperture-ps", ",".join(f"{a:.3f}" for a in apertures_ps)], folder)
 
@@ -379,11 +437,10 @@ def lane_bench(folder):
         print(f"code_{latch} = {codes[latch - 1]}")
         print(f"trim_{latch} = {trims[latch - 1]}")
 
-    with Step("transistor lane"):
-        deck = lane_deck(folder, codes, trims, LANE_SYMBOLS)
-        ngspice(deck, folder)
+    with Step(f"transistor lane, {LANE_SEGMENTS} segments at once"):
+        segments = lane_segments(folder, codes, trims)
         apertures_ps = [aperture_at(params, trim) * 1e12 for trim in trims]
-        text, lane = measure(folder, apertures_ps)
+        text, lane = measure(folder, apertures_ps, segments)
     sys.stdout.write(text)
 
     with Step("model replay"):
@@ -407,7 +464,7 @@ def boost_step_bench(folder):
          f"{BOOST_STEP_LATCH_CODES}, trims 0, so only launch edges are judged")
     with Step("transistor lane, boost stepped"):
         deck = lane_deck(folder, BOOST_STEP_LATCH_CODES, (0, 0, 0), BOOST_STEP_SYMBOLS, BOOST_STEP_CODES)
-        ngspice(deck, folder)
+        ngspice_all([deck])
         text, values = measure(folder, [0.0, 0.0, 0.0])
     sys.stdout.write(text)
     if values.get("launch_edges") != values.get("symbols_sent"):

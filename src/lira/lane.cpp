@@ -281,4 +281,66 @@ LaneReport measure_lane(const Wave &wave, const std::vector<int> &bits, const La
     return report;
 }
 
+LaneReport combine_lane_reports(const std::vector<LaneReport> &segments) {
+    if (segments.empty()) throw std::runtime_error("no lane segment to combine");
+    LaneReport combined;
+    for (std::size_t s = 0; s < segments.size(); ++s) {
+        std::string segment = "segment " + std::to_string(s + 1) + ": ";
+        for (const auto &failure : segments[s].failures) combined.failures.push_back(segment + failure);
+        for (const auto &note : segments[s].notes) combined.notes.push_back(segment + note);
+    }
+
+    // Every figure of the first segment, in its order, must be in every other segment.
+    for (const auto &figure : segments.front().figures) {
+        const std::string &name = figure.name;
+        std::vector<double> values;
+        std::vector<double> weights;
+        bool complete = true;
+        for (std::size_t s = 0; s < segments.size(); ++s) {
+            if (!segments[s].has(name)) {
+                combined.failures.push_back("segment " + std::to_string(s + 1) + " has no figure " + name);
+                complete = false;
+                break;
+            }
+            values.push_back(segments[s].value(name));
+            weights.push_back(segments[s].has("symbols_sent") ? segments[s].value("symbols_sent") : 0.0);
+        }
+        if (!complete) continue;
+
+        double value;
+        bool smallest = name == "sent_prbs7_ok" || name.rfind("margin_ps", 0) == 0 || name.rfind("capture_", 0) == 0;
+        if (name == "energy_pj_per_bit") {
+            double total = 0;
+            double weight = 0;
+            for (std::size_t s = 0; s < values.size(); ++s) {
+                total += values[s] * weights[s];
+                weight += weights[s];
+            }
+            if (!(weight > 0)) {
+                combined.failures.push_back("energy: no symbols measured to weight the segments by");
+                continue;
+            }
+            value = total / weight;
+        } else if (smallest) {
+            value = *std::min_element(values.begin(), values.end());
+        } else if (name == "word_latency_symbols") {
+            value = *std::max_element(values.begin(), values.end());
+            if (*std::min_element(values.begin(), values.end()) != value)
+                combined.notes.push_back("word latency differs between segments, the largest is printed");
+        } else if (figure.count) {
+            value = 0;
+            for (double v : values) value += v;
+        } else {
+            combined.failures.push_back("no rule to combine figure " + name);
+            continue;
+        }
+        combined.figures.push_back({name, value, figure.count});
+    }
+    for (std::size_t s = 1; s < segments.size(); ++s)
+        for (const auto &figure : segments[s].figures)
+            if (!segments.front().has(figure.name))
+                combined.failures.push_back("segment 1 has no figure " + figure.name);
+    return combined;
+}
+
 }  // namespace lira

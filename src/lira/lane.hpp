@@ -64,4 +64,9 @@ const std::vector<std::string> &lane_columns();
 
 LaneReport measure_lane(const Wave &wave, const std::vector<int> &bits, const LaneSettings &settings);
 
+// One report for a lane run in segments that each measure their own consecutive symbols. Counts
+// add up, margins and capture windows take the smallest, energy is weighted by symbols measured.
+// A figure missing from any segment is a failure, as is a failure of any segment.
+LaneReport combine_lane_reports(const std::vector<LaneReport> &segments);
+
 }  // namespace lira

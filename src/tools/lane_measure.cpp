@@ -1,9 +1,28 @@
 #include <cstdio>
 #include <stdexcept>
+#include <string>
+#include <vector>
 
 #include "lira/lane.hpp"
 #include "lira/options.hpp"
 #include "lira/prbs.hpp"
+
+namespace {
+
+std::vector<std::string> split(const std::string &list) {
+    std::vector<std::string> parts;
+    std::size_t start = 0;
+    while (true) {
+        auto comma = list.find(',', start);
+        std::string part = list.substr(start, comma == std::string::npos ? std::string::npos : comma - start);
+        if (part.empty()) throw std::runtime_error("empty file name in '" + list + "'");
+        parts.push_back(part);
+        if (comma == std::string::npos) return parts;
+        start = comma + 1;
+    }
+}
+
+}  // namespace
 
 int main(int argc, char **argv) {
     try {
@@ -23,9 +42,17 @@ int main(int argc, char **argv) {
         settings.iref = options.number("iref-ua", 20) * 1e-6;
         settings.bit_rate = options.number("bit-rate", 1e9);
 
-        auto bits = lira::read_bits(options.text("bits"));
-        auto wave = lira::read_wave(options.text("wave"));
-        auto report = lira::measure_lane(wave, bits, settings);
+        // SEGMENTS
+        // A lane run in segments gives one wave and one bits file per segment, in the same order.
+        auto waves = split(options.text("wave"));
+        auto bit_files = split(options.text("bits"));
+        if (waves.size() != bit_files.size())
+            throw std::runtime_error(std::to_string(waves.size()) + " waves for " + std::to_string(bit_files.size()) +
+                                     " bits files");
+        std::vector<lira::LaneReport> segments;
+        for (std::size_t s = 0; s < waves.size(); ++s)
+            segments.push_back(lira::measure_lane(lira::read_wave(waves[s]), lira::read_bits(bit_files[s]), settings));
+        auto report = segments.size() == 1 ? segments.front() : lira::combine_lane_reports(segments);
 
         for (const auto &figure : report.figures) {
             if (figure.count)

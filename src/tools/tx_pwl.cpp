@@ -9,7 +9,7 @@
 int main(int argc, char **argv) {
     try {
         lira::Options options(argc, argv, {"pattern", "symbols", "t0-ns", "out-source", "out-bits", "amplitude-v",
-                                           "edge-ps", "node-plus", "node-minus"});
+                                           "edge-ps", "node-plus", "node-minus", "first-symbol"});
         if (!options.positional().empty()) throw std::runtime_error("unexpected argument " + options.positional()[0]);
 
         lira::PwmSettings settings;
@@ -35,13 +35,20 @@ int main(int argc, char **argv) {
         // SYMBOLS
         long count = options.integer("symbols");
         if (count < 1) throw std::runtime_error("--symbols must be at least 1");
+        // A lane run in segments starts each segment's PRBS7 at its own symbol of one sequence.
+        long first = options.integer("first-symbol", 0);
+        if (first < 0) throw std::runtime_error("--first-symbol must not be negative");
+        if (first > 0 && pattern != "prbs7") throw std::runtime_error("--first-symbol applies to prbs7 alone");
         std::vector<int> symbols;
-        if (pattern == "prbs7")
-            symbols = lira::symbols_from_bits(lira::prbs7(2 * static_cast<std::size_t>(count)));
-        else if (pattern == "training")
+        if (pattern == "prbs7") {
+            auto bits = lira::prbs7(2 * static_cast<std::size_t>(first + count));
+            bits.erase(bits.begin(), bits.begin() + 2 * first);
+            symbols = lira::symbols_from_bits(bits);
+        } else if (pattern == "training") {
             symbols = lira::training_symbols(static_cast<std::size_t>(count));
-        else
+        } else {
             throw std::runtime_error("--pattern must be prbs7, training or step, not '" + pattern + "'");
+        }
         auto points = lira::pwm_points(symbols, settings);
 
         std::ofstream source(path);

@@ -418,4 +418,92 @@ TEST_CASE(tool_fails_on_wrong_current_sign) {
     CHECK(run.err.find("absorbs power") != std::string::npos);
 }
 
+// COMBINED SEGMENTS
+static LaneReport segment_report(double margin1, double margin2, double energy, double sent, long errors) {
+    LaneReport report;
+    report.figures = {{"sent_prbs7_ok", 1, true},          {"launch_edges", sent, true},
+                      {"symbols_sent", sent, true},         {"bits_compared", 2 * sent - 8, true},
+                      {"bit_errors", static_cast<double>(errors), true},
+                      {"word_latency_symbols", 2, true},    {"margin_ps", std::min(margin1, margin2), false},
+                      {"margin_ps_latch1", margin1, false}, {"margin_ps_latch2", margin2, false},
+                      {"margin_wrong_side", 0, true},       {"energy_pj_per_bit", energy, false},
+                      {"capture_setup_ps", 400 + margin1, false}, {"capture_hold_ps", 900, false}};
+    return report;
+}
+
+TEST_CASE(segments_combine_in_both_orders) {
+    auto a = segment_report(60, 90, 10, 60, 0);
+    auto b = segment_report(80, 70, 16, 20, 3);
+    for (const auto &order : {std::vector<LaneReport>{a, b}, std::vector<LaneReport>{b, a}}) {
+        auto combined = combine_lane_reports(order);
+        CHECK(combined.failures.empty());
+        CHECK(combined.value("symbols_sent") == 80);
+        CHECK(combined.value("launch_edges") == 80);
+        CHECK(combined.value("bits_compared") == 112 + 32);
+        CHECK(combined.value("bit_errors") == 3);
+        CHECK(combined.value("sent_prbs7_ok") == 1);
+        CHECK_NEAR(combined.value("margin_ps_latch1"), 60, 1e-12);
+        CHECK_NEAR(combined.value("margin_ps_latch2"), 70, 1e-12);
+        CHECK_NEAR(combined.value("margin_ps"), 60, 1e-12);
+        CHECK_NEAR(combined.value("capture_setup_ps"), 460, 1e-12);
+        // 60 symbols at 10 pJ and 20 at 16 pJ
+        CHECK_NEAR(combined.value("energy_pj_per_bit"), 11.5, 1e-12);
+        CHECK(combined.value("word_latency_symbols") == 2);
+    }
+}
+
+TEST_CASE(segments_with_a_gap_fail) {
+    auto a = segment_report(60, 90, 10, 60, 0);
+    auto b = segment_report(80, 70, 16, 20, 0);
+    b.figures.erase(b.figures.begin() + 10);  // no energy
+    auto combined = combine_lane_reports({a, b});
+    CHECK(!combined.failures.empty());
+    CHECK(!combined.has("energy_pj_per_bit"));
+    CHECK(combined.has("margin_ps"));
+
+    b = segment_report(80, 70, 16, 20, 0);
+    b.failures.push_back("margin: no crossing");
+    combined = combine_lane_reports({a, b});
+    CHECK(combined.failures.size() == 1);
+    CHECK(combined.failures[0].find("segment 2") == 0);
+
+    b.failures.clear();
+    b.figures.push_back({"unknown_ps", 1, false});
+    CHECK(!combine_lane_reports({a, b}).failures.empty());
+    CHECK_THROWS(combine_lane_reports({}));
+}
+
+TEST_CASE(tool_combines_segments) {
+    Scenario first;
+    Scenario second;
+    auto whole = prbs7(288);
+    second.bits = std::vector<int>(whole.begin() + 144, whole.end());
+    long a = first_symbol_of(second, [](int v) { return v >= 2; }, 10);
+    second.planted[{a, 1}] = falling_offset(symbols_from_bits(second.bits)[a]) - 40e-12;
+    std::string waves = scratch("lane_wave_first.txt") + "," + scratch("lane_wave_second.txt");
+    std::string bits = scratch("lane_bits_first.txt") + "," + scratch("lane_bits_second.txt");
+    write_wave(scratch("lane_wave_first.txt"), lane_wave(first));
+    write_wave(scratch("lane_wave_second.txt"), lane_wave(second));
+    write_bits(scratch("lane_bits_first.txt"), first.bits);
+    write_bits(scratch("lane_bits_second.txt"), second.bits);
+
+    auto single = run_tool("lane_measure", "--wave " + scratch("lane_wave_first.txt") + " --bits " +
+                                               scratch("lane_bits_first.txt") + " --t0-ns 4 --settle-symbols 4");
+    auto run = run_tool("lane_measure", "--wave " + waves + " --bits " + bits + " --t0-ns 4 --settle-symbols 4");
+    CHECK(run.status == 0);
+    CHECK(run.figures.size() == 14);
+    CHECK_NEAR(figure(run, "symbols_sent"), 2 * figure(single, "symbols_sent"), 0);
+    CHECK_NEAR(figure(run, "bits_compared"), 2 * figure(single, "bits_compared"), 0);
+    CHECK_NEAR(figure(run, "margin_ps"), 40, 1e-3);
+    CHECK_NEAR(figure(run, "margin_ps_latch2"), 40, 1e-3);
+    CHECK_NEAR(figure(run, "margin_ps_latch1"), 125, 1e-3);
+    CHECK_NEAR(figure(run, "energy_pj_per_bit"), 9.036, 1e-4);
+
+    run = run_tool("lane_measure", "--wave " + waves + " --bits " + scratch("lane_bits_first.txt") +
+                                       " --t0-ns 4 --settle-symbols 4");
+    CHECK(run.status != 0);
+    run = run_tool("lane_measure", "--wave " + waves + ", --bits " + bits + ", --t0-ns 4 --settle-symbols 4");
+    CHECK(run.status != 0);
+}
+
 TEST_MAIN("lane")

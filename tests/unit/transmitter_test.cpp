@@ -119,6 +119,22 @@ TEST_CASE(tool_writes_source_and_bits) {
     }
 }
 
+TEST_CASE(tool_starts_at_a_later_symbol) {
+    std::string bits = scratch("tx_later_bits.txt");
+    auto run = run_tool("tx_pwl", "--pattern prbs7 --symbols 13 --first-symbol 7 --t0-ns 2 --out-source " +
+                                      scratch("tx_later.sp") + " --out-bits " + bits);
+    CHECK(run.status == 0);
+    auto whole = prbs7(40);
+    CHECK(read_bits(bits) == std::vector<int>(whole.begin() + 14, whole.end()));
+
+    run = run_tool("tx_pwl", "--pattern training --symbols 6 --first-symbol 2 --t0-ns 1 --out-source " +
+                                 scratch("tx_later_training.sp") + " --out-bits " + bits);
+    CHECK(run.status != 0);
+    run = run_tool("tx_pwl", "--pattern prbs7 --symbols 6 --first-symbol -2 --t0-ns 1 --out-source " +
+                                 scratch("tx_later_negative.sp") + " --out-bits " + bits);
+    CHECK(run.status != 0);
+}
+
 TEST_CASE(tool_training_pattern) {
     std::string bits = scratch("tx_training_bits.txt");
     auto run = run_tool("tx_pwl", "--pattern training --symbols 6 --t0-ns 1 --out-source " +
