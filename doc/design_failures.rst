@@ -202,6 +202,20 @@ Logic and model
 - **Line table for the whole code range.** The model first required the 2 ns run at every code up
   to 127, but the line is not reset in 2 ns past the band that training searches. The 2 ns run now
   stops at the first spaced code past E3, and the model extrapolates the linear line beyond it.
+- **Sub-code offset left untrimmed.** Without noise the interpolated edges resolve about one delay
+  code (12 to 15 ps), and 10 mV moves each edge by 2 to 3 ps. A planted +-10 mV therefore left the
+  swapped and unswapped edges on one code and the trim at 0, which failed 3 of the 48 logic bench
+  cases at ss and ff. We first took the mean of the two trims at which the unswapped and swapped
+  counts at one code cross half. In the model, trim also moves the aperture by about 1 ps a step at
+  ss, which biased that mean by two steps (trim -4 for a null at -1.9). The sequencer now runs a
+  vernier after the coarse search. At each trial trim it compares the unswapped and swapped ones
+  counts, summed over the two codes either side of the edge, so the aperture shift cancels. It takes
+  the trim midway between the highest trim read below and the lowest read above. The logic bench
+  passes all 48 cases, and calibration takes 2518 to 2714 word clocks (1821 to 2059 before). Without
+  noise a code offers little more than the four ripple phases as sample instants, so the null is
+  found to about 0.4 step at ss. Over 30 case seeds, run on a copy of the bench with the seeds
+  shifted, the noise-free planted cases passed 28 and 17 of 30 at ss (+10 and -10 mV) and 12 and 20
+  of 30 at ff, against 12, 16, 7 and 10 with the coarse search alone. This stays open.
 
 Benches
 -------

@@ -31,20 +31,23 @@ module lira_cal_seq #(
 
   // CONSTANTS
   // Ten words put exactly eight samples on every pattern index, so counts need no totals.
-  localparam logic [3:0]  WORDS        = 4'd10;
-  localparam logic [4:0]  HALF         = 5'd8;      // symbol counts are out of 16
-  localparam logic [4:0]  CHECK_WORDS  = 5'd16;
-  localparam logic [9:0]  TIMEOUT      = 10'd1023;
-  localparam logic [6:0]  CODE_MAX     = 7'd127;
-  localparam logic [6:0]  SWEEP_STEP   = 7'd8;
-  localparam logic [3:0]  COARSE       = 4'd8;
+  // Five words put one on every index at each of the four symbol places of a word.
+  localparam logic [3:0]  WORDS         = 4'd10;
+  localparam logic [3:0]  VERNIER_WORDS = 4'd5;
+  localparam logic [4:0]  HALF          = 5'd8;      // symbol counts are out of 16
+  localparam logic [4:0]  CHECK_WORDS   = 5'd16;
+  localparam logic [9:0]  TIMEOUT       = 10'd1023;
+  localparam logic [6:0]  CODE_MAX      = 7'd127;
+  localparam logic [6:0]  SWEEP_STEP    = 7'd8;
+  localparam logic [3:0]  COARSE        = 4'd8;
 
-  localparam logic [3:0]  PHASE_ALIGN  = 4'd1;
-  localparam logic [3:0]  PHASE_TRIM   = 4'd2;      // plus latch - 1
-  localparam logic [3:0]  PHASE_SEARCH = 4'd5;      // plus latch - 1
-  localparam logic [3:0]  PHASE_CHECK  = 4'd8;
+  localparam logic [3:0]  PHASE_ALIGN   = 4'd1;
+  localparam logic [3:0]  PHASE_TRIM    = 4'd2;      // plus latch - 1
+  localparam logic [3:0]  PHASE_SEARCH  = 4'd5;      // plus latch - 1
+  localparam logic [3:0]  PHASE_CHECK   = 4'd8;
+  localparam logic [3:0]  PHASE_VERNIER = 4'd9;      // plus latch - 1
 
-  typedef enum logic [4:0] {
+  typedef enum logic [5:0] {
     IDLE,
     ALIGN_PROBE,
     ALIGN_CLASSIFY,
@@ -55,6 +58,12 @@ module lira_cal_seq #(
     TRIM_COMPARE,
     TRIM_DISTANCE,
     TRIM_EVAL,
+    VERNIER_BEGIN,
+    VERNIER_TEST,
+    VERNIER_COUNT,
+    VERNIER_EVAL,
+    VERNIER_BRACKET,
+    VERNIER_ROUND,
     SEARCH_BEGIN,
     SEARCH_LOWER,
     SEARCH_LOWER_DONE,
@@ -116,6 +125,11 @@ module lira_cal_seq #(
       return {1'b0, value[3:0]};
   endfunction
 
+  // Sign and magnitude back to offset binary, -0 taken as +0
+  function automatic logic [4:0] offset_binary(input logic [4:0] trim);
+    return trim[4] ? 5'd16 - {1'b0, trim[3:0]} : 5'd16 + {1'b0, trim[3:0]};
+  endfunction
+
   // Lower end of the 8-code bracket left by the alignment sweep
   function automatic logic [6:0] coarse_bracket(input logic [6:0] first);
     return (first >= 7'd8) ? first - 7'd8 : 7'd0;
@@ -137,6 +151,7 @@ module lira_cal_seq #(
   logic [4:0][3:0]  ones;                 // per pattern index, 0..8
   logic [4:0]       symbol3_ones;         // pattern indices 3 and 4, 0..16
   logic [4:0]       measure_count;
+  logic [3:0]       measure_words;
 
   // alignment
   logic [6:0]       sweep_code;
@@ -172,6 +187,18 @@ module lira_cal_seq #(
   logic [6:0]       unswapped_lo;
   logic [3:0]       unswapped_width;
   logic [3:1][6:0]  own_edge_lo;
+  logic [6:0]       best_lo;              // unswapped bracket at best_trim
+
+  // vernier, trims in offset binary
+  logic [6:0]       vernier_code;         // lower of the two codes
+  logic [1:0]       vernier_step;         // bit 0 the upper code, bit 1 swapped
+  logic             vernier_upper;        // second search, for the top of a band
+  logic [5:0]       unswapped_sum;        // both codes
+  logic [5:0]       swapped_sum;
+  logic [4:0]       below_trim;           // highest trim read below, 0 for none
+  logic [5:0]       above_trim;           // lowest trim read above, 32 for none
+  logic [5:0]       bracket_sum;
+  logic [4:0]       coarse_trim;
 
   // centring and results
   logic [10:0]      edge_upper;
@@ -283,6 +310,13 @@ module lira_cal_seq #(
   logic [4:0]  gap_high;
   logic [7:0]  centre;
   logic [5:0]  spacing_high;
+  logic [6:0]  count_difference;
+  logic        vernier_keep;
+  logic [4:0]  vernier_flip;
+  logic        read_below;
+  logic        read_above;
+  logic [1:0]  next_step;
+  logic [4:0]  vernier_trim;
 
   always_comb begin
     edge_count    = symbol_count[edge_symbol];
@@ -301,6 +335,13 @@ module lira_cal_seq #(
     gap_high         = {1'b0, edge_value[10:7]} - {1'b0, edge_upper[10:7]} - {4'd0, gap_borrow_q};
     centre           = centre_code(edge_lower[11:7], edge_upper[10:7], centre_low_q);
     spacing_high     = {2'b00, edge_upper[10:7]} - {edge_lower[11], edge_lower[11:7]} - {5'd0, spacing_borrow_q};
+    count_difference = {1'b0, unswapped_sum} - {1'b0, swapped_sum};
+    vernier_keep     = count_difference[6] || (vernier_upper && count_difference == 7'd0);
+    vernier_flip     = vernier_keep ? sar_trial : sar_result;
+    read_below       = count_difference[6];
+    read_above       = !count_difference[6] && count_difference != 7'd0;
+    next_step        = vernier_step + 2'd1;
+    vernier_trim     = bracket_sum[5:1] + {4'd0, bracket_sum[0] && coarse_trim > bracket_sum[5:1]};
   end
 
   // BRACKET ARITHMETIC
@@ -360,6 +401,7 @@ module lira_cal_seq #(
       ones             <= '0;
       symbol3_ones     <= 5'd0;
       measure_count    <= 5'd0;
+      measure_words    <= WORDS;
       sweep_code       <= 7'd0;
       class_found      <= 1'b0;
       symbol0_class    <= 3'd0;
@@ -395,6 +437,16 @@ module lira_cal_seq #(
       unswapped_lo     <= 7'd0;
       unswapped_width  <= 4'd0;
       own_edge_lo      <= '0;
+      best_lo          <= 7'd0;
+      vernier_code     <= 7'd0;
+      vernier_step     <= 2'd0;
+      vernier_upper    <= 1'b0;
+      unswapped_sum    <= 6'd0;
+      swapped_sum      <= 6'd0;
+      below_trim       <= 5'd0;
+      above_trim       <= 6'd32;
+      bracket_sum      <= 6'd0;
+      coarse_trim      <= 5'd16;
       edge_upper       <= 11'd0;
       edge_lower       <= 12'd0;
       edge_q           <= '0;
@@ -438,6 +490,7 @@ module lira_cal_seq #(
               fail_phase      <= 4'd0;
               e0_extrapolated <= 1'b0;
               cal_count       <= 16'd0;
+              measure_words   <= WORDS;
               code_q          <= {RESET_CODE3, RESET_CODE2, RESET_CODE1};
               trim_q          <= '0;
               swap_q          <= 3'b000;
@@ -573,20 +626,117 @@ module lira_cal_seq #(
             if (trim_distance_q < best_distance) begin
               best_distance <= trim_distance_q;
               best_trim     <= sign_magnitude(sar_trial);
+              best_lo       <= unswapped_lo;
             end
             if (sar_bit == 3'd0) begin
               trim_q[latch]      <= (trim_distance_q < best_distance) ? sign_magnitude(sar_trial) : best_trim;
+              vernier_code       <= (trim_distance_q < best_distance) ? unswapped_lo : best_lo;
               own_edge_lo[latch] <= unswapped_lo;
-              if (latch == 2'd3) begin
-                latch <= 2'd1;
-                state <= SEARCH_BEGIN;
-              end else begin
-                latch <= latch + 2'd1;
-                state <= TRIM_BEGIN;
-              end
+              state              <= VERNIER_BEGIN;
             end else begin
               sar_bit <= sar_bit - 3'd1;
               state   <= TRIM_TEST;
+            end
+          end
+
+          // TRIM VERNIER
+          // An edge code spans several trim steps, so the trim is refined on
+          // the two codes either side of the edge found at the coarse trim.
+          // At each trial trim the ones counted on both codes are compared
+          // with the input unswapped and swapped. The trims where each count
+          // alone crosses half are not used, because trim also moves the
+          // sampling instant (about 1 ps a step at ss) and biases their mean.
+          // At one trim that shift is common to both counts and cancels.
+          VERNIER_BEGIN: begin
+            phase_id      <= PHASE_VERNIER + {2'b00, latch} - 4'd1;
+            phase_clock   <= 10'd0;
+            timed_out     <= 1'b0;
+            coarse_trim   <= offset_binary(trim_q[latch]);
+            edge_symbol   <= latch;
+            measure_words <= VERNIER_WORDS;
+            vernier_upper <= 1'b0;
+            below_trim    <= 5'd0;
+            above_trim    <= 6'd32;
+            sar_result    <= 5'd0;
+            sar_bit       <= 3'd4;
+            state         <= VERNIER_TEST;
+          end
+
+          VERNIER_TEST: begin
+            code_q[latch]  <= vernier_code;
+            trim_q[latch]  <= sign_magnitude(sar_trial);
+            swap_q         <= 3'b000;
+            vernier_step   <= 2'd0;
+            unswapped_sum  <= 6'd0;
+            swapped_sum    <= 6'd0;
+            measure_count  <= 5'd0;
+            measure_return <= VERNIER_COUNT;
+            state          <= MEASURE;
+          end
+
+          VERNIER_COUNT: begin
+            if (vernier_step[1])
+              swapped_sum <= swapped_sum + {1'b0, edge_count};
+            else
+              unswapped_sum <= unswapped_sum + {1'b0, edge_count};
+            if (vernier_step == 2'd3) begin
+              state <= VERNIER_EVAL;
+            end else begin
+              vernier_step  <= next_step;
+              code_q[latch] <= vernier_code + {6'd0, next_step[0]};
+              swap_q        <= next_step[1] ? latch_swap : 3'b000;
+              measure_count <= 5'd0;
+              state         <= MEASURE;
+            end
+          end
+
+          // A trial reads below when its unswapped sum is the smaller. The
+          // SAR keeps the highest trim read below and the lowest read above.
+          // Equal sums can leave a band between them, and a second SAR that
+          // takes equal sums as below then closes it from the top.
+          VERNIER_EVAL: begin
+            if (read_below && sar_trial > below_trim)
+              below_trim <= sar_trial;
+            if (read_above && {1'b0, sar_trial} < above_trim)
+              above_trim <= {1'b0, sar_trial};
+            if (sar_bit != 3'd0) begin
+              sar_result <= vernier_flip;
+              sar_bit    <= sar_bit - 3'd1;
+              state      <= VERNIER_TEST;
+            end else begin
+              sar_result <= 5'd0;
+              sar_bit    <= 3'd4;
+              state      <= VERNIER_BRACKET;
+            end
+          end
+
+          // The null is taken midway between the two trims.
+          VERNIER_BRACKET: begin
+            if (!vernier_upper && below_trim != 5'd0 && below_trim != 5'd31
+                && above_trim != {1'b0, below_trim} + 6'd1) begin
+              vernier_upper <= 1'b1;
+              state         <= VERNIER_TEST;
+            end else begin
+              bracket_sum <= {1'b0, below_trim} + above_trim;
+              state       <= VERNIER_ROUND;
+            end
+          end
+
+          // A half-step result rounds towards the coarse trim. Without a trim
+          // read below and one read above, the coarse trim stands.
+          VERNIER_ROUND: begin
+            if (below_trim != 5'd0 && above_trim != 6'd32)
+              trim_q[latch] <= sign_magnitude(vernier_trim);
+            else
+              trim_q[latch] <= best_trim;
+            swap_q        <= 3'b000;
+            measure_words <= WORDS;
+            if (latch == 2'd3) begin
+              latch <= 2'd1;
+              state <= SEARCH_BEGIN;
+            end else begin
+              latch <= latch + 2'd1;
+              state <= TRIM_BEGIN;
             end
           end
 
@@ -730,7 +880,7 @@ module lira_cal_seq #(
                 ones[c] <= ones[c] + ones_add[c];
               symbol3_ones <= symbol3_ones + {4'd0, ones_add[3][0]} + {4'd0, ones_add[4][0]};
             end
-            if (measure_count == {1'b0, WORDS})
+            if (measure_count == {1'b0, measure_words})
               state <= measure_return;
           end
 

@@ -35,6 +35,13 @@ module cal_seq_tb;
 
   lira_lane_stub lane (.clk_word(clk), .*);
 
+  // trim of each latch as the coarse search leaves it
+  logic [3:1][4:0] coarse_trim;
+
+  always @(posedge clk)
+    if (dut.state == dut.VERNIER_BEGIN)
+      coarse_trim[dut.latch] <= dut.trim_q[dut.latch];
+
   // HELPERS
   task automatic pulse_start();
     @(posedge clk);
@@ -145,7 +152,7 @@ module cal_seq_tb;
           || abs_int(trim_value(trim1) + 8) > 2
           || abs_int(trim_value(trim2) - 6) > 2
           || abs_int(trim_value(trim3) + 3) > 2
-          || cal_clocks >= 16'd2600) begin
+          || cal_clocks >= 16'd3000) begin
         ok = 1'b0;
         $display("  start phase %0d: %s, expected codes %0d %0d %0d", start_phase, show_codes(),
                  expected_code(1), expected_code(2), expected_code(3));
@@ -195,6 +202,28 @@ module cal_seq_tb;
     lane.lane_edge[2][1] = 75.5;
     calibrate(0, clocks);
     report("order_fails", fail && !done, show_codes());
+
+    // Offsets of a few hundredths of a code leave the swapped and unswapped
+    // edges inside one code, so the coarse search keeps trim 0. The vernier
+    // resolves them to the nearest trim step of 0.04 code.
+    lane.set_edges(20.5, 45.3, 70.3, 95.3);
+    lane.trim_gain = 0.04;
+    lane.lane_offset[1] = 0.056;
+    lane.lane_offset[2] = -0.088;
+    lane.lane_offset[3] = 0.144;
+    coarse_trim = '0;
+    calibrate(2, clocks);
+    report("vernier_subcode", done && !fail && coarse_trim == '0 && trim_value(trim1) == -1
+           && trim_value(trim2) == 2 && trim_value(trim3) == -4,
+           $sformatf("%s coarse %h %h %h", show_codes(), coarse_trim[1], coarse_trim[2], coarse_trim[3]));
+
+    // an offset beyond the trim range leaves no bracket, and the coarse trim stands
+    lane.set_edges(20.5, 45.3, 70.3, 95.3);
+    lane.lane_offset[2] = 0.9;
+    calibrate(2, clocks);
+    lane.trim_gain = 0.25;
+    report("vernier_out_of_range", done && !fail && trim2 == coarse_trim[2] && trim_value(trim2) < -4,
+           $sformatf("%s coarse %h", show_codes(), coarse_trim[2]));
 
     // a trim forty times too strong runs the trim phase of latch 1 into its time-out
     lane.set_edges(20.5, 50.5, 80.5, 110.5);
