@@ -36,17 +36,26 @@ cwire_inn inn vss 15f
 * COMPARATOR AND LAUNCH LOAD
 xcomp inp inn launch ibias_comp vdd vss ct_comparator
 cwire_launch launch vss 20f
-* deserialiser and divider clock inputs
-cclock_inputs launch vss 30f
+* deserialiser clock buffer and word load window, divider clock buffer
+xdes_clockn des_clock launch vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xdes_clockp des_clock launch vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
+xdes_windown des_window launch vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xdes_windowp des_window launch vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xdiv_clockn div_clock launch vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdiv_clockp div_clock launch vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * launch inputs of the two other slices, same gate widths as the launch catcher
+* The 100 fF is about go_b's load, so the output falls as slowly as go_b and draws as little Miller
+* charge from the launch edge. Unloaded, these inverters made the line read 1.5 ps long at tt.
 xother2n other2 launch vss vss sky130_fd_pr__nfet_01v8 w=8.42 l=0.15 ad=2.442 as=2.442 pd=17.42 ps=17.42
-xother2p other2 launch vdd vdd sky130_fd_pr__pfet_01v8 w=8.84 l=0.15 ad=2.564 as=2.564 pd=18.26 ps=18.26
+xother2p other2 launch vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+cgo_b2 other2 vss 100f
 xother3n other3 launch vss vss sky130_fd_pr__nfet_01v8 w=8.42 l=0.15 ad=2.442 as=2.442 pd=17.42 ps=17.42
-xother3p other3 launch vdd vdd sky130_fd_pr__pfet_01v8 w=8.84 l=0.15 ad=2.564 as=2.564 pd=18.26 ps=18.26
+xother3p other3 launch vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+cgo_b3 other3 vss 100f
 
 * CODE UNDER TEST
 * Spaced edges: bit b toggles every 2^b symbols, 0.6 ns before a rising crossing.
-* 2 ns period: codes 0, 8, ..., 120 and 127, eight symbols each, moved 0.3 ns before a rising crossing.
+* 2 ns period: codes 0, 8, ..., 120, eight symbols each, moved 0.3 ns before a rising crossing.
 vcode0 code_drive0 code_period0 pulse(0 {vdd*sweep} 23.35n 100p 100p 3.9n 8n)
 vcode1 code_drive1 code_period1 pulse(0 {vdd*sweep} 27.35n 100p 100p 7.9n 16n)
 vcode2 code_drive2 code_period2 pulse(0 {vdd*sweep} 35.35n 100p 100p 15.9n 32n)
@@ -54,9 +63,9 @@ vcode3 code_drive3 code_period3 pulse(0 {vdd*sweep} 51.35n 100p 100p 31.9n 64n)
 vcode4 code_drive4 code_period4 pulse(0 {vdd*sweep} 83.35n 100p 100p 63.9n 128n)
 vcode5 code_drive5 code_period5 pulse(0 {vdd*sweep} 147.35n 100p 100p 127.9n 256n)
 vcode6 code_drive6 code_period6 pulse(0 {vdd*sweep} 275.35n 100p 100p 255.9n 512n)
-vperiod0 code_period0 0 pwl(0n 0 275.65n 0 275.75n {vdd*period})
-vperiod1 code_period1 0 pwl(0n 0 275.65n 0 275.75n {vdd*period})
-vperiod2 code_period2 0 pwl(0n 0 275.65n 0 275.75n {vdd*period})
+vperiod0 code_period0 0 0
+vperiod1 code_period1 0 0
+vperiod2 code_period2 0 0
 vperiod3 code_period3 0 pwl(0n 0 35.65n 0 35.75n {vdd*period} 51.65n {vdd*period} 51.75n 0 67.65n 0
 + 67.75n {vdd*period} 83.65n {vdd*period} 83.75n 0 99.65n 0 99.75n {vdd*period} 115.65n {vdd*period}
 + 115.75n 0 131.65n 0 131.75n {vdd*period} 147.65n {vdd*period} 147.75n 0 163.65n 0
@@ -82,7 +91,8 @@ xtap1 launch inp inn code6 code5 code4 code3 code2 code1 code0 vss vss vss vss v
 + dly_under_test t1 ibias_tap1 vdd vss tap_slice
 
 * OUTPUT LOADS
-cprobe1 dly_under_test vss 3f
+* dly carries only the latch, as in the receiver. A 3 fF probe here made the line 11 to 18 ps
+* slower than in the lane at tt.
 cdecoder1 t1 vss 5f
 
 .control
@@ -95,7 +105,7 @@ wrdata delay_wave.txt v(inp) v(inn) v(launch) v(dly_under_test)
 alterparam sweep=0
 alterparam period=1
 reset
-tran 20p 300n
+tran 20p 277n
 wrdata delay_period_wave.txt v(inp) v(inn) v(launch) v(dly_under_test) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 .endc
 

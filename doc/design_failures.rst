@@ -227,3 +227,89 @@ Benches
   and 5 of 16 samples at tt failed. The search now takes five decisions from 16 mV.
 - **Power-up clock pulse.** The reworked line pulses dly once at power-up, before any launch, and the
   first latch_offset window read it as a decision. The post now ignores it.
+
+Line table against the lane
+---------------------------
+
+The lane bench at tt measured a timing margin of 79.0 ps where the model's replay gave 111.2 ps. The
+model samples at launch plus the line table of ``delay_2ns.sp``, and in the lane the line ran 22 to
+31 ps faster from launch to dly than that table said. We built decks from ``delay_2ns.sp`` towards
+the lane, one change at a time, and measured launch to dly at codes 35, 56 and 74, crossing both at
+vdd/2 as the lane measurement does. All are schematic runs at tt, and each deck of the bridge runs
+40 symbols. Codes 35 and 74 are interpolated in the tables, as the model does.
+
+.. list-table:: Launch to dly (ps), schematic runs at tt
+   :header-rows: 1
+   :widths: 52 12 12 12
+
+   * - Deck
+     - Code 35
+     - Code 56
+     - Code 74
+   * - ``delay_2ns.sp`` table as the model read it (half-peak levels)
+     - 570.4
+     - 823.9
+     - 1070.9
+   * - Same run crossed at vdd/2
+     - 567.2
+     - 819.3
+     - 1065.1
+   * - Codes held still
+     - 565.7
+     - 819.3
+     - 1064.3
+   * - Three real slices in place of the stand-ins
+     - 562.4
+     - 816.5
+     - 1062.0
+   * - Real decoder, deserialiser and divider in place of 30 fF
+     - 558.4
+     - 812.5
+     - 1058.0
+   * - No 3 fF probe on dly
+     - 546.9
+     - 797.5
+     - 1039.9
+   * - Real CTLE, transmitter, 25 mm trace, 10 ps step, ripple
+     - 546.5
+     - 797.2
+     - 1039.5
+   * - Lane, PRBS7
+     - 546.6
+     - 797.3
+     - 1039.6
+   * - ``delay_2ns.sp`` and ``delay_spread`` as now
+     - 550.0
+     - 798.8
+     - 1041.5
+
+The 3 fF probe capacitor on dly was the largest part (11.5 to 18.1 ps). dly's pull-up turns on only
+as fast as node2 falls, so a small load there costs much time, and the receiver puts nothing on dly
+but the latch. The 30 fF stand-in for the logic's
+clock inputs and the unloaded inverters that stood in for the other two slices slowed launch (74 ps
+rise against 57 ps) and added 6 to 7 ps. The front end, the trace, the ripple and the time step each
+moved the line by less than 0.6 ps. The tool added the rest. It crossed launch and dly at half their
+peaks, and the record's largest overshoot (dly reached 1.89 V) set those levels at 0.92 and 0.95 V,
+which added 3.2 to 5.8 ps. This is also why held and switched codes seemed to differ by 2 ps.
+
+The fix is in the decks and in ``delay_spread``:
+
+- dly carries only the latch, the logic's launch inputs are the gates of the deserialiser's and
+  divider's clock buffers and window gate, and the stand-ins for the other slices drive 100 fF, as
+  go_b does. ``delay.sp`` shares this environment.
+- ``delay_spread`` clips launch and dly at the level launch settles at, so both are crossed at vdd/2.
+- Code 120 is the last code run (the table stops at 112 at ff), so the run ends at 277 ns and costs
+  115 s of CPU against 116 s before, with both run on the same machine at the same time.
+
+The table now lies within 1.5 to 3.4 ps of the lane at tt, and within 1.3 to 3.5 ps of a 40-symbol
+lane at ss (27 to 33 ps before). On a 40-symbol lane at tt with the codes trained on the old table,
+the model's margin is 85.9 ps against 80.0 ps on transistors (7.4 % apart, 42.2 % with the old
+table). With the codes trained on the new table the lane's margin is 108.7 ps and the model's
+114.4 ps (5.2 %). The full 152-symbol lane has not been run with these changes.
+
+With the faster table the ss run reached its last sampling delay only at code 88, where the line is
+not reset within the 2 ns period. That row's spread was 36 ps and its mean about 50 ps low, and the
+model applies a row's spread to every decision. The model's table now ends before the first code
+whose spread exceeds the line's 5 ps budget (code 80 at ss, schematic run), and the model
+extrapolates past it. ``period_spread_ps`` still covers every code run, so the row at 88 stays in
+that figure.

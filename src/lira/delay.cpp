@@ -153,6 +153,17 @@ double period_spread(const std::vector<PeriodRow> &rows) {
     return spread;
 }
 
+std::vector<PeriodRow> reset_rows(const std::vector<PeriodRow> &rows, double spread_limit) {
+    std::vector<PeriodRow> kept;
+    for (const auto &row : rows) {
+        if (row.line_spread > spread_limit) break;
+        kept.push_back(row);
+    }
+    if (kept.size() < 2)
+        throw std::runtime_error("fewer than two codes of the period run keep their spread within the limit");
+    return kept;
+}
+
 double period_offset(const std::vector<PeriodRow> &rows, const std::vector<double> &spaced_line_delays) {
     if (rows.empty()) throw std::runtime_error("no period rows");
     double sum = 0;

@@ -44,6 +44,10 @@ std::vector<PeriodRow> period_table(const std::vector<SymbolTiming> &symbols, st
 
 double period_spread(const std::vector<PeriodRow> &rows);
 
+// The leading rows up to, not including, the first whose spread exceeds spread_limit, where the line
+// is no longer reset within the period and one mean cannot stand for the code. Fails below two rows.
+std::vector<PeriodRow> reset_rows(const std::vector<PeriodRow> &rows, double spread_limit);
+
 // Mean over the rows of the period-run delay minus the spaced-edge line delay of the same code.
 double period_offset(const std::vector<PeriodRow> &rows, const std::vector<double> &spaced_line_delays);
 

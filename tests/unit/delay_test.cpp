@@ -348,6 +348,22 @@ TEST_CASE(period_table_stops_after_last_code) {
     CHECK_THROWS(period_table(symbol_timings(period_wave(training_run({0, 8}, 0), false)), 5, 1.5e-9));
 }
 
+TEST_CASE(reset_rows_end_before_a_wide_spread) {
+    auto rows = period_table(symbol_timings(period_wave(training_run({0, 8, 16, 24}, 1e-12))), 5, 1.5e-9);
+    rows[2].line_spread = 36e-12;
+    auto kept = reset_rows(rows, 5e-12);
+    CHECK(kept.size() == 2);
+    CHECK(kept.back().code == 8);
+    CHECK(reset_rows(rows, 40e-12).size() == 4);
+
+    // a wide row after the first two still ends the table there
+    rows[2].line_spread = 1e-12;
+    rows[3].line_spread = 6e-12;
+    CHECK(reset_rows(rows, 5e-12).back().code == 16);
+    rows[1].line_spread = 6e-12;
+    CHECK_THROWS(reset_rows(rows, 5e-12));
+}
+
 TEST_CASE(period_offset_sign) {
     auto rows = period_table(symbol_timings(period_wave(training_run({0, 8}, 0))), 5, 1.5e-9);
     auto spaced = linear_delays(0.3e-9, 10e-12);
@@ -406,6 +422,65 @@ TEST_CASE(delay_spread_tool) {
     CHECK(run.figures.empty());
     run = run_tool("delay_spread", "tests/cases/delay/no_such_wave.txt");
     CHECK(run.status != 0);
+}
+
+// Puts a 2 ps wide spike to peak volts on a column, in the middle of its first flat stretch at
+// level that lasts more than 100 ps after from.
+static void add_spike(Wave &wave, std::size_t column, double level, double from, double peak) {
+    const auto &time = wave.columns[0];
+    const auto &v = wave.columns[column];
+    double at = NAN;
+    for (std::size_t i = 0; i + 1 < time.size() && std::isnan(at); ++i)
+        if (time[i] > from && v[i] == level && v[i + 1] == level && time[i + 1] - time[i] > 100e-12)
+            at = 0.5 * (time[i] + time[i + 1]);
+    if (std::isnan(at)) throw std::runtime_error("no flat stretch for the spike");
+
+    Wave spiked = wave;
+    for (auto &c : spiked.columns) c.clear();
+    bool done = false;
+    for (std::size_t i = 0; i < time.size(); ++i) {
+        if (!done && time[i] > at) {
+            for (double t : {at - 1e-12, at, at + 1e-12}) {
+                spiked.columns[0].push_back(t);
+                for (std::size_t c = 1; c < wave.columns.size(); ++c)
+                    spiked.columns[c].push_back(c == column && t == at ? peak : value_at(time, wave.columns[c], t));
+            }
+            done = true;
+        }
+        for (std::size_t c = 0; c < wave.columns.size(); ++c) spiked.columns[c].push_back(wave.columns[c][i]);
+    }
+    wave = spiked;
+}
+
+TEST_CASE(delay_spread_crosses_at_half_vdd) {
+    // Half-peak levels of 1.1 V (launch) and 1.2 V (dly) would lengthen every line by 2.2 ps on
+    // these 40 ps ramps; clipped at the 1.8 V launch settles at, both are crossed at 0.9 V.
+    auto clean = period_wave(training_run({0, 8, 16}, 0));
+    auto spiked = clean;
+    add_spike(spiked, 3, 1.8, 20e-9, 2.2);
+    add_spike(spiked, 4, 1.8, 30e-9, 2.4);
+    std::string clean_table = scratch("clean_line_table.txt"), spiked_table = scratch("spiked_line_table.txt");
+    write_wave(scratch("clean_wave.txt"), clean);
+    write_wave(scratch("spiked_wave.txt"), spiked);
+
+    auto run = run_tool("delay_spread", scratch("clean_wave.txt") + " --table-out " + clean_table);
+    CHECK(run.status == 0);
+    CHECK_NEAR(figure(run, "period_level_v"), 0.9, 1e-9);
+    CHECK_NEAR(figure(run, "period_last_ns"), 0.46, 1e-6);
+    run = run_tool("delay_spread", scratch("spiked_wave.txt") + " --table-out " + spiked_table);
+    CHECK(run.status == 0);
+    CHECK_NEAR(figure(run, "period_level_v"), 0.9, 1e-9);
+    CHECK_NEAR(figure(run, "period_last_ns"), 0.46, 1e-6);
+    CHECK(slurp(spiked_table) == slurp(clean_table));
+    CHECK(slurp(clean_table).find("\n8 3.800000e-10 ") != std::string::npos);
+
+    // a dly that never reaches the level launch settles at has no crossing at vdd/2
+    auto low = clean;
+    for (double &v : low.columns[4]) v *= 0.8;
+    write_wave(scratch("low_dly_wave.txt"), low);
+    run = run_tool("delay_spread", scratch("low_dly_wave.txt"));
+    CHECK(run.status != 0);
+    CHECK(run.figures.empty());
 }
 
 TEST_CASE(delay_table_with_period_run) {
