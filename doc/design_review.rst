@@ -125,8 +125,11 @@ Cases of the second review
        offsets when the sample is far from both crossings.
      - For each trim value, the interpolated edge code is found with swap off and on, and trim is
        searched until the two codes coincide. The ``latch_offset`` bench uses the same procedure.
-     - Built in ``lira_cal_seq``. The ``latch_offset`` bench runs the same search through
-       ``trim_residual``.
+     - Built in ``lira_cal_seq``, followed by a vernier that compares the swapped and unswapped
+       counts at each trial trim over the two codes either side of the edge, for offsets under a
+       code. The ``latch_offset`` bench runs the same search through ``trim_residual``. The
+       noise-free planted cases pass at the logic bench's seeds but not at every seed (listed as
+       ``logic/noise_free_trim_seeds``).
    * - 2
      - After a recalibration the PRBS checker stays locked to the old phase and counts false errors.
      - Lock and the error count are cleared when calibration starts, and the checker seeds again

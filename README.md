@@ -20,8 +20,9 @@ P. Chiranjeevi), sections II and III.
 
 The logic (`rtl/`) trains the slice itself. The transmitter sends 0, 1, 2, 3, 3 repeated, the logic
 finds the pattern's phase, trims each latch's offset until its edge codes with the input swapped and
-unswapped coincide, centres each latch between two neighbouring edges, and checks 16 words before it
-sets done. The host then switches the transmitter to PRBS7, and the checker counts errors.
+unswapped coincide and then to a fraction of a code by comparing the swapped and unswapped counts at
+each trial trim, centres each latch between two neighbouring edges, and checks 16 words before it sets
+done. The host then switches the transmitter to PRBS7, and the checker counts errors.
 
 ## Results
 
@@ -112,7 +113,7 @@ every warning on, and `tests/logic/` holds its Icarus benches and the reset test
 | Address | Register | Fields |
 |---|---|---|
 | 0 | CONTROL | write: bit 0 start, bits 2:1 boost (taken only while idle, clears done), bit 3 override |
-| 1 | STATUS | bit 0 busy, 1 done, 2 fail, 3 lock, 4 loss of signal, 5 E0 extrapolated, bits 11:8 failing phase |
+| 1 | STATUS | bit 0 busy, 1 done, 2 fail, 3 lock, 4 loss of signal, 5 E0 extrapolated, bits 11:8 failing phase (1 alignment, 2 to 4 trim, 5 to 7 delay search, 8 check, 9 to 11 trim vernier, latches 1 to 3) |
 | 2 to 4 | LATCH1 to LATCH3 | bits 6:0 code, bits 12:8 trim (bit 12 the sign); written while override is set |
 | 5 | ERRORS | PRBS7 error count, saturating |
 | 6 | CAL_CLOCKS | word clocks from start to done or fail |
