@@ -356,10 +356,12 @@ def lane_deck(folder, codes, trims, symbols, boost_steps=(), first_symbol=0):
         probes += ["v(boost1)", "v(boost0)"]
     # Only the probes are kept, and the step is capped at 10 ps. A 5 ps cap took 1.5 times as long
     # and moved the latch clock crossings by 2.3 ps at most over 40 ns at tt.
-    # KLU solves this deck 1.5 times as fast as the default solver, with crossings within 0.3 ps.
+    # KLU solves this deck 1.5 times as fast as the default solver, with crossings within 0.3 ps. Under
+    # KLU the first direct Newton step of the operating point overflowed a resistor body at ss, so
+    # the operating point goes straight to gmin stepping.
     lines += [
         "",
-        ".options klu",
+        ".options klu noopiter",
         ".save " + " ".join(probes),
         f".tran 5p {stop_ns:.1f}n 0 10p",
         ".control",
