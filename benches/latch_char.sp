@@ -1,11 +1,12 @@
 lira-edge latch aperture and offset against trim, nominal devices
-* At trims -15, -8, 0, 8 and 15 the testbench runs three successive-approximation searches of ten
+* At trims -15, -8, 0, 8 and 15 the testbench runs three successive-approximation searches of nine
 * decisions: the differential level at which the latch turns over, then the timing of a falling and
 * of a rising 3 mV/ps edge against the latch clock. The mean of the two edge timings is the sampling
 * instant, because an offset shifts them by equal amounts in opposite directions.
 
-.param period=2n t0=4n n_dummy=2 n_window=10 level_v=256m shift_s=256p
-.param edge_slope=3e9 edge_v=150m edge_nominal=0.45n edge_return=1.3n return_slope=1e9
+.param period=1.6n t0=4n n_dummy=2 n_window=9 level_v=128m shift_s=128p
+.param launch_high=0.3n open=1.15n close=1.55n change=1.05n
+.param edge_slope=3e9 edge_v=150m edge_nominal=0.35n edge_return=1.15n return_slope=1e9
 .csparam t_stop={t0+(n_dummy+15*n_window+1)*period}
 
 * SUPPLY AND REFERENCE
@@ -31,20 +32,20 @@ cload_outn outn vss 40f
 
 * SEARCH LOOPS
 * weight is the step of the present cycle, 1 at a window's first decision and halved at every later
-* one. The update window opens 1.3 ns after the launch edge, after the slowest decision at ss, and
-* closes 0.3 ns before the earliest latch clock. vin holds the level of the level searches, shift the
-* timing of the edge searches (1 V a ns).
+* one. The update window opens 1.15 ns after the launch edge, after the slowest decision at ss
+* (1.05 ns), and closes 0.25 ns before the earliest latch clock. vin holds the level of the level
+* searches, shift the timing of the edge searches (1 V a ns).
 bweight weight 0 v = (floor((time-t0)/period)-n_dummy < 0 ? 0 :
 + (floor((time-t0)/period)-n_dummy >= 15*n_window ? 0 :
 + pow(0.5, floor((time-t0)/period)-n_dummy - n_window*floor((floor((time-t0)/period)-n_dummy)/n_window))))
-+ * min(1, max(0, (time-t0-period*floor((time-t0)/period)-1.3n)/100p))
-+ * min(1, max(0, (1.95n-(time-t0-period*floor((time-t0)/period)))/100p))
++ * min(1, max(0, (time-t0-period*floor((time-t0)/period)-open)/100p))
++ * min(1, max(0, (close-(time-t0-period*floor((time-t0)/period)))/100p))
 * A level search steps down after a high decision. A falling edge read high crossed after the
 * sampling instant and moves earlier, a rising edge read high crossed before it and moves later.
-blevel 0 vin i = 1p/0.55n * level_v * v(weight) * (abs(v(mode)) < 0.5 ? 1 : 0) * (v(t) > {0.5*vdd} ? -1 : 1)
+blevel 0 vin i = 1p/(close-open-100p) * level_v * v(weight) * (abs(v(mode)) < 0.5 ? 1 : 0) * (v(t) > {0.5*vdd} ? -1 : 1)
 cvin vin 0 1p
 rvin vin 0 1T
-bshift 0 shift i = 1p/0.55n * shift_s*1e9 * v(weight) * (abs(v(mode)) < 0.5 ? 0 : -v(mode))
+bshift 0 shift i = 1p/(close-open-100p) * shift_s*1e9 * v(weight) * (abs(v(mode)) < 0.5 ? 0 : -v(mode))
 + * (v(t) > {0.5*vdd} ? 1 : -1)
 cshift shift 0 1p
 rshift shift 0 1T
@@ -65,62 +66,69 @@ cwire_inp inp vss 40f
 cwire_inn inn vss 40f
 
 * SCHEDULE
-* One window a search: level, falling edge, rising edge at each code. Code and mode change 1.5 ns
-* after the launch edge of the last cycle of the window before, once that cycle's decision is held.
+* One window a search: level, falling edge, rising edge at each code. Code and mode change 1.05 ns
+* after the launch edge of the last cycle of the window before, once dly has fallen on that cycle's
+* decision.
 vmode mode 0 pwl(
 + 0 0
-+ {t0+(n_dummy+1*n_window-1)*period+1.5n} 0 {t0+(n_dummy+1*n_window-1)*period+1.5n+50p} 1
-+ {t0+(n_dummy+2*n_window-1)*period+1.5n} 1 {t0+(n_dummy+2*n_window-1)*period+1.5n+50p} -1
-+ {t0+(n_dummy+3*n_window-1)*period+1.5n} -1 {t0+(n_dummy+3*n_window-1)*period+1.5n+50p} 0
-+ {t0+(n_dummy+4*n_window-1)*period+1.5n} 0 {t0+(n_dummy+4*n_window-1)*period+1.5n+50p} 1
-+ {t0+(n_dummy+5*n_window-1)*period+1.5n} 1 {t0+(n_dummy+5*n_window-1)*period+1.5n+50p} -1
-+ {t0+(n_dummy+6*n_window-1)*period+1.5n} -1 {t0+(n_dummy+6*n_window-1)*period+1.5n+50p} 0
-+ {t0+(n_dummy+7*n_window-1)*period+1.5n} 0 {t0+(n_dummy+7*n_window-1)*period+1.5n+50p} 1
-+ {t0+(n_dummy+8*n_window-1)*period+1.5n} 1 {t0+(n_dummy+8*n_window-1)*period+1.5n+50p} -1
-+ {t0+(n_dummy+9*n_window-1)*period+1.5n} -1 {t0+(n_dummy+9*n_window-1)*period+1.5n+50p} 0
-+ {t0+(n_dummy+10*n_window-1)*period+1.5n} 0 {t0+(n_dummy+10*n_window-1)*period+1.5n+50p} 1
-+ {t0+(n_dummy+11*n_window-1)*period+1.5n} 1 {t0+(n_dummy+11*n_window-1)*period+1.5n+50p} -1
-+ {t0+(n_dummy+12*n_window-1)*period+1.5n} -1 {t0+(n_dummy+12*n_window-1)*period+1.5n+50p} 0
-+ {t0+(n_dummy+13*n_window-1)*period+1.5n} 0 {t0+(n_dummy+13*n_window-1)*period+1.5n+50p} 1
-+ {t0+(n_dummy+14*n_window-1)*period+1.5n} 1 {t0+(n_dummy+14*n_window-1)*period+1.5n+50p} -1
++ {t0+(n_dummy+1*n_window-1)*period+change} 0 {t0+(n_dummy+1*n_window-1)*period+change+50p} 1
++ {t0+(n_dummy+2*n_window-1)*period+change} 1 {t0+(n_dummy+2*n_window-1)*period+change+50p} -1
++ {t0+(n_dummy+3*n_window-1)*period+change} -1 {t0+(n_dummy+3*n_window-1)*period+change+50p} 0
++ {t0+(n_dummy+4*n_window-1)*period+change} 0 {t0+(n_dummy+4*n_window-1)*period+change+50p} 1
++ {t0+(n_dummy+5*n_window-1)*period+change} 1 {t0+(n_dummy+5*n_window-1)*period+change+50p} -1
++ {t0+(n_dummy+6*n_window-1)*period+change} -1 {t0+(n_dummy+6*n_window-1)*period+change+50p} 0
++ {t0+(n_dummy+7*n_window-1)*period+change} 0 {t0+(n_dummy+7*n_window-1)*period+change+50p} 1
++ {t0+(n_dummy+8*n_window-1)*period+change} 1 {t0+(n_dummy+8*n_window-1)*period+change+50p} -1
++ {t0+(n_dummy+9*n_window-1)*period+change} -1 {t0+(n_dummy+9*n_window-1)*period+change+50p} 0
++ {t0+(n_dummy+10*n_window-1)*period+change} 0 {t0+(n_dummy+10*n_window-1)*period+change+50p} 1
++ {t0+(n_dummy+11*n_window-1)*period+change} 1 {t0+(n_dummy+11*n_window-1)*period+change+50p} -1
++ {t0+(n_dummy+12*n_window-1)*period+change} -1 {t0+(n_dummy+12*n_window-1)*period+change+50p} 0
++ {t0+(n_dummy+13*n_window-1)*period+change} 0 {t0+(n_dummy+13*n_window-1)*period+change+50p} 1
++ {t0+(n_dummy+14*n_window-1)*period+change} 1 {t0+(n_dummy+14*n_window-1)*period+change+50p} -1
 + )
 vtrim4 trim_drive4 0 pwl(
 + 0 {1*vdd}
-+ {t0+(n_dummy+6*n_window-1)*period+1.5n} {1*vdd} {t0+(n_dummy+6*n_window-1)*period+1.5n+50p} {0*vdd}
++ {t0+(n_dummy+6*n_window-1)*period+change} {1*vdd} {t0+(n_dummy+6*n_window-1)*period+change+50p} {0*vdd}
 + )
 rtrim4 trim_drive4 trim4 1k
 vtrim3 trim_drive3 0 pwl(
 + 0 {1*vdd}
-+ {t0+(n_dummy+6*n_window-1)*period+1.5n} {1*vdd} {t0+(n_dummy+6*n_window-1)*period+1.5n+50p} {0*vdd}
-+ {t0+(n_dummy+9*n_window-1)*period+1.5n} {0*vdd} {t0+(n_dummy+9*n_window-1)*period+1.5n+50p} {1*vdd}
++ {t0+(n_dummy+6*n_window-1)*period+change} {1*vdd} {t0+(n_dummy+6*n_window-1)*period+change+50p} {0*vdd}
++ {t0+(n_dummy+9*n_window-1)*period+change} {0*vdd} {t0+(n_dummy+9*n_window-1)*period+change+50p} {1*vdd}
 + )
 rtrim3 trim_drive3 trim3 1k
 vtrim2 trim_drive2 0 pwl(
 + 0 {1*vdd}
-+ {t0+(n_dummy+3*n_window-1)*period+1.5n} {1*vdd} {t0+(n_dummy+3*n_window-1)*period+1.5n+50p} {0*vdd}
-+ {t0+(n_dummy+12*n_window-1)*period+1.5n} {0*vdd} {t0+(n_dummy+12*n_window-1)*period+1.5n+50p} {1*vdd}
++ {t0+(n_dummy+3*n_window-1)*period+change} {1*vdd} {t0+(n_dummy+3*n_window-1)*period+change+50p} {0*vdd}
++ {t0+(n_dummy+12*n_window-1)*period+change} {0*vdd} {t0+(n_dummy+12*n_window-1)*period+change+50p} {1*vdd}
 + )
 rtrim2 trim_drive2 trim2 1k
 vtrim1 trim_drive1 0 pwl(
 + 0 {1*vdd}
-+ {t0+(n_dummy+3*n_window-1)*period+1.5n} {1*vdd} {t0+(n_dummy+3*n_window-1)*period+1.5n+50p} {0*vdd}
-+ {t0+(n_dummy+12*n_window-1)*period+1.5n} {0*vdd} {t0+(n_dummy+12*n_window-1)*period+1.5n+50p} {1*vdd}
++ {t0+(n_dummy+3*n_window-1)*period+change} {1*vdd} {t0+(n_dummy+3*n_window-1)*period+change+50p} {0*vdd}
++ {t0+(n_dummy+12*n_window-1)*period+change} {0*vdd} {t0+(n_dummy+12*n_window-1)*period+change+50p} {1*vdd}
 + )
 rtrim1 trim_drive1 trim1 1k
 vtrim0 trim_drive0 0 pwl(
 + 0 {1*vdd}
-+ {t0+(n_dummy+3*n_window-1)*period+1.5n} {1*vdd} {t0+(n_dummy+3*n_window-1)*period+1.5n+50p} {0*vdd}
-+ {t0+(n_dummy+12*n_window-1)*period+1.5n} {0*vdd} {t0+(n_dummy+12*n_window-1)*period+1.5n+50p} {1*vdd}
++ {t0+(n_dummy+3*n_window-1)*period+change} {1*vdd} {t0+(n_dummy+3*n_window-1)*period+change+50p} {0*vdd}
++ {t0+(n_dummy+12*n_window-1)*period+change} {0*vdd} {t0+(n_dummy+12*n_window-1)*period+change+50p} {1*vdd}
 + )
 rtrim0 trim_drive0 trim0 1k
 
 * SLICE UNDER TEST
-* Code 0, swap low. The comparator's launch edge rises at the start of every cycle for 1 ns.
-vlaunch launch 0 pulse(0 {vdd} {t0} 40p 40p 1n {period})
+* Code 0, swap low. The comparator's launch edge rises at the start of every cycle and falls 0.3 ns
+* later, once the line has started. At code 0 the line's reset can wait for launch to fall, and at
+* ss it mostly does, so a launch as long as a symbol would hold dly high and leave the latch too
+* little precharge before the next clock (doc/design_failures.rst). With this launch dly falls 0.27
+* to 0.53 ns after it rises at every corner, as at the codes the lane trains.
+vlaunch launch 0 pulse(0 {vdd} {t0} 40p 40p {launch_high} {period})
 xtap launch inp inn vss vss vss vss vss vss vss trim4 trim3 trim2 trim1 trim0 vss
 + dly t ibias_tap1 vdd vss tap_slice
 cprobe dly vss 3f
 cdecoder t vss 5f
+
+.options klu
 
 .control
 save v(vin) v(mode) v(inp) v(inn) v(dly) v(t) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)

@@ -4,7 +4,8 @@ lira-edge latch offset against trim, one mismatch sample
 * which the latch turns over. Code -15 gets a wide search from zero, every later code a narrow one
 * from the level of the code before.
 
-.param period=2n t0=4n n_dummy=2 n_wide=9 n_warm=5 wide_v=128m warm_v=16m
+.param period=1.6n t0=4n n_dummy=2 n_wide=9 n_warm=4 wide_v=128m warm_v=16m
+.param launch_high=0.3n open=1.15n close=1.55n change=1.05n
 .csparam t_stop={t0+(n_dummy+n_wide+30*n_warm+1)*period}
 
 * SUPPLY AND REFERENCE
@@ -30,18 +31,18 @@ cload_outn outn vss 40f
 
 * SEARCH LOOP
 * vin holds the differential input. After each decision it steps down if t is high and up if t is
-* low, by wide_v or warm_v halved at every cycle of the code. The update window opens 1.3 ns after
-* the launch edge, after the slowest decision at ss, and closes 0.3 ns before the earliest latch
-* clock.
+* low, by wide_v or warm_v halved at every cycle of the code. The update window opens 1.15 ns after
+* the launch edge, after the slowest decision at ss (1.05 ns), and closes 0.25 ns before the
+* earliest latch clock.
 bweight weight 0 v = (floor((time-t0)/period)-n_dummy < 0 ? 0 :
 + (floor((time-t0)/period)-n_dummy < n_wide ? wide_v*pow(0.5, floor((time-t0)/period)-n_dummy) :
 + (floor((time-t0)/period)-n_dummy >= n_wide+30*n_warm ? 0 :
 + warm_v*pow(0.5, floor((time-t0)/period)-n_dummy-n_wide
 + - n_warm*floor((floor((time-t0)/period)-n_dummy-n_wide)/n_warm)))))
-+ * min(1, max(0, (time-t0-period*floor((time-t0)/period)-1.3n)/100p))
-+ * min(1, max(0, (1.95n-(time-t0-period*floor((time-t0)/period)))/100p))
-* a window is worth 0.55 ns at full height, so it moves vin by the peak of v(weight)
-bstep 0 vin i = 1p/0.55n * v(weight) * (v(t) > {0.5*vdd} ? -1 : 1)
++ * min(1, max(0, (time-t0-period*floor((time-t0)/period)-open)/100p))
++ * min(1, max(0, (close-(time-t0-period*floor((time-t0)/period)))/100p))
+* a window is worth close-open-100p at full height, so it moves vin by the peak of v(weight)
+bstep 0 vin i = 1p/(close-open-100p) * v(weight) * (v(t) > {0.5*vdd} ? -1 : 1)
 cstep vin 0 1p
 rstep vin 0 1T
 
@@ -56,89 +57,95 @@ cwire_inp inp vss 40f
 cwire_inn inn vss 40f
 
 * TRIM CODES
-* One code a window: -15 for the wide search, then -14 to 15. Each code changes 1.5 ns after the
-* launch edge of the last cycle of the window before, once that cycle's decision is held.
+* One code a window: -15 for the wide search, then -14 to 15. Each code changes 1.05 ns after the
+* launch edge of the last cycle of the window before, once dly has fallen on that cycle's decision.
 vtrim4 trim_drive4 0 pwl(
 + 0 {1*vdd}
-+ {t0+(n_dummy+n_wide+14*n_warm-1)*period+1.5n} {1*vdd} {t0+(n_dummy+n_wide+14*n_warm-1)*period+1.5n+50p} {0*vdd}
++ {t0+(n_dummy+n_wide+14*n_warm-1)*period+change} {1*vdd} {t0+(n_dummy+n_wide+14*n_warm-1)*period+change+50p} {0*vdd}
 + )
 rtrim4 trim_drive4 trim4 1k
 vtrim3 trim_drive3 0 pwl(
 + 0 {1*vdd}
-+ {t0+(n_dummy+n_wide+7*n_warm-1)*period+1.5n} {1*vdd} {t0+(n_dummy+n_wide+7*n_warm-1)*period+1.5n+50p} {0*vdd}
-+ {t0+(n_dummy+n_wide+22*n_warm-1)*period+1.5n} {0*vdd} {t0+(n_dummy+n_wide+22*n_warm-1)*period+1.5n+50p} {1*vdd}
++ {t0+(n_dummy+n_wide+7*n_warm-1)*period+change} {1*vdd} {t0+(n_dummy+n_wide+7*n_warm-1)*period+change+50p} {0*vdd}
++ {t0+(n_dummy+n_wide+22*n_warm-1)*period+change} {0*vdd} {t0+(n_dummy+n_wide+22*n_warm-1)*period+change+50p} {1*vdd}
 + )
 rtrim3 trim_drive3 trim3 1k
 vtrim2 trim_drive2 0 pwl(
 + 0 {1*vdd}
-+ {t0+(n_dummy+n_wide+3*n_warm-1)*period+1.5n} {1*vdd} {t0+(n_dummy+n_wide+3*n_warm-1)*period+1.5n+50p} {0*vdd}
-+ {t0+(n_dummy+n_wide+7*n_warm-1)*period+1.5n} {0*vdd} {t0+(n_dummy+n_wide+7*n_warm-1)*period+1.5n+50p} {1*vdd}
-+ {t0+(n_dummy+n_wide+11*n_warm-1)*period+1.5n} {1*vdd} {t0+(n_dummy+n_wide+11*n_warm-1)*period+1.5n+50p} {0*vdd}
-+ {t0+(n_dummy+n_wide+18*n_warm-1)*period+1.5n} {0*vdd} {t0+(n_dummy+n_wide+18*n_warm-1)*period+1.5n+50p} {1*vdd}
-+ {t0+(n_dummy+n_wide+22*n_warm-1)*period+1.5n} {1*vdd} {t0+(n_dummy+n_wide+22*n_warm-1)*period+1.5n+50p} {0*vdd}
-+ {t0+(n_dummy+n_wide+26*n_warm-1)*period+1.5n} {0*vdd} {t0+(n_dummy+n_wide+26*n_warm-1)*period+1.5n+50p} {1*vdd}
++ {t0+(n_dummy+n_wide+3*n_warm-1)*period+change} {1*vdd} {t0+(n_dummy+n_wide+3*n_warm-1)*period+change+50p} {0*vdd}
++ {t0+(n_dummy+n_wide+7*n_warm-1)*period+change} {0*vdd} {t0+(n_dummy+n_wide+7*n_warm-1)*period+change+50p} {1*vdd}
++ {t0+(n_dummy+n_wide+11*n_warm-1)*period+change} {1*vdd} {t0+(n_dummy+n_wide+11*n_warm-1)*period+change+50p} {0*vdd}
++ {t0+(n_dummy+n_wide+18*n_warm-1)*period+change} {0*vdd} {t0+(n_dummy+n_wide+18*n_warm-1)*period+change+50p} {1*vdd}
++ {t0+(n_dummy+n_wide+22*n_warm-1)*period+change} {1*vdd} {t0+(n_dummy+n_wide+22*n_warm-1)*period+change+50p} {0*vdd}
++ {t0+(n_dummy+n_wide+26*n_warm-1)*period+change} {0*vdd} {t0+(n_dummy+n_wide+26*n_warm-1)*period+change+50p} {1*vdd}
 + )
 rtrim2 trim_drive2 trim2 1k
 vtrim1 trim_drive1 0 pwl(
 + 0 {1*vdd}
-+ {t0+(n_dummy+n_wide+1*n_warm-1)*period+1.5n} {1*vdd} {t0+(n_dummy+n_wide+1*n_warm-1)*period+1.5n+50p} {0*vdd}
-+ {t0+(n_dummy+n_wide+3*n_warm-1)*period+1.5n} {0*vdd} {t0+(n_dummy+n_wide+3*n_warm-1)*period+1.5n+50p} {1*vdd}
-+ {t0+(n_dummy+n_wide+5*n_warm-1)*period+1.5n} {1*vdd} {t0+(n_dummy+n_wide+5*n_warm-1)*period+1.5n+50p} {0*vdd}
-+ {t0+(n_dummy+n_wide+7*n_warm-1)*period+1.5n} {0*vdd} {t0+(n_dummy+n_wide+7*n_warm-1)*period+1.5n+50p} {1*vdd}
-+ {t0+(n_dummy+n_wide+9*n_warm-1)*period+1.5n} {1*vdd} {t0+(n_dummy+n_wide+9*n_warm-1)*period+1.5n+50p} {0*vdd}
-+ {t0+(n_dummy+n_wide+11*n_warm-1)*period+1.5n} {0*vdd} {t0+(n_dummy+n_wide+11*n_warm-1)*period+1.5n+50p} {1*vdd}
-+ {t0+(n_dummy+n_wide+13*n_warm-1)*period+1.5n} {1*vdd} {t0+(n_dummy+n_wide+13*n_warm-1)*period+1.5n+50p} {0*vdd}
-+ {t0+(n_dummy+n_wide+16*n_warm-1)*period+1.5n} {0*vdd} {t0+(n_dummy+n_wide+16*n_warm-1)*period+1.5n+50p} {1*vdd}
-+ {t0+(n_dummy+n_wide+18*n_warm-1)*period+1.5n} {1*vdd} {t0+(n_dummy+n_wide+18*n_warm-1)*period+1.5n+50p} {0*vdd}
-+ {t0+(n_dummy+n_wide+20*n_warm-1)*period+1.5n} {0*vdd} {t0+(n_dummy+n_wide+20*n_warm-1)*period+1.5n+50p} {1*vdd}
-+ {t0+(n_dummy+n_wide+22*n_warm-1)*period+1.5n} {1*vdd} {t0+(n_dummy+n_wide+22*n_warm-1)*period+1.5n+50p} {0*vdd}
-+ {t0+(n_dummy+n_wide+24*n_warm-1)*period+1.5n} {0*vdd} {t0+(n_dummy+n_wide+24*n_warm-1)*period+1.5n+50p} {1*vdd}
-+ {t0+(n_dummy+n_wide+26*n_warm-1)*period+1.5n} {1*vdd} {t0+(n_dummy+n_wide+26*n_warm-1)*period+1.5n+50p} {0*vdd}
-+ {t0+(n_dummy+n_wide+28*n_warm-1)*period+1.5n} {0*vdd} {t0+(n_dummy+n_wide+28*n_warm-1)*period+1.5n+50p} {1*vdd}
++ {t0+(n_dummy+n_wide+1*n_warm-1)*period+change} {1*vdd} {t0+(n_dummy+n_wide+1*n_warm-1)*period+change+50p} {0*vdd}
++ {t0+(n_dummy+n_wide+3*n_warm-1)*period+change} {0*vdd} {t0+(n_dummy+n_wide+3*n_warm-1)*period+change+50p} {1*vdd}
++ {t0+(n_dummy+n_wide+5*n_warm-1)*period+change} {1*vdd} {t0+(n_dummy+n_wide+5*n_warm-1)*period+change+50p} {0*vdd}
++ {t0+(n_dummy+n_wide+7*n_warm-1)*period+change} {0*vdd} {t0+(n_dummy+n_wide+7*n_warm-1)*period+change+50p} {1*vdd}
++ {t0+(n_dummy+n_wide+9*n_warm-1)*period+change} {1*vdd} {t0+(n_dummy+n_wide+9*n_warm-1)*period+change+50p} {0*vdd}
++ {t0+(n_dummy+n_wide+11*n_warm-1)*period+change} {0*vdd} {t0+(n_dummy+n_wide+11*n_warm-1)*period+change+50p} {1*vdd}
++ {t0+(n_dummy+n_wide+13*n_warm-1)*period+change} {1*vdd} {t0+(n_dummy+n_wide+13*n_warm-1)*period+change+50p} {0*vdd}
++ {t0+(n_dummy+n_wide+16*n_warm-1)*period+change} {0*vdd} {t0+(n_dummy+n_wide+16*n_warm-1)*period+change+50p} {1*vdd}
++ {t0+(n_dummy+n_wide+18*n_warm-1)*period+change} {1*vdd} {t0+(n_dummy+n_wide+18*n_warm-1)*period+change+50p} {0*vdd}
++ {t0+(n_dummy+n_wide+20*n_warm-1)*period+change} {0*vdd} {t0+(n_dummy+n_wide+20*n_warm-1)*period+change+50p} {1*vdd}
++ {t0+(n_dummy+n_wide+22*n_warm-1)*period+change} {1*vdd} {t0+(n_dummy+n_wide+22*n_warm-1)*period+change+50p} {0*vdd}
++ {t0+(n_dummy+n_wide+24*n_warm-1)*period+change} {0*vdd} {t0+(n_dummy+n_wide+24*n_warm-1)*period+change+50p} {1*vdd}
++ {t0+(n_dummy+n_wide+26*n_warm-1)*period+change} {1*vdd} {t0+(n_dummy+n_wide+26*n_warm-1)*period+change+50p} {0*vdd}
++ {t0+(n_dummy+n_wide+28*n_warm-1)*period+change} {0*vdd} {t0+(n_dummy+n_wide+28*n_warm-1)*period+change+50p} {1*vdd}
 + )
 rtrim1 trim_drive1 trim1 1k
 vtrim0 trim_drive0 0 pwl(
 + 0 {1*vdd}
-+ {t0+(n_dummy+n_wide+0*n_warm-1)*period+1.5n} {1*vdd} {t0+(n_dummy+n_wide+0*n_warm-1)*period+1.5n+50p} {0*vdd}
-+ {t0+(n_dummy+n_wide+1*n_warm-1)*period+1.5n} {0*vdd} {t0+(n_dummy+n_wide+1*n_warm-1)*period+1.5n+50p} {1*vdd}
-+ {t0+(n_dummy+n_wide+2*n_warm-1)*period+1.5n} {1*vdd} {t0+(n_dummy+n_wide+2*n_warm-1)*period+1.5n+50p} {0*vdd}
-+ {t0+(n_dummy+n_wide+3*n_warm-1)*period+1.5n} {0*vdd} {t0+(n_dummy+n_wide+3*n_warm-1)*period+1.5n+50p} {1*vdd}
-+ {t0+(n_dummy+n_wide+4*n_warm-1)*period+1.5n} {1*vdd} {t0+(n_dummy+n_wide+4*n_warm-1)*period+1.5n+50p} {0*vdd}
-+ {t0+(n_dummy+n_wide+5*n_warm-1)*period+1.5n} {0*vdd} {t0+(n_dummy+n_wide+5*n_warm-1)*period+1.5n+50p} {1*vdd}
-+ {t0+(n_dummy+n_wide+6*n_warm-1)*period+1.5n} {1*vdd} {t0+(n_dummy+n_wide+6*n_warm-1)*period+1.5n+50p} {0*vdd}
-+ {t0+(n_dummy+n_wide+7*n_warm-1)*period+1.5n} {0*vdd} {t0+(n_dummy+n_wide+7*n_warm-1)*period+1.5n+50p} {1*vdd}
-+ {t0+(n_dummy+n_wide+8*n_warm-1)*period+1.5n} {1*vdd} {t0+(n_dummy+n_wide+8*n_warm-1)*period+1.5n+50p} {0*vdd}
-+ {t0+(n_dummy+n_wide+9*n_warm-1)*period+1.5n} {0*vdd} {t0+(n_dummy+n_wide+9*n_warm-1)*period+1.5n+50p} {1*vdd}
-+ {t0+(n_dummy+n_wide+10*n_warm-1)*period+1.5n} {1*vdd} {t0+(n_dummy+n_wide+10*n_warm-1)*period+1.5n+50p} {0*vdd}
-+ {t0+(n_dummy+n_wide+11*n_warm-1)*period+1.5n} {0*vdd} {t0+(n_dummy+n_wide+11*n_warm-1)*period+1.5n+50p} {1*vdd}
-+ {t0+(n_dummy+n_wide+12*n_warm-1)*period+1.5n} {1*vdd} {t0+(n_dummy+n_wide+12*n_warm-1)*period+1.5n+50p} {0*vdd}
-+ {t0+(n_dummy+n_wide+13*n_warm-1)*period+1.5n} {0*vdd} {t0+(n_dummy+n_wide+13*n_warm-1)*period+1.5n+50p} {1*vdd}
-+ {t0+(n_dummy+n_wide+14*n_warm-1)*period+1.5n} {1*vdd} {t0+(n_dummy+n_wide+14*n_warm-1)*period+1.5n+50p} {0*vdd}
-+ {t0+(n_dummy+n_wide+15*n_warm-1)*period+1.5n} {0*vdd} {t0+(n_dummy+n_wide+15*n_warm-1)*period+1.5n+50p} {1*vdd}
-+ {t0+(n_dummy+n_wide+16*n_warm-1)*period+1.5n} {1*vdd} {t0+(n_dummy+n_wide+16*n_warm-1)*period+1.5n+50p} {0*vdd}
-+ {t0+(n_dummy+n_wide+17*n_warm-1)*period+1.5n} {0*vdd} {t0+(n_dummy+n_wide+17*n_warm-1)*period+1.5n+50p} {1*vdd}
-+ {t0+(n_dummy+n_wide+18*n_warm-1)*period+1.5n} {1*vdd} {t0+(n_dummy+n_wide+18*n_warm-1)*period+1.5n+50p} {0*vdd}
-+ {t0+(n_dummy+n_wide+19*n_warm-1)*period+1.5n} {0*vdd} {t0+(n_dummy+n_wide+19*n_warm-1)*period+1.5n+50p} {1*vdd}
-+ {t0+(n_dummy+n_wide+20*n_warm-1)*period+1.5n} {1*vdd} {t0+(n_dummy+n_wide+20*n_warm-1)*period+1.5n+50p} {0*vdd}
-+ {t0+(n_dummy+n_wide+21*n_warm-1)*period+1.5n} {0*vdd} {t0+(n_dummy+n_wide+21*n_warm-1)*period+1.5n+50p} {1*vdd}
-+ {t0+(n_dummy+n_wide+22*n_warm-1)*period+1.5n} {1*vdd} {t0+(n_dummy+n_wide+22*n_warm-1)*period+1.5n+50p} {0*vdd}
-+ {t0+(n_dummy+n_wide+23*n_warm-1)*period+1.5n} {0*vdd} {t0+(n_dummy+n_wide+23*n_warm-1)*period+1.5n+50p} {1*vdd}
-+ {t0+(n_dummy+n_wide+24*n_warm-1)*period+1.5n} {1*vdd} {t0+(n_dummy+n_wide+24*n_warm-1)*period+1.5n+50p} {0*vdd}
-+ {t0+(n_dummy+n_wide+25*n_warm-1)*period+1.5n} {0*vdd} {t0+(n_dummy+n_wide+25*n_warm-1)*period+1.5n+50p} {1*vdd}
-+ {t0+(n_dummy+n_wide+26*n_warm-1)*period+1.5n} {1*vdd} {t0+(n_dummy+n_wide+26*n_warm-1)*period+1.5n+50p} {0*vdd}
-+ {t0+(n_dummy+n_wide+27*n_warm-1)*period+1.5n} {0*vdd} {t0+(n_dummy+n_wide+27*n_warm-1)*period+1.5n+50p} {1*vdd}
-+ {t0+(n_dummy+n_wide+28*n_warm-1)*period+1.5n} {1*vdd} {t0+(n_dummy+n_wide+28*n_warm-1)*period+1.5n+50p} {0*vdd}
-+ {t0+(n_dummy+n_wide+29*n_warm-1)*period+1.5n} {0*vdd} {t0+(n_dummy+n_wide+29*n_warm-1)*period+1.5n+50p} {1*vdd}
++ {t0+(n_dummy+n_wide+0*n_warm-1)*period+change} {1*vdd} {t0+(n_dummy+n_wide+0*n_warm-1)*period+change+50p} {0*vdd}
++ {t0+(n_dummy+n_wide+1*n_warm-1)*period+change} {0*vdd} {t0+(n_dummy+n_wide+1*n_warm-1)*period+change+50p} {1*vdd}
++ {t0+(n_dummy+n_wide+2*n_warm-1)*period+change} {1*vdd} {t0+(n_dummy+n_wide+2*n_warm-1)*period+change+50p} {0*vdd}
++ {t0+(n_dummy+n_wide+3*n_warm-1)*period+change} {0*vdd} {t0+(n_dummy+n_wide+3*n_warm-1)*period+change+50p} {1*vdd}
++ {t0+(n_dummy+n_wide+4*n_warm-1)*period+change} {1*vdd} {t0+(n_dummy+n_wide+4*n_warm-1)*period+change+50p} {0*vdd}
++ {t0+(n_dummy+n_wide+5*n_warm-1)*period+change} {0*vdd} {t0+(n_dummy+n_wide+5*n_warm-1)*period+change+50p} {1*vdd}
++ {t0+(n_dummy+n_wide+6*n_warm-1)*period+change} {1*vdd} {t0+(n_dummy+n_wide+6*n_warm-1)*period+change+50p} {0*vdd}
++ {t0+(n_dummy+n_wide+7*n_warm-1)*period+change} {0*vdd} {t0+(n_dummy+n_wide+7*n_warm-1)*period+change+50p} {1*vdd}
++ {t0+(n_dummy+n_wide+8*n_warm-1)*period+change} {1*vdd} {t0+(n_dummy+n_wide+8*n_warm-1)*period+change+50p} {0*vdd}
++ {t0+(n_dummy+n_wide+9*n_warm-1)*period+change} {0*vdd} {t0+(n_dummy+n_wide+9*n_warm-1)*period+change+50p} {1*vdd}
++ {t0+(n_dummy+n_wide+10*n_warm-1)*period+change} {1*vdd} {t0+(n_dummy+n_wide+10*n_warm-1)*period+change+50p} {0*vdd}
++ {t0+(n_dummy+n_wide+11*n_warm-1)*period+change} {0*vdd} {t0+(n_dummy+n_wide+11*n_warm-1)*period+change+50p} {1*vdd}
++ {t0+(n_dummy+n_wide+12*n_warm-1)*period+change} {1*vdd} {t0+(n_dummy+n_wide+12*n_warm-1)*period+change+50p} {0*vdd}
++ {t0+(n_dummy+n_wide+13*n_warm-1)*period+change} {0*vdd} {t0+(n_dummy+n_wide+13*n_warm-1)*period+change+50p} {1*vdd}
++ {t0+(n_dummy+n_wide+14*n_warm-1)*period+change} {1*vdd} {t0+(n_dummy+n_wide+14*n_warm-1)*period+change+50p} {0*vdd}
++ {t0+(n_dummy+n_wide+15*n_warm-1)*period+change} {0*vdd} {t0+(n_dummy+n_wide+15*n_warm-1)*period+change+50p} {1*vdd}
++ {t0+(n_dummy+n_wide+16*n_warm-1)*period+change} {1*vdd} {t0+(n_dummy+n_wide+16*n_warm-1)*period+change+50p} {0*vdd}
++ {t0+(n_dummy+n_wide+17*n_warm-1)*period+change} {0*vdd} {t0+(n_dummy+n_wide+17*n_warm-1)*period+change+50p} {1*vdd}
++ {t0+(n_dummy+n_wide+18*n_warm-1)*period+change} {1*vdd} {t0+(n_dummy+n_wide+18*n_warm-1)*period+change+50p} {0*vdd}
++ {t0+(n_dummy+n_wide+19*n_warm-1)*period+change} {0*vdd} {t0+(n_dummy+n_wide+19*n_warm-1)*period+change+50p} {1*vdd}
++ {t0+(n_dummy+n_wide+20*n_warm-1)*period+change} {1*vdd} {t0+(n_dummy+n_wide+20*n_warm-1)*period+change+50p} {0*vdd}
++ {t0+(n_dummy+n_wide+21*n_warm-1)*period+change} {0*vdd} {t0+(n_dummy+n_wide+21*n_warm-1)*period+change+50p} {1*vdd}
++ {t0+(n_dummy+n_wide+22*n_warm-1)*period+change} {1*vdd} {t0+(n_dummy+n_wide+22*n_warm-1)*period+change+50p} {0*vdd}
++ {t0+(n_dummy+n_wide+23*n_warm-1)*period+change} {0*vdd} {t0+(n_dummy+n_wide+23*n_warm-1)*period+change+50p} {1*vdd}
++ {t0+(n_dummy+n_wide+24*n_warm-1)*period+change} {1*vdd} {t0+(n_dummy+n_wide+24*n_warm-1)*period+change+50p} {0*vdd}
++ {t0+(n_dummy+n_wide+25*n_warm-1)*period+change} {0*vdd} {t0+(n_dummy+n_wide+25*n_warm-1)*period+change+50p} {1*vdd}
++ {t0+(n_dummy+n_wide+26*n_warm-1)*period+change} {1*vdd} {t0+(n_dummy+n_wide+26*n_warm-1)*period+change+50p} {0*vdd}
++ {t0+(n_dummy+n_wide+27*n_warm-1)*period+change} {0*vdd} {t0+(n_dummy+n_wide+27*n_warm-1)*period+change+50p} {1*vdd}
++ {t0+(n_dummy+n_wide+28*n_warm-1)*period+change} {1*vdd} {t0+(n_dummy+n_wide+28*n_warm-1)*period+change+50p} {0*vdd}
++ {t0+(n_dummy+n_wide+29*n_warm-1)*period+change} {0*vdd} {t0+(n_dummy+n_wide+29*n_warm-1)*period+change+50p} {1*vdd}
 + )
 rtrim0 trim_drive0 trim0 1k
 
 * SLICE UNDER TEST
-* Code 0, swap low. The comparator's launch edge rises at the start of every cycle for 1 ns.
-vlaunch launch 0 pulse(0 {vdd} {t0} 40p 40p 1n {period})
+* Code 0, swap low. The comparator's launch edge rises at the start of every cycle and falls 0.3 ns
+* later, once the line has started. At code 0 the line's reset can wait for launch to fall, and at
+* ss it mostly does, so a launch as long as a symbol would hold dly high and leave the latch too
+* little precharge before the next clock (doc/design_failures.rst). With this launch dly falls 0.27
+* to 0.53 ns after it rises at every corner, as at the codes the lane trains.
+vlaunch launch 0 pulse(0 {vdd} {t0} 40p 40p {launch_high} {period})
 xtap launch inp inn vss vss vss vss vss vss vss trim4 trim3 trim2 trim1 trim0 vss
 + dly t ibias_tap1 vdd vss tap_slice
 cprobe dly vss 3f
 cdecoder t vss 5f
+
+.options klu
 
 .control
 save v(vin) v(dly) v(t) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)

@@ -313,3 +313,20 @@ model applies a row's spread to every decision. The model's table now ends befor
 whose spread exceeds the line's 5 ps budget (code 80 at ss, schematic run), and the model
 extrapolates past it. ``period_spread_ps`` still covers every code run, so the row at 88 stays in
 that figure.
+
+Latch precharge at code 0
+-------------------------
+
+The latch benches clock the latch from the line at code 0. There the arming latch often did not
+clear, so the line's reset waited for launch to fall and dly stayed high until about 0.5 ns after
+it. With the benches' 1 ns launch and 2 ns period this happened in every cycle at nominal ss and in
+two of three mismatch samples at ss (partly in the third), in 135 of 162 cycles at nominal tt and
+partly in one of three samples at tt. The latch then had about 0.75 ns to precharge, and at ss its
+drains started the next decision up to 122 mV apart, by an amount that followed the decision before.
+This compressed the trim at ss: the three samples read trim ranges of 63, 65 and 82 mV, the last
+being the sample whose reset mostly came from dly. At codes 25 and 44 at ss, dly ends its own pulse
+after 0.52 to 0.55 ns, and in the lane at tt (codes 35, 56 and 74) it is high 0.36 to 0.42 ns.
+
+Both latch decks now drop launch 0.3 ns after it rises, so dly falls 0.27 to 0.53 ns after its rise
+at every corner. At ss the drains now start within 36 mV of each other, and the same three samples
+read 81, 81 and 78 mV. The arming at code 0 is unchanged. The lane runs so far trained codes 25 to 74.

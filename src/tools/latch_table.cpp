@@ -117,7 +117,7 @@ void sample(const lira::Options &options) {
     double step_max = 0, range = INFINITY, bracket_max = 0;
     long reversed = 0;
     for (std::size_t i = 1; i < offsets.size(); ++i) {
-        double step = offsets[i - 1].offset - offsets[i].offset;  // the offset falls as the code rises
+        double step = offsets[i].offset - offsets[i - 1].offset;  // the offset rises with the code
         step_max = std::max(step_max, std::fabs(step));
         // A step counts as reversed only beyond what the two searches can resolve.
         if (step < -0.5 * (offsets[i - 1].bracket + offsets[i].bracket)) ++reversed;

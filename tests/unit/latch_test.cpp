@@ -83,10 +83,11 @@ static Wave record(const std::vector<Cycle> &cycles, bool edges) {
     return wave;
 }
 
-// Offset 12 mV at trim 0, falling 5 mV a code: the latch says high above a level of -offset. A bump
-// raises one code's offset to make a reversed step.
+// Offset 12 mV at trim 0, rising 5 mV a code as a positive trim favours high: the latch says high
+// above a level of -offset. A bump raises one code's offset to make a reversed step after it.
 static int bumped_trim = 99;
-static double known_offset(int trim) { return 12e-3 - 5e-3 * trim + (trim == bumped_trim ? 8e-3 : 0); }
+static double trim_slope = 5e-3;
+static double known_offset(int trim) { return 12e-3 + trim_slope * trim + (trim == bumped_trim ? 8e-3 : 0); }
 
 // Level searches as the deck runs them: wide from zero for the first code, narrow after.
 static std::vector<Cycle> level_searches(const std::vector<int> &trims) {
@@ -115,16 +116,16 @@ TEST_CASE(level_search_gives_known_offsets) {
     auto points = offsets_from_levels(latch_decisions(record(level_searches(every_code()), false)), true);
     CHECK(points.size() == 31);
     for (const auto &point : points) CHECK_NEAR(point.offset * 1e3, known_offset(point.trim) * 1e3, 1.0);
-    CHECK_NEAR(points.front().offset * 1e3, 87.0, 1.0);
-    CHECK_NEAR(points.back().offset * 1e3, -63.0, 1.0);
+    CHECK_NEAR(points.front().offset * 1e3, -63.0, 1.0);
+    CHECK_NEAR(points.back().offset * 1e3, 87.0, 1.0);
 }
 
 TEST_CASE(stray_decision_before_the_search_is_ignored) {
-    // A clock before the first launch edge reads low at zero, far from a threshold of -87 mV.
+    // A clock before the first launch edge reads high at zero, far from a threshold of +63 mV.
     auto cycles = level_searches({-15, -14});
-    cycles.insert(cycles.begin(), Cycle{-15, 0, 0.0, 0, false});
+    cycles.insert(cycles.begin(), Cycle{-15, 0, 0.0, 0, true});
     auto points = offsets_from_levels(latch_decisions(record(cycles, false)), false);
-    CHECK_NEAR(points.front().offset * 1e3, 87.0, 1.0);
+    CHECK_NEAR(points.front().offset * 1e3, -63.0, 1.0);
 }
 
 TEST_CASE(missing_code_fails) {
@@ -252,6 +253,16 @@ TEST_CASE(tool_sample_mode_converts_residual_by_slope) {
     CHECK(figure(bumped, "trim_reversed_steps") == 1);
     CHECK_NEAR(figure(bumped, "trim_step_max_mv"), 13.0, 1.0);
 
+    // A trim wired with the wrong sign makes every step reversed.
+    trim_slope = -5e-3;
+    write_wave(wave, record(level_searches(every_code()), false));
+    trim_slope = 5e-3;
+    auto swapped = run_tool("latch_table", "--wave " + wave + " --out " + table +
+                                               " --params tests/cases/latch/params.txt"
+                                               " --residual-tool tests/cases/latch/trim_search_stub.sh");
+    CHECK(swapped.status == 0);
+    CHECK(figure(swapped, "trim_reversed_steps") == 30);
+
     auto failing = run_tool("latch_table", "--wave " + wave + " --out " + table +
                                                " --params tests/cases/latch/params.txt"
                                                " --residual-tool tests/cases/latch/trim_search_fails.sh");
@@ -283,7 +294,7 @@ TEST_CASE(tool_characterisation_writes_both_tables) {
     CHECK(run.status == 0);
     CHECK_NEAR(figure(run, "aperture_trim0_ps"), 20.0, 1.0);
     CHECK_NEAR(figure(run, "offset_trim0_mv"), 12.0, 1.0);
-    CHECK_NEAR(figure(run, "trim_step_mv"), -5.0, 0.1);
+    CHECK_NEAR(figure(run, "trim_step_mv"), 5.0, 0.1);
     std::string text = slurp(out);
     CHECK(text.find("table aperture trim aperture\n-15 ") != std::string::npos);
     CHECK(text.find("table latch_offset trim offset\n-15 ") != std::string::npos);
