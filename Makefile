@@ -9,7 +9,7 @@ UNIT_TESTS := $(patsubst tests/unit/%.cpp,build/test/%,$(wildcard tests/unit/*_t
 
 SIGNOFF_CONFIG := signoff/lira_rx.toml
 
-.PHONY: all tools test rtl-test lane model-bench delay delay_supply latch_offset channel logic boost-step signoff clean
+.PHONY: all tools test rtl-test lane model-bench delay delay_supply latch_offset channel logic model-params boost-step signoff clean
 all: tools
 
 tools: $(TOOLS)
@@ -55,6 +55,17 @@ model-bench: tools $(MODEL_TOOLS)
 
 logic: tools $(MODEL_TOOLS)
 	signoff sim $(SIGNOFF_CONFIG) logic
+
+# COMMITTED MODEL PARAMETERS
+# The logic and latch_offset benches read model/params, written here from a model bench run at each
+# corner. Run it after any change to a characterisation deck, and commit the three files.
+model-params: model-params-tt model-params-ss model-params-ff
+
+model-params-%: tools $(MODEL_TOOLS)
+	signoff sim $(SIGNOFF_CONFIG) model --corner $* --out build/model_params/$*
+	{ sed -n 1p build/model_params/$*/spec/model/$*/params.txt; \
+	  echo "# copied by make model-params from that model bench run, for the logic and latch_offset benches"; \
+	  sed 1d build/model_params/$*/spec/model/$*/params.txt; } > model/params/$*.txt
 
 # BOOST STEP, ONE CORNER, OUTSIDE CI
 boost-step: tools $(MODEL_TOOLS)
