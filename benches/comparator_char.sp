@@ -4,7 +4,14 @@ ct_comparator latency against overdrive and input slope
 .param dv=0
 vdd vdd 0 {vdd+dv}
 vss vss 0 0
-iib vdd ibias 20u
+* The comparator's branch of the bias cell, as in the receiver. An ideal 20 uA into ibias made the
+* comparator 2 ps faster than in the lane. The rest of the cell does not set this current, and with
+* the whole cell in place each run took twice as long.
+iiref vdd iref 20u
+xrefdiode iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrefcopy pref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrefpdiode pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3
+xcomp ibias pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3
 
 * RISING CROSSINGS
 * Each point sits 0.8 ns at minus its overdrive, passes zero at its slope and reaches its overdrive 150 ps
@@ -66,18 +73,30 @@ clatchn inn 0 10f
 xdut inp inn launch ibias vdd vss ct_comparator
 
 * LAUNCH LOAD
-* three delay-line input stages, the ten flip-flop clock inputs as one inverter, and the route
-xtapn1 tap1 launch vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtapp1 tap1 launch vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtapn2 tap2 launch vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtapp2 tap2 launch vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtapn3 tap3 launch vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtapp3 tap3 launch vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xclkn clkb launch vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=1.1 as=1.1 pd=8.4 ps=8.4
-xclkp clkb launch vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=2.2 as=2.2 pd=15.9 ps=15.9
-croute launch 0 30f
+cwire_launch launch vss 20f
+* deserialiser clock buffer and word load window, divider clock buffer
+xdes_clockn des_clock launch vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xdes_clockp des_clock launch vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
+xdes_windown des_window launch vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xdes_windowp des_window launch vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xdiv_clockn div_clock launch vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdiv_clockp div_clock launch vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* launch inputs of the three slices, same gate widths as the launch catcher
+* The 100 fF is about go_b's load, so the output falls as slowly as go_b and draws as little Miller
+* charge from the launch edge. A real slice in place of one of them moved the latency by 0.13 ps.
+xother1n other1 launch vss vss sky130_fd_pr__nfet_01v8 w=8.42 l=0.15 ad=2.442 as=2.442 pd=17.42 ps=17.42
+xother1p other1 launch vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+cgo_b1 other1 vss 100f
+xother2n other2 launch vss vss sky130_fd_pr__nfet_01v8 w=8.42 l=0.15 ad=2.442 as=2.442 pd=17.42 ps=17.42
+xother2p other2 launch vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+cgo_b2 other2 vss 100f
+xother3n other3 launch vss vss sky130_fd_pr__nfet_01v8 w=8.42 l=0.15 ad=2.442 as=2.442 pd=17.42 ps=17.42
+xother3p other3 launch vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+cgo_b3 other3 vss 100f
 
 * NOMINAL SUPPLY, THEN 20 MV UP AND DOWN
+* The two supply runs give only a difference, so they take a 10 ps step limit. Against 5 ps it halves
+* their time and moved the supply figure by 1.3 % at tt.
 .control
 save v(inp) v(inn) v(launch) v(vdd)
 set wr_singlescale
@@ -88,12 +107,12 @@ wrdata comparator_char.txt v(inp) v(inn) v(launch) v(vdd)
 destroy all
 alterparam dv = 0.02
 reset
-tran 1p 72.0n 0 5p
+tran 1p 72.0n 0 10p
 wrdata comparator_char_up.txt v(inp) v(inn) v(launch) v(vdd)
 destroy all
 alterparam dv = -0.02
 reset
-tran 1p 72.0n 0 5p
+tran 1p 72.0n 0 10p
 wrdata comparator_char_down.txt v(inp) v(inn) v(launch) v(vdd)
 .endc
 

@@ -27,13 +27,22 @@ cwire_inn inn vss 15f
 * COMPARATOR AND LAUNCH LOAD
 xcomp inp inn launch ibias_comp vdd vss ct_comparator
 cwire_launch launch vss 20f
-* deserialiser and divider clock inputs
-cclock_inputs launch vss 30f
+* deserialiser clock buffer and word load window, divider clock buffer
+xdes_clockn des_clock launch vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xdes_clockp des_clock launch vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
+xdes_windown des_window launch vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xdes_windowp des_window launch vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xdiv_clockn div_clock launch vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdiv_clockp div_clock launch vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * launch inputs of the two other slices, same gate widths as the launch catcher
+* The 100 fF is about go_b's load, so the output falls as slowly as go_b and draws as little Miller
+* charge from the launch edge. Unloaded, these inverters made the line read 1.5 ps long at tt.
 xother2n other2 launch vss vss sky130_fd_pr__nfet_01v8 w=8.42 l=0.15 ad=2.442 as=2.442 pd=17.42 ps=17.42
-xother2p other2 launch vdd vdd sky130_fd_pr__pfet_01v8 w=8.84 l=0.15 ad=2.564 as=2.564 pd=18.26 ps=18.26
+xother2p other2 launch vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+cgo_b2 other2 vss 100f
 xother3n other3 launch vss vss sky130_fd_pr__nfet_01v8 w=8.42 l=0.15 ad=2.442 as=2.442 pd=17.42 ps=17.42
-xother3p other3 launch vdd vdd sky130_fd_pr__pfet_01v8 w=8.84 l=0.15 ad=2.564 as=2.564 pd=18.26 ps=18.26
+xother3p other3 launch vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+cgo_b3 other3 vss 100f
 
 * CODE UNDER TEST
 * static bits of the parameter code, driven from the rippled supply like the logic outputs
@@ -50,7 +59,8 @@ xtap1 launch inp inn code6 code5 code4 code3 code2 code1 code0 vss vss vss vss v
 + dly_under_test t1 ibias_tap1 vdd vss tap_slice
 
 * OUTPUT LOADS
-cprobe1 dly_under_test vss 3f
+* dly carries only the latch, as in the receiver. A 3 fF probe here made the line 11 to 18 ps
+* slower than in the lane at tt.
 cdecoder1 t1 vss 5f
 
 .control

@@ -314,6 +314,88 @@ whose spread exceeds the line's 5 ps budget (code 80 at ss, schematic run), and 
 extrapolates past it. ``period_spread_ps`` still covers every code run, so the row at 88 stays in
 that figure.
 
+The supply and comparator decks had the same faults, and so did the crossing code that
+``delay_table``, ``supply_post`` and ``aperture`` share. ``delay_supply.sp`` now has the loads of
+``delay_2ns.sp``. ``comparator_char.sp`` drives the deserialiser's and divider's clock gates and
+three stand-ins for the slices' launch inputs, in place of three small inverters, one large one and
+30 fF, and one real slice in place of a stand-in moved its latency by 0.13 ps. Its comparator now
+takes its current through the comparator's branch of the bias cell, since an ideal 20 uA left it
+about 2 ps faster than in the lane. The shared code crosses launch and dly at half the level that
+launch settles at (the decision, in ``aperture``), the rule ``delay_spread`` already used. All
+figures below are schematic runs, with both posts applied to the same waves for the delay bench.
+
+.. list-table:: Supply, comparator and delay benches before and after, schematic runs
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt before
+     - tt after
+     - ss before
+     - ss after
+   * - ``delay_supply`` sensitivity (ps/mV)
+     - 0.719
+     - 0.613
+     - 0.789
+     - 0.679
+   * - Static (ps/mV)
+     - -0.358
+     - -0.321
+     - -0.512
+     - -0.483
+   * - Ripple phases 1 to 4 (ps/mV)
+     - 0.719, 0.027, -0.544, 0.130
+     - 0.601, -0.074, -0.613, 0.043
+     - 0.789, 0.119, -0.613, 0.035
+     - 0.669, 0.022, -0.679, -0.051
+   * - ``line_supply_s_per_v`` (ps/V)
+     - -292
+     - -263
+     - -421
+     - -403
+   * - Code nearest 1.25 ns
+     - 81
+     - 84
+     - 66
+     - 69
+   * - Comparator latency at 25, 50 and 100 mV (ps)
+     - 205.7, 181.7, 174.3
+     - 220.3, 195.1, 187.2
+     - 245.7, 215.9, 205.5
+     - 264.5, 231.8, 220.4
+   * - Comparator supply term (ps/mV)
+     - -0.039
+     - -0.058
+     - -0.057
+     - -0.080
+   * - Lane latency minus the table, 40-symbol lane (ps)
+     - 13.0
+     - 0.3
+     - 15.3
+     - 1.0
+   * - ``delay`` min_ns, max_ns (ns)
+     - 0.4153, 1.7939
+     - 0.4131, 1.7829
+     - 0.4922, 2.0657
+     - 0.4899, 2.0535
+   * - ``delay`` step_max_ps, period_spread_ps
+     - 14.55, 2.09
+     - 14.43, 1.90
+     - 15.90, 39.22
+     - 15.77, 39.21
+
+The crossing level alone lowers the supply sensitivity to 0.637 ps/mV at tt and 0.708 ps/mV at ss
+(the new post on the old waves), and the loads do the rest. The static term now meets the
+specification's 0.5 ps/mV at both corners, but the first and third ripple phases still miss it. The
+lane comparison takes each launch of the 40-symbol lanes after the settling symbols, and reads the
+table at the crossing's overdrive and slope with the supply term, as the model does. After the
+change the 32 symbols lie within -0.7 to 1.5 ps at tt and -0.3 to 2.4 ps at ss. The comparator deck
+now runs its two supply runs with a 10 ps step limit, which halves their time and moved the supply
+term by 1.3 % at tt. Run side by side with the old decks on the same machine, ``delay_supply`` took
+85 s of CPU at tt both before and after, and the comparator deck 13.0 s at tt against 14.9 s before
+(medians of three pairs). The model's parameter sets and the lane have not been rerun with these
+decks.
+
 Latch precharge at code 0
 -------------------------
 

@@ -5,6 +5,8 @@
 #include <stdexcept>
 #include <string>
 
+#include "lira/delay.hpp"
+
 namespace lira {
 
 std::vector<ApertureSample> aperture_samples(const Wave &wave) {
@@ -18,9 +20,10 @@ std::vector<ApertureSample> aperture_samples(const Wave &wave) {
     auto input = crossings(time, difference(wave.columns[1], wave.columns[2]), 0.0);
     auto rises = rising_times(input);
     auto falls = falling_times(input);
-    double peak = *std::max_element(dly.begin(), dly.end());
-    if (!(peak > 0)) throw std::runtime_error("dly never rises above 0 V");
-    auto clocks = rising_times(crossings(time, dly, 0.5 * peak));
+    // The record holds no launch, so the decision sets vdd/2. A sweep needs decisions of both kinds,
+    // so t holds vdd for about half the record.
+    double level = logic_threshold(time, decision, "t", dly);
+    auto clocks = rising_times(crossings(time, dly, level));
     if (rises.size() < 3) throw std::runtime_error("fewer than three symbols in the aperture wave");
 
     // ONE SAMPLE A SYMBOL
@@ -34,7 +37,7 @@ std::vector<ApertureSample> aperture_samples(const Wave &wave) {
             throw std::runtime_error("symbol " + std::to_string(k) + " has no falling crossing");
         if (clock == clocks.end() || *clock >= next)
             throw std::runtime_error("symbol " + std::to_string(k) + " has no rising dly crossing");
-        bool high = value_at(time, decision, next) > 0.5 * peak;
+        bool high = value_at(time, decision, next) > level;
         samples.push_back({*fall - *clock, high});
     }
     return samples;

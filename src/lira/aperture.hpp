@@ -14,7 +14,8 @@ struct ApertureSample {
 };
 
 // Columns time, inp, inn, dly, t. Symbol k is the k-th rising crossing of inp - inn; the decision is
-// read from t at the next symbol's rising crossing, before the latch decides again.
+// read from t at the next symbol's rising crossing, before the latch decides again. dly and t are
+// read at vdd/2, half the level that t holds while high.
 std::vector<ApertureSample> aperture_samples(const Wave &wave);
 
 struct ApertureFigures {

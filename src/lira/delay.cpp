@@ -7,34 +7,60 @@
 #include <iterator>
 #include <sstream>
 #include <stdexcept>
+#include <utility>
 
 #include "lira/options.hpp"
 
 namespace lira {
 
-namespace {
-
-double half_peak(const std::vector<double> &signal, const char *name) {
+double settled_high(const std::vector<double> &time, const std::vector<double> &signal, const std::string &name) {
+    if (signal.size() != time.size() || signal.empty()) throw std::runtime_error(name + " has no samples");
     double peak = *std::max_element(signal.begin(), signal.end());
-    if (!(peak > 0)) throw std::runtime_error(std::string(name) + " never rises above 0 V");
-    return 0.5 * peak;
+    if (!(peak > 0)) throw std::runtime_error(name + " never rises above 0 V");
+
+    std::vector<std::pair<double, double>> high;  // value, time it holds
+    for (std::size_t i = 0; i + 1 < signal.size(); ++i)
+        if (signal[i] > 0.5 * peak && time[i + 1] > time[i]) high.push_back({signal[i], time[i + 1] - time[i]});
+    if (high.empty()) throw std::runtime_error(name + " never holds a level above half its peak");
+
+    std::sort(high.begin(), high.end());
+    double total = 0;
+    for (const auto &sample : high) total += sample.second;
+    double held = 0;
+    for (const auto &[value, span] : high) {
+        held += span;
+        if (held >= 0.5 * total) return value;
+    }
+    return high.back().first;
 }
 
-}  // namespace
+double logic_threshold(const std::vector<double> &time, const std::vector<double> &reference,
+                       const std::string &reference_name, const std::vector<double> &dly) {
+    double level = settled_high(time, reference, reference_name);
+    if (dly.empty()) throw std::runtime_error("dly has no samples");
+    double dly_peak = *std::max_element(dly.begin(), dly.end());
+    if (!(dly_peak >= level) || !(dly_peak < 1.5 * level)) {
+        char text[160];
+        std::snprintf(text, sizeof text, "dly peaks at %.4f V, not between the %.4f V that %s settles at and 1.5 times it",
+                      dly_peak, level, reference_name.c_str());
+        throw std::runtime_error(text);
+    }
+    return 0.5 * level;
+}
 
 std::vector<double> sampling_delays(const Wave &wave, std::size_t codes) {
-    if ((wave.names.size() != 4 && wave.names.size() != 5) || wave.names.front() != "time")
-        throw std::runtime_error("delay wave needs the columns time, inp, inn, [launch,] dly; found " +
+    if (wave.names.size() != 5 || wave.names.front() != "time")
+        throw std::runtime_error("delay wave needs the columns time, inp, inn, launch, dly; found " +
                                  std::to_string(wave.names.size()) + " columns");
     const auto &time = wave.columns[0];
-    const auto &dly = wave.columns.back();
+    const auto &dly = wave.columns[4];
 
     auto symbols = rising_times(crossings(time, difference(wave.columns[1], wave.columns[2]), 0.0));
     if (symbols.size() < codes)
         throw std::runtime_error("found " + std::to_string(symbols.size()) + " rising crossings of inp - inn, " +
                                  "expected " + std::to_string(codes));
 
-    auto edges = rising_times(crossings(time, dly, half_peak(dly, "dly")));
+    auto edges = rising_times(crossings(time, dly, logic_threshold(time, wave.columns[3], "launch", dly)));
 
     // DELAY PER CODE
     std::vector<double> delays;
@@ -55,11 +81,11 @@ std::vector<double> sampling_delays(const Wave &wave, std::size_t codes) {
 }
 
 std::vector<double> line_delays(const Wave &wave, std::size_t codes) {
-    if (wave.names.size() != 5) throw std::runtime_error("line delays need the launch column (five columns)");
     auto sampling = sampling_delays(wave, codes);
     const auto &time = wave.columns[0];
     auto symbols = rising_times(crossings(time, difference(wave.columns[1], wave.columns[2]), 0.0));
-    auto launches = rising_times(crossings(time, wave.columns[3], half_peak(wave.columns[3], "launch")));
+    double level = logic_threshold(time, wave.columns[3], "launch", wave.columns[4]);
+    auto launches = rising_times(crossings(time, wave.columns[3], level));
 
     std::vector<double> delays;
     for (std::size_t k = 0; k < codes; ++k) {
@@ -78,9 +104,9 @@ std::vector<SymbolTiming> symbol_timings(const Wave &wave) {
         throw std::runtime_error("period wave needs the columns time, inp, inn, launch, dly and optionally code0 to code6; "
                                  "found " + std::to_string(columns) + " columns");
     const auto &time = wave.columns[0];
-    double logic = half_peak(wave.columns[3], "launch");
+    double logic = logic_threshold(time, wave.columns[3], "launch", wave.columns[4]);
     auto launches = rising_times(crossings(time, wave.columns[3], logic));
-    auto edges = rising_times(crossings(time, wave.columns[4], half_peak(wave.columns[4], "dly")));
+    auto edges = rising_times(crossings(time, wave.columns[4], logic));
     auto inputs = rising_times(crossings(time, difference(wave.columns[1], wave.columns[2]), 0.0));
     if (launches.size() < 2) throw std::runtime_error("fewer than two launch edges in the record");
 

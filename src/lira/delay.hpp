@@ -7,17 +7,27 @@
 
 namespace lira {
 
+// Level that a logic signal holds while high, which is vdd: the time-weighted median of its
+// samples above half its peak. An overshoot or a spike does not move it.
+double settled_high(const std::vector<double> &time, const std::vector<double> &signal, const std::string &name);
+
+// Crossing level of launch and dly, vdd/2 as in the comparator table and the lane measurement:
+// half the level that `reference` settles at. dly overshoots vdd after its edge, by up to 0.1 V in
+// the receiver, so a level taken from its peak would read every edge late. Fails unless dly peaks
+// at the settled level or above, and below 1.5 times it.
+double logic_threshold(const std::vector<double> &time, const std::vector<double> &reference,
+                       const std::string &reference_name, const std::vector<double> &dly);
+
 // Sampling delay of every code in seconds. Symbol k is the k-th rising zero crossing of
-// inp - inn, and its delay runs to the next rising crossing of dly at half the peak of dly.
-// The columns are time, inp, inn, dly or time, inp, inn, launch, dly, in that order.
+// inp - inn, and its delay runs to the next rising crossing of dly at vdd/2, the level taken
+// from launch. The columns are time, inp, inn, launch, dly, in that order.
 std::vector<double> sampling_delays(const Wave &wave, std::size_t codes);
 
-// Line delay of every code, from the launch crossing at half its peak to the dly crossing.
-// Needs the five-column record.
+// Line delay of every code, from the launch crossing to the dly crossing, both at vdd/2.
 std::vector<double> line_delays(const Wave &wave, std::size_t codes);
 
 // One launch of a run at the symbol period. Columns time, inp, inn, launch, dly and, when the
-// code is recorded, code0 to code6 (bit high above half the launch peak).
+// code is recorded, code0 to code6 (bit high above vdd/2). launch and dly are crossed at vdd/2.
 struct SymbolTiming {
     double launch;    // launch rising crossing, seconds
     double line;      // dly crossing minus launch; NaN when dly did not rise before the next launch

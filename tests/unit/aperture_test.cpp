@@ -7,8 +7,10 @@
 using namespace lira;
 
 // Sweep of 41 symbols at 4 ns: dly rises 1 ns after each symbol, the input falls offset_k after
-// dly, and t goes high 150 ps after dly when the input was still high at dly + aperture.
-static Wave sweep(double aperture, double first_offset = -40e-12, double step = 2e-12, bool inverted = false) {
+// dly, and t goes high 150 ps after dly when the input was still high at dly + aperture. dly
+// overshoots 1.8 V by `overshoot` 40 ps after the top of its edge.
+static Wave sweep(double aperture, double first_offset = -40e-12, double step = 2e-12, bool inverted = false,
+                  double overshoot = 0) {
     const double period = 4e-9;
     const double start = 2e-9;
     const int symbols = 41;
@@ -23,6 +25,8 @@ static Wave sweep(double aperture, double first_offset = -40e-12, double step = 
         inp.push_back({fall + 50e-12, 1.1});
         dly.push_back({clock - 20e-12, 0.0});
         dly.push_back({clock + 20e-12, 1.8});
+        dly.push_back({clock + 60e-12, 1.8 + overshoot});
+        dly.push_back({clock + 100e-12, 1.8});
         dly.push_back({clock + 500e-12, 1.8});
         dly.push_back({clock + 540e-12, 0.0});
         bool high = (fall > clock + aperture) != inverted;
@@ -57,6 +61,23 @@ TEST_CASE(inverted_decision_is_out_of_order) {
 TEST_CASE(sweep_that_never_flips_fails) {
     CHECK_THROWS(aperture_figures(aperture_samples(sweep(60e-12))));
     CHECK_THROWS(aperture_figures(aperture_samples(sweep(-60e-12))));
+}
+
+TEST_CASE(overshoot_does_not_move_the_aperture) {
+    // Half the 2.6 V peak of dly would read every clock 8.9 ps late.
+    auto figures = aperture_figures(aperture_samples(sweep(13e-12, -40e-12, 2e-12, false, 0.8)));
+    CHECK_NEAR(figures.aperture * 1e12, 13.0, 1.01);
+    CHECK(figures.out_of_order == 0);
+}
+
+TEST_CASE(decision_off_the_clock_level_fails) {
+    // t at half the swing of dly, or dly below the level t settles at
+    auto weak = sweep(13e-12);
+    for (double &v : weak.columns[4]) v *= 0.5;
+    CHECK_THROWS(aperture_samples(weak));
+    auto low = sweep(13e-12);
+    for (double &v : low.columns[3]) v *= 0.8;
+    CHECK_THROWS(aperture_samples(low));
 }
 
 TEST_CASE(wrong_columns_fail) {

@@ -9,29 +9,34 @@
 
 using namespace lira;
 
-// Delay bench record: one symbol a code from 2 ns, latch clock 40 ps ramps to 1.8 V.
-static Wave delay_wave(const std::vector<double> &delays) {
+// Delay bench record: one symbol a code from 2 ns; launch 0.2 ns after each crossing and the latch
+// clock, both 40 ps ramps to 1.8 V. An overshoot peaks 40 ps after the top of each edge and is gone
+// 40 ps later.
+static Wave delay_wave(const std::vector<double> &delays, double overshoot = 0) {
     PwmSettings settings;
     settings.t0 = 2e-9;
     settings.amplitude = 0.2;
     auto inp = pwm_points(training_symbols(delays.size()), settings);
     for (auto &p : inp) p.value += 1.3;
 
-    std::vector<PwlPoint> dly{{0.0, 0.0}};
+    auto pulse = [&](std::vector<PwlPoint> &points, double edge, double width) {
+        points.insert(points.end(), {{edge - 20e-12, 0.0}, {edge + 20e-12, 1.8}, {edge + 60e-12, 1.8 + overshoot},
+                                     {edge + 100e-12, 1.8}, {edge + width - 20e-12, 1.8}, {edge + width + 20e-12, 0.0}});
+    };
+    std::vector<PwlPoint> launch{{0.0, 0.0}}, dly{{0.0, 0.0}};
     for (std::size_t k = 0; k < delays.size(); ++k) {
-        double edge = settings.t0 + symbol_period * static_cast<double>(k) + delays[k];
-        dly.push_back({edge - 20e-12, 0.0});
-        dly.push_back({edge + 20e-12, 1.8});
-        dly.push_back({edge + 200e-12, 1.8});
-        dly.push_back({edge + 240e-12, 0.0});
+        double crossing = settings.t0 + symbol_period * static_cast<double>(k);
+        pulse(launch, crossing + 0.2e-9, 0.22e-9);
+        pulse(dly, crossing + delays[k], 0.22e-9);
     }
 
     Wave wave;
-    wave.names = {"time", "v(inp)", "v(inn)", "v(dly)"};
+    wave.names = {"time", "v(inp)", "v(inn)", "v(launch)", "v(dly)"};
     std::vector<double> time;
     double stop = settings.t0 + symbol_period * static_cast<double>(delays.size() + 1);
     for (long i = 0; i * 5e-12 <= stop; ++i) time.push_back(static_cast<double>(i) * 5e-12);
-    wave.columns = {time, sample_pwl(inp, time), std::vector<double>(time.size(), 1.3), sample_pwl(dly, time)};
+    wave.columns = {time, sample_pwl(inp, time), std::vector<double>(time.size(), 1.3), sample_pwl(launch, time),
+                    sample_pwl(dly, time)};
     return wave;
 }
 
@@ -115,6 +120,58 @@ TEST_CASE(missing_column_fails) {
     CHECK(run.status != 0);
     CHECK(run.figures.empty());
     CHECK(run.err.find("columns") != std::string::npos);
+}
+
+TEST_CASE(settled_high_ignores_overshoot_and_spikes) {
+    // 1.8 V for 2.4 ns after a 0.15 V overshoot, with a one-sample spike to 2.6 V in it
+    std::vector<double> time;
+    for (long i = 0; i <= 1000; ++i) time.push_back(static_cast<double>(i) * 5e-12);
+    auto signal = sample_pwl({{0, 0}, {1e-9, 0}, {1.04e-9, 1.8}, {1.08e-9, 1.95}, {1.12e-9, 1.8}, {2.5e-9, 1.8},
+                              {2.505e-9, 2.6}, {2.51e-9, 1.8}, {3.5e-9, 1.8}, {3.54e-9, 0}},
+                             time);
+    CHECK_NEAR(settled_high(time, signal, "launch"), 1.8, 1e-12);
+    for (double &v : signal) v *= 0.9;
+    CHECK_NEAR(settled_high(time, signal, "launch"), 1.62, 1e-12);
+
+    CHECK_THROWS(settled_high(time, std::vector<double>(time.size(), 0.0), "launch"));
+    CHECK_THROWS(settled_high(time, std::vector<double>(3, 1.8), "launch"));
+}
+
+TEST_CASE(overshoot_does_not_move_the_crossings) {
+    // Half the 1.95 V peaks, 0.975 V, would read every edge 1.7 ps late on these ramps.
+    auto wave = delay_wave(linear_delays(0.45e-9, 10e-12, 8), 0.15);
+    CHECK_NEAR(logic_threshold(wave.columns[0], wave.columns[3], "launch", wave.columns[4]), 0.9, 1e-12);
+    CHECK_NEAR(sampling_delays(wave, 8)[3], 0.48e-9, 1e-15);
+    auto line = line_delays(wave, 8);
+    CHECK_NEAR(line[0], 0.25e-9, 1e-15);
+    CHECK_NEAR(line[7], 0.32e-9, 1e-15);
+
+    std::string path = scratch("ringing_delay_wave.txt");
+    write_wave(path, delay_wave(linear_delays(0.45e-9, 10e-12), 0.15));
+    auto run = run_tool("delay_table", path);
+    CHECK(run.status == 0);
+    CHECK_NEAR(figure(run, "min_ns"), 0.45, 1e-6);
+    CHECK_NEAR(figure(run, "max_ns"), 1.72, 1e-6);
+}
+
+TEST_CASE(dly_off_the_launch_level_fails) {
+    // dly that stops below the level launch settles at, or launch at half the swing of dly
+    auto low = delay_wave(linear_delays(0.45e-9, 10e-12, 8));
+    for (double &v : low.columns[4]) v *= 0.8;
+    CHECK_THROWS(sampling_delays(low, 8));
+    auto weak = delay_wave(linear_delays(0.45e-9, 10e-12, 8));
+    for (double &v : weak.columns[3]) v *= 0.5;
+    CHECK_THROWS(sampling_delays(weak, 8));
+    CHECK_THROWS(line_delays(weak, 8));
+    auto flat = delay_wave(linear_delays(0.45e-9, 10e-12, 8));
+    for (double &v : flat.columns[3]) v = 0;
+    CHECK_THROWS(sampling_delays(flat, 8));
+
+    std::string path = scratch("low_delay_wave.txt");
+    write_wave(path, low);
+    auto run = run_tool("delay_table", path + " --codes 8");
+    CHECK(run.status != 0);
+    CHECK(run.figures.empty());
 }
 
 TEST_CASE(garbled_or_missing_wave_fails) {
@@ -376,21 +433,17 @@ TEST_CASE(period_offset_sign) {
 }
 
 TEST_CASE(line_delays_from_launch) {
-    auto wave = delay_wave(linear_delays(0.45e-9, 10e-12, 8));
-    CHECK_THROWS(line_delays(wave, 8));
-
     // launch 0.2 ns after each crossing: the line delay is the sampling delay less 0.2 ns
-    std::vector<PwlPoint> launch{{0, 0}};
-    for (int k = 0; k < 8; ++k) {
-        double go = 2e-9 + 2e-9 * k + 0.2e-9;
-        launch.insert(launch.end(), {{go - 20e-12, 0}, {go + 20e-12, 1.8}, {go + 0.2e-9, 1.8}, {go + 0.24e-9, 0}});
-    }
-    wave.names.insert(wave.names.begin() + 3, "v(launch)");
-    wave.columns.insert(wave.columns.begin() + 3, sample_pwl(launch, wave.columns[0]));
+    auto wave = delay_wave(linear_delays(0.45e-9, 10e-12, 8));
     auto line = line_delays(wave, 8);
     CHECK_NEAR(line[0], 0.25e-9, 1e-15);
     CHECK_NEAR(line[7], 0.32e-9, 1e-15);
     CHECK_NEAR(sampling_delays(wave, 8)[7], 0.52e-9, 1e-15);
+
+    wave.names.erase(wave.names.begin() + 3);
+    wave.columns.erase(wave.columns.begin() + 3);
+    CHECK_THROWS(line_delays(wave, 8));
+    CHECK_THROWS(sampling_delays(wave, 8));
 }
 
 TEST_CASE(delay_spread_tool) {
@@ -454,7 +507,7 @@ static void add_spike(Wave &wave, std::size_t column, double level, double from,
 
 TEST_CASE(delay_spread_crosses_at_half_vdd) {
     // Half-peak levels of 1.1 V (launch) and 1.2 V (dly) would lengthen every line by 2.2 ps on
-    // these 40 ps ramps; clipped at the 1.8 V launch settles at, both are crossed at 0.9 V.
+    // these 40 ps ramps; at half the 1.8 V that launch settles at, both are crossed at 0.9 V.
     auto clean = period_wave(training_run({0, 8, 16}, 0));
     auto spiked = clean;
     add_spike(spiked, 3, 1.8, 20e-9, 2.2);
@@ -486,13 +539,6 @@ TEST_CASE(delay_spread_crosses_at_half_vdd) {
 TEST_CASE(delay_table_with_period_run) {
     // spaced edges with launch 0.2 ns after each crossing, line delay 0.3 ns + 10 ps a code
     auto sweep = delay_wave(linear_delays(0.5e-9, 10e-12));
-    std::vector<PwlPoint> launch{{0, 0}};
-    for (int k = 0; k < 128; ++k) {
-        double go = 2e-9 + 2e-9 * k + 0.2e-9;
-        launch.insert(launch.end(), {{go - 20e-12, 0}, {go + 20e-12, 1.8}, {go + 0.2e-9, 1.8}, {go + 0.24e-9, 0}});
-    }
-    sweep.names.insert(sweep.names.begin() + 3, "v(launch)");
-    sweep.columns.insert(sweep.columns.begin() + 3, sample_pwl(launch, sweep.columns[0]));
     std::string spaced = scratch("spaced_wave.txt");
     std::string period = scratch("period_wave2.txt");
     write_wave(spaced, sweep);
@@ -582,4 +628,42 @@ TEST_CASE(supply_post_tool) {
     CHECK_NEAR(figure(run, "static_ps_per_mv"), -0.1, 1e-6);
     CHECK_NEAR(figure(run, "sensitivity_ps_per_mv"), 0.1, 1e-6);
     CHECK_NEAR(figure(run, "line_supply_s_per_v"), -0.1e-9, 1e-15);
+}
+
+TEST_CASE(symbol_timings_ignore_spikes) {
+    // spikes to 2.2 V on launch and 2.4 V on dly move neither crossing
+    auto wave = period_wave(training_run({0, 8}, 0));
+    add_spike(wave, 3, 1.8, 20e-9, 2.2);
+    add_spike(wave, 4, 1.8, 30e-9, 2.4);
+    auto symbols = symbol_timings(wave);
+    CHECK(symbols.size() == 20);
+    CHECK(symbols[12].code == 8);
+    CHECK_NEAR(symbols[12].line, 0.38e-9, 1e-15);
+    CHECK_NEAR(symbols[12].sampling, 0.58e-9, 1e-15);
+
+    auto low = period_wave(training_run({0, 8}, 0));
+    for (double &v : low.columns[4]) v *= 0.8;
+    CHECK_THROWS(symbol_timings(low));
+}
+
+TEST_CASE(supply_post_ignores_overshoot) {
+    // The low run carries a spike on dly that would put half its peak at 1.2 V and read every dly
+    // edge 6.7 ps late. Crossed at vdd/2, the four runs are alike.
+    auto symbols = training_run({0, 8}, 0);
+    auto spiked = period_wave(symbols);
+    add_spike(spiked, 4, 1.8, 30e-9, 2.4);
+    std::string base = scratch("supply_base2.txt"), low = scratch("supply_spiked.txt");
+    write_wave(base, period_wave(symbols));
+    write_wave(low, spiked);
+    auto run = run_tool("supply_post", base + " " + low + " " + base + " " + base);
+    CHECK(run.status == 0);
+    CHECK_NEAR(figure(run, "static_ps_per_mv"), 0, 1e-9);
+    CHECK_NEAR(figure(run, "line_supply_s_per_v"), 0, 1e-18);
+
+    auto weak = period_wave(symbols);
+    for (double &v : weak.columns[4]) v *= 0.8;
+    write_wave(low, weak);
+    run = run_tool("supply_post", base + " " + low + " " + base + " " + base);
+    CHECK(run.status != 0);
+    CHECK(run.figures.empty());
 }
