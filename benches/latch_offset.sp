@@ -142,7 +142,6 @@ rtrim0 trim_drive0 trim0 1k
 vlaunch launch 0 pulse(0 {vdd} {t0} 40p 40p {launch_high} {period})
 xtap launch inp inn vss vss vss vss vss vss vss trim4 trim3 trim2 trim1 trim0 vss
 + dly t ibias_tap1 vdd vss tap_slice
-cprobe dly vss 3f
 cdecoder t vss 5f
 
 .options klu

@@ -7,6 +7,7 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "lira/delay.hpp"
 #include "lira/options.hpp"
 
 namespace lira {
@@ -75,7 +76,8 @@ std::vector<LatchDecision> latch_decisions(const Wave &wave) {
 
     double peak = *std::max_element(dly.begin(), dly.end());
     if (!(peak > 0.5)) throw std::runtime_error("dly never rises above 0.5 V");
-    double half = 0.5 * peak;
+    // vdd/2, as the line table and the lane cross dly; its overshoot must not move the clocks
+    double half = 0.5 * settled_high(time, dly, "dly");
     auto clocks = rising_times(crossings(time, dly, half));
     if (clocks.size() < 3) throw std::runtime_error("fewer than three latch clocks in the wave");
 

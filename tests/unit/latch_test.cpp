@@ -120,6 +120,23 @@ TEST_CASE(level_search_gives_known_offsets) {
     CHECK_NEAR(points.back().offset * 1e3, 87.0, 1.0);
 }
 
+TEST_CASE(dly_overshoot_does_not_move_the_clocks) {
+    auto wave = record(level_searches({-15, -14}), false);
+    auto clean = latch_decisions(wave);
+
+    // dly rings to 2.2 V for 40 ps after each rise, as the receiver's dly overshoots vdd
+    auto &dly = wave.columns[2];
+    const auto &time = wave.columns[0];
+    for (std::size_t i = 1; i < time.size(); ++i) {
+        double into = std::fmod(time[i] - 2e-9 + 1e-13, 2e-9);
+        if (time[i] > 2e-9 && into > 20e-12 && into < 60e-12) dly[i] = 2.2;
+    }
+    auto rung = latch_decisions(wave);
+    CHECK(rung.size() == clean.size());
+    for (std::size_t k = 0; k < clean.size() && k < rung.size(); ++k) CHECK_NEAR(rung[k].clock, clean[k].clock, 1e-14);
+    CHECK_NEAR(clean[1].clock, 4e-9, 1e-14);
+}
+
 TEST_CASE(stray_decision_before_the_search_is_ignored) {
     // A clock before the first launch edge reads high at zero, far from a threshold of +63 mV.
     auto cycles = level_searches({-15, -14});
