@@ -227,6 +227,16 @@ Benches
   and 5 of 16 samples at tt failed. The search now takes five decisions from 16 mV.
 - **Power-up clock pulse.** The reworked line pulses dly once at power-up, before any launch, and the
   first latch_offset window read it as a decision. The post now ignores it.
+- **Lane wall time and the KLU operating point.** The lane bench ran its five block decks and then
+  its 152-symbol transistor deck one after another, 30.5 to 31.7 CPU minutes a corner in CI. The
+  block decks now run at once, and the transistor deck runs as two segments at once, each after its
+  own 8 settling symbols and starting a whole number of ripple periods into the sequence. KLU
+  solves the lane deck 1.5 times as fast with crossings within 0.3 ps, but gained nothing on the
+  block decks. At ss the first direct Newton step of the lane's operating point overflowed the CTLE
+  hold resistor's body under KLU, and ngspice logged an error before gmin stepping converged, which
+  voids the run. The lane deck now starts with gmin stepping (``noopiter``). The bistable outputs
+  (sym1, sym0, clk_word) can settle either way at the operating point, and the settling symbols cover
+  that.
 
 Line table against the lane
 ---------------------------
