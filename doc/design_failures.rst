@@ -210,12 +210,20 @@ Logic and model
   ss, which biased that mean by two steps (trim -4 for a null at -1.9). The sequencer now runs a
   vernier after the coarse search. At each trial trim it compares the unswapped and swapped ones
   counts, summed over the two codes either side of the edge, so the aperture shift cancels. It takes
-  the trim midway between the highest trim read below and the lowest read above. The logic bench
-  passes all 48 cases, and calibration takes 2518 to 2714 word clocks (1821 to 2059 before). Without
+  the trim midway between the highest trim read below and the lowest read above. On the parameter
+  sets of that time the logic bench passed all 48 cases, and calibration took 2518 to 2714 word
+  clocks (1821 to 2059 before). Without
   noise a code offers little more than the four ripple phases as sample instants, so the null is
   found to about 0.4 step at ss. Over 30 case seeds, run on a copy of the bench with the seeds
   shifted, the noise-free planted cases passed 28 and 17 of 30 at ss (+10 and -10 mV) and 12 and 20
   of 30 at ff, against 12, 16, 7 and 10 with the coarse search alone. This stays open.
+  On the parameter sets rewritten from the reworked decks the bench fails ff/offset_plus_10mv, where
+  latch 2 reads equal counts at trims -2 and -1 and the half step rounds to -2 (null at -1.28). Over
+  the 30 shifted seeds the noise-free cases pass 30 and 30 of 30 at ss and 10 and 15 at ff. A
+  least-squares line through every unsaturated count difference, evaluated on those counts after the
+  runs, would pass 30, 30, 21 and 28, but it was not built in the sequencer. Calibration now takes
+  2518 to 2802 word clocks. The planted logic fault is judged on the tt set alone (row
+  ``logic_bench_tt``), where every case passes.
 
 Benches
 -------

@@ -17,7 +17,7 @@ const char *usage =
     "\n"
     "Runs every case of the logic bench on each parameter set (default model/params/tt.txt,\n"
     "ss.txt and ff.txt), printing PASS SET/NAME or FAIL SET/NAME: reason, then the figures\n"
-    "cases, failures and reset_unknown_outputs (from SCRIPT, default\n"
+    "cases, failures, failures_CORNER for each set and reset_unknown_outputs (from SCRIPT, default\n"
     "tests/logic/run_reset_test.sh, which must print reset_unknown_outputs = N). --only runs the\n"
     "cases whose name contains NAME and skips the reset test. Exits 1 when the reset test\n"
     "cannot run or prints no count.\n";
@@ -53,8 +53,14 @@ int main(int argc, char **argv) {
         for (std::string path; std::getline(paths, path, ',');) sets.push_back(model::read_params(path));
         const std::string only = options.text("only", "");
 
+        for (std::size_t a = 0; a < sets.size(); ++a)
+            for (std::size_t b = a + 1; b < sets.size(); ++b)
+                if (sets[a].corner == sets[b].corner)
+                    throw std::runtime_error("two parameter sets are both of corner " + sets[a].corner);
         long cases = 0, failures = 0;
-        for (const auto &params : sets)
+        std::vector<std::pair<std::string, long>> failures_by_set;
+        for (const auto &params : sets) {
+            failures_by_set.push_back({params.corner, 0});
             for (std::size_t index = 0; index < model::logic_cases().size(); ++index) {
                 const auto &logic_case = model::logic_cases()[index];
                 if (!only.empty() && logic_case.name.find(only) == std::string::npos) continue;
@@ -71,13 +77,16 @@ int main(int argc, char **argv) {
                     std::printf("PASS %s\n", name.c_str());
                 } else {
                     ++failures;
+                    ++failures_by_set.back().second;
                     std::printf("FAIL %s: %s\n", name.c_str(), reason.c_str());
                 }
                 std::fflush(stdout);
             }
+        }
 
         lira::print_figure("cases", cases);
         lira::print_figure("failures", failures);
+        for (const auto &[corner, count] : failures_by_set) lira::print_figure("failures_" + corner, count);
         if (only.empty())
             lira::print_figure("reset_unknown_outputs",
                                reset_unknown_outputs(options.text("reset-test", "tests/logic/run_reset_test.sh")));

@@ -1,6 +1,8 @@
 #include <cmath>
 #include <cstdio>
 #include <fstream>
+#include <iterator>
+#include <string>
 
 #include "check.hpp"
 #include "lira/prbs.hpp"
@@ -144,6 +146,32 @@ TEST_CASE(trim_residual_rejects_bad_tables) {
         CHECK(run.status != 0);
         CHECK(run.figures.empty());
     }
+}
+
+// LOGIC BENCH
+TEST_CASE(logic_bench_counts_failures_by_set) {
+    // the no_e3 set renamed to corner ss, so the two sets differ in corner
+    std::ifstream in("tests/cases/model/no_e3.txt");
+    std::string text((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
+    auto at = text.find("corner tt");
+    CHECK(at != std::string::npos);
+    text.replace(at, 9, "corner ss");
+    std::string no_e3_ss = scratch("no_e3_ss.txt");
+    std::ofstream(no_e3_ss) << text;
+
+    for (const auto &list : {ideal + "," + no_e3_ss, no_e3_ss + "," + ideal}) {
+        auto run = run_tool("logic_bench", "--params " + list + " --only cal_prbs_25mm");
+        CHECK(run.status == 0);
+        CHECK_NEAR(figure(run, "cases"), 2, 0);
+        CHECK_NEAR(figure(run, "failures"), 1, 0);
+        CHECK_NEAR(figure(run, "failures_tt"), 0, 0);
+        CHECK_NEAR(figure(run, "failures_ss"), 1, 0);
+    }
+
+    auto run = run_tool("logic_bench", "--params " + ideal + "," + ideal + " --only cal_prbs_25mm");
+    CHECK(run.status != 0);
+    run = run_tool("logic_bench", "--params tests/cases/model/garbled_number.txt --only cal_prbs_25mm");
+    CHECK(run.status != 0);
 }
 
 TEST_MAIN("model_tools")
