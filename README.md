@@ -155,8 +155,8 @@ installs what it needs, runs `make test` and then `signoff run` on every configu
 | delay_supply | deck and post | supply sensitivity at the code nearest 1.25 ns, the larger of a +-20 mV step and a 40 mVpp 125 MHz ripple at four phases |
 | latch_offset | deck and post, 16 mismatch samples | the latch's offset at every trim on transistors, then the logic's own trim search on it through `trim_residual`, and the residual in time |
 | model | command | characterises the blocks, trains the logic on the link model on both traces, and runs a million PRBS7 bits on each |
-| lane | command | the model bench's characterisation and training, then the transistor lane with the codes and trims found, and the model replayed on the same symbols |
-| logic | command, no corners | the logic bench's 16 cases on each of the tt, ss and ff parameter sets, and the Icarus reset test |
+| lane | command | the model bench's characterisation and training, then the transistor lane with the codes and trims found, run as two segments of 76 measured symbols at once, and the model replayed on the same symbols |
+| logic | command, no corners | the logic bench's 16 cases on each of the tt, ss and ff parameter sets (failures in all and on each set), and the Icarus reset test |
 
 Three planted faults come with the parts they test: `swapped_code_bits` (two code bits' loads swapped,
 caught by `delay_monotonic`), `tap_bias_units` (the bias's fixed tap units typed as 16 in place of 6,
