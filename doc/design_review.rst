@@ -165,7 +165,8 @@ worked through by a reviewer who had no part in it. None of the findings eased a
    * - 15
      - A code's delay in the lane differed from its lone-edge characterisation by up to 44 ps.
      - serious
-     - The line is characterised at the 2 ns period with PWM symbols, and the model takes that table.
+     - The line is characterised at the 2 ns period with PWM symbols, with the receiver's loads on
+       launch and dly and both crossed at vdd/2, and the model takes that table.
      - The ``delay`` bench's 2 ns run (``period_offset_ps``, ``period_spread_ps``) and
        ``model_agreement`` at every corner.
    * - 16
@@ -204,7 +205,8 @@ worked through by a reviewer who had no part in it. None of the findings eased a
      - The CI caps did not add up.
      - serious
      - Faults on short benches, the logic bench on committed parameter sets, and a table of jobs.
-     - The per-check times in the README. The lane and ``latch_offset`` are still over their caps.
+     - The per-check times in the README. CI took 28.4 minutes; the lane (24 CPU minutes a corner)
+       and ``latch_offset`` (47 s a sample) are still over their planned caps.
    * - 23
      - Code 0 ignored the aperture delay.
      - moderate

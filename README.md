@@ -27,58 +27,61 @@ done. The host then switches the transmitter to PRBS7, and the checker counts er
 ## Results
 
 The figures below come from the whole CI run on a clean clone (`signoff run signoff/lira_rx.toml`,
-commit de643a1), all on the schematic, because no layout exists yet. The lane carries 152 PRBS7 symbols
-(304 bits) through the 25 mm trace with 40 mVpp of 125 MHz ripple on vdd, using the codes and trims that
-the logic found on the link model at the same corner, and compares 272 to 280 bits after settling. A
-transistor run this short proves no low error rate, and ngspice's devices are noiseless in transient.
-The model's rates are estimates over a million bits a trace, with 3 ps rms of edge jitter on every
-transmitter edge and 1 mV rms of noise at every latch decision.
+commit 8d624d7), all on the schematic, because no layout exists yet. The lane carries 160 PRBS7 symbols
+(320 bits) through the 25 mm trace with 40 mVpp of 125 MHz ripple on vdd, using the codes and trims that
+the logic found on the link model at the same corner. It runs as two segments of 76 measured symbols,
+each after 8 settling symbols, and compares 272 to 288 bits. A transistor run this short proves no low
+error rate, and ngspice's devices are noiseless in transient. The model's rates are estimates over a
+million bits a trace, with 3 ps rms of edge jitter on every transmitter edge and 1 mV rms of noise at
+every latch decision.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | PRBS7 bit errors (lane, transistors) | 0 | 0 | 0 | 0 |
-| Bits compared (lane) | 280 | 272 | 280 | 254 or more |
-| Timing margin, worst latch (lane) | 79.0 ps | 74.3 ps | 82.0 ps | 50 ps or more |
-| Model margin on the same symbols and codes (lane, model replay) | 111.2 ps | 111.0 ps | 109.9 ps | |
-| Model against transistors (lane) | 40.6 % | 49.3 % | 34.0 % | 20 % or less |
-| Receiver energy (lane, vdd and iref) | 11.5 pJ/bit | 10.3 pJ/bit | 12.7 pJ/bit | 20 pJ/bit at tt |
-| Codes, latches 1 to 3 (training on the model) | 35, 56, 74 | 25, 44, 61 | 48, 70, 89 | |
-| Shift-register capture setup / hold (lane) | 451 / 1063 ps | 277 / 1214 ps | 534 / 971 ps | |
-| Calibration, 8 mm / 25 mm (model) | 1914 / 1966 | 1821 / 1821 | 1877 / 2059 | 4096 word clocks |
+| Bits compared (lane) | 272 | 288 | 288 | 254 or more |
+| Timing margin, worst latch (lane) | 97.5 ps | 92.5 ps | 107.2 ps | 50 ps or more |
+| Model margin on the same symbols and codes (lane, model replay) | 110.7 ps | 109.0 ps | 117.5 ps | |
+| Model against transistors (lane) | 13.6 % | 17.8 % | 9.5 % | 20 % or less |
+| Receiver energy (lane, vdd and iref) | 11.6 pJ/bit | 10.3 pJ/bit | 12.7 pJ/bit | 20 pJ/bit at tt |
+| Codes, latches 1 to 3 (training on the model) | 36, 57, 76 | 25, 44, 62 | 50, 72, 91 | |
+| Shift-register capture setup / hold (lane) | 418 / 1075 ps | 277 / 1214 ps | 504 / 991 ps | |
+| Calibration, 8 mm / 25 mm (model) | 2524 / 2688 | 2694 / 2673 | 2802 / 2518 | 4096 word clocks |
 | PRBS7 bit errors, 8 mm / 25 mm (model, 10^6 bits each) | 0 / 0 | 0 / 0 | 0 / 0 | 0 |
-| Model margin after training, 25 mm (model) | 110.9 ps | 111.0 ps | 109.3 ps | |
-| Sampling delay at code 0 (delay) | 0.436 ns | 0.517 ns | 0.359 ns | 0.6 ns or less |
-| Sampling delay at code 127 (delay) | 1.830 ns | 2.111 ns | 1.551 ns | 1.4 ns or more |
-| Largest delay step (delay) | 14.9 ps | 16.2 ps | 12.3 ps | 20 ps or less |
+| Model margin after training, 25 mm (model) | 110.5 ps | 108.9 ps | 117.5 ps | |
+| Sampling delay at code 0 (delay) | 0.413 ns | 0.490 ns | 0.339 ns | 0.6 ns or less |
+| Sampling delay at code 127 (delay) | 1.783 ns | 2.054 ns | 1.513 ns | 1.4 ns or more |
+| Largest delay step (delay) | 14.4 ps | 15.8 ps | 13.2 ps | 20 ps or less |
 | Non-monotonic steps (delay) | 0 | 0 | 0 | 0 |
-| 2 ns run against the spaced sweep, offset / spread (delay) | +47.8 / 2.3 ps | +32.3 / 5.3 ps | +65.2 / 4.0 ps | |
-| Supply sensitivity, worst of step and ripple (delay_supply) | 0.72 ps/mV | 0.79 ps/mV | 0.65 ps/mV | 0.5 ps/mV or less |
-| Static supply sensitivity (delay_supply) | -0.36 ps/mV | -0.51 ps/mV | -0.19 ps/mV | |
-| Latch residual after trim, worst of 16 mismatch samples (latch_offset) | 1.97 ps | | | 15 ps or less |
-| Comparator latency at 50 mV (model characterisation) | 182 ps | 216 ps | 143 ps | |
-| Latch aperture at trim 0 (model characterisation) | 12.8 ps | 24.4 ps | 3.9 ps | |
+| 2 ns run against the spaced sweep, offset / spread (delay) | +47.3 / 1.9 ps | +32.4 / 39.2 ps | +64.3 / 2.6 ps | |
+| Supply sensitivity, worst of step and ripple (delay_supply) | 0.61 ps/mV | 0.68 ps/mV | 0.54 ps/mV | 0.5 ps/mV or less |
+| Static supply sensitivity (delay_supply) | -0.32 ps/mV | -0.48 ps/mV | -0.13 ps/mV | |
+| Latch residual after trim, worst of 16 mismatch samples (latch_offset) | 1.75 ps | | | 15 ps or less |
+| Comparator latency at 50 mV (model characterisation) | 195 ps | 232 ps | 154 ps | |
+| Latch aperture at trim 0 (model characterisation) | 8.1 ps | 30.8 ps | 0.7 ps | |
 | Trace loss at 2 GHz, 8 mm / 25 mm (channel, tt only) | 2.10 / 6.15 dB | | | 2.0 to 2.2 / 6.0 to 6.3 dB |
 | 25 mm pulse against IFFT of S21 (channel) | 0.0035 % | | | 5 % or less |
-| Logic bench cases failed (logic, no corner) | 3 of 48 | | | 0 |
+| Logic bench cases failed, all sets / tt set (logic, no corner) | 1 of 48 / 0 of 16 | | | 0 |
 | Unknown outputs after reset (logic, Icarus) | 0 | | | 0 |
 
-The sign-off runs the mismatch samples at tt alone. Outside CI, `signoff sim` gave a worst residual of
-2.65 ps over 16 samples at ff and 0.38 ps over 2 samples at ss.
+The sign-off runs the mismatch samples at tt alone. The delay bench's spread at ss comes from code 88,
+where the line is not reset within the 2 ns period. The model's line table ends before it, at code 80,
+and training at ss uses codes up to 62.
 
-The slice now trains itself on the model and carries PRBS7 without error at every corner on
-transistors, with 74 ps of margin or more. The model agrees with the transistors on the codes it finds
-but not on the margin, because the line in the lane runs 22 to 31 ps faster than in the 2 ns
-characterisation run that the model takes. The supply sensitivity is over its row because the bias
-compensation lags a 125 MHz ripple. These rows and every other open item stand in `signoff/pending`
-with their reasons.
+The slice trains itself on the model and carries PRBS7 without error at every corner on transistors,
+with 92 ps of margin or more, and the model's margin lies within 18 % of the transistors'. The line
+table the model takes now comes from a 2 ns run with the receiver's loads on launch and dly, crossed at
+vdd/2, as the lane is measured. The supply sensitivity is over its row because the bias compensation
+lags a 125 MHz ripple. The logic bench fails one noise-free ff case, where the trim vernier stops one
+step past the null. These rows and every other open item stand in `signoff/pending` with their
+reasons.
 
 ![Eye at the latch inputs, ss](doc/lane_eye_ss.png)
 
-The eye above is outp - outn at the latch inputs from the ss lane run of the table (`signoff sim`,
-schematic), folded on each symbol's own rising crossing, with the three sampling instants (latch clock
-plus the aperture at trim 0). Latch 3 sits nearer symbol 2's edge than symbol 3's, which is the model's
-22 to 31 ps error in the line delay. It is drawn by `scripts/plot_eye.py` from that run's
-`lane_wave.txt`. `doc/channel_loss.png` shows the loss of both traces, drawn by
+The eye above is outp - outn at the latch inputs from the ss lane of the CI run of the table
+(schematic, both segments, 152 measured symbols), folded on each symbol's own rising crossing, with the
+mean sampling instant of each latch (latch clock plus the aperture at trim 0). Each instant sits near
+the middle of its two neighbouring falling edges. It is drawn by `scripts/plot_eye.py` from that run's
+two `lane_wave.txt` files. `doc/channel_loss.png` shows the loss of both traces, drawn by
 `scripts/plot_channel.py` from a channel bench run. Both scripts need Debian's `python3-matplotlib` and
 run with `/usr/bin/python3`; CI does not redraw the plots.
 
@@ -161,8 +164,9 @@ installs what it needs, runs `make test` and then `signoff run` on every configu
 Three planted faults come with the parts they test: `swapped_code_bits` (two code bits' loads swapped,
 caught by `delay_monotonic`), `tap_bias_units` (the bias's fixed tap units typed as 16 in place of 6,
 caught by `model_bits` because training fails) and `narrow_edge_sum` (the centring sum cut to 11 bits,
-aimed at `logic_bench`). The sign-off caught the first two in CI. It cannot judge the third while
-`logic_bench` misses on the clean design, so that fault stands in `signoff/pending`.
+caught by `logic_bench_tt`, where it failed 14 of the 16 cases). The sign-off caught all three in CI.
+`logic_bench_tt` is a row of the project's own configuration, the logic bench's failures on the tt
+parameter set, because `logic_bench` itself misses on the clean design.
 
 The measurements (`src/`) are C++ with unit tests under `tests/unit/`. Design failures met on the way
 are in `doc/design_failures.rst`, the crossed corners in `doc/crossed_corners.rst`, and the review of
@@ -170,12 +174,22 @@ the plan in `doc/design_review.rst`.
 
 ## CI time
 
-The whole `.ci/run` took 52 minutes (3104 s) on 8 cores on a clean clone, against an aim of 30. Building
-and the unit and logic tests took about 2 minutes, the spec check 2046 s and the three planted faults
-892 s. The lane is the critical path. In that run it took 30.5 to 31.7 CPU minutes a corner: 8.2 to
-9.3 minutes of characterisation (front-end step, comparator, the line at the 2 ns period, the line's
-supply terms and the latch) and 22.4 minutes of transistor lane. The faults then rerun the delay bench
-and the model bench at every corner and the logic bench once.
+The whole `.ci/run` took 28.4 minutes (1706 s) on 8 cores on a clean clone (commit 8d624d7). Building
+and the unit and logic tests took about 2 minutes, the spec check 1016 s and the three planted faults
+569 s. Every bench runs at once, so the machine is loaded well past its 8 cores for most of the spec
+check. The wall time of each bench in that run, with every other job running:
 
-Every time-out is at least twice the time its bench took with CI's other jobs running: lane 80
-minutes, model 30, delay 15, latch_offset 10 a sample, logic 10 and delay_supply 6.
+| Bench | Wall time | Time-out |
+|---|---|---|
+| lane, each corner | 1001 to 1015 s | 80 minutes |
+| delay, each corner | 476 to 517 s | 20 minutes |
+| model, each corner | 276 to 288 s | 30 minutes |
+| delay_supply, each corner | 136 to 197 s | 8 minutes |
+| latch_offset, each of 16 samples | 68 to 165 s | 10 minutes |
+| logic | 43 s | 10 minutes |
+| channel | 26 s | the sign-off's own |
+
+The lane bench spent 23.8 to 24.8 CPU minutes a corner: 345 to 387 s on its five block decks, run at
+once, and 1085 to 1107 s on the two transistor segments, run at once. The faults rerun the delay bench
+and the model bench at every corner and the logic bench once; swapped_code_bits, on the delay bench,
+set the faults check's 569 s.
