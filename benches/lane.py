@@ -164,7 +164,7 @@ def step_tables(folder):
 
 def block_deck(folder, name, deck_name):
     deck_source = require(BENCHES / deck_name, f"the {name} characterisation deck")
-    return write_deck(folder, deck_name, f"* lane characterisation, {name}", bench_body(deck_source))
+    return write_deck(folder, deck_name, f"* lira-edge {name}", bench_body(deck_source))
 
 
 def block_table(folder, name, tool, arguments, scalars=(), out_option="--out"):

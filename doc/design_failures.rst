@@ -245,6 +245,11 @@ Benches
   voids the run. The lane deck now starts with gmin stepping (``noopiter``). The bistable outputs
   (sym1, sym0, clk_word) can settle either way at the operating point, and the settling symbols cover
   that.
+- **Delay bench as two decks.** The faults check waited on the delay bench, whose spaced sweep and
+  2 ns run ran one after another in one deck (401 and 133 s at ss in CI). The bench now runs the
+  sweep and the 2 ns deck at once. Removing the sweep's zero-valued PWL sources, and with them their
+  breakpoints, moved the ss figures by up to 12 ps (code 127 from 2.0535 to 2.0417 ns), so the
+  sweep, which has no step cap, is sensitive to its time grid at that level.
 
 Line table against the lane
 ---------------------------

@@ -154,7 +154,7 @@ installs what it needs, runs `make test` and then `signoff run` on every configu
 | Bench | Kind | What it prints |
 |---|---|---|
 | channel | deck and post | loss of both traces at 2 GHz, the 25 mm ladder's pulse against the inverse FFT of its S21 |
-| delay | deck and post | sampling delay from the comparator input at all 128 codes (code 0, code 127, largest step, non-monotonic steps), and the 2 ns period run with its offset and spread |
+| delay | command | sampling delay from the comparator input at all 128 codes (code 0, code 127, largest step, non-monotonic steps), and the 2 ns period run with its offset and spread; the spaced sweep and the 2 ns run are two decks run at once |
 | delay_supply | deck and post | supply sensitivity at the code nearest 1.25 ns, the larger of a +-20 mV step and a 40 mVpp 125 MHz ripple at four phases |
 | latch_offset | deck and post, 16 mismatch samples | the latch's offset at every trim on transistors, then the logic's own trim search on it through `trim_residual`, and the residual in time |
 | model | command | characterises the blocks, trains the logic on the link model on both traces, and runs a million PRBS7 bits on each |
