@@ -205,8 +205,9 @@ worked through by a reviewer who had no part in it. None of the findings eased a
      - The CI caps did not add up.
      - serious
      - Faults on short benches, the logic bench on committed parameter sets, and a table of jobs.
-     - The per-check times in the README. CI took 28.4 minutes; the lane (24 CPU minutes a corner)
-       and ``latch_offset`` (47 s a sample) are still over their planned caps.
+     - The per-check times in the README. Three whole CI runs took 28.4, 30.6 and 32.8 minutes; the
+       lane (24 to 33 CPU minutes a corner) and ``latch_offset`` (47 s a sample) are still over their
+       planned caps.
    * - 23
      - Code 0 ignored the aperture delay.
      - moderate

@@ -27,7 +27,7 @@ done. The host then switches the transmitter to PRBS7, and the checker counts er
 ## Results
 
 The figures below come from the whole CI run on a clean clone (`signoff run signoff/lira_rx.toml`,
-commit 8d624d7), all on the schematic, because no layout exists yet. The lane carries 160 PRBS7 symbols
+commit c7526ee), all on the schematic, because no layout exists yet. The lane carries 160 PRBS7 symbols
 (320 bits) through the 25 mm trace with 40 mVpp of 125 MHz ripple on vdd, using the codes and trims that
 the logic found on the link model at the same corner. It runs as two segments of 76 measured symbols,
 each after 8 settling symbols, and compares 272 to 288 bits. A transistor run this short proves no low
@@ -48,11 +48,11 @@ every latch decision.
 | Calibration, 8 mm / 25 mm (model) | 2524 / 2688 | 2694 / 2673 | 2802 / 2518 | 4096 word clocks |
 | PRBS7 bit errors, 8 mm / 25 mm (model, 10^6 bits each) | 0 / 0 | 0 / 0 | 0 / 0 | 0 |
 | Model margin after training, 25 mm (model) | 110.5 ps | 108.9 ps | 117.5 ps | |
-| Sampling delay at code 0 (delay) | 0.413 ns | 0.490 ns | 0.339 ns | 0.6 ns or less |
-| Sampling delay at code 127 (delay) | 1.783 ns | 2.054 ns | 1.513 ns | 1.4 ns or more |
-| Largest delay step (delay) | 14.4 ps | 15.8 ps | 13.2 ps | 20 ps or less |
+| Sampling delay at code 0 (delay) | 0.407 ns | 0.484 ns | 0.332 ns | 0.6 ns or less |
+| Sampling delay at code 127 (delay) | 1.777 ns | 2.042 ns | 1.521 ns | 1.4 ns or more |
+| Largest delay step (delay) | 13.9 ps | 15.3 ps | 12.3 ps | 20 ps or less |
 | Non-monotonic steps (delay) | 0 | 0 | 0 | 0 |
-| 2 ns run against the spaced sweep, offset / spread (delay) | +47.3 / 1.9 ps | +32.4 / 39.2 ps | +64.3 / 2.6 ps | |
+| 2 ns run against the spaced sweep, offset / spread (delay) | +47.2 / 2.3 ps | +32.7 / 36.1 ps | +65.9 / 2.7 ps | |
 | Supply sensitivity, worst of step and ripple (delay_supply) | 0.61 ps/mV | 0.68 ps/mV | 0.54 ps/mV | 0.5 ps/mV or less |
 | Static supply sensitivity (delay_supply) | -0.32 ps/mV | -0.48 ps/mV | -0.13 ps/mV | |
 | Latch residual after trim, worst of 16 mismatch samples (latch_offset) | 1.75 ps | | | 15 ps or less |
@@ -77,8 +77,8 @@ reasons.
 
 ![Eye at the latch inputs, ss](doc/lane_eye_ss.png)
 
-The eye above is outp - outn at the latch inputs from the ss lane of the CI run of the table
-(schematic, both segments, 152 measured symbols), folded on each symbol's own rising crossing, with the
+The eye above is outp - outn at the latch inputs from the ss lane of the CI run at 8d624d7, whose
+lane figures the run of the table repeated exactly (schematic, both segments, 152 measured symbols), folded on each symbol's own rising crossing, with the
 mean sampling instant of each latch (latch clock plus the aperture at trim 0). Each instant sits near
 the middle of its two neighbouring falling edges. It is drawn by `scripts/plot_eye.py` from that run's
 two `lane_wave.txt` files. `doc/channel_loss.png` shows the loss of both traces, drawn by
@@ -174,22 +174,25 @@ the plan in `doc/design_review.rst`.
 
 ## CI time
 
-The whole `.ci/run` took 28.4 minutes (1706 s) on 8 cores on a clean clone (commit 8d624d7). Building
-and the unit and logic tests took about 2 minutes, the spec check 1016 s and the three planted faults
-569 s. Every bench runs at once, so the machine is loaded well past its 8 cores for most of the spec
-check. The wall time of each bench in that run, with every other job running:
+We ran the whole `.ci/run` three times on a clean clone of this design's last three states, on 8 cores:
+28.4 minutes (1706 s, commit 8d624d7), 30.6 minutes (1833 s, e4f6609) and 32.8 minutes (1965 s,
+c7526ee). The first two differ only in documents and time-outs. In the third, each bench spent about
+30 % more CPU time on the same work than in the first, so the machine itself ran slower. The
+30-minute aim is therefore met in one of the three runs. In the third run building and the unit and
+logic tests took about 2 minutes, the spec check 1421 s and the three planted faults 385 s (569 s in
+the first run, before the delay bench ran its two decks at once). The wall time of each bench in the
+third run, with every other job running:
 
 | Bench | Wall time | Time-out |
 |---|---|---|
-| lane, each corner | 1001 to 1015 s | 80 minutes |
-| delay, each corner | 476 to 517 s | 20 minutes |
-| model, each corner | 276 to 288 s | 30 minutes |
-| delay_supply, each corner | 136 to 197 s | 8 minutes |
-| latch_offset, each of 16 samples | 68 to 165 s | 10 minutes |
-| logic | 43 s | 10 minutes |
-| channel | 26 s | the sign-off's own |
+| lane, each corner | 1352 to 1421 s | 80 minutes |
+| delay, each corner | 465 to 485 s | 20 minutes |
+| model, each corner | 381 to 402 s | 30 minutes |
+| delay_supply, each corner | 227 to 356 s | 12 minutes |
+| latch_offset, each of 16 samples | 94 to 243 s | 10 minutes |
+| logic | 71 s | 10 minutes |
+| channel | 43 s | the sign-off's own |
 
-The lane bench spent 23.8 to 24.8 CPU minutes a corner: 345 to 387 s on its five block decks, run at
-once, and 1085 to 1107 s on the two transistor segments, run at once. The faults rerun the delay bench
-and the model bench at every corner and the logic bench once; swapped_code_bits, on the delay bench,
-set the faults check's 569 s.
+The lane bench spent 30.6 to 33.2 CPU minutes a corner in that run (23.8 to 24.8 in the first): 500 to
+571 s on its five block decks, run at once, and 1336 to 1423 s on the two transistor segments, run at
+once. The faults rerun the delay bench and the model bench at every corner and the logic bench once.
