@@ -174,11 +174,11 @@ the plan in `doc/design_review.rst`.
 
 ## CI time
 
-We ran the whole `.ci/run` three times on a clean clone of this design's last three states, on 8 cores:
-28.4 minutes (1706 s, commit 8d624d7), 30.6 minutes (1833 s, e4f6609) and 32.8 minutes (1965 s,
-c7526ee). The first two differ only in documents and time-outs. In the third, each bench spent about
+We ran the whole `.ci/run` four times on a clean clone of this design's last four states, on 8 cores:
+28.4 minutes (1706 s, commit 8d624d7), 30.6 minutes (1833 s, e4f6609), 32.8 minutes (1965 s,
+c7526ee) and 28.9 minutes (1733 s, 3ee04bc, spec check 1301 s, faults 279 s). The first two differ only in documents and time-outs. In the third, each bench spent about
 30 % more CPU time on the same work than in the first, so the machine itself ran slower. The
-30-minute aim is therefore met in one of the three runs. In the third run building and the unit and
+30-minute aim is therefore met in two of the four runs, the last included. In the third run building and the unit and
 logic tests took about 2 minutes, the spec check 1421 s and the three planted faults 385 s (569 s in
 the first run, before the delay bench ran its two decks at once). The wall time of each bench in the
 third run, with every other job running:
