@@ -97,6 +97,10 @@ def figures(command, cwd):
     return result.stdout, values
 
 
+def one_thread(folder):
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+
+
 def check_ngspice_log(log):
     text = log.read_text(errors="replace")
     for marker in ("Error", "error:", "Timestep too small", "simulation(s) aborted"):
@@ -392,7 +396,7 @@ def lane_segments(folder, codes, trims):
         first = segment * per_segment
         place = folder / f"segment{segment + 1}"
         place.mkdir(exist_ok=True)
-        (place / ".spiceinit").write_text("set num_threads=1\n")
+        one_thread(place)
         decks.append(lane_deck(place, codes, trims, SETTLE_SYMBOLS + per_segment, first_symbol=first))
         sent = (place / "sent_bits.txt").read_text().split()
         if sent != whole[2 * first:2 * (first + SETTLE_SYMBOLS + per_segment)]:
@@ -478,7 +482,7 @@ def main():
     if len(sys.argv) != 2 or sys.argv[1] not in modes:
         fail("usage: lane.py " + "|".join(modes))
     folder = environment()
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    one_thread(folder)
     modes[sys.argv[1]](folder)
 
 
