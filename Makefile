@@ -9,7 +9,7 @@ UNIT_TESTS := $(patsubst tests/unit/%.cpp,build/test/%,$(wildcard tests/unit/*_t
 
 SIGNOFF_CONFIG := signoff/lira_rx.toml
 
-.PHONY: all tools test rtl-test lane model-bench delay delay_supply latch_offset channel logic model-params boost-step signoff clean
+.PHONY: all tools test rtl-test lane model-bench delay delay_supply latch_offset channel logic model-params boost-step layout layout-plot slice-delay signoff clean
 all: tools
 
 tools: $(TOOLS)
@@ -71,7 +71,23 @@ model-params-%: tools $(MODEL_TOOLS)
 boost-step: tools $(MODEL_TOOLS)
 	signoff sim benches/boost_step.toml boost_step --corner $(CORNER) --out build/boost_step/$(CORNER) -j 1
 
-signoff: tools
+# DRAWN TAP SLICE
+# The GDS is built here and never committed. The plot is committed, redrawn by layout-plot.
+PYTHON_EXE ?= python3
+PLOT_PYTHON ?= /usr/bin/python3
+
+layout: build/gds/tap_slice.gds
+
+build/gds/tap_slice.gds: layout/tap_slice.py circuits/tap_slice.spice
+	$(PYTHON_EXE) layout/tap_slice.py
+
+layout-plot: build/gds/tap_slice.gds
+	$(PLOT_PYTHON) scripts/plot_layout.py build/gds/tap_slice.gds --out doc/tap_slice_layout.png
+
+slice-delay: tools layout
+	signoff sim signoff/tap_slice.toml slice_delay --corner $(CORNER)
+
+signoff: tools layout
 	signoff run $(SIGNOFF_CONFIG)
 
 clean:

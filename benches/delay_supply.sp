@@ -37,10 +37,10 @@ xdiv_clockp div_clock launch vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.
 * launch inputs of the two other slices, same gate widths as the launch catcher
 * The 100 fF is about go_b's load, so the output falls as slowly as go_b and draws as little Miller
 * charge from the launch edge. Unloaded, these inverters made the line read 1.5 ps long at tt.
-xother2n other2 launch vss vss sky130_fd_pr__nfet_01v8 w=8.42 l=0.15 ad=2.442 as=2.442 pd=17.42 ps=17.42
+xother2n other2 launch vss vss sky130_fd_pr__nfet_01v8 w=12.42 l=0.15 ad=3.6018 as=3.6018 pd=25.42 ps=25.42
 xother2p other2 launch vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 cgo_b2 other2 vss 100f
-xother3n other3 launch vss vss sky130_fd_pr__nfet_01v8 w=8.42 l=0.15 ad=2.442 as=2.442 pd=17.42 ps=17.42
+xother3n other3 launch vss vss sky130_fd_pr__nfet_01v8 w=12.42 l=0.15 ad=3.6018 as=3.6018 pd=25.42 ps=25.42
 xother3p other3 launch vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 cgo_b3 other3 vss 100f
 

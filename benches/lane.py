@@ -16,11 +16,12 @@ RIPPLE_HZ = 125e6
 RIPPLE_PHASE_DEG = 0.0  # the vdd source is a plain sine from time zero
 BOOST = (1, 0)  # boost1 boost0, the cleanest crossings over the 25 mm trace at ss
 TRACE = "trace_25mm"
-LANE_SYMBOLS = 160
-# The transistor lane runs as two decks at once, each measuring half of one PRBS7 sequence after its
-# own settling symbols. Each segment starts a whole number of ripple periods (4 symbols) into the
-# sequence, so every symbol sees the ripple phase that one long run would give it.
-LANE_SEGMENTS = 2
+LANE_SYMBOLS = 164
+# The transistor lane runs as three decks at once, each measuring a third of one PRBS7 sequence after
+# its own settling symbols. Each segment starts a whole number of ripple periods (4 symbols) into the
+# sequence, so every symbol sees the ripple phase that one long run would give it. Three segments,
+# because the extracted slices make each segment about twice as slow as on the schematic.
+LANE_SEGMENTS = 3
 LANE_TRAINING_BITS = 20000  # enough for the checker to lock; the model bench runs the million
 
 # The boost register moves during PRBS7 at these times (ns), to these codes.

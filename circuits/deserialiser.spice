@@ -40,13 +40,36 @@ xm6 keep_n passb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 xm7 store q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends deserialiser_latch_drive
 
+* CAPTURE DELAY
+* The latches' decisions reach sym1 and sym0 up to 2.07 ns after launch at ss with the drawn slice,
+* past the next launch edge, and the earliest change of the next symbol comes 1.4 ns after it. The
+* clock phases and the word load window run on capture, launch delayed by six inverters (0.49 ns
+* at ss, 0.38 ns at tt and 0.30 ns at ff), so the capture edge falls in the middle of that window
+* and tracks the corner. The word divider has the same chain, so load keeps its place in the cycle.
+* input, min
+xcd1n capture1 launch vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* twice the nmos
+xcd1p capture1 launch vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* l = 0.3, the delay of the chain
+xcd2n capture2 capture1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcd2p capture2 capture1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xcd3n capture3 capture2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcd3p capture3 capture2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xcd4n capture4 capture3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcd4p capture4 capture3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xcd5n capture5 capture4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcd5p capture5 capture4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* output, sharp edges into the clock buffer
+xcd6n capture capture5 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xcd6p capture capture5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
 * CLOCK PHASES
-* One buffer pair clocks all sixteen flip-flops. A master is open while launch
+* One buffer pair clocks all sixteen flip-flops. A master is open while capture
 * is low and a slave while it is high.
 * 4x min, 24 pass gates and 16 keepers a phase
-xm1 clkb launch vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xm1 clkb capture vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 * 2x the n for equal edges
-xm2 clkb launch vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
+xm2 clkb capture vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
 * 4x min, 24 pass gates and 16 keepers a phase
 xm3 clkp clkb vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 * 2x the n for equal edges
@@ -57,19 +80,19 @@ cwire_clkb clkb vss 5f
 cwire_clkp clkp vss 5f
 
 * WORD LOAD WINDOW
-* The word masters are open only in the low half of launch before a load edge.
-* load moves while launch is high, so the window has no glitch. It closes on
-* launch itself, one stage ahead of the shift outputs that feed it.
+* The word masters are open only in the low half of capture before a load edge.
+* load moves while capture is high, so the window has no glitch. It closes on
+* capture itself, one stage ahead of the shift outputs that feed it.
 * min, one gate
 xm5 loadb load vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * 2x n for equal edges
 xm6 loadb load vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * 2x min, closes the window fast
-xm7 window launch vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xm7 window capture vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * 2x min
 xm8 window loadb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * 2-stack, opening is not timed
-xm9 window launch window_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xm9 window capture window_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * 2-stack, opening is not timed
 xm10 window_p loadb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * 2x min, eight pass gates

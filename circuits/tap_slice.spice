@@ -23,24 +23,28 @@ xbiasp pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd
 * dly rises, whatever launch does meanwhile. armed clears once go is high and returns only after
 * launch has been low, so a reset that ends while launch is still high does not start the line again.
 * series pair on the timing edge, launch at the output so the inner node is always discharged by
-* armed before launch rises, whatever the width of the symbol before
-xgobla go_b launch go_b_mid vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xgoblb go_b_mid armed vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* armed before launch rises, whatever the width of the symbol before; 12 um, because go_b's fall
+* starts code 0's delay against the stage switch's gate and 25 fF of drawn wire
+xgobla go_b launch go_b_mid vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xgoblb go_b_mid armed vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xgoblc go_b go vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgobpa go_b_up launch vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xgobpb go_b_up armed vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * reset edge of node1
 xgobpc go_b go go_b_up vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* go = not(dly + go_b); full swing before dly rises at code 0, because it clears armed
+* go = not(dly + go_b); full swing before dly rises at code 0, because it clears armed. go_b's fall
+* kicks go below ground, so the pull-up pair is 8 um to lift it within the 0.25 ns before dly
+* rises at code 0 at ss.
 xgona go dly vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xgonb go go_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgopa go_up dly vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xgopb go go_b go_up vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xgopa go_up dly vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xgopb go go_b go_up vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * armed = not(go + launch.armed_b); the go pull-down clears armed well before dly rises at code 0,
-* and the pull-up through launch sets it fully within the 0.625 ns after a symbol 3
+* and the pull-up through launch sets it fully within the 0.625 ns after a symbol 3. The go
+* pull-down is 3 um against armed's drawn wire.
 xarmna armed_mid launch vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xarmnb armed armed_b armed_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xarmnc armed go vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xarmnc armed go vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xarmpa armed_up launch vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xarmpb armed_up armed_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xarmpc armed go armed_up vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -49,18 +53,10 @@ xarmbp armed_b armed vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=
 * releases the node2 reset before node1 reaches the switch threshold of stage 2
 xrunn run go_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrunp run go_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* estimated wire
-cwire_go_b go_b vss 3f
-* estimated wire
-cwire_go go vss 3f
 
 * stages
 xstage1 node1 go_b go_b pbias vdd vss tap_slice_rise
 xstage2 node2 node1 run ibias vdd vss tap_slice_fall
-* estimated wire along 64 load units
-cwire_node1 node1 vss 5f
-* estimated wire along 63 load units
-cwire_node2 node2 vss 5f
 
 * CODE INVERTERS
 * for the pmos switches of node2; bit 0 has no unit there
@@ -70,12 +66,14 @@ xcodeinv2n code2_b code2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218
 xcodeinv2p code2_b code2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xcodeinv3n code3_b code3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcodeinv3p code3_b code3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xcodeinv4n code4_b code4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcodeinv4p code4_b code4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xcodeinv5n code5_b code5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcodeinv5p code5_b code5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xcodeinv6n code6_b code6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcodeinv6p code6_b code6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* The upper bits drive 8 to 32 switch gates over 30 to 80 fF of drawn wire, and must settle within
+* the 0.6 ns between a code change and the next edge.
+xcodeinv4n code4_b code4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xcodeinv4p code4_b code4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcodeinv5n code5_b code5 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xcodeinv5p code5_b code5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcodeinv6n code6_b code6 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcodeinv6p code6_b code6 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 
 * SWITCHED LOADS
 * Bit b from 1 up puts 2^(b-1) units on node1 and as many on node2, and bit 0 one unit on node1.
@@ -227,7 +225,8 @@ xload2_6_31 node2 code6_b vdd tap_slice_load_high
 * weak nmos, so dly rises as soon as node2 falls past vdd - |vtp| and the trip point does not move
 * with vdd
 xclkn dly node2 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xclkp dly node2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 16 um, because dly carries 20 fF of drawn wire to the latch and the launch catcher
+xclkp dly node2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * INPUT SWAP
 * static, minimum
@@ -235,46 +234,46 @@ xswapinvn swap_b swap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * twice the nmos for equal edges
 xswapinvp swap_b swap vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * a few ps of rc into the latch gate
-xswapan latch_p swap_b inp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswapan latch_p swap_b inp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * carries the 1.1 to 1.5 V common mode
-xswapap latch_p swap inp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswapap latch_p swap inp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * a few ps of rc into the latch gate
-xswapbn latch_p swap inn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswapbn latch_p swap inn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * carries the 1.1 to 1.5 V common mode
-xswapbp latch_p swap_b inn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswapbp latch_p swap_b inn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * a few ps of rc into the latch gate
-xswapcn latch_n swap_b inn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswapcn latch_n swap_b inn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * carries the 1.1 to 1.5 V common mode
-xswapcp latch_n swap inn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswapcp latch_n swap inn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * a few ps of rc into the latch gate
-xswapdn latch_n swap inp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswapdn latch_n swap inp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * carries the 1.1 to 1.5 V common mode
-xswapdp latch_n swap_b inp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswapdp latch_n swap_b inp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * STRONGARM LATCH
 * Evaluates while dly is high. out_m falls when latch_p is above latch_n.
 * 1.5x the pair, for an aperture near 30 ps at ss
-xtail tail dly vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xtail tail dly vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * w=2 gives 11 mV offset sigma, half that of w=1, and about 10 mV of common-mode kickback
-xinputp drain_p latch_p tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinputp drain_p latch_p tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * matched to inputp
-xinputn drain_n latch_n tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinputn drain_n latch_n tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * regeneration
-xcrossnp out_m out_q drain_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcrossnp out_m out_q drain_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * matched to crossnp
-xcrossnn out_q out_m drain_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcrossnn out_q out_m drain_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * regeneration
-xcrosspp out_m out_q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcrosspp out_m out_q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * matched to crosspp
-xcrosspn out_q out_m vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* precharge, minimum, complete within a 0.7 ns low phase at ss
-xresetm out_m dly vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcrosspn out_q out_m vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* precharge, complete within a 0.7 ns low phase at ss against 12 fF of drawn wire
+xresetm out_m dly vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* precharge, as resetm
+xresetq out_q dly vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 * precharge, minimum
-xresetq out_q dly vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xresetp drain_p dly vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * precharge, minimum
-xresetp drain_p dly vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* precharge, minimum
-xresetn drain_n dly vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xresetn drain_n dly vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * OFFSET TRIM
 * Signed trim is (trim4 ? -1 : +1) * trim[3:0]. A positive value loads drain_n, so the latch says high
@@ -416,70 +415,70 @@ xtrimdp3n trimctl3n trimen3n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.
 
 * SR LATCH
 * Inverters isolate the latch outputs from the NOR latch. Driven directly, the held state loaded out_m
-* and out_q unequally and gave 60 mV of hysteresis.
-* minimum, equal load on both outputs
-xbufmn set out_m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* and out_q unequally and gave 60 mV of hysteresis. The buffers and the NOR latch are three to four
+* times the minimum, because with minimum devices and the drawn wire on hold the decision reached t
+* 1.4 ns after the latch clock.
+* equal load on both outputs
+xbufmn set out_m vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 * twice the nmos
-xbufmp set out_m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* minimum, equal load on both outputs
-xbufqn clear out_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbufmp set out_m vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+* equal load on both outputs
+xbufqn clear out_q vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 * twice the nmos
-xbufqp clear out_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* nor, minimum
-xsetn1 hold clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* nor, minimum
-xsetn2 hold hold_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbufqp clear out_q vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+* nor
+xsetn1 hold clear vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* nor
+xsetn2 hold hold_b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * nor, stacked pull-up
-xsetp1 set_mid clear vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsetp1 set_mid clear vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 * nor, stacked pull-up
-xsetp2 hold hold_b set_mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* nor, minimum
-xresetn1 hold_b set vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* nor, minimum
-xresetn2 hold_b hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsetp2 hold hold_b set_mid vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+* nor
+xresetn1 hold_b set vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* nor
+xresetn2 hold_b hold vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * nor, stacked pull-up
-xresetp1 reset_mid set vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xresetp1 reset_mid set vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 * nor, stacked pull-up
-xresetp2 hold_b hold reset_mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xresetp2 hold_b hold reset_mid vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 
 * OUTPUT
 * t is hold with swap low and its inverse with swap high, so t is high for an input still high either way.
-* minimum
-xholdinvn hold_inv hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* twice the nmos for equal edges
-xholdinvp hold_inv hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* pass gate, minimum
-xselan select swap_b hold_inv vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* pass gate
-xselap select swap hold_inv vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* pass gate, minimum
-xselbn select swap hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* pass gate
-xselbp select swap_b hold vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* drives a few decoder gates
-xoutn t select vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* The mux takes hold_b or hold straight from the NOR latch, so with swap low t follows the first NOR
+* to switch on a high decision, and no inverter stands between the latch and the mux.
+* pass gate, swap low
+xselan select swap_b hold_b vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* pass gate, swap low
+xselap select swap hold_b vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+* pass gate, swap high
+xselbn select swap hold vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* pass gate, swap high
+xselbp select swap_b hold vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+* drives the decoder's input inverter and its wire
+xoutn t select vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * twice the nmos
-xoutp t select vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xoutp t select vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 .ends tap_slice
 
 * Delay line stage whose node rises on the timing edge
 .subckt tap_slice_rise out in reset pbias vdd vss
 * switch, a small drop at the full source current
-xswitch out in starve vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xswitch out in starve vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * starving source, units of the pmos diode
-xsource starve pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=30
+xsource starve pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=44
 * reset, clears 64 units within the dly high time
-xreset out reset vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xreset out reset vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends tap_slice_rise
 
 * Delay line stage whose node falls on the timing edge
 .subckt tap_slice_fall out in reset_b nbias vdd vss
 * switch, a small drop at the full source current
-xswitch out in starve vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xswitch out in starve vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * starving source, units of the nmos diode
-xsource starve nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=22
+xsource starve nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=32
 * reset, clears 63 units within the dly high time against the starved pull-down
-xreset out reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xreset out reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 .ends tap_slice_fall
 
 * Load unit of a node that rests low. The switch grounds the bottom plate; when it is open the plate
@@ -487,20 +486,22 @@ xreset out reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=
 .subckt tap_slice_load_low node code vss
 * minimum, because its open capacitance loads code 0
 xswitch plate code vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 2 um square, so the edge term of the MIM corners stays small
-xunit node plate sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+* 2.4 um square. Each open unit still loads its node through its floating plate, whose drawn
+* fringe and switch junction come to about 1.5 fF, so the unit must be large against that for code 0
+* to meet its budget at ss while code 127 still reaches its own at ff.
+xunit node plate sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
 .ends tap_slice_load_low
 
 * The unit of bit 0, alone on an empty node at code 1. A minimum switch would delay its charge
 * against the fast edge of an unloaded node and make the step from code 0 nearly nil.
 .subckt tap_slice_load_first node code vss
 xswitch plate code vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xunit node plate sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xunit node plate sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
 .ends tap_slice_load_first
 
 * Load unit of a node that rests high, the mirror of the low unit
 .subckt tap_slice_load_high node code_b vdd
 * about the resistance of the nmos switch
 xswitch plate code_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xunit node plate sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xunit node plate sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
 .ends tap_slice_load_high

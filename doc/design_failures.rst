@@ -435,3 +435,76 @@ after 0.52 to 0.55 ns, and in the lane at tt (codes 35, 56 and 74) it is high 0.
 Both latch decks now drop launch 0.3 ns after it rises, so dly falls 0.27 to 0.53 ns after its rise
 at every corner. At ss the drains now start within 36 mV of each other, and the same three samples
 read 81, 81 and 78 mV. The arming at code 0 is unchanged. The lane runs so far trained codes 25 to 74.
+
+Drawn tap slice
+---------------
+
+The slice is drawn by ``layout/tap_slice.py`` from its schematic. Every figure in this section is
+from the extracted layout (capacitance only), run with ``signoff sim`` outside CI, unless it says
+schematic.
+
+- **Via3 enclosure at the node trunks.** The first layout failed DRC at the two points where node1
+  and node2 turn from their met3 spines to the met4 trunks: a 0.34 um spine gave 0.07 um of met3
+  around the via3 where 0.09 um is needed on two adjacent sides (via3.5). The turn now has a 0.4 um
+  met3 pad.
+- **Wells between facing rows.** With the rows paired, the mirrored pmos row of the launch catcher
+  met the pmos switches of the first load row tap side to tap side, 0.3 um apart. Their wells and
+  tap implants were closer than nwell.2a and nsdm.1 allow. A mirrored row now keeps 1.3 um to the
+  row above it.
+- **Latch nodes on long tracks.** The first floorplan had every row facing up with its channel above.
+  The StrongARM's nodes ran along a 60 um row and across the trim rows, and carried 36 fF (out_m),
+  35 fF (out_q), 24 and 28 fF (drain_p, drain_n) and 35 fF (dly) of wire. The nmos and pmos halves
+  of each block now face each other across their channels, the latch's row is half as long, and
+  the SR latch's input buffers sit beside the cross-coupled pair. The same nodes now carry 12, 14,
+  16.5, 17 and 22 fF.
+- **Code 0 too slow and a step backwards at code 64.** The first extracted line gave 0.769 ns at
+  code 0 and 2.508 ns at code 127 at ss (limits 0.6 ns and 1.4 ns), a largest step of 27 ps and one
+  non-monotonic step, at code 64. There were three causes. Every open load unit loads its node
+  through its floating bottom plate, and the drawn plate carried 1.4 to 1.9 fF of wire (tracks ran
+  under it, and met3 has 41 aF/um of fringe to the substrate) where the schematic knew only the
+  switch's junction, so the 127 open units at code 0 added about 70 fF to each node. Each node
+  carried another 25 to 30 fF of its own wire. And the minimum code inverters could not settle
+  code6_b (88 fF of wire and 32 switch gates) within the 0.6 ns between a code change and the next
+  edge, so the units of bit 6 were still half on at code 64.
+- **Fixes of the line, in order.** The figures are the delay bench at ss (code 0, code 127) and at ff
+  (code 127).
+
+  - Channel cleared from under the plates, each MIM over its own switch: plate wiring 1.1 fF,
+    0.698 ns and 2.380 ns at ss, 1.772 ns at ff.
+  - MIM beside its switch over bare field: the plate still carried 1.05 fF, most of it the plate's
+    own fringe to the substrate, while the node wiring grew. This variant was dropped.
+  - Starving sources 10 % stronger and the code inverters of bits 4 to 6 two to four times wider:
+    0.679 ns at ss, no non-monotonic step, largest step 15.6 ps, and 1.605 ns at ff.
+  - Clock buffer pmos from 4 to 8 um: 45 ps less at code 0 on the slice alone.
+  - Sources 20 % stronger: 0.627 ns at ss, but code 127 fell to 1.389 ns at ff. The line current
+    moves code 127 at ff far more than code 0 at ss, which is mostly the catcher, the first switch
+    and the clock buffer, so no current meets both rows with 2 um units.
+  - MIM units of 2.4 um, so the switched capacitance grows 1.44 times against nearly the same
+    floating-plate load, sources of 44 and 32 units, stage switches of 32 and 12 um and resets of 16
+    and 40 um: 0.612 ns at ss and 1.523 ns at ff, largest step 15.1 ps.
+  - Clock buffer pmos 12 um and the go_b pull-down pair 12 um: on the slice alone, code 0 at ss
+    falls from 401 to 361 ps after launch.
+- **The arming latch at code 0.** On the extracted slice at ss the 2 ns run spread by 33 ps at code 0
+  and 41 ps at code 8, so the model's line table had no first row. armed never cleared at code 0:
+  go_b's fall kicked go below ground through 5.5 fF of coupling, and go's 4 um pull-up pair lifted it
+  only to 1.15 V before dly rose. go_b was then held low until launch fell, and after a symbol 3 dly
+  was still high at the next launch. The go pull-up pair is now 8 um and armed's go pull-down 3 um,
+  and a supply track runs between go_b and go. The spread is now 0.5 ps at codes 0 and 8 at ss.
+  This also closes the arming failure that the latch decks met on the schematic (below).
+- **A slow decision.** On the extracted slice the StrongARM took 0.26 to 0.45 ns to resolve 128 mV
+  at tt (0.08 to 0.11 ns on the schematic), and t followed 0.94 to 1.46 ns after the latch clock
+  (0.31 to 0.41 ns), so the latch table's level search read each decision a cycle late. The cause is
+  the drawn wire on nodes that the schematic sized for their device capacitance alone: 12 to 14 fF on
+  out_m and out_q, 17 to 20 fF on the drains, and 17 to 28 fF on hold, set and clear, against 2 to
+  4 fF of devices. Wider tracks did not help, because most of it is in the device cells and their
+  exits. The StrongARM now has a row pair of its own, its tail, input pair, cross-coupled pairs and
+  precharge are twice as wide, the NOR latch and its buffers three to four times, and the output
+  mux takes hold_b and hold straight from the NOR latch, which removes one inverter. The decision
+  now takes 0.17 to 0.20 ns and t follows 0.48 ns after the clock on a high decision.
+- **Decisions too late for the deserialiser.** With the faster SR latch, the ss lane on the
+  extracted slice still had 48 bit errors in 288, with every latch on the right side of its edge.
+  sym1 and sym0 changed 1.4 to 2.07 ns after launch, so the latest decision of each symbol reached
+  the shift register after the next launch edge that captured it. The deserialiser and the word
+  divider now run on launch delayed by six inverters (0.49 ns at ss, 0.38 ns at tt, 0.30 ns at ff),
+  which puts the capture edge inside that window at every corner and keeps load in its place in the
+  cycle. The ss and tt lanes then ran without error.

@@ -172,8 +172,8 @@ worked through by a reviewer who had no part in it. None of the findings eased a
    * - 16
      - Load capacitors under the kit's minimum MIM size.
      - serious
-     - Units are 2 by 2 um MIM.
-     - DRC of the drawn slice, not built yet (``layout/tap_slice``).
+     - Units are 2 by 2 um MIM, now 2.4 by 2.4 um to carry the drawn slice's floating plates.
+     - DRC of the drawn slice (KLayout and Magic decks) in ``signoff/tap_slice.toml``.
    * - 17
      - The supply compensation overshot to -1.15 ps/mV.
      - moderate
@@ -227,3 +227,49 @@ worked through by a reviewer who had no part in it. None of the findings eased a
        in the model.
      - ``delay_supply``, the 2 ns run, the ``comparator_char`` deck inside the ``model`` bench, and
        ``model_agreement``.
+
+Findings of the drawn slice
+---------------------------
+
+Drawing the slice and running the receiver on its extracted netlist was read as a design review
+reads it. None of the findings eased a limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - The open load units load their node through floating plates that carry 1.1 fF of drawn
+       fringe each, so code 0 read 0.77 ns at ss.
+     - serious
+     - 2.4 um units against the same plate load, stronger sources, a wider clock buffer and go_b
+       pull-down.
+     - ``delay_range_low`` and ``delay_range_high`` on the extracted slice at every corner.
+   * - 27
+     - The StrongARM and SR latch, sized for their device capacitance, carried 12 to 28 fF of wire,
+       and t followed the latch clock by up to 1.46 ns.
+     - serious
+     - A row pair for the latch core, twice the core's widths, three to four times the SR latch's,
+       and a mux straight from the NOR latch. Still slower than the schematic (pending).
+     - The lane at every corner, ``block/latch_decision_time`` in ``signoff/pending``.
+   * - 28
+     - The decisions reached the shift register after the next launch at ss (48 bit errors).
+     - serious
+     - The deserialiser and word divider clock on launch delayed by six inverters.
+     - ``prbs_corners`` on the extracted slice at every corner.
+   * - 29
+     - The trim's range collapsed to about +-12 mV at ss on the extracted slice.
+     - serious
+     - Not fixed: the varactors must grow with the drain capacitance.
+     - ``logic_bench`` (two noise-free ss cases) and ``block/latch_trim_range``, both pending.
+   * - 30
+     - The extracted lanes doubled the CPU time of a lane segment.
+     - moderate
+     - Three lane segments at once and both sign-off configurations at once.
+     - The CI time in ``bench/lane_time``.
+

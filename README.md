@@ -26,69 +26,92 @@ done. The host then switches the transmitter to PRBS7, and the checker counts er
 
 ## Results
 
-The figures below come from the whole CI run on a clean clone (`signoff run signoff/lira_rx.toml`,
-commit c7526ee), all on the schematic, because no layout exists yet. The lane carries 160 PRBS7 symbols
-(320 bits) through the 25 mm trace with 40 mVpp of 125 MHz ripple on vdd, using the codes and trims that
-the logic found on the link model at the same corner. It runs as two segments of 76 measured symbols,
-each after 8 settling symbols, and compares 272 to 288 bits. A transistor run this short proves no low
-error rate, and ngspice's devices are noiseless in transient. The model's rates are estimates over a
-million bits a trace, with 3 ps rms of edge jitter on every transmitter edge and 1 mV rms of noise at
-every latch decision.
+The slice is now drawn, and every bench of the receiver simulates the extracted slice (capacitance
+only) in place of its schematic. The figures below come from `signoff sim` runs of each bench at each
+corner on this design, outside CI, each on the extracted slice; the whole CI run of this commit is
+recorded under CI time. The lane carries 164 PRBS7 symbols through the 25 mm trace with 40 mVpp of
+125 MHz ripple on vdd, using the codes and trims that the logic found on the link model at the same
+corner. It runs as three segments of 52 measured symbols, each after 8 settling symbols, and compares
+264 to 288 bits. A transistor run this short proves no low error rate, and ngspice's devices are
+noiseless in transient. The model's rates are estimates over a million bits a trace, with 3 ps rms of
+edge jitter on every transmitter edge and 1 mV rms of noise at every latch decision.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| PRBS7 bit errors (lane, transistors) | 0 | 0 | 0 | 0 |
-| Bits compared (lane) | 272 | 288 | 288 | 254 or more |
-| Timing margin, worst latch (lane) | 97.5 ps | 92.5 ps | 107.2 ps | 50 ps or more |
-| Model margin on the same symbols and codes (lane, model replay) | 110.7 ps | 109.0 ps | 117.5 ps | |
-| Model against transistors (lane) | 13.6 % | 17.8 % | 9.5 % | 20 % or less |
-| Receiver energy (lane, vdd and iref) | 11.6 pJ/bit | 10.3 pJ/bit | 12.7 pJ/bit | 20 pJ/bit at tt |
-| Codes, latches 1 to 3 (training on the model) | 36, 57, 76 | 25, 44, 62 | 50, 72, 91 | |
-| Shift-register capture setup / hold (lane) | 418 / 1075 ps | 277 / 1214 ps | 504 / 991 ps | |
-| Calibration, 8 mm / 25 mm (model) | 2524 / 2688 | 2694 / 2673 | 2802 / 2518 | 4096 word clocks |
+| PRBS7 bit errors (lane, extracted slice) | 0 | 0 | 0 | 0 |
+| Bits compared (lane) | 264 | 288 | 264 | 254 or more |
+| Timing margin, worst latch (lane, extracted slice) | 100.8 ps | 95.5 ps | 103.1 ps | 50 ps or more |
+| Model margin on the same symbols and codes (lane, model replay) | 90.9 ps | 102.7 ps | 109.3 ps | |
+| Model against transistors (lane) | 9.8 % | 7.5 % | 6.0 % | 20 % or less |
+| Receiver energy (lane, vdd and iref) | 14.7 pJ/bit | 13.2 pJ/bit | 16.0 pJ/bit | 20 pJ/bit at tt |
+| Codes, latches 1 to 3 (training on the model) | 32, 54, 76 | 23, 44, 67 | 42, 66, 88 | |
+| Calibration, 8 mm / 25 mm (model) | 2420 / 2459 | 2786 / 2799 | 2651 / 2664 | 4096 word clocks |
 | PRBS7 bit errors, 8 mm / 25 mm (model, 10^6 bits each) | 0 / 0 | 0 / 0 | 0 / 0 | 0 |
-| Model margin after training, 25 mm (model) | 110.5 ps | 108.9 ps | 117.5 ps | |
-| Sampling delay at code 0 (delay) | 0.407 ns | 0.484 ns | 0.332 ns | 0.6 ns or less |
-| Sampling delay at code 127 (delay) | 1.777 ns | 2.042 ns | 1.521 ns | 1.4 ns or more |
-| Largest delay step (delay) | 13.9 ps | 15.3 ps | 12.3 ps | 20 ps or less |
-| Non-monotonic steps (delay) | 0 | 0 | 0 | 0 |
-| 2 ns run against the spaced sweep, offset / spread (delay) | +47.2 / 2.3 ps | +32.7 / 36.1 ps | +65.9 / 2.7 ps | |
-| Supply sensitivity, worst of step and ripple (delay_supply) | 0.61 ps/mV | 0.68 ps/mV | 0.54 ps/mV | 0.5 ps/mV or less |
-| Static supply sensitivity (delay_supply) | -0.32 ps/mV | -0.48 ps/mV | -0.13 ps/mV | |
-| Latch residual after trim, worst of 16 mismatch samples (latch_offset) | 1.75 ps | | | 15 ps or less |
-| Comparator latency at 50 mV (model characterisation) | 195 ps | 232 ps | 154 ps | |
-| Latch aperture at trim 0 (model characterisation) | 8.1 ps | 30.8 ps | 0.7 ps | |
-| Trace loss at 2 GHz, 8 mm / 25 mm (channel, tt only) | 2.10 / 6.15 dB | | | 2.0 to 2.2 / 6.0 to 6.3 dB |
-| 25 mm pulse against IFFT of S21 (channel) | 0.0035 % | | | 5 % or less |
-| Logic bench cases failed, all sets / tt set (logic, no corner) | 1 of 48 / 0 of 16 | | | 0 |
-| Unknown outputs after reset (logic, Icarus) | 0 | | | 0 |
+| Sampling delay at code 0 (delay, extracted slice) | | 0.582 ns | 0.431 ns | 0.6 ns or less |
+| Sampling delay at code 127 (delay, extracted slice) | | 1.945 ns | 1.477 ns | 1.4 ns or more |
+| Largest delay step (delay, extracted slice) | | 14.1 ps | 10.3 ps | 20 ps or less |
+| Non-monotonic steps (delay, extracted slice) | | 0 | 0 | 0 |
+| Supply sensitivity, worst of step and ripple (supply deck of the model bench) | 0.77 ps/mV | 0.85 ps/mV | 0.90 ps/mV | 0.5 ps/mV or less |
+| Latch residual after trim, nominal devices (latch_offset, no mismatch) | 0.38 ps | | | 15 ps or less |
+| Logic bench cases failed, all sets / tt set (logic, no corner) | 3 of 48 / 0 of 16 | | | 0 |
 
-The sign-off runs the mismatch samples at tt alone. The delay bench's spread at ss comes from code 88,
-where the line is not reset within the 2 ns period. The model's line table ends before it, at code 80,
-and training at ss uses codes up to 62.
-
-The slice trains itself on the model and carries PRBS7 without error at every corner on transistors,
-with 92 ps of margin or more, and the model's margin lies within 18 % of the transistors'. The line
-table the model takes now comes from a 2 ns run with the receiver's loads on launch and dly, crossed at
-vdd/2, as the lane is measured. The supply sensitivity is over its row because the bias compensation
-lags a 125 MHz ripple. The logic bench fails one noise-free ff case, where the trim vernier stops one
-step past the null. These rows and every other open item stand in `signoff/pending` with their
-reasons.
+The delay bench at tt was not run outside CI on this design. The calibration and model error rates
+come from `make model-params`, whose model bench runs at each corner wrote the committed parameter
+sets. On the extracted slice the line is slower for the same code, so the trained codes at ss are 23
+to 67 (25 to 62 on the schematic), and the 2 ns run's table at ss ends at code 64, before a code that
+is not reset within the period. The supply sensitivity is over its row, as on the schematic, and
+worse since the line's sources grew. The logic bench fails two noise-free ss cases, because the
+latch's trim range has shrunk on the extracted slice, and one ripple case. These rows and every
+other open item stand in `signoff/pending` with their reasons.
 
 ![Eye at the latch inputs, ss](doc/lane_eye_ss.png)
 
-The eye above is outp - outn at the latch inputs from the ss lane of the CI run at 8d624d7, whose
-lane figures the run of the table repeated exactly (schematic, both segments, 152 measured symbols), folded on each symbol's own rising crossing, with the
-mean sampling instant of each latch (latch clock plus the aperture at trim 0). Each instant sits near
-the middle of its two neighbouring falling edges. It is drawn by `scripts/plot_eye.py` from that run's
-two `lane_wave.txt` files. `doc/channel_loss.png` shows the loss of both traces, drawn by
-`scripts/plot_channel.py` from a channel bench run. Both scripts need Debian's `python3-matplotlib` and
-run with `/usr/bin/python3`; CI does not redraw the plots.
+The eye above is from the schematic lane of the CI run at 8d624d7 (ss, both segments, 152 measured
+symbols), folded on each symbol's own rising crossing, with the mean sampling instant of each latch
+(latch clock plus the aperture at trim 0). It was not redrawn from the extracted slice. It is drawn
+by `scripts/plot_eye.py` from that run's `lane_wave.txt` files. `doc/channel_loss.png` shows the loss
+of both traces, drawn by `scripts/plot_channel.py` from a channel bench run. Both scripts need
+Debian's `python3-matplotlib` and run with `/usr/bin/python3`; CI does not redraw the plots.
+
+## Drawn tap slice
+
+One tap slice is drawn by `layout/tap_slice.py`, a klayout.db script that reads the slice's schematic
+and places each of its transistors and MIM units by a floorplan written in the script. Each
+transistor is a cell of vertical fingers with its body tap and its terminals on met1 pads at one
+edge. The nmos and pmos halves of each function face each other across their channels: one met2
+track a net, met1 exits from the pads, and met3 spines between rows. The load units form eight rows,
+each MIM over its own switch with the channel clear of the plates, and node1 and node2 join their
+MIM top plates on met4 trunks that come down between the two halves to the delay line. The
+StrongARM's core has a row pair of its own, with its input pair split ABBA about the tail. `make
+layout` writes `build/gds/tap_slice.gds`, which is never committed.
+
+![Layout of the tap slice](doc/tap_slice_layout.png)
+
+`signoff/tap_slice.toml` signs the slice off alone: DRC in the kit's KLayout deck and Magic's full
+rules, LVS by Magic and Netgen, capacitance-only extraction, and `slice_delay_step` on the bench
+`slice_delay`, which drives launch from the comparator's output inverter, loads launch, dly and t as
+the receiver does, and times every code from launch to dly. `signoff/lira_rx.toml` gives the slice its
+layout key, so every bench of the receiver simulates the extracted netlist.
+
+| Figure (signoff run of `signoff/tap_slice.toml`, before CI) | Value |
+|---|---|
+| Area | 11844 um2 (76.8 by 154.2 um) |
+| Wiring capacitance, all nets | 1425 fF |
+| DRC (KLayout and Magic), LVS, extraction | pass |
+
+Drawing the slice moved the design. The open load units load their node through their floating
+plates, whose drawn fringe came to 1.1 fF each against the switch's junction alone in the schematic,
+so code 0 at ss first read 0.77 ns. The units are now 2.4 um MIM, the sources 44 and 32 units, the
+clock buffer 16 um, and the go_b pull-down, the arming latch's go pull-up and the StrongARM, SR latch
+and output mux are wider. The decisions then reached the deserialiser too late at ss, so the
+deserialiser and word divider now clock on launch delayed by six inverters. Each step is in
+`doc/design_failures.rst`.
 
 ## Blocks
 
 Each block is one hand-written SPICE subcircuit under `circuits/`, built from the kit's devices
-(sky130_fd_pr) with junction areas on every transistor and estimated wire loads on long nets.
+(sky130_fd_pr) with junction areas on every transistor. The schematic blocks carry estimated wire
+loads on long nets; the tap slice is drawn, and every bench simulates its extracted netlist.
 `circuits/lira_rx.spice` joins them and is never listed to sign-off by itself.
 
 | Block | Ports | Function |
@@ -96,7 +119,7 @@ Each block is one hand-written SPICE subcircuit under `circuits/`, built from th
 | rx_term | pad vtt vss | 50 ohm poly termination to vtt, MIM decoupling on vtt |
 | ctle | pad vtt outp outn boost1 boost0 ibias vdd vss | source-degenerated pair, pad against vtt, 0 to 6 dB of boost near 2 GHz |
 | ct_comparator | inp inn launch ibias vdd vss | two gain stages, hysteresis, CMOS replica of the PWM waveform |
-| tap_slice | launch inp inn code6..code0 trim4..trim0 swap dly t ibias vdd vss | launch catcher and two starved nodes with 2 um MIM loads, reset from its own output; StrongARM latch with signed varactor trim and input swap; NOR SR latch |
+| tap_slice | launch inp inn code6..code0 trim4..trim0 swap dly t ibias vdd vss | launch catcher and two starved nodes with 2.4 um MIM loads, reset from its own output; StrongARM latch with signed varactor trim and input swap; NOR SR latch; drawn (`layout/tap_slice.py`) |
 | thermo_decoder | t1 t2 t3 sel1 sel0 sym1 sym0 vdd vss | ones count, or one latch alone for training |
 | deserialiser | sym1 sym0 launch load word7..word0 vdd vss | 4-symbol shift register and word register on launch |
 | word_divider | launch load clk_word vdd vss | self-starting Johnson counter, load decode |
@@ -132,8 +155,9 @@ the tt, ss and ff sets of one `model` bench run each, which the `logic` and `lat
 
 ## Running it
 
-The project needs the `signoff` command, ngspice, Verilator, Icarus Verilog, Yosys and the SKY130 PDK
-under `PDK_ROOT`, as installed on the machines this project runs on. `signoff` is the project's
+The project needs the `signoff` command, ngspice, Verilator, Icarus Verilog, Yosys, KLayout with its
+Python module, Magic, Netgen and the SKY130 PDK under `PDK_ROOT`, as installed on the machines this
+project runs on. `signoff` is the project's
 sign-off: its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means
 that everything that failed is listed in `signoff/pending`, which is printed by CI.
 
@@ -141,13 +165,16 @@ On a fresh machine:
 
 ```
 make test                                  # tools, link model, unit tests, logic lint and Icarus tests
+make layout                                # the drawn tap slice, build/gds/tap_slice.gds
 make lane CORNER=tt                        # one lane run at one corner, through signoff sim
 ```
 
-`make delay`, `make delay_supply`, `make latch_offset`, `make channel`, `make model-bench` and
-`make logic` run the other benches the same way, and `make signoff` runs the whole sign-off.
+`make delay`, `make delay_supply`, `make latch_offset`, `make channel`, `make model-bench`,
+`make logic` and `make slice-delay` run the other benches the same way, and `make signoff` runs the
+whole sign-off of the receiver. `make layout-plot` redraws `doc/tap_slice_layout.png` from the GDS.
 `make boost-step CORNER=tt` runs the lane with the boost register stepped, outside CI. `.ci/run`
-installs what it needs, runs `make test` and then `signoff run` on every configuration in `signoff/`.
+installs what it needs, builds the layout, runs `make test` and then `signoff run` on every
+configuration in `signoff/` at once (`lira_rx` and `tap_slice`), each with its own log.
 
 ## Benches
 
@@ -158,13 +185,17 @@ installs what it needs, runs `make test` and then `signoff run` on every configu
 | delay_supply | deck and post | supply sensitivity at the code nearest 1.25 ns, the larger of a +-20 mV step and a 40 mVpp 125 MHz ripple at four phases |
 | latch_offset | deck and post, 16 mismatch samples | the latch's offset at every trim on transistors, then the logic's own trim search on it through `trim_residual`, and the residual in time |
 | model | command | characterises the blocks, trains the logic on the link model on both traces, and runs a million PRBS7 bits on each |
-| lane | command | the model bench's characterisation and training, then the transistor lane with the codes and trims found, run as two segments of 76 measured symbols at once, and the model replayed on the same symbols |
+| lane | command | the model bench's characterisation and training, then the transistor lane with the codes and trims found, run as three segments of 52 measured symbols at once, and the model replayed on the same symbols |
 | logic | command, no corners | the logic bench's 16 cases on each of the tt, ss and ff parameter sets (failures in all and on each set), and the Icarus reset test |
+| slice_delay (`signoff/tap_slice.toml`) | deck and post | the drawn slice alone, launched by the comparator's output inverter: delay from launch to dly at all 128 codes, largest step and non-monotonic steps |
 
-Three planted faults come with the parts they test: `swapped_code_bits` (two code bits' loads swapped,
-caught by `delay_monotonic`), `tap_bias_units` (the bias's fixed tap units typed as 16 in place of 6,
-caught by `model_bits` because training fails) and `narrow_edge_sum` (the centring sum cut to 11 bits,
-caught by `logic_bench_tt`, where it failed 14 of the 16 cases). The sign-off caught all three in CI.
+Four planted faults come with the parts they test: `swapped_code_bits` (two code bits' loads swapped
+in the schematic, from which `make layout` redraws the slice, caught by `delay_monotonic`),
+`tap_bias_units` (the bias's fixed tap units typed as 16 in place of 6, caught by `model_bits` because
+training fails), `narrow_edge_sum` (the centring sum cut to 11 bits, caught by `logic_bench_tt`) and
+`layout_track_clearance` in `signoff/tap_slice.toml` (the layout script's track packing with the sign
+of its clearance turned, so two nets share a track, caught by LVS). The first three were caught in the
+last CI runs before the slice was drawn; the fourth in a `signoff run` of the slice's configuration.
 `logic_bench_tt` is a row of the project's own configuration, the logic bench's failures on the tt
 parameter set, because `logic_bench` itself misses on the clean design.
 
@@ -174,25 +205,10 @@ the plan in `doc/design_review.rst`.
 
 ## CI time
 
-We ran the whole `.ci/run` four times on a clean clone of this design's last four states, on 8 cores:
-28.4 minutes (1706 s, commit 8d624d7), 30.6 minutes (1833 s, e4f6609), 32.8 minutes (1965 s,
-c7526ee) and 28.9 minutes (1733 s, 3ee04bc, spec check 1301 s, faults 279 s). The first two differ only in documents and time-outs. In the third, each bench spent about
-30 % more CPU time on the same work than in the first, so the machine itself ran slower. The
-30-minute aim is therefore met in two of the four runs, the last included. In the third run building and the unit and
-logic tests took about 2 minutes, the spec check 1421 s and the three planted faults 385 s (569 s in
-the first run, before the delay bench ran its two decks at once). The wall time of each bench in the
-third run, with every other job running:
-
-| Bench | Wall time | Time-out |
-|---|---|---|
-| lane, each corner | 1352 to 1421 s | 80 minutes |
-| delay, each corner | 465 to 485 s | 20 minutes |
-| model, each corner | 381 to 402 s | 30 minutes |
-| delay_supply, each corner | 227 to 356 s | 12 minutes |
-| latch_offset, each of 16 samples | 94 to 243 s | 10 minutes |
-| logic | 71 s | 10 minutes |
-| channel | 43 s | the sign-off's own |
-
-The lane bench spent 30.6 to 33.2 CPU minutes a corner in that run (23.8 to 24.8 in the first): 500 to
-571 s on its five block decks, run at once, and 1336 to 1423 s on the two transistor segments, run at
-once. The faults rerun the delay bench and the model bench at every corner and the logic bench once.
+The whole `.ci/run` of this commit on a clean clone is recorded in `signoff/pending` under
+`bench/lane_time`. Before the slice was drawn, four runs took 28.4 to 32.8 minutes on 8 cores. The
+extracted slices make each transistor lane segment about twice as slow (a segment of 60 symbols took
+680 to 710 s of CPU at tt and ss outside CI, against about 700 s for a segment of 84 symbols on the
+schematic), so the lane now runs in three segments at once, and the two sign-off configurations run
+at once. The time-outs were raised for the slower benches: lane 120 minutes, delay and model 45,
+delay_supply and slice_delay 40, latch_offset 30 a sample.
