@@ -271,5 +271,6 @@ reads it. None of the findings eased a limit.
      - The extracted lanes doubled the CPU time of a lane segment.
      - moderate
      - Three lane segments at once and both sign-off configurations at once.
-     - The CI time in ``bench/lane_time``.
+     - The CI time in ``bench/lane_time``: 56.7 minutes for the run of e21cc26, against the 30-minute
+       aim.
 

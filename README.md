@@ -27,9 +27,9 @@ done. The host then switches the transmitter to PRBS7, and the checker counts er
 ## Results
 
 The slice is now drawn, and every bench of the receiver simulates the extracted slice (capacitance
-only) in place of its schematic. The figures below come from `signoff sim` runs of each bench at each
-corner on this design, outside CI, each on the extracted slice; the whole CI run of this commit is
-recorded under CI time. The lane carries 164 PRBS7 symbols through the 25 mm trace with 40 mVpp of
+only) in place of its schematic; the other blocks stay schematic, which is why the sign-off's table
+calls these rows "on the schematic". The figures below come from the whole CI run on a clean clone
+(`signoff run signoff/lira_rx.toml`, commit e21cc26). The lane carries 164 PRBS7 symbols through the 25 mm trace with 40 mVpp of
 125 MHz ripple on vdd, using the codes and trims that the logic found on the link model at the same
 corner. It runs as three segments of 52 measured symbols, each after 8 settling symbols, and compares
 264 to 288 bits. A transistor run this short proves no low error rate, and ngspice's devices are
@@ -47,17 +47,15 @@ edge jitter on every transmitter edge and 1 mV rms of noise at every latch decis
 | Codes, latches 1 to 3 (training on the model) | 32, 54, 76 | 23, 44, 67 | 42, 66, 88 | |
 | Calibration, 8 mm / 25 mm (model) | 2420 / 2459 | 2786 / 2799 | 2651 / 2664 | 4096 word clocks |
 | PRBS7 bit errors, 8 mm / 25 mm (model, 10^6 bits each) | 0 / 0 | 0 / 0 | 0 / 0 | 0 |
-| Sampling delay at code 0 (delay, extracted slice) | | 0.582 ns | 0.431 ns | 0.6 ns or less |
-| Sampling delay at code 127 (delay, extracted slice) | | 1.945 ns | 1.477 ns | 1.4 ns or more |
-| Largest delay step (delay, extracted slice) | | 14.1 ps | 10.3 ps | 20 ps or less |
-| Non-monotonic steps (delay, extracted slice) | | 0 | 0 | 0 |
-| Supply sensitivity, worst of step and ripple (supply deck of the model bench) | 0.77 ps/mV | 0.85 ps/mV | 0.90 ps/mV | 0.5 ps/mV or less |
-| Latch residual after trim, nominal devices (latch_offset, no mismatch) | 0.38 ps | | | 15 ps or less |
+| Sampling delay at code 0 (delay, extracted slice) | 0.499 ns | 0.582 ns | 0.431 ns | 0.6 ns or less |
+| Sampling delay at code 127 (delay, extracted slice) | 1.710 ns | 1.945 ns | 1.477 ns | 1.4 ns or more |
+| Largest delay step (delay, extracted slice) | 11.8 ps | 14.1 ps | 10.3 ps | 20 ps or less |
+| Non-monotonic steps (delay, extracted slice) | 0 | 0 | 0 | 0 |
+| Supply sensitivity, worst of step and ripple (delay_supply) | 0.79 ps/mV | 1.10 ps/mV | 0.80 ps/mV | 0.5 ps/mV or less |
+| Latch residual after trim, worst of 16 mismatch samples (latch_offset) | 1.90 ps | | | 15 ps or less |
 | Logic bench cases failed, all sets / tt set (logic, no corner) | 3 of 48 / 0 of 16 | | | 0 |
 
-The delay bench at tt was not run outside CI on this design. The calibration and model error rates
-come from `make model-params`, whose model bench runs at each corner wrote the committed parameter
-sets. On the extracted slice the line is slower for the same code, so the trained codes at ss are 23
+The sign-off runs the mismatch samples at tt alone. On the extracted slice the line is slower for the same code, so the trained codes at ss are 23
 to 67 (25 to 62 on the schematic), and the 2 ns run's table at ss ends at code 64, before a code that
 is not reset within the period. The supply sensitivity is over its row, as on the schematic, and
 worse since the line's sources grew. The logic bench fails two noise-free ss cases, because the
@@ -93,11 +91,17 @@ rules, LVS by Magic and Netgen, capacitance-only extraction, and `slice_delay_st
 the receiver does, and times every code from launch to dly. `signoff/lira_rx.toml` gives the slice its
 layout key, so every bench of the receiver simulates the extracted netlist.
 
-| Figure (signoff run of `signoff/tap_slice.toml`, before CI) | Value |
-|---|---|
-| Area | 11844 um2 (76.8 by 154.2 um) |
-| Wiring capacitance, all nets | 1425 fF |
-| DRC (KLayout and Magic), LVS, extraction | pass |
+| Figure (`signoff run signoff/tap_slice.toml` in the CI run of e21cc26) | tt | ss | ff |
+|---|---|---|---|
+| Area | 11844 um2 (76.8 by 154.2 um) | | |
+| Wiring capacitance, all nets | 1425 fF | | |
+| DRC (KLayout and Magic), LVS, extraction | pass | | |
+| Delay from launch to dly at code 0 (slice_delay, extracted) | 0.324 ns | 0.375 ns | 0.272 ns |
+| Delay from launch to dly at code 127 (slice_delay, extracted) | 1.529 ns | 1.739 ns | 1.312 ns |
+| Largest step (slice_delay, extracted; row slice_delay_step, 20 ps or less) | 11.7 ps | 13.6 ps | 10.2 ps |
+| Non-monotonic steps (slice_delay, extracted) | 0 | 0 | 0 |
+
+The slice's configuration ended `SIGNOFF PASS tap_slice` in that run.
 
 Drawing the slice moved the design. The open load units load their node through their floating
 plates, whose drawn fringe came to 1.1 fF each against the switch's junction alone in the schematic,
@@ -194,8 +198,8 @@ in the schematic, from which `make layout` redraws the slice, caught by `delay_m
 `tap_bias_units` (the bias's fixed tap units typed as 16 in place of 6, caught by `model_bits` because
 training fails), `narrow_edge_sum` (the centring sum cut to 11 bits, caught by `logic_bench_tt`) and
 `layout_track_clearance` in `signoff/tap_slice.toml` (the layout script's track packing with the sign
-of its clearance turned, so two nets share a track, caught by LVS). The first three were caught in the
-last CI runs before the slice was drawn; the fourth in a `signoff run` of the slice's configuration.
+of its clearance turned, so two nets share a track, caught by LVS). The CI run of e21cc26 caught all
+four.
 `logic_bench_tt` is a row of the project's own configuration, the logic bench's failures on the tt
 parameter set, because `logic_bench` itself misses on the clean design.
 
@@ -205,10 +209,23 @@ the plan in `doc/design_review.rst`.
 
 ## CI time
 
-The whole `.ci/run` of this commit on a clean clone is recorded in `signoff/pending` under
-`bench/lane_time`. Before the slice was drawn, four runs took 28.4 to 32.8 minutes on 8 cores. The
-extracted slices make each transistor lane segment about twice as slow (a segment of 60 symbols took
-680 to 710 s of CPU at tt and ss outside CI, against about 700 s for a segment of 84 symbols on the
-schematic), so the lane now runs in three segments at once, and the two sign-off configurations run
-at once. The time-outs were raised for the slower benches: lane 120 minutes, delay and model 45,
-delay_supply and slice_delay 40, latch_offset 30 a sample.
+The whole `.ci/run` of commit e21cc26 on a clean clone, with an empty HOME and 8 cores, took 56.7
+minutes (3402 s) and exited 0, against the 30-minute aim. Both sign-off configurations ran at once:
+`lira_rx` took 3265 s (spec check 2471 s, its three planted faults 792 s) and ended `SIGNOFF OPEN`,
+and `tap_slice` took 1791 s and ended `SIGNOFF PASS`. Before the slice was drawn, four runs took 28.4
+to 32.8 minutes. The wall time of each bench in that run, with every other job running:
+
+| Bench | Wall time | Time-out |
+|---|---|---|
+| lane, each corner | 2321 to 2471 s | 120 minutes |
+| delay, each corner | 906 to 966 s | 45 minutes |
+| model, each corner | 675 to 690 s | 45 minutes |
+| delay_supply, each corner | 544 to 648 s | 40 minutes |
+| latch_offset, each of 16 samples | 242 to 353 s | 30 minutes |
+| slice_delay (`tap_slice`), each corner | 1700 to 1775 s | 40 minutes |
+| logic | 51 s | 10 minutes |
+| channel | 35 s | the sign-off's own |
+
+The extracted slices make each transistor lane segment about twice as slow as on the schematic, so the
+lane now runs in three segments at once; it is still the critical path, and the lane alone takes
+longer than the aim. The cores were oversubscribed for most of the run (a load of about 17 on 8).
