@@ -413,18 +413,14 @@ def slot_pitch(size):
 
 class Mim:
     def __init__(self, net, x, drain_y, size):
-        self.net, self.centre_x, self.drain_x, self.drain_y, self.size = net, x, x, drain_y, size
+        self.net, self.x, self.drain_y, self.size = net, x, drain_y, size
         self.centre_y = drain_y - 300 - size // 2
 
-    def plates(self, origin):
+    def plate(self, origin):
         """The bottom plate, reaching up to the via under the drain pad, in absolute coordinates."""
         half = self.size // 2 + PLATE_MARGIN
-        x, y = self.centre_x, origin + self.centre_y
-        return [(x - half, y - half, x + half, origin + self.drain_y + 200)]
-
-    def extent(self, origin):
-        boxes = self.plates(origin)
-        return min(box[1] for box in boxes), max(box[3] for box in boxes)
+        y = origin + self.centre_y
+        return self.x - half, y - half, self.x + half, origin + self.drain_y + 200
 
 
 def pack_tracks(row):
@@ -521,8 +517,8 @@ def main():
     missing = sorted(set(devices) - placed)
     if missing:
         fail(f"devices with no place in the floorplan: {' '.join(missing)}")
-    left_half = max(mim.centre_x for row in load_rows for mim in row.mims if mim.net == "node1")
-    right_half = min(mim.centre_x for row in load_rows for mim in row.mims if mim.net == "node2")
+    left_half = max(mim.x for row in load_rows for mim in row.mims if mim.net == "node1")
+    right_half = min(mim.x for row in load_rows for mim in row.mims if mim.net == "node2")
     middle = (left_half + right_half) // 10 * 5
     node_x = {"node1": middle - NODE_TRUNK_OFFSET, "node2": middle + NODE_TRUNK_OFFSET}
     spines = plan_spines(rows, load_rows, entry, node_x)
@@ -545,11 +541,11 @@ def main():
     y, plate_top = 0, None
     for row in rows:
         if row.mims and plate_top is not None:
-            lowest = min(mim.extent(-CELL_BOTTOM)[0] for mim in row.mims)
+            lowest = min(mim.plate(-CELL_BOTTOM)[1] for mim in row.mims)
             y = max(y, plate_top + MIM_CLEARANCE - lowest)
         y = row.place(y)
         if row.mims:
-            plate_top = max(mim.extent(row.origin)[1] for mim in row.mims)
+            plate_top = max(mim.plate(row.origin)[3] for mim in row.mims)
 
     for row in rows:
         draw_row_cells(drawing, top, row)
@@ -588,15 +584,14 @@ def draw_loads(drawing, top, rows, spines):
     bars = {}
     for row in rows:
         for unit in row.mims:
-            x, y = unit.drain_x, row.origin + unit.drain_y
+            x, y = unit.x, row.origin + unit.drain_y
             # drain pad to bottom plate
             drawing.square(top, "met1", x, y, 320)
             drawing.square(top, "via1", x, y, 150)
             drawing.square(top, "met2", x, y, 370)
             drawing.square(top, "via2", x, y, 200)
-            for box in unit.plates(row.origin):
-                drawing.box(top, "met3", *box)
-            centre = (unit.centre_x, row.origin + unit.centre_y)
+            drawing.box(top, "met3", *unit.plate(row.origin))
+            centre = (x, row.origin + unit.centre_y)
             mim = MimCell(drawing, unit.size)
             top.insert(db.CellInstArray(mim.cell.cell_index(), db.Trans(*centre)))
             bars.setdefault(unit.net, []).append(centre)
