@@ -254,11 +254,12 @@ xswapdp latch_n swap_b inp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.5
 * Evaluates while dly is high. out_m falls when latch_p is above latch_n.
 * 1.5x the pair, for an aperture near 30 ps at ss
 xtail tail dly vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* w=2 gives 11 mV offset sigma, half that of w=1, and about 10 mV of common-mode kickback
+* w=4, twice the first cut, against the drains' drawn wire; w=2 gave 11 mV of offset sigma and
+* about 10 mV of common-mode kickback on the schematic
 xinputp drain_p latch_p tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * matched to inputp
 xinputn drain_n latch_n tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* regeneration
+* regeneration, 2 um against 12 to 14 fF of drawn wire on out_m and out_q
 xcrossnp out_m out_q drain_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * matched to crossnp
 xcrossnn out_q out_m drain_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -270,9 +271,9 @@ xcrosspn out_q out_m vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 xresetm out_m dly vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 * precharge, as resetm
 xresetq out_q dly vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-* precharge, minimum
+* precharge, twice the minimum against the drains' drawn wire
 xresetp drain_p dly vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* precharge, minimum
+* precharge, as resetp
 xresetn drain_n dly vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * OFFSET TRIM
@@ -467,7 +468,7 @@ xoutp t select vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744
 xswitch out in starve vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * starving source, units of the pmos diode
 xsource starve pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=44
-* reset, clears 64 units within the dly high time
+* reset, clears 64 units of 2.4 um within the dly high time
 xreset out reset vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends tap_slice_rise
 
@@ -477,7 +478,7 @@ xreset out reset vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=
 xswitch out in starve vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * starving source, units of the nmos diode
 xsource starve nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=32
-* reset, clears 63 units within the dly high time against the starved pull-down
+* reset, clears 63 units of 2.4 um within the dly high time against the starved pull-down
 xreset out reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 .ends tap_slice_fall
 

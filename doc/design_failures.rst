@@ -451,6 +451,10 @@ schematic.
   met the pmos switches of the first load row tap side to tap side, 0.3 um apart. Their wells and
   tap implants were closer than nwell.2a and nsdm.1 allow. A mirrored row now keeps 1.3 um to the
   row above it.
+- **A MIM tab that missed its plate.** In the dropped variant with each MIM beside its switch, the
+  plate of the bit-0 unit (a 2 um switch, so a taller cell) was centred on the cell while its tab
+  sat at the drain pad above it, and LVS found the unit's plate open. The plate was moved up to
+  overlap the tab; the variant was then dropped for the reason given below.
 - **Latch nodes on long tracks.** The first floorplan had every row facing up with its channel above.
   The StrongARM's nodes ran along a 60 um row and across the trim rows, and carried 36 fF (out_m),
   35 fF (out_q), 24 and 28 fF (drain_p, drain_n) and 35 fF (dly) of wire. The nmos and pmos halves
@@ -508,3 +512,9 @@ schematic.
   divider now run on launch delayed by six inverters (0.49 ns at ss, 0.38 ns at tt, 0.30 ns at ff),
   which puts the capture edge inside that window at every corner and keeps load in its place in the
   cycle. The ss and tt lanes then ran without error.
+- **Benches out of time on the extracted slice.** With three lanes and the slice's own bench on the
+  machine at once, slice_delay (12 minutes), delay_supply (12 minutes) and every latch_offset sample
+  (10 minutes) ran out of time outside CI, because the extracted slice costs two to four times the
+  schematic's CPU. The time-outs are now at least twice the times these benches took in CI's first
+  run on the extracted slice (README, CI time); slice_delay's is 60 minutes against its 1700 to
+  1775 s there.

@@ -205,9 +205,10 @@ worked through by a reviewer who had no part in it. None of the findings eased a
      - The CI caps did not add up.
      - serious
      - Faults on short benches, the logic bench on committed parameter sets, and a table of jobs.
-     - The per-check times in the README. Three whole CI runs took 28.4, 30.6 and 32.8 minutes; the
-       lane (24 to 33 CPU minutes a corner) and ``latch_offset`` (47 s a sample) are still over their
-       planned caps.
+     - The per-check times in the README. Four whole CI runs on the schematic took 28.4 to 32.8
+       minutes, and the first on the extracted slice (e21cc26) 56.7 minutes; the lane (2321 to 2471 s
+       a corner there) and ``latch_offset`` (242 to 353 s a sample) are over their planned caps, and
+       the CI time is open in ``bench/lane_time``.
    * - 23
      - Code 0 ignored the aperture delay.
      - moderate

@@ -222,7 +222,7 @@ to 32.8 minutes. The wall time of each bench in that run, with every other job r
 | model, each corner | 675 to 690 s | 45 minutes |
 | delay_supply, each corner | 544 to 648 s | 40 minutes |
 | latch_offset, each of 16 samples | 242 to 353 s | 30 minutes |
-| slice_delay (`tap_slice`), each corner | 1700 to 1775 s | 40 minutes |
+| slice_delay (`tap_slice`), each corner | 1700 to 1775 s | 40 minutes in that run, 60 since |
 | logic | 51 s | 10 minutes |
 | channel | 35 s | the sign-off's own |
 
