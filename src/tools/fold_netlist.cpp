@@ -1,0 +1,47 @@
+#include <cstdio>
+#include <fstream>
+#include <sstream>
+#include <stdexcept>
+
+#include "lira/netlist.hpp"
+#include "lira/options.hpp"
+
+namespace {
+
+std::string read_file(const std::string &path) {
+    std::ifstream in(path);
+    if (!in) throw std::runtime_error("cannot read " + path);
+    std::stringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+}  // namespace
+
+int main(int argc, char **argv) {
+    try {
+        lira::Options options(argc, argv, {"header", "out"});
+        if (options.positional().size() != 1)
+            throw std::runtime_error("usage: fold_netlist NETLIST --header HEADER --out FOLDED");
+        std::string netlist = read_file(options.positional()[0]);
+        std::string header = read_file(options.text("header"));
+
+        lira::FoldResult result;
+        if (lira::header_has_mismatch(header)) {
+            std::fprintf(stderr, "fold_netlist: mismatch is on, so the netlist is copied unfolded\n");
+            result.text = netlist;
+        } else {
+            result = lira::fold_parallel(netlist);
+        }
+
+        std::ofstream out(options.text("out"));
+        out << result.text;
+        if (!out) throw std::runtime_error("cannot write " + options.text("out"));
+        lira::print_figure("devices_in", result.devices_in);
+        lira::print_figure("devices_out", result.devices_out);
+        return 0;
+    } catch (const std::exception &error) {
+        std::fprintf(stderr, "fold_netlist: %s\n", error.what());
+        return 1;
+    }
+}

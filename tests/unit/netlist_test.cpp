@@ -1,0 +1,118 @@
+#include <fstream>
+#include <sstream>
+
+#include "check.hpp"
+#include "lira/netlist.hpp"
+#include "tool_run.hpp"
+
+using namespace lira;
+
+namespace {
+
+std::string fingers() { return slurp("tests/cases/netlist/fingers.spice"); }
+
+// The folded line of a device, found by its name at the start of a line.
+std::string device(const std::string &text, const std::string &name) {
+    std::istringstream lines(text);
+    std::string found;
+    for (std::string line; std::getline(lines, line);) {
+        if (line.rfind(name + " ", 0) == 0) {
+            if (!found.empty()) throw std::runtime_error(name + " written twice");
+            found = line;
+        }
+    }
+    return found;
+}
+
+bool has(const std::string &line, const std::string &word) {
+    std::istringstream words(line);
+    for (std::string w; words >> w;)
+        if (w == word) return true;
+    return false;
+}
+
+}  // namespace
+
+TEST_CASE(parallel_fingers_become_one_device) {
+    auto result = fold_parallel(fingers());
+    auto line = device(result.text, "x1");
+    CHECK(!line.empty());
+    CHECK(device(result.text, "x2").empty());
+    CHECK(has(line, "m=2"));
+    // two fingers of 1 and 3 um2 on a: the whole 4 um2 over m=2
+    CHECK(has(line, "ad=2"));
+    CHECK(has(line, "pd=6"));
+    CHECK(has(line, "as=0.5"));
+    CHECK(has(line, "ps=3"));
+}
+
+TEST_CASE(swapped_pair_keeps_each_net_area) {
+    auto result = fold_parallel(fingers());
+    auto line = device(result.text, "x3");
+    CHECK(device(result.text, "x4").empty());
+    CHECK(line.rfind("x3 b g vdd vdd ", 0) == 0);
+    CHECK(has(line, "m=2"));
+    // b carries 2 (x3's drain) and 2 (x4's source); vdd carries 1 and 1.5
+    CHECK(has(line, "ad=2"));
+    CHECK(has(line, "pd=6"));
+    CHECK(has(line, "as=1.25"));
+    CHECK(has(line, "ps=5.25"));
+}
+
+TEST_CASE(different_devices_stay_apart) {
+    auto result = fold_parallel(fingers());
+    for (const char *name : {"x5", "x6", "x7", "x8", "x9"}) CHECK(!device(result.text, name).empty());
+    CHECK(!has(device(result.text, "x5"), "m=2"));
+    CHECK(has(device(result.text, "x8"), "m=4"));
+    CHECK(has(device(result.text, "x6"), "w=0.42"));
+}
+
+TEST_CASE(continuation_line_is_read_whole) {
+    auto result = fold_parallel(fingers());
+    auto line = device(result.text, "x10");
+    CHECK(device(result.text, "x11").empty());
+    CHECK(has(line, "nf=2"));
+    CHECK(has(line, "m=2"));
+}
+
+TEST_CASE(groups_end_at_their_subcircuit) {
+    auto result = fold_parallel(fingers());
+    CHECK(result.devices_in == 12);
+    CHECK(result.devices_out == 9);
+    CHECK(result.text.find(".subckt other") < result.text.find("x20 a g vss vss"));
+    CHECK(result.text.find("c1 a b 1f") != std::string::npos);
+    CHECK(result.text.find("x12 a b sky130_fd_pr__cap_mim_m3_1") != std::string::npos);
+}
+
+TEST_CASE(garbled_junction_fails) { CHECK_THROWS(fold_parallel(slurp("tests/cases/netlist/garbled.spice"))); }
+
+TEST_CASE(mismatch_state_from_header) {
+    CHECK(!header_has_mismatch(slurp("tests/cases/netlist/header_nominal.spice")));
+    CHECK(header_has_mismatch(slurp("tests/cases/netlist/header_mismatch.spice")));
+    CHECK_THROWS(header_has_mismatch(slurp("tests/cases/netlist/header_missing.spice")));
+    CHECK_THROWS(header_has_mismatch(".param mc_mm_switch = on\n"));
+    CHECK(!header_has_mismatch(".param mc_mm_switch = 0\n"));
+}
+
+TEST_CASE(tool_folds_without_mismatch_and_copies_with_it) {
+    auto folded = scratch("folded.spice");
+    auto run = run_tool("fold_netlist", "tests/cases/netlist/fingers.spice --header tests/cases/netlist/header_nominal.spice --out " + folded);
+    CHECK(run.status == 0);
+    CHECK(figure(run, "devices_in") == 12);
+    CHECK(figure(run, "devices_out") == 9);
+    CHECK(has(device(slurp(folded), "x1"), "m=2"));
+
+    auto copied = scratch("copied.spice");
+    run = run_tool("fold_netlist", "tests/cases/netlist/fingers.spice --header tests/cases/netlist/header_mismatch.spice --out " + copied);
+    CHECK(run.status == 0);
+    CHECK(slurp(copied) == fingers());
+}
+
+TEST_CASE(tool_fails_on_missing_input) {
+    auto out = scratch("never.spice");
+    CHECK(run_tool("fold_netlist", "tests/cases/netlist/absent.spice --header tests/cases/netlist/header_nominal.spice --out " + out).status != 0);
+    CHECK(run_tool("fold_netlist", "tests/cases/netlist/fingers.spice --header tests/cases/netlist/header_missing.spice --out " + out).status != 0);
+    CHECK(run_tool("fold_netlist", "tests/cases/netlist/garbled.spice --header tests/cases/netlist/header_nominal.spice --out " + out).status != 0);
+}
+
+TEST_MAIN("netlist")
