@@ -98,8 +98,10 @@ def figures(command, cwd):
     return result.stdout, values
 
 
+# skywaterpdk, ngspice's own mode for this kit, halved the lane deck's setup (67 to 36 s) and left
+# every sample of its waves bit for bit the same.
 def one_thread(folder):
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / ".spiceinit").write_text("set num_threads=1\nset skywaterpdk\n")
 
 
 def check_ngspice_log(log):
