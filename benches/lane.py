@@ -368,6 +368,16 @@ def lane_deck(folder, codes, trims, symbols, boost_steps=(), first_symbol=0):
     ports += ["outp", "outn", "launch", "dly1", "dly2", "dly3", "t1", "t2", "t3", "sym1", "sym0", "load", "vdd", "0"]
     lines += ["", "* RECEIVER", "xrx " + " ".join(ports) + " lira_rx"]
 
+    # The receiver has no reset, so the operating point may leave a slice's launch catcher in any of
+    # its states. A slice that starts mid-run fires once at power-up and leaves its open load plates
+    # charged otherwise, which moved the margins by up to 6 ps over a segment. Every slice therefore
+    # starts idle, armed and with both nodes reset, as it is between symbols. The solver's gmin
+    # stepping ignores .nodeset, so these are initial conditions of the operating point.
+    vdd = f"{float(os.environ['SIGNOFF_VDD']):g}"
+    idle = {"armed": vdd, "armed_b": "0", "go": "0", "go_b": vdd, "node1": "0", "node2": vdd}
+    for latch in (1, 2, 3):
+        lines.append(".ic " + " ".join(f"v(xrx.xtap{latch}.{net})={level}" for net, level in idle.items()))
+
     # Logic loads on the word and clock outputs, as the logic's input pins would be.
     lines += [f"cload_word{bit} word{bit} 0 5f" for bit in range(8)] + ["cload_clk clk_word 0 5f"]
 

@@ -40,8 +40,7 @@ struct Group {
     std::string bulk;
     std::vector<std::pair<std::string, std::string>> geometry;
     long count = 0;
-    std::map<std::string, double> area;
-    std::map<std::string, double> perimeter;
+    double first_area = 0, second_area = 0, first_perimeter = 0, second_perimeter = 0;
 };
 
 std::string format_number(double value) {
@@ -76,13 +75,10 @@ FoldResult fold_parallel(const std::string &netlist) {
 
     auto flush = [&]() {
         for (const auto &group : groups) {
-            double n = static_cast<double>(group.count);
             out << group.name << ' ' << group.first << ' ' << group.gate << ' ' << group.second << ' ' << group.bulk
                 << ' ' << group.model;
-            out << " ad=" << format_number(group.area.at(group.first) / n)
-                << " as=" << format_number(group.area.at(group.second) / n)
-                << " pd=" << format_number(group.perimeter.at(group.first) / n)
-                << " ps=" << format_number(group.perimeter.at(group.second) / n);
+            out << " ad=" << format_number(group.first_area) << " as=" << format_number(group.second_area)
+                << " pd=" << format_number(group.first_perimeter) << " ps=" << format_number(group.second_perimeter);
             for (const auto &[key, value] : group.geometry) out << ' ' << key << '=' << value;
             if (group.count > 1) out << " m=" << group.count;
             out << '\n';
@@ -132,32 +128,24 @@ FoldResult fold_parallel(const std::string &netlist) {
             continue;
         }
 
-        std::string low = drain < source ? drain : source;
-        std::string high = drain < source ? source : drain;
-        std::string key = lower(fields[5]) + ' ' + low + ' ' + high + ' ' + gate + ' ' + bulk;
+        // A finger written source first is the same device with its junctions exchanged.
+        bool swapped = source < drain;
+        const std::string &first = swapped ? source : drain;
+        const std::string &second = swapped ? drain : source;
+        double first_area = junction[swapped ? "as" : "ad"], second_area = junction[swapped ? "ad" : "as"];
+        double first_perimeter = junction[swapped ? "ps" : "pd"], second_perimeter = junction[swapped ? "pd" : "ps"];
+        std::string key = lower(fields[5]) + ' ' + first + ' ' + second + ' ' + gate + ' ' + bulk;
+        for (double value : {first_area, second_area, first_perimeter, second_perimeter}) key += ' ' + format_number(value);
         for (const auto &[name, value] : geometry) key += ' ' + name + '=' + value;
 
         auto found = index.find(key);
         if (found == index.end()) {
-            Group group;
-            group.name = fields[0];
-            group.model = fields[5];
-            group.first = drain;
-            group.second = source;
-            group.gate = gate;
-            group.bulk = bulk;
-            group.geometry = geometry;
-            group.area = {{drain, 0.0}, {source, 0.0}};
-            group.perimeter = {{drain, 0.0}, {source, 0.0}};
+            Group group{fields[0], fields[5], first, second, gate, bulk, geometry, 0,
+                        first_area, second_area, first_perimeter, second_perimeter};
             found = index.emplace(key, groups.size()).first;
             groups.push_back(group);
         }
-        Group &group = groups[found->second];
-        ++group.count;
-        group.area[drain] += junction.count("ad") ? junction["ad"] : 0.0;
-        group.area[source] += junction.count("as") ? junction["as"] : 0.0;
-        group.perimeter[drain] += junction.count("pd") ? junction["pd"] : 0.0;
-        group.perimeter[source] += junction.count("ps") ? junction["ps"] : 0.0;
+        ++groups[found->second].count;
     }
     flush();
     result.text = out.str();

@@ -10,10 +10,9 @@ struct FoldResult {
     long devices_out = 0;
 };
 
-// Joins the kit's transistors that stand exactly in parallel (same gate, bulk, model and
-// geometry, drain and source on the same two nets in either order) into one device with m.
-// Each net keeps the whole junction area and perimeter that the fingers put on it, so the
-// folded netlist solves the same equations with fewer device evaluations.
+// Joins the kit's transistors that stand exactly in parallel (same gate, bulk, model, geometry
+// and junctions, drain and source on the same two nets in either order) into one device with m,
+// so the folded netlist solves the same equations with fewer device evaluations.
 FoldResult fold_parallel(const std::string &netlist);
 
 // True when the header turns the kit's mismatch on, where each finger draws its own sample and

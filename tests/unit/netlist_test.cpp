@@ -39,24 +39,32 @@ TEST_CASE(parallel_fingers_become_one_device) {
     CHECK(!line.empty());
     CHECK(device(result.text, "x2").empty());
     CHECK(has(line, "m=2"));
-    // two fingers of 1 and 3 um2 on a: the whole 4 um2 over m=2
-    CHECK(has(line, "ad=2"));
-    CHECK(has(line, "pd=6"));
+    // each finger keeps its own junctions; m multiplies them
+    CHECK(has(line, "ad=1"));
+    CHECK(has(line, "pd=4"));
     CHECK(has(line, "as=0.5"));
     CHECK(has(line, "ps=3"));
 }
 
-TEST_CASE(swapped_pair_keeps_each_net_area) {
+TEST_CASE(swapped_pair_keeps_each_net_junction) {
     auto result = fold_parallel(fingers());
     auto line = device(result.text, "x3");
     CHECK(device(result.text, "x4").empty());
     CHECK(line.rfind("x3 b g vdd vdd ", 0) == 0);
     CHECK(has(line, "m=2"));
-    // b carries 2 (x3's drain) and 2 (x4's source); vdd carries 1 and 1.5
+    // b is x3's drain and x4's source, with 2 um2 and 6 um on it in both
     CHECK(has(line, "ad=2"));
     CHECK(has(line, "pd=6"));
-    CHECK(has(line, "as=1.25"));
-    CHECK(has(line, "ps=5.25"));
+    CHECK(has(line, "as=1"));
+    CHECK(has(line, "ps=5"));
+}
+
+TEST_CASE(unequal_junctions_stay_apart) {
+    auto result = fold_parallel(fingers());
+    CHECK(!device(result.text, "x13").empty());
+    CHECK(!device(result.text, "x14").empty());
+    CHECK(has(device(result.text, "x14"), "ad=3"));  // written a first, so its source junction leads
+    CHECK(!has(device(result.text, "x13"), "m=2"));
 }
 
 TEST_CASE(different_devices_stay_apart) {
@@ -77,8 +85,8 @@ TEST_CASE(continuation_line_is_read_whole) {
 
 TEST_CASE(groups_end_at_their_subcircuit) {
     auto result = fold_parallel(fingers());
-    CHECK(result.devices_in == 12);
-    CHECK(result.devices_out == 9);
+    CHECK(result.devices_in == 14);
+    CHECK(result.devices_out == 11);
     CHECK(result.text.find(".subckt other") < result.text.find("x20 a g vss vss"));
     CHECK(result.text.find("c1 a b 1f") != std::string::npos);
     CHECK(result.text.find("x12 a b sky130_fd_pr__cap_mim_m3_1") != std::string::npos);
@@ -98,8 +106,8 @@ TEST_CASE(tool_folds_without_mismatch_and_copies_with_it) {
     auto folded = scratch("folded.spice");
     auto run = run_tool("fold_netlist", "tests/cases/netlist/fingers.spice --header tests/cases/netlist/header_nominal.spice --out " + folded);
     CHECK(run.status == 0);
-    CHECK(figure(run, "devices_in") == 12);
-    CHECK(figure(run, "devices_out") == 9);
+    CHECK(figure(run, "devices_in") == 14);
+    CHECK(figure(run, "devices_out") == 11);
     CHECK(has(device(slurp(folded), "x1"), "m=2"));
 
     auto copied = scratch("copied.spice");
