@@ -187,19 +187,18 @@ def block_deck(folder, name, deck_name):
 
 
 def block_table(folder, name, tool, arguments, scalars=(), out_option="--out"):
-    """Runs a block's tool on its deck's waves. Returns the table file the tool wrote, if any, and
-    the values it printed as figures that params.txt needs."""
+    """Runs a block's tool on its deck's waves. Returns the table file the tool wrote and the values
+    it printed as figures that params.txt needs."""
     tool_path = require(BIN / tool, f"the {name} tool")
     out = f"{name}_table.txt"
-    text, values = figures([tool_path, *arguments] + ([out_option, out] if out_option else []), folder)
+    text, values = figures([tool_path, *arguments, out_option, out], folder)
     for line in text.splitlines():
         if " = " in line:
             print(line if line.startswith(name) else f"{name}_{line}")
     missing = [key for key in scalars if key not in values]
     if missing:
         fail(f"{tool} printed no {', '.join(missing)}")
-    table = require(folder / out, f"the {name} table").name if out_option else None
-    return table, {key: values[key] for key in scalars}
+    return require(folder / out, f"the {name} table").name, {key: values[key] for key in scalars}
 
 
 def netlist_source():
@@ -215,7 +214,7 @@ def characterise(folder):
             step_deck(folder),
             block_deck(folder, "comparator", "comparator_char.sp"),
             block_deck(folder, "line", "delay_2ns.sp"),
-            block_deck(folder, "line_supply", "delay_supply.sp"),
+            block_deck(folder, "line supply pair", "line_supply.sp"),
             block_deck(folder, "latch", "latch_char.sp"),
         ])
 
@@ -223,10 +222,11 @@ def characterise(folder):
     parts.append(block_table(folder, "comparator", "comparator_table",
                              ["comparator_char.txt", "--up", "comparator_char_up.txt", "--down",
                               "comparator_char_down.txt"])[0])
-    parts.append(block_table(folder, "line", "delay_spread", ["delay_period_wave.txt"], out_option="--table-out")[0])
-    values = block_table(folder, "line_supply", "supply_post",
-                         ["supply_nominal.txt", "supply_low.txt", "supply_high.txt", "supply_ripple.txt"],
-                         scalars=["line_supply_s_per_v"], out_option=None)[1]
+    table, values = block_table(folder, "line", "delay_spread",
+                                ["delay_period_wave.txt", "--supply-low", "line_supply_low.txt",
+                                 "--supply-high", "line_supply_high.txt"],
+                                scalars=["line_supply_s_per_v"], out_option="--table-out")
+    parts.append(table)
     parts.append(block_table(folder, "latch", "latch_table", [])[0])
 
     # params_write checks that every table and value is there once, in range, before the model reads it.

@@ -312,6 +312,20 @@ SupplySensitivity supply_sensitivity(const std::vector<SymbolTiming> &nominal, c
     return result;
 }
 
+double line_supply_term(const std::vector<SymbolTiming> &low, const std::vector<SymbolTiming> &high, double step,
+                        std::size_t skip) {
+    if (!(step > 0)) throw std::runtime_error("supply step must be positive");
+    auto down = kept(low, skip, "low");
+    auto up = kept(high, skip, "high");
+    if (down.size() != up.size())
+        throw std::runtime_error("low run has " + std::to_string(down.size()) + " symbols, high " +
+                                 std::to_string(up.size()));
+    for (std::size_t k = 0; k < down.size(); ++k)
+        if (std::fabs(down[k].launch - up[k].launch) > 0.5e-9)
+            throw std::runtime_error("low and high runs launch at different times");
+    return (mean_of(up, &SymbolTiming::line) - mean_of(down, &SymbolTiming::line)) / (2 * step);
+}
+
 CodeChoice nearest_code(const std::vector<double> &delays, double target, double aperture) {
     if (delays.empty()) throw std::runtime_error("empty delay table");
     CodeChoice best{-1, INFINITY};

@@ -92,6 +92,11 @@ SupplySensitivity supply_sensitivity(const std::vector<SymbolTiming> &nominal, c
                                      const std::vector<SymbolTiming> &high, const std::vector<SymbolTiming> &ripple,
                                      double step, double ripple_peak, std::size_t skip);
 
+// Static supply term of the line delay, in seconds a volt, from two runs with the same stimulus at
+// one code whose supply sits `step` volts below and above nominal. Symbols before `skip` are dropped.
+double line_supply_term(const std::vector<SymbolTiming> &low, const std::vector<SymbolTiming> &high, double step,
+                        std::size_t skip);
+
 struct CodeChoice {
     long code;
     double error;  // D + aperture - target, seconds

@@ -630,6 +630,54 @@ TEST_CASE(supply_post_tool) {
     CHECK_NEAR(figure(run, "line_supply_s_per_v"), -0.1e-9, 1e-15);
 }
 
+TEST_CASE(line_supply_term_known_answer) {
+    // the line is 3 ps shorter 20 mV up and 3 ps longer 20 mV down: -0.15 ns/V
+    auto low = supply_run({0, 1.003e-9, 1.003e-9});
+    auto high = supply_run({0, 0.997e-9, 0.997e-9});
+    CHECK_NEAR(line_supply_term(low, high, 0.02, 1), -0.15e-9, 1e-18);
+    CHECK_NEAR(line_supply_term(high, low, 0.02, 1), 0.15e-9, 1e-18);
+    CHECK_NEAR(line_supply_term(low, high, 0.01, 1), -0.3e-9, 1e-18);
+    // the first symbol follows the operating point and is dropped
+    CHECK_NEAR(line_supply_term(supply_run({2e-9, 1.003e-9, 1.003e-9}), high, 0.02, 1), -0.15e-9, 1e-18);
+
+    CHECK_THROWS(line_supply_term(supply_run({0, NAN, 1.003e-9}), high, 0.02, 1));
+    CHECK_THROWS(line_supply_term(low, supply_run({0, 0.997e-9}), 0.02, 1));
+    CHECK_THROWS(line_supply_term(low, high, 0.02, 3));
+    CHECK_THROWS(line_supply_term(low, high, 0, 1));
+}
+
+TEST_CASE(delay_spread_supply_pair) {
+    // a low run 4 ps later than the high run gives -0.1 ns/V
+    auto symbols = training_run({0, 8}, 0);
+    auto later = symbols;
+    for (auto &s : later) s.line += 4e-12;
+    std::string period = scratch("pair_period.txt"), high = scratch("pair_high.txt"), low = scratch("pair_low.txt");
+    write_wave(period, period_wave(training_run({0, 8, 16}, 0)));
+    write_wave(high, period_wave(symbols));
+    write_wave(low, period_wave(later));
+    auto run = run_tool("delay_spread", period + " --supply-low " + low + " --supply-high " + high);
+    CHECK(run.status == 0);
+    CHECK_NEAR(figure(run, "line_supply_s_per_v"), -0.1e-9, 1e-15);
+    CHECK_NEAR(figure(run, "period_codes"), 3, 0);
+    run = run_tool("delay_spread", period + " --supply-low " + high + " --supply-high " + low + " --supply-step-mv 10");
+    CHECK(run.status == 0);
+    CHECK_NEAR(figure(run, "line_supply_s_per_v"), 0.2e-9, 1e-15);
+
+    // no pair, no figure; half a pair, a missing or a garbled record fails
+    run = run_tool("delay_spread", period);
+    CHECK(run.status == 0);
+    CHECK(run.figures.count("line_supply_s_per_v") == 0);
+    run = run_tool("delay_spread", period + " --supply-low " + low);
+    CHECK(run.status != 0);
+    CHECK(run.figures.empty());
+    run = run_tool("delay_spread", period + " --supply-low " + low + " --supply-high tests/cases/delay/no_such_wave.txt");
+    CHECK(run.status != 0);
+    CHECK(run.figures.empty());
+    run = run_tool("delay_spread", period + " --supply-low tests/cases/wave/garbled.txt --supply-high " + high);
+    CHECK(run.status != 0);
+    CHECK(run.figures.empty());
+}
+
 TEST_CASE(symbol_timings_ignore_spikes) {
     // spikes to 2.2 V on launch and 2.4 V on dly move neither crossing
     auto wave = period_wave(training_run({0, 8}, 0));
