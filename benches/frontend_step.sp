@@ -31,7 +31,7 @@ xtrace_25mm tx_out_25mm far_25mm trace_25mm
 rselect_25mm far_25mm pad 1T
 
 * FRONT END
-xbias iref vdd 0 ibias_ctle ibias_comp ibias_tap ibias_tap ibias_tap bias
+xbias iref vdd 0 ibias_ctle ibias_comp ibias_tap1 ibias_tap2 ibias_tap3 bias
 xterm pad vtt 0 rx_term
 xctle pad vtt outp outn boost1 boost0 ibias_ctle vdd 0 ctle
 cwire_outp outp 0 15f
@@ -44,19 +44,20 @@ cclock_inputs launch 0 60f
 * SLICES AS LOAD
 * The slices' launch inputs are held low, so the latches load the CTLE in reset and add no
 * kickback. Their kickback follows rising edges alone and would not superpose.
-* The three slices and their bias outputs are alike and see the same inputs, so one slice with
-* m=3 stands for them, with the bias outputs joined. The expansion of each extracted slice costs
-* about as much as a transient. Note that the operating point rests this slice with t low, where
-* three slices rested with t high and moved outp - outn by up to 33 mV between 1.5 and 3.5 ns
-* after the edge at tt.
 rhold hold 0 1k
-xtap hold outp outn hold hold hold hold hold hold hold hold hold hold hold hold hold
-+ dly t ibias_tap vdd 0 tap_slice m=3
-cdecoder t 0 5f m=3
+xtap1 hold outp outn hold hold hold hold hold hold hold hold hold hold hold hold hold
++ dly1 t1 ibias_tap1 vdd 0 tap_slice
+xtap2 hold outp outn hold hold hold hold hold hold hold hold hold hold hold hold hold
++ dly2 t2 ibias_tap2 vdd 0 tap_slice
+xtap3 hold outp outn hold hold hold hold hold hold hold hold hold hold hold hold hold
++ dly3 t3 ibias_tap3 vdd 0 tap_slice
+cdecoder1 t1 0 5f
+cdecoder2 t2 0 5f
+cdecoder3 t3 0 5f
 
 * Each record runs 8.4 ns past the edge at 1 ns. A 10 ps step cap moves the 50 % crossing
 * by 0.5 ps against 5 ps, for two thirds of the time.
-* KLU takes 40 % less time than the default solver here and moves the crossing by 0.001 ps at tt.
+* KLU moves the step tables by less than 1 uV at tt against the default solver.
 .options klu
 .save v(tx_open) v(outp) v(outn)
 .control
