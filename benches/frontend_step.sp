@@ -57,6 +57,8 @@ cdecoder3 t3 0 5f
 
 * Each record runs 8.4 ns past the edge at 1 ns. A 10 ps step cap moves the 50 % crossing
 * by 0.5 ps against 5 ps, for two thirds of the time.
+* KLU moves the step tables by less than 1 uV at tt against the default solver.
+.options klu
 .save v(tx_open) v(outp) v(outn)
 .control
 set wr_singlescale
