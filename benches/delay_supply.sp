@@ -1,26 +1,48 @@
 lira-edge sampling delay against supply at the 1.25 ns code
 
-.param code=0 dv=0 rip=0 a=0.2
+.param a=0.2 step=0.02 rip=0.02
+.param code_first=48 code_second=112
+.csparam first_code={code_first} second_code={code_second}
 
 * SUPPLY AND REFERENCE
-* 40 mVpp ripple at 125 MHz on vdd; vtt is a separate supply and carries none
-vsupply vdd 0 dc {vdd+dv} sin({vdd+dv} {rip} 125meg 0 0 0)
+* With supply_on at 1, vdd steps from nominal to -20 mV at 13 ns and to +20 mV at 23 ns, returns at
+* 33 ns, and carries a 40 mVpp 125 MHz ripple from its zero at 33 ns. 3 ns after a step the delay
+* is still up to 1.4 ps from its final value at tt, so each level and the ripple are judged from the
+* second symbol on, 8 ns after the change, where it has settled to 0.05 ps. The code search runs
+* with supply_on at 0. vtt is a separate supply and carries none of it.
+vnominal supply_nominal 0 {vdd}
+vsupply_on supply_on 0 0
+vlevel level 0 pwl(0 0 13n 0 13.1n -1 23n -1 23.1n 1 33n 1 33.1n 0)
+vripple ripple 0 sin(0 1 125meg 33n 0 0)
+bsupply vdd supply_nominal v = v(supply_on) * ({step}*v(level) + {rip}*v(ripple))
 vground vss 0 0
+vvtt vtt 0 {vtt}
 iiref vdd iref 20u
 xbias iref vdd vss ibias_ctle ibias_comp ibias_tap1 ibias_tap2 ibias_tap3 bias
-* stand in for the ctle bias and the two other line biases
-xctle_diode ibias_ctle ibias_ctle vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* stand in for the two other line biases
 xtap2_diode ibias_tap2 ibias_tap2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtap3_diode ibias_tap3 ibias_tap3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* CTLE-LIKE INPUT
-* One symbol every 10 ns, 1.25 ripple periods, so four symbols after the first see the ripple at
-* four phases 90 degrees apart.
-vcm cm 0 1.3
-vstim_p stim_p cm pulse({-a} {a} 2.95n 100p 100p 0.9n 10n)
-vstim_n stim_n cm pulse({a} {-a} 2.95n 100p 100p 0.9n 10n)
-rsource_p stim_p inp 400
-rsource_n stim_n inn 400
+* COMMON MODE
+* The CTLE with its pad at vtt sets the latch inputs' common mode, so it carries the supply
+* through its loads as in the lane. Boost 2, as the lane runs.
+rboost1 boost1 vdd 1k
+rboost0 boost0 vss 1k
+xctle vtt vtt outp outn boost1 boost0 ibias_ctle vdd vss ctle
+* comparator, three slices and their wires on each output
+cload_outp outp vss 40f
+cload_outn outn vss 40f
+
+* INPUT
+* One symbol every 5 ns, 5/8 of a ripple period, so eight successive symbols see the ripple at
+* eight phases 45 degrees apart. Each symbol disturbs the line's bias, which recovers with a time
+* constant of about 1 ns: at tt a symbol 5 ns after another reads 6.7 ps late, 3 ns after 50 ps
+* late. Every judged symbol follows another by 5 ns; 9 ns moved the figures by 0.01 ps/mV at most.
+vdrive drive 0 pulse({-2*a} {2*a} 0.95n 100p 100p 0.9n 5n)
+bsource_p source_p vss v = 0.5*(v(outp)+v(outn)) + 0.5*v(drive)
+bsource_n source_n vss v = 0.5*(v(outp)+v(outn)) - 0.5*v(drive)
+rsource_p source_p inp 400
+rsource_n source_n inn 400
 cwire_inp inp vss 15f
 cwire_inn inn vss 15f
 
@@ -45,14 +67,25 @@ xother3p other3 launch vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.3
 cgo_b3 other3 vss 100f
 
 * CODE UNDER TEST
-* static bits of the parameter code, driven from the rippled supply like the logic outputs
-bcode0 code0 vss v=v(vdd)*{(floor(code/1) - 2*floor(code/2))}
-bcode1 code1 vss v=v(vdd)*{(floor(code/2) - 2*floor(code/4))}
-bcode2 code2 vss v=v(vdd)*{(floor(code/4) - 2*floor(code/8))}
-bcode3 code3 vss v=v(vdd)*{(floor(code/8) - 2*floor(code/16))}
-bcode4 code4 vss v=v(vdd)*{(floor(code/16) - 2*floor(code/32))}
-bcode5 code5 vss v=v(vdd)*{(floor(code/32) - 2*floor(code/64))}
-bcode6 code6 vss v=v(vdd)*{floor(code/64)}
+* code_first holds for the first two symbols and code_second from 8.5 ns on. Both are sources rather
+* than parameters, so the control block sets the code by alter and the netlist is parsed once
+* (alterparam re-parses it, about 6 s a run). The bits swing with vdd, as the logic outputs do.
+vcode_first code_first 0 {code_first}
+vcode_second code_second 0 {code_second}
+vsecond second 0 pwl(0 0 8.5n 0 8.6n 1)
+bcode0 code0 vss v=v(vdd)*((floor(v(code_first)/1) - 2*floor(v(code_first)/2))*(1-v(second))
++ + (floor(v(code_second)/1) - 2*floor(v(code_second)/2))*v(second))
+bcode1 code1 vss v=v(vdd)*((floor(v(code_first)/2) - 2*floor(v(code_first)/4))*(1-v(second))
++ + (floor(v(code_second)/2) - 2*floor(v(code_second)/4))*v(second))
+bcode2 code2 vss v=v(vdd)*((floor(v(code_first)/4) - 2*floor(v(code_first)/8))*(1-v(second))
++ + (floor(v(code_second)/4) - 2*floor(v(code_second)/8))*v(second))
+bcode3 code3 vss v=v(vdd)*((floor(v(code_first)/8) - 2*floor(v(code_first)/16))*(1-v(second))
++ + (floor(v(code_second)/8) - 2*floor(v(code_second)/16))*v(second))
+bcode4 code4 vss v=v(vdd)*((floor(v(code_first)/16) - 2*floor(v(code_first)/32))*(1-v(second))
++ + (floor(v(code_second)/16) - 2*floor(v(code_second)/32))*v(second))
+bcode5 code5 vss v=v(vdd)*((floor(v(code_first)/32) - 2*floor(v(code_first)/64))*(1-v(second))
++ + (floor(v(code_second)/32) - 2*floor(v(code_second)/64))*v(second))
+bcode6 code6 vss v=v(vdd)*(floor(v(code_first)/64)*(1-v(second)) + floor(v(code_second)/64)*v(second))
 
 * TAP SLICE
 xtap1 launch inp inn code6 code5 code4 code3 code2 code1 code0 vss vss vss vss vss vss
@@ -70,128 +103,60 @@ option numdgt=9
 save v(inp) v(inn) v(launch) v(dly_under_test) v(vdd)
 
 * CODE NEAREST 1.25 NS
-* Binary search on the first symbol at nominal supply for the highest code at or below 1.25 ns,
-* then the nearer of it and the next code. State is kept in shell variables, because each run
+* At nominal supply, the second symbol at code_first and the third at code_second, which bracket
+* 1.25 ns at every corner, and the code interpolated between them. The first symbol only wakes the
+* line from its operating point, and each measure starts 0.5 ns before its own symbol, so nothing
+* from power-up is taken for a symbol's edge. Results go into shell variables, because every run
 * opens a plot of its own.
-set best = 0
-let trial = $best + 64
-set trial = "$&trial"
-alterparam code = $trial
-reset
-tran 10p 6n
+tran 10p 12.9n
 let vin = v(inp) - v(inn)
 let half = v(vdd)[0] / 2
-meas tran search6 trig vin val=0 rise=1 targ v(dly_under_test) val=$&half rise=1
-if search6 <= 1.25e-9
-  set best = "$trial"
-end
-let trial = $best + 32
-set trial = "$&trial"
-alterparam code = $trial
-reset
-tran 10p 6n
-let vin = v(inp) - v(inn)
-let half = v(vdd)[0] / 2
-meas tran search5 trig vin val=0 rise=1 targ v(dly_under_test) val=$&half rise=1
-if search5 <= 1.25e-9
-  set best = "$trial"
-end
-let trial = $best + 16
-set trial = "$&trial"
-alterparam code = $trial
-reset
-tran 10p 6n
-let vin = v(inp) - v(inn)
-let half = v(vdd)[0] / 2
-meas tran search4 trig vin val=0 rise=1 targ v(dly_under_test) val=$&half rise=1
-if search4 <= 1.25e-9
-  set best = "$trial"
-end
-let trial = $best + 8
-set trial = "$&trial"
-alterparam code = $trial
-reset
-tran 10p 6n
-let vin = v(inp) - v(inn)
-let half = v(vdd)[0] / 2
-meas tran search3 trig vin val=0 rise=1 targ v(dly_under_test) val=$&half rise=1
-if search3 <= 1.25e-9
-  set best = "$trial"
-end
-let trial = $best + 4
-set trial = "$&trial"
-alterparam code = $trial
-reset
-tran 10p 6n
-let vin = v(inp) - v(inn)
-let half = v(vdd)[0] / 2
-meas tran search2 trig vin val=0 rise=1 targ v(dly_under_test) val=$&half rise=1
-if search2 <= 1.25e-9
-  set best = "$trial"
-end
-let trial = $best + 2
-set trial = "$&trial"
-alterparam code = $trial
-reset
-tran 10p 6n
-let vin = v(inp) - v(inn)
-let half = v(vdd)[0] / 2
-meas tran search1 trig vin val=0 rise=1 targ v(dly_under_test) val=$&half rise=1
-if search1 <= 1.25e-9
-  set best = "$trial"
-end
-let trial = $best + 1
-set trial = "$&trial"
-alterparam code = $trial
-reset
-tran 10p 6n
-let vin = v(inp) - v(inn)
-let half = v(vdd)[0] / 2
-meas tran search0 trig vin val=0 rise=1 targ v(dly_under_test) val=$&half rise=1
-if search0 <= 1.25e-9
-  set best = "$trial"
-end
-alterparam code = $best
-reset
-tran 10p 6n
-let vin = v(inp) - v(inn)
-let half = v(vdd)[0] / 2
-meas tran below trig vin val=0 rise=1 targ v(dly_under_test) val=$&half rise=1
-set below = "$&below"
-if $best < 127
-  let trial = $best + 1
-  set trial = "$&trial"
-  alterparam code = $trial
-  reset
-  tran 10p 6n
+meas tran delay_first trig vin val=0 rise=1 td=5.5n targ v(dly_under_test) val=$&half rise=1 td=5.5n
+meas tran delay_second trig vin val=0 rise=1 td=10.5n targ v(dly_under_test) val=$&half rise=1 td=10.5n
+let step_found = (delay_second - delay_first) / (second_code - first_code)
+let code_found = floor(first_code + (1.25e-9 - delay_first) / step_found + 0.5)
+set code_step = "$&step_found"
+set code_used = "$&code_found"
+
+* SUPPLY RUN AT THAT CODE
+* The first symbol after the operating point reads 0.21 ns early at ff (and read 0.65 ns late at
+* tt from a 1.78 V operating point), and it disturbs the bias for the next one. Two symbols wake
+* the line, and the third, at nominal supply, is the check: a code more than one step from 1.25 ns
+* is moved by the measured step and the run repeated once. A second miss writes no record, so the
+* post fails.
+alter vsupply_on = 1
+set runs = 0
+set checked = 0
+while $checked = 0
+  if $code_used < 0
+    set code_used = 0
+  end
+  if $code_used > 127
+    set code_used = 127
+  end
+  alter vcode_first = $code_used
+  alter vcode_second = $code_used
+  tran 10p 77.6n
   let vin = v(inp) - v(inn)
   let half = v(vdd)[0] / 2
-  meas tran above trig vin val=0 rise=1 targ v(dly_under_test) val=$&half rise=1
-  if above - 1.25e-9 < 1.25e-9 - $below
-    set best = "$trial"
+  meas tran code_delay trig vin val=0 rise=1 td=10.5n targ v(dly_under_test) val=$&half rise=1 td=10.5n
+  let runs = $runs + 1
+  set runs = "$&runs"
+  let code_error = code_delay - 1.25e-9
+  if abs(code_error) <= abs($code_step)
+    set checked = 1
+    wrdata supply_wave.txt v(inp) v(inn) v(launch) v(dly_under_test) v(vdd)
+  else
+    if $runs > 1
+      set checked = 1
+      echo "code $code_used misses 1.25 ns by more than a step; no record written"
+    else
+      let code_found = $code_used + floor(-code_error / $code_step + 0.5)
+      set code_used = "$&code_found"
+    end
   end
 end
-let code_used = $best
-print code_used
-
-* SUPPLY RUNS AT THAT CODE
-alterparam code = $best
-reset
-tran 10p 56n
-wrdata supply_nominal.txt v(inp) v(inn) v(launch) v(dly_under_test)
-alterparam dv = -0.02
-reset
-tran 10p 26n
-wrdata supply_low.txt v(inp) v(inn) v(launch) v(dly_under_test)
-alterparam dv = 0.02
-reset
-tran 10p 26n
-wrdata supply_high.txt v(inp) v(inn) v(launch) v(dly_under_test)
-alterparam dv = 0
-alterparam rip = 0.02
-reset
-tran 10p 56n
-wrdata supply_ripple.txt v(inp) v(inn) v(launch) v(dly_under_test)
+echo "code_used = $code_used"
 .endc
 
 .end

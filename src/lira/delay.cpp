@@ -7,11 +7,18 @@
 #include <iterator>
 #include <sstream>
 #include <stdexcept>
+#include <tuple>
 #include <utility>
 
 #include "lira/options.hpp"
 
 namespace lira {
+
+namespace {
+
+constexpr double pi = 3.14159265358979323846;
+
+}  // namespace
 
 double settled_high(const std::vector<double> &time, const std::vector<double> &signal, const std::string &name) {
     if (signal.size() != time.size() || signal.empty()) throw std::runtime_error(name + " has no samples");
@@ -263,50 +270,144 @@ std::vector<double> read_delay_table(const std::string &path) {
     return delays;
 }
 
-namespace {
+std::vector<SupplySymbol> supply_symbols(const Wave &wave) {
+    if (wave.names.size() != 6 || wave.names.front() != "time")
+        throw std::runtime_error("supply wave needs the columns time, inp, inn, launch, dly, vdd; found " +
+                                 std::to_string(wave.names.size()) + " columns");
+    const auto &time = wave.columns[0];
+    const auto &vdd = wave.columns[5];
+    std::vector<double> half(vdd.size());
+    for (std::size_t i = 0; i < vdd.size(); ++i) half[i] = 0.5 * vdd[i];
 
-std::vector<SymbolTiming> kept(const std::vector<SymbolTiming> &symbols, std::size_t skip, const char *run) {
-    if (symbols.size() <= skip)
-        throw std::runtime_error(std::string(run) + " run has " + std::to_string(symbols.size()) + " symbols, " +
-                                 std::to_string(skip) + " are dropped");
-    std::vector<SymbolTiming> rest(symbols.begin() + static_cast<long>(skip), symbols.end());
-    for (const auto &symbol : rest)
-        if (!std::isfinite(symbol.line))
-            throw std::runtime_error(std::string(run) + " run: dly misses the launch at " +
-                                     std::to_string(symbol.launch * 1e9) + " ns");
-    return rest;
+    auto inputs = rising_times(crossings(time, difference(wave.columns[1], wave.columns[2]), 0.0));
+    auto launches = rising_times(crossings(time, difference(wave.columns[3], half), 0.0));
+    auto edges = rising_times(crossings(time, difference(wave.columns[4], half), 0.0));
+    if (inputs.empty()) throw std::runtime_error("no rising crossing of inp - inn in the supply record");
+
+    std::vector<SupplySymbol> symbols;
+    for (std::size_t k = 0; k < inputs.size(); ++k) {
+        double limit = k + 1 < inputs.size() ? inputs[k + 1] : time.back();
+        auto launch = std::upper_bound(launches.begin(), launches.end(), inputs[k]);
+        auto edge = launch == launches.end() ? edges.end() : std::upper_bound(edges.begin(), edges.end(), *launch);
+        if (launch == launches.end() || edge == edges.end() || *edge >= limit) {
+            char text[160];
+            std::snprintf(text, sizeof text, "symbol %zu at %.4f ns has no launch and dly edge before %s", k,
+                          inputs[k] * 1e9, k + 1 < inputs.size() ? "the next symbol" : "the end of the record");
+            throw std::runtime_error(text);
+        }
+        symbols.push_back({inputs[k], *edge - *launch, *edge - inputs[k], value_at(time, vdd, inputs[k])});
+    }
+    return symbols;
 }
 
-double mean_of(const std::vector<SymbolTiming> &symbols, double SymbolTiming::*field) {
-    double sum = 0;
-    for (const auto &symbol : symbols) sum += symbol.*field;
-    return sum / static_cast<double>(symbols.size());
+RippleFit fit_ripple(const std::vector<double> &time, const std::vector<double> &vdd, double begin, double end,
+                     double hz) {
+    if (time.size() != vdd.size() || time.size() < 2) throw std::runtime_error("ripple fit: bad columns");
+    if (!(hz > 0) || !(end - begin >= 1 / hz)) throw std::runtime_error("ripple fit needs at least one ripple period");
+    if (begin < time.front() || end > time.back()) throw std::runtime_error("ripple fit runs outside the record");
+
+    // NORMAL EQUATIONS
+    double w = 2 * pi * hz;
+    double a[3][4] = {};
+    for (std::size_t i = 0; i + 1 < time.size(); ++i) {
+        double t0 = std::max(time[i], begin), t1 = std::min(time[i + 1], end);
+        if (!(t1 > t0)) continue;
+        double t = 0.5 * (t0 + t1);
+        double v = value_at(time, vdd, t);
+        double basis[3] = {1, std::sin(w * t), std::cos(w * t)};
+        for (int r = 0; r < 3; ++r) {
+            for (int c = 0; c < 3; ++c) a[r][c] += basis[r] * basis[c] * (t1 - t0);
+            a[r][3] += basis[r] * v * (t1 - t0);
+        }
+    }
+
+    // GAUSS-JORDAN
+    for (int p = 0; p < 3; ++p) {
+        int pivot = p;
+        for (int r = p + 1; r < 3; ++r)
+            if (std::fabs(a[r][p]) > std::fabs(a[pivot][p])) pivot = r;
+        if (!(std::fabs(a[pivot][p]) > 0)) throw std::runtime_error("ripple fit is singular");
+        for (int c = 0; c < 4; ++c) std::swap(a[p][c], a[pivot][c]);
+        for (int r = 0; r < 3; ++r) {
+            if (r == p) continue;
+            double factor = a[r][p] / a[p][p];
+            for (int c = p; c < 4; ++c) a[r][c] -= factor * a[p][c];
+        }
+    }
+    double mean = a[0][3] / a[0][0], in_phase = a[1][3] / a[1][1], quadrature = a[2][3] / a[2][2];
+    return {mean, std::hypot(in_phase, quadrature), std::atan2(quadrature, in_phase), hz};
 }
 
-}  // namespace
+double ripple_phase_deg(const RippleFit &fit, double t) {
+    double degrees = std::fmod((2 * pi * fit.hz * t + fit.phase) * 180 / pi, 360.0);
+    return degrees < 0 ? degrees + 360 : degrees;
+}
 
-SupplySensitivity supply_sensitivity(const std::vector<SymbolTiming> &nominal, const std::vector<SymbolTiming> &low,
-                                     const std::vector<SymbolTiming> &high, const std::vector<SymbolTiming> &ripple,
-                                     double step, double ripple_peak, std::size_t skip) {
-    if (!(step > 0) || !(ripple_peak > 0)) throw std::runtime_error("supply step and ripple must be positive");
-    auto base = kept(nominal, skip, "nominal");
-    auto down = kept(low, skip, "low");
-    auto up = kept(high, skip, "high");
-    auto rippled = kept(ripple, skip, "ripple");
-    if (rippled.size() != base.size())
-        throw std::runtime_error("ripple run has " + std::to_string(rippled.size()) + " symbols, nominal " +
-                                 std::to_string(base.size()));
+std::size_t supply_symbol_count(const SupplySchedule &schedule) {
+    return schedule.wake + 3 + 3 * schedule.settle + schedule.phases;
+}
 
+SupplySensitivity supply_sensitivity(const std::vector<SupplySymbol> &symbols, const RippleFit &ripple,
+                                     const SupplySchedule &schedule) {
+    if (!(schedule.step > 0) || !(schedule.ripple_peak > 0)) throw std::runtime_error("supply step and ripple must be positive");
+    if (schedule.phases < 2) throw std::runtime_error("the ripple needs two phases or more");
+    if (symbols.size() != supply_symbol_count(schedule))
+        throw std::runtime_error("supply record holds " + std::to_string(symbols.size()) + " symbols, the schedule " +
+                                 std::to_string(supply_symbol_count(schedule)));
+    for (const auto &symbol : symbols)
+        if (!std::isfinite(symbol.sampling) || !std::isfinite(symbol.line) || !std::isfinite(symbol.vdd))
+            throw std::runtime_error("supply record has a symbol without timing");
+
+    // STATIC LEVELS
+    const SupplySymbol &nominal = symbols[schedule.wake];
+    const SupplySymbol &low = symbols[schedule.wake + 1 + schedule.settle];
+    const SupplySymbol &high = symbols[schedule.wake + 2 + 2 * schedule.settle];
+    if (schedule.wake < 1) throw std::runtime_error("the supply record needs a symbol to wake the line");
+    double woken = symbols[schedule.wake - 1].sampling - nominal.sampling;
+    if (!(std::fabs(woken) <= schedule.wake_window)) {
+        char text[160];
+        std::snprintf(text, sizeof text, "the last symbol before the nominal one reads %.2f ps from it, more than %.2f ps",
+                      woken * 1e12, schedule.wake_window * 1e12);
+        throw std::runtime_error(text);
+    }
+    for (const auto &[level, offset, name] : {std::tuple{&low, -schedule.step, "low"}, std::tuple{&high, schedule.step, "high"}}) {
+        double found = level->vdd - nominal.vdd;
+        if (!(std::fabs(found - offset) <= 0.05 * schedule.step)) {
+            char text[160];
+            std::snprintf(text, sizeof text, "%s level sits %.2f mV from nominal, expected %.2f mV", name, found * 1e3,
+                          offset * 1e3);
+            throw std::runtime_error(text);
+        }
+    }
     SupplySensitivity result{};
-    result.static_ps_per_mv = (mean_of(up, &SymbolTiming::sampling) - mean_of(down, &SymbolTiming::sampling)) /
-                              (2 * step) * 1e12 * 1e-3;
-    result.line_s_per_v = (mean_of(up, &SymbolTiming::line) - mean_of(down, &SymbolTiming::line)) / (2 * step);
+    result.nominal_sampling = nominal.sampling;
+    result.static_ps_per_mv = (high.sampling - low.sampling) / (2 * schedule.step) * 1e9;
+    result.line_s_per_v = (high.line - low.line) / (2 * schedule.step);
     result.worst_ps_per_mv = std::fabs(result.static_ps_per_mv);
-    for (std::size_t k = 0; k < base.size(); ++k) {
-        if (std::fabs(rippled[k].launch - base[k].launch) > 0.5e-9)
-            throw std::runtime_error("ripple and nominal runs launch at different times");
-        double sensitivity = (rippled[k].sampling - base[k].sampling) / ripple_peak * 1e12 * 1e-3;
-        result.ripple_ps_per_mv.push_back(sensitivity);
+
+    // RIPPLE PHASES
+    // Each phase symbol goes to the nearest of the phases spaced evenly around the period, and
+    // every one must be taken exactly once.
+    if (!(std::fabs(ripple.amplitude - schedule.ripple_peak) <= 0.05 * schedule.ripple_peak)) {
+        char text[160];
+        std::snprintf(text, sizeof text, "ripple fits to %.2f mV peak, expected %.2f mV", ripple.amplitude * 1e3,
+                      schedule.ripple_peak * 1e3);
+        throw std::runtime_error(text);
+    }
+    double spacing = 360.0 / static_cast<double>(schedule.phases);
+    result.ripple_ps_per_mv.assign(schedule.phases, NAN);
+    for (std::size_t k = symbols.size() - schedule.phases; k < symbols.size(); ++k) {
+        double phase = ripple_phase_deg(ripple, symbols[k].crossing);
+        auto slot = static_cast<std::size_t>(std::lround(phase / spacing)) % schedule.phases;
+        double error = std::remainder(phase - spacing * static_cast<double>(slot), 360.0);
+        if (!(std::fabs(error) <= 0.25 * spacing) || std::isfinite(result.ripple_ps_per_mv[slot])) {
+            char text[160];
+            std::snprintf(text, sizeof text, "ripple symbol at %.3f ns sits at %.1f degrees, not on a free phase",
+                          symbols[k].crossing * 1e9, phase);
+            throw std::runtime_error(text);
+        }
+        double sensitivity = (symbols[k].sampling - nominal.sampling) / schedule.ripple_peak * 1e9;
+        result.ripple_ps_per_mv[slot] = sensitivity;
         result.worst_ps_per_mv = std::max(result.worst_ps_per_mv, std::fabs(sensitivity));
     }
     return result;

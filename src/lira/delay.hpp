@@ -78,19 +78,61 @@ DelayFigures delay_figures(const std::vector<double> &delays);
 void write_delay_table(const std::string &path, const std::vector<double> &delays);
 std::vector<double> read_delay_table(const std::string &path);
 
-// Supply sensitivity from four runs with the same stimulus at one code: nominal, static step down
-// and up by `step` volts, and a ripple of peak `ripple` volts. Symbols before `skip` are dropped,
-// and each later symbol of the ripple run is one ripple phase.
-struct SupplySensitivity {
-    double static_ps_per_mv;    // sampling delay, signed
-    double line_s_per_v;        // line delay, static, signed
-    std::vector<double> ripple_ps_per_mv;  // sampling delay against nominal per phase, signed
-    double worst_ps_per_mv;     // largest magnitude of all the above
+// One symbol of the supply record. The columns are time, inp, inn, launch, dly and vdd; launch and
+// dly are crossed at half the vdd of the same instant, where the gates that they drive switch.
+struct SupplySymbol {
+    double crossing;  // rising crossing of inp - inn, seconds
+    double line;      // dly crossing minus the launch crossing
+    double sampling;  // dly crossing minus the input crossing
+    double vdd;       // at the input crossing
 };
 
-SupplySensitivity supply_sensitivity(const std::vector<SymbolTiming> &nominal, const std::vector<SymbolTiming> &low,
-                                     const std::vector<SymbolTiming> &high, const std::vector<SymbolTiming> &ripple,
-                                     double step, double ripple_peak, std::size_t skip);
+// Every rising crossing of inp - inn in order. Fails when one has no launch and dly edge before the
+// next crossing or the end of the record.
+std::vector<SupplySymbol> supply_symbols(const Wave &wave);
+
+// Least-squares fit of mean + amplitude * sin(2 pi f t + phase) over [begin, end], each sample
+// weighted by the time it stands for.
+struct RippleFit {
+    double mean;       // volts
+    double amplitude;  // volts, peak
+    double phase;      // radians at t = 0
+    double hz;
+};
+
+RippleFit fit_ripple(const std::vector<double> &time, const std::vector<double> &vdd, double begin, double end,
+                     double hz);
+
+// Ripple phase in degrees, 0 to 360, at time t.
+double ripple_phase_deg(const RippleFit &fit, double t);
+
+// Order of the symbols in the record: `wake` symbols after power-up, one at the nominal level,
+// then `settle` symbols and one judged symbol at the low and at the high level, and `settle`
+// symbols and one at each of `phases` ripple phases. The last wake symbol must read within
+// wake_window of the nominal one, and the levels and the ripple must match step and ripple_peak.
+struct SupplySchedule {
+    std::size_t wake = 2;
+    std::size_t settle = 1;
+    std::size_t phases = 8;
+    double step = 0.02;         // volts
+    double ripple_peak = 0.02;  // volts
+    double wake_window = 20e-12;  // seconds
+};
+
+std::size_t supply_symbol_count(const SupplySchedule &schedule);
+
+struct SupplySensitivity {
+    double static_ps_per_mv;  // sampling delay, signed
+    double line_s_per_v;      // line delay, static, signed
+    // Sampling delay against nominal, signed, with the ripple at 0, 45, ... degrees at the input
+    // crossing, 0 where vdd rises through its mean.
+    std::vector<double> ripple_ps_per_mv;
+    double worst_ps_per_mv;   // largest magnitude of all the above
+    double nominal_sampling;  // seconds
+};
+
+SupplySensitivity supply_sensitivity(const std::vector<SupplySymbol> &symbols, const RippleFit &ripple,
+                                     const SupplySchedule &schedule);
 
 struct CodeChoice {
     long code;

@@ -562,72 +562,256 @@ TEST_CASE(delay_table_with_period_run) {
 
 // SUPPLY SENSITIVITY
 
-static std::vector<SymbolTiming> supply_run(std::vector<double> lines, double latency = 0.25e-9) {
-    std::vector<SymbolTiming> symbols;
-    for (std::size_t k = 0; k < lines.size(); ++k)
-        symbols.push_back({2e-9 + 10e-9 * static_cast<double>(k), lines[k], lines[k] + latency, -1});
+// The bench's record: one symbol every 5 ns from 1 ns. Two wake the line at nominal, the first far
+// off as after power-up, and the third is judged there. vdd steps to -20 mV at 13 ns and to +20 mV
+// at 23 ns, and each level is judged on its second symbol. At 33 ns vdd returns and a 125 MHz
+// ripple starts at its zero; after one more symbol, eight follow, and the one at t ns sits at
+// 45 * ((t - 33) mod 8) degrees. Delays are sampling delays; launch is 0.25 ns after each crossing.
+// Symbols that are not judged read slightly off, as the bench's do.
+struct SupplyCase {
+    std::vector<double> levels{1.25e-9, 1.25e-9, 1.25e-9};  // nominal, low, high
+    std::vector<double> phases = std::vector<double>(8, 1.25e-9);  // at 0, 45, ... 315 degrees
+    double wake = 1.2505e-9;  // the second wake symbol
+    double step = 0.02, ripple = 0.02;
+    std::size_t ripple_symbols = 8;
+    double first_phase_ns = 41;
+};
+
+static double case_vdd(const SupplyCase &c, double t) {
+    double ns = t * 1e9;
+    double level = ns < 13 ? 0 : ns < 23 ? -c.step : ns < 33 ? c.step : 0;
+    double ripple = ns < 33 ? 0 : c.ripple * std::sin(2 * 3.14159265358979323846 * 125e6 * (t - 33e-9));
+    return 1.8 + level + ripple;
+}
+
+static std::vector<double> case_crossings(const SupplyCase &c) {
+    std::vector<double> times;
+    for (int j = 0; j < 8; ++j) times.push_back((1 + 5 * j) * 1e-9);
+    for (std::size_t k = 0; k < c.ripple_symbols; ++k) times.push_back(c.first_phase_ns * 1e-9 + 5e-9 * k);
+    return times;
+}
+
+static std::vector<SupplySymbol> case_symbols(const SupplyCase &c) {
+    std::vector<SupplySymbol> symbols;
+    auto times = case_crossings(c);
+    const double before[8] = {1.04e-9,      c.wake,    c.levels[0], c.levels[1] + 1e-12, c.levels[1], c.levels[2] - 1e-12,
+                              c.levels[2], 1.2505e-9};
+    for (std::size_t j = 0; j < times.size(); ++j) {
+        double sampling = j < 8 ? before[j] : c.phases[static_cast<long>(std::lround(times[j] * 1e9 - 33)) % 8];
+        symbols.push_back({times[j], sampling - 0.25e-9, sampling, case_vdd(c, times[j])});
+    }
     return symbols;
 }
 
-TEST_CASE(supply_known_answer) {
-    // +-20 mV moves the delay by -+4 ps: -0.2 ps/mV; ripple phases move it by 1, -6, 2 and 0 ps
-    auto nominal = supply_run({1e-9, 1e-9, 1e-9, 1e-9, 1e-9});
-    auto low = supply_run({0, 1.004e-9, 1.004e-9, 1.004e-9, 1.004e-9});
-    auto high = supply_run({0, 0.996e-9, 0.996e-9, 0.996e-9, 0.996e-9});
-    auto ripple = supply_run({0, 1.001e-9, 0.994e-9, 1.002e-9, 1e-9});
-    auto result = supply_sensitivity(nominal, low, high, ripple, 0.02, 0.02, 1);
-    CHECK_NEAR(result.static_ps_per_mv, -0.2, 1e-9);
-    CHECK_NEAR(result.line_s_per_v, -0.2e-9, 1e-18);
-    CHECK(result.ripple_ps_per_mv.size() == 4);
-    CHECK_NEAR(result.ripple_ps_per_mv[1], -0.3, 1e-9);
-    CHECK_NEAR(result.worst_ps_per_mv, 0.3, 1e-9);
+static const RippleFit case_fit{1.8, 0.02, -2 * 3.14159265358979323846 * 125e6 * 33e-9, 125e6};
 
-    // the static term wins when it is the larger, in either sign
-    result = supply_sensitivity(nominal, high, low, supply_run({0, 1e-9, 1e-9, 1e-9, 1e-9}), 0.02, 0.02, 1);
-    CHECK_NEAR(result.static_ps_per_mv, 0.2, 1e-9);
-    CHECK_NEAR(result.worst_ps_per_mv, 0.2, 1e-9);
-    // half the step doubles the figure
-    result = supply_sensitivity(nominal, high, low, nominal, 0.01, 0.02, 1);
-    CHECK_NEAR(result.worst_ps_per_mv, 0.4, 1e-9);
+static Wave case_wave(const SupplyCase &c) {
+    auto times = case_crossings(c);
+    auto symbols = case_symbols(c);
+    std::vector<PwlPoint> input{{0, -0.2}}, launch{{0, 0}}, dly{{0, 0}};
+    auto pulse = [](std::vector<PwlPoint> &points, double middle, double width, double low, double high) {
+        points.insert(points.end(), {{middle - 20e-12, low}, {middle + 20e-12, high}, {middle + width - 20e-12, high},
+                                     {middle + width + 20e-12, low}});
+    };
+    for (std::size_t j = 0; j < times.size(); ++j) {
+        pulse(input, times[j], 0.95e-9, -0.2, 0.2);
+        pulse(launch, times[j] + 0.25e-9, 0.9e-9, 0, 1);
+        pulse(dly, times[j] + symbols[j].sampling, 0.3e-9, 0, 1);
+    }
+
+    Wave wave;
+    wave.names = {"time", "v(inp)", "v(inn)", "v(launch)", "v(dly_under_test)", "v(vdd)"};
+    std::vector<double> time;
+    for (long i = 0; i * 5e-12 <= times.back() + 2e-9; ++i) time.push_back(static_cast<double>(i) * 5e-12);
+    auto difference = sample_pwl(input, time);
+    wave.columns.assign(6, std::vector<double>(time.size()));
+    wave.columns[0] = time;
+    auto launch_shape = sample_pwl(launch, time), dly_shape = sample_pwl(dly, time);
+    for (std::size_t i = 0; i < time.size(); ++i) {
+        double vdd = case_vdd(c, time[i]);
+        wave.columns[1][i] = 1.3 + 0.5 * difference[i];
+        wave.columns[2][i] = 1.3 - 0.5 * difference[i];
+        wave.columns[3][i] = vdd * launch_shape[i];
+        wave.columns[4][i] = vdd * dly_shape[i];
+        wave.columns[5][i] = vdd;
+    }
+    return wave;
 }
 
-TEST_CASE(supply_bad_runs_fail) {
-    auto nominal = supply_run({1e-9, 1e-9, 1e-9});
-    auto missed = supply_run({1e-9, NAN, 1e-9});
-    CHECK_THROWS(supply_sensitivity(nominal, missed, nominal, nominal, 0.02, 0.02, 1));
-    CHECK_THROWS(supply_sensitivity(nominal, nominal, nominal, supply_run({1e-9, 1e-9}), 0.02, 0.02, 1));
-    CHECK_THROWS(supply_sensitivity(nominal, nominal, nominal, nominal, 0.02, 0.02, 3));
-    CHECK_THROWS(supply_sensitivity(nominal, nominal, nominal, nominal, 0, 0.02, 1));
+// +-20 mV moves the delay by -+4 ps: -0.2 ps/mV. The phases at 45 and 270 degrees move it by
+// -6 and +2 ps: -0.3 and +0.1 ps/mV.
+static SupplyCase known_case() {
+    SupplyCase c;
+    c.levels = {1.25e-9, 1.254e-9, 1.246e-9};
+    c.phases = {1.251e-9, 1.244e-9, 1.25e-9, 1.25e-9, 1.25e-9, 1.25e-9, 1.252e-9, 1.25e-9};
+    return c;
+}
 
-    auto run = run_tool("supply_post", "tests/cases/delay/period_short.txt tests/cases/delay/period_short.txt "
-                                       "tests/cases/delay/period_short.txt tests/cases/delay/no_such_wave.txt");
+TEST_CASE(supply_known_answer) {
+    auto result = supply_sensitivity(case_symbols(known_case()), case_fit, SupplySchedule{});
+    CHECK_NEAR(result.static_ps_per_mv, -0.2, 1e-9);
+    CHECK_NEAR(result.line_s_per_v, -0.2e-9, 1e-18);
+    CHECK(result.ripple_ps_per_mv.size() == 8);
+    CHECK_NEAR(result.ripple_ps_per_mv[0], 0.05, 1e-9);
+    CHECK_NEAR(result.ripple_ps_per_mv[1], -0.3, 1e-9);
+    CHECK_NEAR(result.ripple_ps_per_mv[6], 0.1, 1e-9);
+    CHECK_NEAR(result.ripple_ps_per_mv[7], 0, 1e-9);
+    CHECK_NEAR(result.worst_ps_per_mv, 0.3, 1e-9);
+    CHECK_NEAR(result.nominal_sampling, 1.25e-9, 1e-18);
+
+    // twice every change, twice every figure
+    auto doubled = known_case();
+    for (auto &d : doubled.levels) d = 1.25e-9 + 2 * (d - 1.25e-9);
+    for (auto &d : doubled.phases) d = 1.25e-9 + 2 * (d - 1.25e-9);
+    result = supply_sensitivity(case_symbols(doubled), case_fit, SupplySchedule{});
+    CHECK_NEAR(result.static_ps_per_mv, -0.4, 1e-9);
+    CHECK_NEAR(result.ripple_ps_per_mv[1], -0.6, 1e-9);
+    CHECK_NEAR(result.worst_ps_per_mv, 0.6, 1e-9);
+}
+
+TEST_CASE(supply_sign_and_worst) {
+    // low and high swapped: the static term changes sign
+    auto c = known_case();
+    std::swap(c.levels[1], c.levels[2]);
+    auto result = supply_sensitivity(case_symbols(c), case_fit, SupplySchedule{});
+    CHECK_NEAR(result.static_ps_per_mv, 0.2, 1e-9);
+    CHECK_NEAR(result.line_s_per_v, 0.2e-9, 1e-18);
+
+    // the static term wins when it is the larger, in either sign
+    c.phases.assign(8, 1.25e-9);
+    c.phases[3] = 1.253e-9;
+    result = supply_sensitivity(case_symbols(c), case_fit, SupplySchedule{});
+    CHECK_NEAR(result.worst_ps_per_mv, 0.2, 1e-9);
+    CHECK_NEAR(result.ripple_ps_per_mv[3], 0.15, 1e-9);
+    std::swap(c.levels[1], c.levels[2]);
+    result = supply_sensitivity(case_symbols(c), case_fit, SupplySchedule{});
+    CHECK_NEAR(result.worst_ps_per_mv, 0.2, 1e-9);
+
+    // the worst phase wins wherever it sits, early or late in the record
+    for (std::size_t phase : {std::size_t{0}, std::size_t{7}}) {
+        c.phases.assign(8, 1.25e-9);
+        c.phases[phase] = 1.242e-9;
+        c.phases[(phase + 4) % 8] = 1.257e-9;
+        result = supply_sensitivity(case_symbols(c), case_fit, SupplySchedule{});
+        CHECK_NEAR(result.worst_ps_per_mv, 0.4, 1e-9);
+        CHECK_NEAR(result.ripple_ps_per_mv[phase], -0.4, 1e-9);
+        CHECK_NEAR(result.ripple_ps_per_mv[(phase + 4) % 8], 0.35, 1e-9);
+    }
+}
+
+TEST_CASE(supply_bad_records_fail) {
+    auto symbols = case_symbols(known_case());
+    CHECK_THROWS(supply_sensitivity(std::vector<SupplySymbol>(symbols.begin(), symbols.end() - 1), case_fit,
+                                    SupplySchedule{}));
+    auto missed = symbols;
+    missed[4].sampling = NAN;
+    CHECK_THROWS(supply_sensitivity(missed, case_fit, SupplySchedule{}));
+
+    // a step of the wrong size or sign, and a ripple of the wrong size
+    SupplySchedule schedule;
+    schedule.step = 0.01;
+    CHECK_THROWS(supply_sensitivity(symbols, case_fit, schedule));
+    auto swapped = symbols;
+    std::swap(swapped[4].vdd, swapped[6].vdd);
+    CHECK_THROWS(supply_sensitivity(swapped, case_fit, SupplySchedule{}));
+
+    // a line not yet woken when the nominal symbol comes
+    auto slow = known_case();
+    slow.wake = 1.275e-9;
+    CHECK_THROWS(supply_sensitivity(case_symbols(slow), case_fit, SupplySchedule{}));
+    slow.wake = 1.235e-9;
+    CHECK(supply_sensitivity(case_symbols(slow), case_fit, SupplySchedule{}).worst_ps_per_mv > 0);
+
+    auto weak = case_fit;
+    weak.amplitude = 0.01;
+    CHECK_THROWS(supply_sensitivity(symbols, weak, SupplySchedule{}));
+}
+
+TEST_CASE(supply_needs_eight_phases) {
+    // seven ripple symbols leave a phase unmeasured
+    auto c = known_case();
+    c.ripple_symbols = 7;
+    CHECK(case_symbols(c).size() == 15);
+    CHECK_THROWS(supply_sensitivity(case_symbols(c), case_fit, SupplySchedule{}));
+    SupplySchedule seven;
+    seven.phases = 7;
+    CHECK_THROWS(supply_sensitivity(case_symbols(c), case_fit, seven));
+
+    // eight symbols on seven phases, the last at the first one's phase a period later
+    auto symbols = case_symbols(known_case());
+    auto repeated = symbols;
+    repeated.back().crossing = repeated[8].crossing + 40e-9;
+    CHECK_THROWS(supply_sensitivity(repeated, case_fit, SupplySchedule{}));
+
+    // symbols 4 ns apart see two phases only, and 22.5 degrees off lands between two phases
+    auto twice = symbols;
+    for (std::size_t k = 8; k < twice.size(); ++k) twice[k].crossing = 41e-9 + 4e-9 * static_cast<double>(k - 8);
+    CHECK_THROWS(supply_sensitivity(twice, case_fit, SupplySchedule{}));
+    auto between = symbols;
+    for (std::size_t k = 8; k < between.size(); ++k) between[k].crossing += 0.5e-9;
+    CHECK_THROWS(supply_sensitivity(between, case_fit, SupplySchedule{}));
+}
+
+TEST_CASE(ripple_fit_known_answer) {
+    auto wave = case_wave(SupplyCase{});
+    auto fit = fit_ripple(wave.columns[0], wave.columns[5], 41e-9, 76e-9, 125e6);
+    CHECK_NEAR(fit.mean, 1.8, 1e-6);
+    CHECK_NEAR(fit.amplitude, 0.02, 1e-6);
+    CHECK_NEAR(ripple_phase_deg(fit, 42e-9), 45, 0.01);
+    CHECK_NEAR(ripple_phase_deg(fit, 43e-9), 90, 0.01);
+    CHECK_NEAR(ripple_phase_deg(fit, 46e-9), 225, 0.01);
+    CHECK_THROWS(fit_ripple(wave.columns[0], wave.columns[5], 41e-9, 45e-9, 125e6));
+    CHECK_THROWS(fit_ripple(wave.columns[0], wave.columns[5], 41e-9, 95e-9, 125e6));
+}
+
+TEST_CASE(supply_symbols_cross_at_half_vdd) {
+    auto symbols = supply_symbols(case_wave(known_case()));
+    CHECK(symbols.size() == 16);
+    CHECK_NEAR(symbols[4].sampling, 1.254e-9, 1e-15);
+    CHECK_NEAR(symbols[4].line, 1.004e-9, 1e-15);
+    CHECK_NEAR(symbols[4].vdd, 1.78, 1e-9);
+    CHECK_NEAR(symbols[8].crossing, 41e-9, 1e-15);
+
+    // no dly edge for the low symbol
+    auto wave = case_wave(known_case());
+    for (std::size_t i = 0; i < wave.size(); ++i)
+        if (wave.columns[0][i] > 22e-9 && wave.columns[0][i] < 23e-9) wave.columns[4][i] = 0;
+    CHECK_THROWS(supply_symbols(wave));
+    wave.names.pop_back();
+    wave.columns.pop_back();
+    CHECK_THROWS(supply_symbols(wave));
+}
+
+TEST_CASE(supply_post_tool) {
+    std::string path = scratch("supply_wave.txt");
+    write_wave(path, case_wave(known_case()));
+    auto run = run_tool("supply_post", path);
+    CHECK(run.status == 0);
+    CHECK_NEAR(figure(run, "sensitivity_ps_per_mv"), 0.3, 1e-5);
+    CHECK_NEAR(figure(run, "static_ps_per_mv"), -0.2, 1e-5);
+    CHECK_NEAR(figure(run, "ripple_phase2_ps_per_mv"), -0.3, 1e-5);
+    CHECK_NEAR(figure(run, "ripple_phase7_ps_per_mv"), 0.1, 1e-5);
+    CHECK_NEAR(figure(run, "line_supply_s_per_v"), -0.2e-9, 1e-14);
+    CHECK_NEAR(figure(run, "nominal_sampling_ns"), 1.25, 1e-6);
+    for (int k = 1; k <= 8; ++k) figure(run, "ripple_phase" + std::to_string(k) + "_ps_per_mv");
+    CHECK(run.figures.count("ripple_phase9_ps_per_mv") == 0);
+
+    // seven ripple symbols, a record without vdd, a garbled record and a missing one all fail
+    auto seven = known_case();
+    seven.ripple_symbols = 7;
+    write_wave(path, case_wave(seven));
+    run = run_tool("supply_post", path);
     CHECK(run.status != 0);
     CHECK(run.figures.empty());
     run = run_tool("supply_post", "tests/cases/delay/period_short.txt");
     CHECK(run.status != 0);
-}
-
-TEST_CASE(supply_post_tool) {
-    // the same record four times: no sensitivity at all
-    std::string path = "tests/cases/delay/period_short.txt";
-    auto run = run_tool("supply_post", path + " " + path + " " + path + " " + path);
-    CHECK(run.status == 0);
-    CHECK_NEAR(figure(run, "sensitivity_ps_per_mv"), 0, 1e-9);
-    CHECK_NEAR(figure(run, "line_supply_s_per_v"), 0, 1e-18);
-
-    // a record 4 ps later as the low step gives -0.1 ps/mV
-    std::string late = scratch("supply_late.txt");
-    auto symbols = training_run({0, 8}, 0);
-    auto later = symbols;
-    for (auto &s : later) s.line += 4e-12;
-    write_wave(late, period_wave(later));
-    std::string base = scratch("supply_base.txt");
-    write_wave(base, period_wave(symbols));
-    run = run_tool("supply_post", base + " " + late + " " + base + " " + base);
-    CHECK(run.status == 0);
-    CHECK_NEAR(figure(run, "static_ps_per_mv"), -0.1, 1e-6);
-    CHECK_NEAR(figure(run, "sensitivity_ps_per_mv"), 0.1, 1e-6);
-    CHECK_NEAR(figure(run, "line_supply_s_per_v"), -0.1e-9, 1e-15);
+    CHECK(run.figures.empty());
+    run = run_tool("supply_post", "tests/cases/wave/garbled.txt");
+    CHECK(run.status != 0);
+    CHECK(run.figures.empty());
+    run = run_tool("supply_post", "tests/cases/delay/no_such_wave.txt");
+    CHECK(run.status != 0);
+    CHECK(run.figures.empty());
 }
 
 TEST_CASE(symbol_timings_ignore_spikes) {
@@ -646,24 +830,3 @@ TEST_CASE(symbol_timings_ignore_spikes) {
     CHECK_THROWS(symbol_timings(low));
 }
 
-TEST_CASE(supply_post_ignores_overshoot) {
-    // The low run carries a spike on dly that would put half its peak at 1.2 V and read every dly
-    // edge 6.7 ps late. Crossed at vdd/2, the four runs are alike.
-    auto symbols = training_run({0, 8}, 0);
-    auto spiked = period_wave(symbols);
-    add_spike(spiked, 4, 1.8, 30e-9, 2.4);
-    std::string base = scratch("supply_base2.txt"), low = scratch("supply_spiked.txt");
-    write_wave(base, period_wave(symbols));
-    write_wave(low, spiked);
-    auto run = run_tool("supply_post", base + " " + low + " " + base + " " + base);
-    CHECK(run.status == 0);
-    CHECK_NEAR(figure(run, "static_ps_per_mv"), 0, 1e-9);
-    CHECK_NEAR(figure(run, "line_supply_s_per_v"), 0, 1e-18);
-
-    auto weak = period_wave(symbols);
-    for (double &v : weak.columns[4]) v *= 0.8;
-    write_wave(low, weak);
-    run = run_tool("supply_post", base + " " + low + " " + base + " " + base);
-    CHECK(run.status != 0);
-    CHECK(run.figures.empty());
-}
