@@ -413,6 +413,29 @@ SupplySensitivity supply_sensitivity(const std::vector<SupplySymbol> &symbols, c
     return result;
 }
 
+namespace {
+
+std::vector<SymbolTiming> kept(const std::vector<SymbolTiming> &symbols, std::size_t skip, const char *run) {
+    if (symbols.size() <= skip)
+        throw std::runtime_error(std::string(run) + " run has " + std::to_string(symbols.size()) + " symbols, " +
+                                 std::to_string(skip) + " are dropped");
+    std::vector<SymbolTiming> rest(symbols.begin() + static_cast<long>(skip), symbols.end());
+    for (const auto &symbol : rest)
+        if (!std::isfinite(symbol.line))
+            throw std::runtime_error(std::string(run) + " run: dly misses the launch at " +
+                                     std::to_string(symbol.launch * 1e9) + " ns");
+    return rest;
+}
+
+double mean_of(const std::vector<SymbolTiming> &symbols, double SymbolTiming::*field) {
+    double sum = 0;
+    for (const auto &symbol : symbols) sum += symbol.*field;
+    return sum / static_cast<double>(symbols.size());
+}
+
+}  // namespace
+
+
 double line_supply_term(const std::vector<SymbolTiming> &low, const std::vector<SymbolTiming> &high, double step,
                         std::size_t skip) {
     if (!(step > 0)) throw std::runtime_error("supply step must be positive");

@@ -814,6 +814,14 @@ TEST_CASE(supply_post_tool) {
     CHECK(run.figures.empty());
 }
 
+// A static supply run: one symbol every 10 ns with the given line delays.
+static std::vector<SymbolTiming> supply_run(std::vector<double> lines, double latency = 0.25e-9) {
+    std::vector<SymbolTiming> symbols;
+    for (std::size_t k = 0; k < lines.size(); ++k)
+        symbols.push_back({2e-9 + 10e-9 * static_cast<double>(k), lines[k], lines[k] + latency, -1});
+    return symbols;
+}
+
 TEST_CASE(line_supply_term_known_answer) {
     // the line is 3 ps shorter 20 mV up and 3 ps longer 20 mV down: -0.15 ns/V
     auto low = supply_run({0, 1.003e-9, 1.003e-9});
