@@ -99,9 +99,9 @@ def figures(command, cwd):
 
 
 # skywaterpdk, ngspice's own mode for this kit, halved the lane deck's setup (67 to 36 s) and left
-# every sample of its waves bit for bit the same.
+# every sample of its waves bit for bit the same. norefvalue keeps the time points out of the logs.
 def one_thread(folder):
-    (folder / ".spiceinit").write_text("set num_threads=1\nset skywaterpdk\n")
+    (folder / ".spiceinit").write_text("set num_threads=1\nset skywaterpdk\nset norefvalue\n")
 
 
 def check_ngspice_log(log):
