@@ -233,6 +233,33 @@ DelayFigures delay_figures(const std::vector<double> &delays) {
     return figures;
 }
 
+std::vector<long> carry_run() {
+    std::vector<long> codes{0};
+    for (long k = 1; k <= 6; ++k) codes.insert(codes.end(), {(1L << k) - 1, (1L << k) - 1, 1L << k});
+    codes.insert(codes.end(), {0, 127});
+    return codes;
+}
+
+CarryFigures carry_figures(const std::vector<double> &delays) {
+    std::size_t expected = carry_run().size();
+    if (delays.size() != expected)
+        throw std::runtime_error("carries run needs " + std::to_string(expected) + " delays, found " +
+                                 std::to_string(delays.size()));
+    for (double delay : delays)
+        if (!std::isfinite(delay)) throw std::runtime_error("carries run holds a delay that is not finite");
+
+    CarryFigures figures{};
+    figures.min_ns = delays.front() * 1e9;
+    figures.max_ns = delays.back() * 1e9;
+    figures.smallest_step_ps = INFINITY;
+    for (std::size_t k = 1; k <= 6; ++k) {
+        double step = delays[3 * k] - delays[3 * k - 1];
+        figures.smallest_step_ps = std::min(figures.smallest_step_ps, step * 1e12);
+        if (step <= 0) ++figures.nonmonotonic_carries;
+    }
+    return figures;
+}
+
 void write_delay_table(const std::string &path, const std::vector<double> &delays) {
     std::ofstream out(path);
     if (!out) throw std::runtime_error("cannot write delay table " + path);

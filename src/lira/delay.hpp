@@ -74,6 +74,22 @@ struct DelayFigures {
 
 DelayFigures delay_figures(const std::vector<double> &delays);
 
+// Codes of the carries run in the order it plays them. Each carry 2^k - 1 to 2^k (k = 1 to 6) is
+// played as 2^k - 1, 2^k - 1, 2^k, and the first of the three is not timed, so both codes timed
+// follow the same code; the line at ss still recalls a slow code several ns later. Code 0 opens
+// the run, and code 127 closes it after a code 0.
+std::vector<long> carry_run();
+
+struct CarryFigures {
+    double min_ns;               // code 0
+    double max_ns;               // code 127
+    double smallest_step_ps;     // D(2^k) - D(2^k - 1), least over k
+    long nonmonotonic_carries;   // carries with D(2^k) <= D(2^k - 1)
+};
+
+// Delays of every symbol of carry_run(), in order.
+CarryFigures carry_figures(const std::vector<double> &delays);
+
 // "code delay_ns" lines, codes from 0 in order.
 void write_delay_table(const std::string &path, const std::vector<double> &delays);
 std::vector<double> read_delay_table(const std::string &path);

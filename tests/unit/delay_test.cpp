@@ -667,3 +667,195 @@ TEST_CASE(supply_post_ignores_overshoot) {
     CHECK(run.status != 0);
     CHECK(run.figures.empty());
 }
+
+// SWEEP SPLIT OVER DECKS
+
+static std::vector<double> codes_from(std::size_t first, std::size_t count) {
+    std::vector<double> delays;
+    for (std::size_t k = first; k < first + count; ++k) delays.push_back(0.45e-9 + 10e-12 * static_cast<double>(k));
+    return delays;
+}
+
+// Codes 64 to 127 after one lead symbol at 0.3 ns, which must never reach the figures.
+static std::vector<double> upper_half() {
+    auto delays = codes_from(64, 64);
+    delays.insert(delays.begin(), 0.3e-9);
+    return delays;
+}
+
+TEST_CASE(split_sweep_joins_in_code_order) {
+    std::string low = scratch("split_low_wave.txt"), high = scratch("split_high_wave.txt");
+    write_wave(low, delay_wave(codes_from(0, 64)));
+    auto upper = upper_half();
+    upper[1] += 15e-12;  // code 64 alone is 15 ps late, so the steps into and out of it are 25 and -5 ps
+    write_wave(high, delay_wave(upper));
+
+    auto run = run_tool("delay_table", low + " " + high + " --lead 1");
+    CHECK(run.status == 0);
+    CHECK_NEAR(figure(run, "min_ns"), 0.45, 1e-6);
+    CHECK_NEAR(figure(run, "max_ns"), 1.72, 1e-6);
+    CHECK_NEAR(figure(run, "step_max_ps"), 25.0, 1e-3);
+    CHECK_NEAR(figure(run, "step_max_code"), 63, 0);
+    CHECK_NEAR(figure(run, "nonmonotonic_steps"), 1, 0);
+
+    // without --lead the lead symbol reads as code 64
+    run = run_tool("delay_table", low + " " + high);
+    CHECK(run.status == 0);
+    CHECK_NEAR(figure(run, "max_ns"), 1.71, 1e-6);
+    CHECK_NEAR(figure(run, "nonmonotonic_steps"), 2, 0);
+
+    // waves given out of order read as a fall at the join
+    write_wave(low, delay_wave(codes_from(0, 65)));
+    run = run_tool("delay_table", high + " " + low + " --lead 1");
+    CHECK(run.status == 0);
+    CHECK_NEAR(figure(run, "min_ns"), 0.3, 1e-6);
+    CHECK_NEAR(figure(run, "max_ns"), 1.09, 1e-6);
+    CHECK_NEAR(figure(run, "nonmonotonic_steps"), 2, 0);
+}
+
+TEST_CASE(split_sweep_with_period_run) {
+    std::string low = scratch("split_low_wave2.txt"), high = scratch("split_high_wave2.txt");
+    std::string period = scratch("split_period_wave.txt");
+    write_wave(low, delay_wave(codes_from(0, 64)));
+    write_wave(high, delay_wave(upper_half()));
+    auto symbols = training_run({0, 8, 16, 80}, 0);
+    for (auto &s : symbols) s.line -= 6e-12;
+    write_wave(period, period_wave(symbols));
+
+    // spaced line delay 0.25 ns + 10 ps a code; code 80 is in the second wave, so an offset taken
+    // one code off would read 10 ps wrong
+    auto run = run_tool("delay_table", low + " " + high + " --lead 1 --period-wave " + period + " --settle 5");
+    CHECK(run.status == 0);
+    CHECK_NEAR(figure(run, "period_codes"), 4, 0);
+    CHECK_NEAR(figure(run, "period_offset_ps"), 50 - 6, 1e-3);
+    CHECK_NEAR(figure(run, "max_ns"), 1.72, 1e-6);
+}
+
+TEST_CASE(split_sweep_bad_inputs_fail) {
+    std::string low = scratch("split_low_wave3.txt"), high = scratch("split_high_wave3.txt");
+    write_wave(low, delay_wave(codes_from(0, 64)));
+    write_wave(high, delay_wave(codes_from(63, 64)));
+
+    // one symbol short once the lead is dropped
+    auto run = run_tool("delay_table", low + " " + high + " --lead 1");
+    CHECK(run.status != 0);
+    CHECK(run.figures.empty());
+    CHECK(run.err.find("rising crossings") != std::string::npos);
+
+    run = run_tool("delay_table", low + " " + low + " " + low);
+    CHECK(run.status != 0);
+    CHECK(run.err.find("split evenly") != std::string::npos);
+
+    run = run_tool("delay_table", low + " " + low + " --lead -1");
+    CHECK(run.status != 0);
+
+    run = run_tool("delay_table", low + " tests/cases/delay/no_such_wave.txt");
+    CHECK(run.status != 0);
+    CHECK(run.figures.empty());
+
+    run = run_tool("delay_table", low + " tests/cases/wave/garbled.txt");
+    CHECK(run.status != 0);
+    CHECK(run.figures.empty());
+}
+
+// CARRIES
+
+TEST_CASE(carry_run_order) {
+    std::vector<long> expected{0, 1, 1, 2, 3, 3, 4, 7, 7, 8, 15, 15, 16, 31, 31, 32, 63, 63, 64, 0, 127};
+    CHECK(carry_run() == expected);
+}
+
+// 0.5 ns + 10 ps a code; the untimed first symbol of each carry reads 40 ps late
+static std::vector<double> carry_delays(double step = 10e-12) {
+    std::vector<double> delays;
+    for (long code : carry_run()) delays.push_back(0.5e-9 + step * static_cast<double>(code));
+    for (std::size_t k = 1; k <= 6; ++k) delays[3 * k - 2] += 40e-12;
+    return delays;
+}
+
+TEST_CASE(carries_known_answer) {
+    auto figures = carry_figures(carry_delays());
+    CHECK_NEAR(figures.min_ns, 0.5, 1e-9);
+    CHECK_NEAR(figures.max_ns, 1.77, 1e-9);
+    CHECK_NEAR(figures.smallest_step_ps, 10.0, 1e-6);
+    CHECK(figures.nonmonotonic_carries == 0);
+
+    figures = carry_figures(carry_delays(20e-12));
+    CHECK_NEAR(figures.max_ns, 3.04, 1e-9);
+    CHECK_NEAR(figures.smallest_step_ps, 20.0, 1e-6);
+}
+
+TEST_CASE(falling_or_flat_carry_counts) {
+    // code 64 below the timed code 63 by 30 ps, code 8 equal to the timed code 7, code 16 lifted
+    auto delays = carry_delays();
+    delays[18] = delays[17] - 30e-12;
+    delays[9] = delays[8];
+    delays[12] += 100e-12;
+    auto figures = carry_figures(delays);
+    CHECK(figures.nonmonotonic_carries == 2);
+    CHECK_NEAR(figures.smallest_step_ps, -30.0, 1e-6);
+    CHECK_NEAR(figures.max_ns, 1.77, 1e-9);
+
+    // only the second 2^k - 1 is timed: a fall from the untimed one, or from 2^k to the next code,
+    // is no carry
+    delays = carry_delays();
+    delays[16] = delays[18] + 50e-12;
+    delays[13] = delays[12] - 5e-12;
+    CHECK(carry_figures(delays).nonmonotonic_carries == 0);
+    delays[17] = delays[18] + 1e-12;
+    CHECK(carry_figures(delays).nonmonotonic_carries == 1);
+}
+
+TEST_CASE(carries_highest_code_is_the_last) {
+    // max_ns is code 127 even when another code is later
+    auto delays = carry_delays();
+    delays[18] = 2.0e-9;
+    auto figures = carry_figures(delays);
+    CHECK_NEAR(figures.max_ns, 1.77, 1e-9);
+    delays.back() = 1.2e-9;
+    CHECK_NEAR(carry_figures(delays).max_ns, 1.2, 1e-9);
+    CHECK_NEAR(carry_figures(delays).min_ns, 0.5, 1e-9);
+}
+
+TEST_CASE(carries_bad_delays_fail) {
+    auto delays = carry_delays();
+    delays.pop_back();
+    CHECK_THROWS(carry_figures(delays));
+    delays = carry_delays();
+    delays.push_back(1.8e-9);
+    CHECK_THROWS(carry_figures(delays));
+    delays = carry_delays();
+    delays[7] = NAN;
+    CHECK_THROWS(carry_figures(delays));
+}
+
+TEST_CASE(carries_tool) {
+    auto delays = carry_delays();
+    std::swap(delays[17], delays[18]);
+    std::string path = scratch("carries_wave.txt");
+    write_wave(path, delay_wave(delays));
+
+    auto run = run_tool("delay_table", "--carries " + path);
+    CHECK(run.status == 0);
+    CHECK(run.figures.size() == 4);
+    CHECK_NEAR(figure(run, "min_ns"), 0.5, 1e-5);
+    CHECK_NEAR(figure(run, "max_ns"), 1.77, 1e-5);
+    CHECK_NEAR(figure(run, "smallest_carry_step_ps"), -10.0, 1e-3);
+    CHECK_NEAR(figure(run, "nonmonotonic_carries"), 1, 0);
+
+    run = run_tool("delay_table", "--carries " + path + " " + path);
+    CHECK(run.status != 0);
+    CHECK(run.figures.empty());
+
+    std::string short_path = scratch("carries_short_wave.txt");
+    write_wave(short_path, delay_wave(std::vector<double>(delays.begin(), delays.end() - 1)));
+    run = run_tool("delay_table", "--carries " + short_path);
+    CHECK(run.status != 0);
+    CHECK(run.figures.empty());
+
+    run = run_tool("delay_table", "--carries tests/cases/delay/no_such_wave.txt");
+    CHECK(run.status != 0);
+    run = run_tool("delay_table", "--carries tests/cases/wave/garbled.txt");
+    CHECK(run.status != 0);
+    CHECK(run.figures.empty());
+}

@@ -1,0 +1,91 @@
+lira-edge sampling delay across the major carries
+
+.param a=0.2
+
+* SUPPLY AND REFERENCE
+vsupply vdd 0 {vdd}
+vground vss 0 0
+iiref vdd iref 20u
+xbias iref vdd vss ibias_ctle ibias_comp ibias_tap1 ibias_tap2 ibias_tap3 bias
+* stand in for the ctle bias and the two other line biases
+xctle_diode ibias_ctle ibias_ctle vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtap2_diode ibias_tap2 ibias_tap2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtap3_diode ibias_tap3 ibias_tap3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* CTLE-LIKE INPUT
+* Symbol k rises at 4 ns + k*2.5 ns and stays high 1 ns. No code before the last is slower than
+* 64, which samples about 1.3 ns after its crossing at ss, so the line has reset before the next.
+vcm cm 0 1.3
+vspaced_p stim_p cm pulse({-a} {a} 3.95n 100p 100p 0.9n 2.5n)
+vspaced_n stim_n cm pulse({a} {-a} 3.95n 100p 100p 0.9n 2.5n)
+rsource_p stim_p inp 400
+rsource_n stim_n inn 400
+cwire_inp inp vss 15f
+cwire_inn inn vss 15f
+
+* COMPARATOR AND LAUNCH LOAD
+xcomp inp inn launch ibias_comp vdd vss ct_comparator
+cwire_launch launch vss 20f
+* deserialiser clock buffer and word load window, divider clock buffer
+xdes_clockn des_clock launch vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xdes_clockp des_clock launch vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
+xdes_windown des_window launch vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xdes_windowp des_window launch vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xdiv_clockn div_clock launch vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdiv_clockp div_clock launch vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* launch inputs of the two other slices, same gate widths as the launch catcher
+* The 100 fF is about go_b's load, so the output falls as slowly as go_b and draws as little Miller
+* charge from the launch edge. Unloaded, these inverters made the line read 1.5 ps long at tt.
+xother2n other2 launch vss vss sky130_fd_pr__nfet_01v8 w=12.42 l=0.15 ad=3.6018 as=3.6018 pd=25.42 ps=25.42
+xother2p other2 launch vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+cgo_b2 other2 vss 100f
+xother3n other3 launch vss vss sky130_fd_pr__nfet_01v8 w=12.42 l=0.15 ad=3.6018 as=3.6018 pd=25.42 ps=25.42
+xother3p other3 launch vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+cgo_b3 other3 vss 100f
+
+* CODE UNDER TEST
+* Codes 0; 1, 1, 2; 3, 3, 4; 7, 7, 8; 15, 15, 16; 31, 31, 32; 63, 63, 64; 0 and 127 (the
+* order of carry_run in delay_table), each bit moving 0.6 ns before a rising crossing.
+vcode0 code_drive0 0 pwl(0n 0 5.85n 0 5.95n {vdd} 10.85n {vdd} 10.95n 0 13.35n 0 13.45n {vdd} 18.35n {vdd}
++ 18.45n 0 20.85n 0 20.95n {vdd} 25.85n {vdd} 25.95n 0 28.35n 0 28.45n {vdd} 33.35n {vdd}
++ 33.45n 0 35.85n 0 35.95n {vdd} 40.85n {vdd} 40.95n 0 43.35n 0 43.45n {vdd} 48.35n {vdd}
++ 48.45n 0 53.35n 0 53.45n {vdd})
+vcode1 code_drive1 0 pwl(0n 0 10.85n 0 10.95n {vdd} 18.35n {vdd} 18.45n 0 20.85n 0 20.95n {vdd} 25.85n {vdd}
++ 25.95n 0 28.35n 0 28.45n {vdd} 33.35n {vdd} 33.45n 0 35.85n 0 35.95n {vdd} 40.85n {vdd}
++ 40.95n 0 43.35n 0 43.45n {vdd} 48.35n {vdd} 48.45n 0 53.35n 0 53.45n {vdd})
+vcode2 code_drive2 0 pwl(0n 0 18.35n 0 18.45n {vdd} 25.85n {vdd} 25.95n 0 28.35n 0 28.45n {vdd} 33.35n {vdd}
++ 33.45n 0 35.85n 0 35.95n {vdd} 40.85n {vdd} 40.95n 0 43.35n 0 43.45n {vdd} 48.35n {vdd}
++ 48.45n 0 53.35n 0 53.45n {vdd})
+vcode3 code_drive3 0 pwl(0n 0 25.85n 0 25.95n {vdd} 33.35n {vdd} 33.45n 0 35.85n 0 35.95n {vdd} 40.85n {vdd}
++ 40.95n 0 43.35n 0 43.45n {vdd} 48.35n {vdd} 48.45n 0 53.35n 0 53.45n {vdd})
+vcode4 code_drive4 0 pwl(0n 0 33.35n 0 33.45n {vdd} 40.85n {vdd} 40.95n 0 43.35n 0 43.45n {vdd} 48.35n {vdd}
++ 48.45n 0 53.35n 0 53.45n {vdd})
+vcode5 code_drive5 0 pwl(0n 0 40.85n 0 40.95n {vdd} 48.35n {vdd} 48.45n 0 53.35n 0 53.45n {vdd})
+vcode6 code_drive6 0 pwl(0n 0 48.35n 0 48.45n {vdd} 50.85n {vdd} 50.95n 0 53.35n 0 53.45n {vdd})
+rcode0 code_drive0 code0 1k
+rcode1 code_drive1 code1 1k
+rcode2 code_drive2 code2 1k
+rcode3 code_drive3 code3 1k
+rcode4 code_drive4 code4 1k
+rcode5 code_drive5 code5 1k
+rcode6 code_drive6 code6 1k
+
+* TAP SLICE
+xtap1 launch inp inn code6 code5 code4 code3 code2 code1 code0 vss vss vss vss vss vss
++ dly_under_test t1 ibias_tap1 vdd vss tap_slice
+
+* OUTPUT LOADS
+* dly carries only the latch, as in the receiver. A 3 fF probe here made the line 11 to 18 ps
+* slower than in the lane at tt.
+cdecoder1 t1 vss 5f
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+save v(inp) v(inn) v(launch) v(dly_under_test)
+tran 20p 56.5n
+wrdata carries_wave.txt v(inp) v(inn) v(launch) v(dly_under_test)
+.endc
+
+.end
