@@ -14,7 +14,9 @@ xtap3_diode ibias_tap3 ibias_tap3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=
 
 * CTLE-LIKE INPUT
 * Symbol k rises at 4 ns + k*2.5 ns and stays high 1 ns. No code before the last is slower than
-* 64, which samples about 1.3 ns after its crossing at ss, so the line has reset before the next.
+* 64, which samples 1.23 ns after its crossing at ss, so every dly edge comes before the code moves
+* 1.9 ns after the crossing. The line still recalls the code before, which is why both codes of a
+* carry follow the same code.
 vcm cm 0 1.3
 vspaced_p stim_p cm pulse({-a} {a} 3.95n 100p 100p 0.9n 2.5n)
 vspaced_n stim_n cm pulse({a} {-a} 3.95n 100p 100p 0.9n 2.5n)

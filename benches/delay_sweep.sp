@@ -47,11 +47,11 @@ cgo_b3 other3 vss 100f
 
 * CODE UNDER TEST
 * The sweep runs as two decks at once. The lower half (upper=0) plays codes 0 to 63 from 20 ns, as
-* the single sweep did: a slow node of the line moves code 0 by 6 ps at tt if the first symbol
-* comes at 4 ns. The upper half (upper=1) plays codes 56 to 127 from 4 ns, and delay_table drops the
-* first eight (--lead 8). At ss the line still recalls a slow code 4 ns later, so code 64 needs
-* these codes before it as in one long sweep. Bit b toggles every 2^b symbols, 0.6 ns before a
-* rising crossing.
+* the single sweep did, because a slow node of the line moves code 0 by 6 ps at tt if the first
+* symbol comes at 4 ns. The upper half (upper=1) plays codes 56 to 127 from 4 ns, and delay_table
+* drops the first eight (--lead 8). They give code 64 the history it had in one long sweep, since
+* at ss the line still recalls a slow code 4 ns later.
+* Bit b toggles every 2^b symbols, 0.6 ns before a rising crossing.
 vcode0 code_drive0 0 pulse(0 {vdd} {start+3.35e-9} 100p 100p 3.9n 8n)
 vcode1 code_drive1 0 pulse(0 {vdd} {start+7.35e-9} 100p 100p 7.9n 16n)
 vcode2 code_drive2 0 pulse(0 {vdd} {start+15.35e-9} 100p 100p 15.9n 32n)
