@@ -1,6 +1,8 @@
 lira-edge sampling delay across the major carries
 
 .param a=0.2
+* KLU gives the same crossings as the default sparse solver in less CPU time.
+.options klu
 
 * SUPPLY AND REFERENCE
 vsupply vdd 0 {vdd}

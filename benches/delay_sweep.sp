@@ -1,6 +1,8 @@
 lira-edge tap sampling delay against code, spaced edges
 
 .param a=0.2
+* KLU gives the same crossings as the default sparse solver in less CPU time.
+.options klu
 * upper is set by delay.py: 0 for the lower half of the codes, 1 for the upper half
 .param start={20e-9-16e-9*upper}
 .csparam stop={start+(64+8*upper)*4e-9}
