@@ -2,10 +2,20 @@ lira-edge latch offset against trim, one mismatch sample
 * Signed trim -15 to 15 in one transient. A successive-approximation loop in the testbench moves the
 * differential input after every decision, halving its step, so the input converges on the level at
 * which the latch turns over. Code -15 gets a wide search from zero, every later code a narrow one
-* from the level of the code before.
+* from the level found at the code before.
 
-.param period=1.6n t0=4n n_dummy=2 n_wide=9 n_warm=4 wide_v=128m warm_v=16m
-.param launch_high=0.3n open=1.15n close=1.55n change=1.05n
+* A decision costs about 210 Newton iterations of the whole slice, most of them on the line's edges
+* whatever the period, so the cost of the transient is set by the number of decisions. A narrow
+* search takes 3 decisions with steps of 8 and 4 mV and then moves 2 mV, which leaves a 4 mV bracket
+* and reaches 12 mV either side of the level before. A code moves the offset by about 2 mV at tt, and
+* the post fails a code whose decisions never turn or contradict each other.
+* The period is the lane's 2 ns. At 1.6 ns out_m and out_q were still 20 mV short of vdd at the next
+* clock, so each decision leaned on the one before and the table zigzagged by about 4 mV between
+* neighbouring codes.
+.param period=2n t0=4n n_dummy=2 n_wide=9 n_warm=3 wide_v=128m warm_v=8m
+* The update window opens 1.6 ns after the launch edge, after t has settled (1.38 ns at tt at the
+* latest over the 16 samples), and closes 0.35 ns before the next latch clock.
+.param launch_high=0.3n open=1.6n close=1.9n change=1.05n
 .csparam t_stop={t0+(n_dummy+n_wide+30*n_warm+1)*period}
 
 * SUPPLY AND REFERENCE
@@ -31,14 +41,14 @@ cload_outn outn vss 40f
 
 * SEARCH LOOP
 * vin holds the differential input. After each decision it steps down if t is high and up if t is
-* low, by wide_v or warm_v halved at every cycle of the code. The update window opens 1.15 ns after
-* the launch edge, after the slowest decision at ss (1.05 ns), and closes 0.25 ns before the
-* earliest latch clock.
+* low, by wide_v or warm_v halved at every cycle of the code. The cycle count within a code is taken
+* half a cycle past its integer, because the B-source divides by n_warm=3 through its reciprocal and
+* floor(12/3) then gives 3, which cut the first step of each code to one eighth.
 bweight weight 0 v = (floor((time-t0)/period)-n_dummy < 0 ? 0 :
 + (floor((time-t0)/period)-n_dummy < n_wide ? wide_v*pow(0.5, floor((time-t0)/period)-n_dummy) :
 + (floor((time-t0)/period)-n_dummy >= n_wide+30*n_warm ? 0 :
 + warm_v*pow(0.5, floor((time-t0)/period)-n_dummy-n_wide
-+ - n_warm*floor((floor((time-t0)/period)-n_dummy-n_wide)/n_warm)))))
++ - n_warm*floor((floor((time-t0)/period)-n_dummy-n_wide+0.5)/n_warm)))))
 + * min(1, max(0, (time-t0-period*floor((time-t0)/period)-open)/100p))
 + * min(1, max(0, (close-(time-t0-period*floor((time-t0)/period)))/100p))
 * a window is worth close-open-100p at full height, so it moves vin by the peak of v(weight)

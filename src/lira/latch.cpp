@@ -116,10 +116,29 @@ std::vector<LatchDecision> latch_decisions(const Wave &wave) {
     return decisions;
 }
 
+namespace {
+
+// Every level read low must lie below every level read high.
+void check_level_search(const std::vector<LatchDecision> &window) {
+    double lowest_high = INFINITY, highest_low = -INFINITY;
+    for (const auto &decision : window)
+        if (decision.high)
+            lowest_high = std::min(lowest_high, decision.input);
+        else
+            highest_low = std::max(highest_low, decision.input);
+    if (highest_low >= lowest_high)
+        throw std::runtime_error("the search at trim " + std::to_string(window.front().trim) + " read low at " +
+                                 std::to_string(highest_low * 1e3) + " mV and high at " +
+                                 std::to_string(lowest_high * 1e3) + " mV");
+}
+
+}  // namespace
+
 std::vector<OffsetPoint> offsets_from_levels(const std::vector<LatchDecision> &decisions, bool every_code) {
     std::vector<OffsetPoint> points;
     for (const auto &window : windows(decisions)) {
         if (window.front().mode != SearchMode::level) continue;
+        if (every_code) check_level_search(window);
         OffsetPoint point{};
         point.trim = window.front().trim;
         double threshold = boundary(window, true, &LatchDecision::input, &point.bracket);

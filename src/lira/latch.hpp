@@ -33,7 +33,8 @@ struct OffsetPoint {
 
 // Offset at each trim code from its level search: the latch turns over midway between the latest level
 // decided low and the latest decided high. Every code must form one window holding both kinds of
-// decision. With every_code set, the codes must be exactly -15 to 15.
+// decision. With every_code set, the codes must be exactly -15 to 15, and a code fails if it read low
+// at a level as high as one it read high at, as a step cut short or a latch with memory gives.
 std::vector<OffsetPoint> offsets_from_levels(const std::vector<LatchDecision> &decisions, bool every_code);
 
 struct AperturePoint {

@@ -89,13 +89,13 @@ static int bumped_trim = 99;
 static double trim_slope = 5e-3;
 static double known_offset(int trim) { return 12e-3 + trim_slope * trim + (trim == bumped_trim ? 8e-3 : 0); }
 
-// Level searches as the deck runs them: wide from zero for the first code, narrow after.
+// Level searches as the deck runs them: wide from zero for the first code, then 3 decisions from 8 mV.
 static std::vector<Cycle> level_searches(const std::vector<int> &trims) {
     std::vector<Cycle> cycles;
     double level = 0;
     for (std::size_t i = 0; i < trims.size(); ++i) {
         double step = i == 0 ? 0.128 : 0.008;
-        int count = i == 0 ? 9 : 4;
+        int count = i == 0 ? 9 : 3;
         for (int j = 0; j < count; ++j) {
             bool high = level > -known_offset(trims[i]);
             cycles.push_back({trims[i], 0, level, 0, high});
@@ -115,9 +115,10 @@ static std::vector<int> every_code() {
 TEST_CASE(level_search_gives_known_offsets) {
     auto points = offsets_from_levels(latch_decisions(record(level_searches(every_code()), false)), true);
     CHECK(points.size() == 31);
-    for (const auto &point : points) CHECK_NEAR(point.offset * 1e3, known_offset(point.trim) * 1e3, 1.0);
-    CHECK_NEAR(points.front().offset * 1e3, -63.0, 1.0);
-    CHECK_NEAR(points.back().offset * 1e3, 87.0, 1.0);
+    // the narrow searches end on a 4 mV bracket, the wide one on 0.5 mV
+    for (const auto &point : points) CHECK_NEAR(point.offset * 1e3, known_offset(point.trim) * 1e3, 2.0);
+    CHECK_NEAR(points.front().offset * 1e3, -63.0, 0.5);
+    CHECK_NEAR(points.back().offset * 1e3, 87.0, 2.0);
 }
 
 TEST_CASE(dly_overshoot_does_not_move_the_clocks) {
@@ -143,6 +144,38 @@ TEST_CASE(stray_decision_before_the_search_is_ignored) {
     cycles.insert(cycles.begin(), Cycle{-15, 0, 0.0, 0, true});
     auto points = offsets_from_levels(latch_decisions(record(cycles, false)), false);
     CHECK_NEAR(points.front().offset * 1e3, -63.0, 1.0);
+}
+
+// Trim 0 reads low at -8 mV after reading high at -10 mV, as when a late t turns part of a step the
+// wrong way. The latest pair alone would give a tidy 2 mV bracket.
+static std::vector<Cycle> contradicting_searches(bool contradiction_first) {
+    auto cycles = level_searches(every_code());
+    std::vector<Cycle> zero{{0, 0, -0.020, 0, false}, {0, 0, -0.005, 0, true}, {0, 0, -0.010, 0, true},
+                            {0, 0, -0.008, 0, false}};
+    if (contradiction_first) std::swap(zero[0], zero[3]);
+    std::vector<Cycle> out;
+    for (const auto &cycle : cycles)
+        if (cycle.trim != 0) out.push_back(cycle);
+        else if (out.back().trim != 0) out.insert(out.end(), zero.begin(), zero.end());
+    return out;
+}
+
+TEST_CASE(contradicting_decisions_fail) {
+    for (bool first : {false, true}) {
+        auto decisions = latch_decisions(record(contradicting_searches(first), false));
+        CHECK_THROWS(offsets_from_levels(decisions, true));
+        CHECK(offsets_from_levels(decisions, false).size() == 31);
+    }
+    auto clean = offsets_from_levels(latch_decisions(record(level_searches(every_code()), false)), true);
+    CHECK(clean.size() == 31);
+}
+
+TEST_CASE(search_beyond_its_reach_fails) {
+    // trim 4 turns over 25 mV below trim 3, past the 12 mV that steps of 8 and 4 mV reach
+    auto cycles = level_searches(every_code());
+    for (auto &cycle : cycles)
+        if (cycle.trim == 4) cycle.high = cycle.level > -(known_offset(4) + 20e-3);
+    CHECK_THROWS(offsets_from_levels(latch_decisions(record(cycles, false)), true));
 }
 
 TEST_CASE(missing_code_fails) {
@@ -255,23 +288,26 @@ TEST_CASE(tool_sample_mode_converts_residual_by_slope) {
     CHECK_NEAR(figure(run, "residual_ps"), 1.0, 0.02);
     CHECK_NEAR(figure(run, "residual_mv"), -3.0, 1e-6);
     CHECK(figure(run, "trim_found") == 2);
-    CHECK_NEAR(figure(run, "offset_trim0_mv"), 12.0, 1.0);
+    CHECK_NEAR(figure(run, "offset_trim0_mv"), 12.0, 2.0);
     CHECK_NEAR(figure(run, "slope_mv_per_ps"), 3.0, 0.03);
     CHECK(figure(run, "trim_reversed_steps") == 0);
     CHECK(slurp(table).rfind("table latch_offset trim offset\n-15 ", 0) == 0);
 
+    // 2 mV a code as on the extracted latch, so the 8 mV bump stays within the narrow search's reach
     bumped_trim = 4;
+    trim_slope = 2e-3;
     write_wave(wave, record(level_searches(every_code()), false));
     bumped_trim = 99;
+    trim_slope = 5e-3;
     auto bumped = run_tool("latch_table", "--wave " + wave + " --out " + table +
                                               " --params tests/cases/latch/params.txt"
                                               " --residual-tool tests/cases/latch/trim_search_stub.sh");
     CHECK(bumped.status == 0);
     CHECK(figure(bumped, "trim_reversed_steps") == 1);
-    CHECK_NEAR(figure(bumped, "trim_step_max_mv"), 13.0, 1.0);
+    CHECK_NEAR(figure(bumped, "trim_step_max_mv"), 10.0, 2.0);
 
-    // A trim wired with the wrong sign makes every step reversed.
-    trim_slope = -5e-3;
+    // A trim wired with the wrong sign makes every step reversed, at 9 mV a code to clear the 4 mV brackets.
+    trim_slope = -9e-3;
     write_wave(wave, record(level_searches(every_code()), false));
     trim_slope = 5e-3;
     auto swapped = run_tool("latch_table", "--wave " + wave + " --out " + table +
