@@ -32,8 +32,7 @@ def main():
     high, high_wave = sweep_half(folder, True)
     decks = [low, high, block_deck(folder, "line at the 2 ns period", "delay_2ns.sp")]
     with Step(f"spaced sweep halves and 2 ns run, {at_once} at once"):
-        for first in range(0, len(decks), at_once):
-            ngspice_all(decks[first:first + at_once])
+        ngspice_all(decks, at_once)
     text, _ = figures([require(BIN / "delay_table", "the delay_table tool"), low_wave, high_wave, "--lead", "8",
                        "--period-wave", "delay_period_wave.txt"], folder)
     sys.stdout.write(text)

@@ -87,14 +87,14 @@ xtap1 launch inp inn code6 code5 code4 code3 code2 code1 code0 vss vss vss vss v
 * slower than in the lane at tt.
 cdecoder1 t1 vss 5f
 
-* KLU takes the same time points as the default solver here, in about half the time, and moves the
-* line's table by 0.002 ps at most at tt.
 * POWER-UP STATE
 * The operating point can leave the launch catcher in any of its states, and a slice that starts
 * mid-run fires once at power-up and leaves its open load plates charged otherwise. The slice
 * starts idle, armed and with both nodes reset, as it is between symbols.
 .ic v(xtap1.armed)={vdd} v(xtap1.armed_b)=0 v(xtap1.go)=0 v(xtap1.go_b)={vdd} v(xtap1.node1)=0 v(xtap1.node2)={vdd}
 
+* KLU takes the same time points as the default solver here, in about half the time, and moves the
+* line's table by 0.002 ps at most at tt.
 .options klu
 
 .control

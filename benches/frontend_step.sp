@@ -55,9 +55,6 @@ cdecoder1 t1 0 5f
 cdecoder2 t2 0 5f
 cdecoder3 t3 0 5f
 
-* Each record runs 8.4 ns past the edge at 1 ns. A 10 ps step cap moves the 50 % crossing
-* by 0.5 ps against 5 ps, for two thirds of the time.
-* KLU moves the step tables by less than 1 uV at tt against the default solver.
 * POWER-UP STATE
 * The operating point can leave the launch catcher in any of its states, and a slice that starts
 * mid-run fires once at power-up and leaves its open load plates charged otherwise. Every slice
@@ -66,6 +63,9 @@ cdecoder3 t3 0 5f
 .ic v(xtap2.armed)={vdd} v(xtap2.armed_b)=0 v(xtap2.go)=0 v(xtap2.go_b)={vdd} v(xtap2.node1)=0 v(xtap2.node2)={vdd}
 .ic v(xtap3.armed)={vdd} v(xtap3.armed_b)=0 v(xtap3.go)=0 v(xtap3.go_b)={vdd} v(xtap3.node1)=0 v(xtap3.node2)={vdd}
 
+* Each record runs 8.4 ns past the edge at 1 ns. A 10 ps step cap moves the 50 % crossing
+* by 0.5 ps against 5 ps, for two thirds of the time.
+* KLU moves the step tables by less than 1 uV at tt against the default solver.
 .options klu
 .save v(tx_open) v(outp) v(outn)
 .control

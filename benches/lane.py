@@ -17,11 +17,14 @@ RIPPLE_PHASE_DEG = 0.0  # the vdd source is a plain sine from time zero
 BOOST = (1, 0)  # boost1 boost0, the cleanest crossings over the 25 mm trace at ss
 TRACE = "trace_25mm"
 LANE_SYMBOLS = 164
-# The transistor lane runs as three decks at once, each measuring a third of one PRBS7 sequence after
-# its own settling symbols. Each segment starts a whole number of ripple periods (4 symbols) into the
-# sequence, so every symbol sees the ripple phase that one long run would give it. Three segments,
-# because the extracted slices make each segment about twice as slow as on the schematic.
-LANE_SEGMENTS = 3
+# The transistor lane can run as several decks at once, each measuring its share of one PRBS7
+# sequence after its own settling symbols and starting a whole number of ripple periods (4 symbols)
+# into it, so every symbol sees the ripple phase that one long run would give it. One deck costs
+# the least CPU: each further segment adds its own setup (36 s) and 26 ns of settling.
+LANE_SEGMENTS = 1
+# Block decks run at most three at a time, which bounds the load and the memory (up to 1.4 GB a deck)
+# that one bench adds to the sign-off's own parallel jobs.
+DECKS_AT_ONCE = 3
 LANE_TRAINING_BITS = 20000  # enough for the checker to lock; the model bench runs the million
 
 # The boost register moves during PRBS7 at these times (ns), to these codes.
@@ -111,22 +114,33 @@ def check_ngspice_log(log):
             fail(f"ngspice reported '{marker}' in {log}")
 
 
-def ngspice_all(decks):
-    """Runs the decks at once, one ngspice thread each, each in its own deck's folder."""
+def ngspice_all(decks, at_once=DECKS_AT_ONCE):
+    """Runs the decks, at_once at a time, one ngspice thread each, each in its own deck's folder."""
+    waiting = list(decks)
     running = []
-    for deck in decks:
-        log = deck.with_suffix(".log")
-        out = open(log, "w")
-        running.append((deck, log, out, subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent,
-                                                         stdout=out, stderr=subprocess.STDOUT)))
+    finished = []
     failed = []
-    for deck, log, out, process in running:
-        if process.wait() != 0:
-            failed.append(f"ngspice -b {deck.name} exited {process.returncode}, see {log}")
-        out.close()
+    while waiting or running:
+        while waiting and len(running) < at_once:
+            deck = waiting.pop(0)
+            log = deck.with_suffix(".log")
+            out = open(log, "w")
+            running.append((deck, log, out, subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent,
+                                                             stdout=out, stderr=subprocess.STDOUT)))
+        pid, status = os.wait()
+        for entry in running:
+            deck, log, out, process = entry
+            if process.pid == pid:
+                process.returncode = os.waitstatus_to_exitcode(status)
+                if process.returncode != 0:
+                    failed.append(f"ngspice -b {deck.name} exited {process.returncode}, see {log}")
+                out.close()
+                running.remove(entry)
+                finished.append(log)
+                break
     if failed:
         fail("; ".join(failed))
-    for deck, log, _, _ in running:
+    for log in finished:
         check_ngspice_log(log)
 
 
@@ -211,7 +225,7 @@ def netlist_source():
 def characterise(folder):
     if not os.environ.get("SIGNOFF_VTT"):
         fail("the corner gives no vtt (SIGNOFF_VTT unset)")
-    with Step("block decks, run at once"):
+    with Step(f"block decks, {DECKS_AT_ONCE} at a time"):
         ngspice_all([
             step_deck(folder),
             block_deck(folder, "comparator", "comparator_char.sp"),
@@ -470,7 +484,7 @@ def lane_bench(folder):
         print(f"code_{latch} = {codes[latch - 1]}")
         print(f"trim_{latch} = {trims[latch - 1]}")
 
-    with Step(f"transistor lane, {LANE_SEGMENTS} segments at once"):
+    with Step(f"transistor lane, {LANE_SEGMENTS} segment{'s' if LANE_SEGMENTS > 1 else ''} at once"):
         segments = lane_segments(folder, codes, trims)
         apertures_ps = [aperture_at(params, trim) * 1e12 for trim in trims]
         text, lane = measure(folder, apertures_ps, segments)

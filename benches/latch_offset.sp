@@ -154,6 +154,12 @@ xtap launch inp inn vss vss vss vss vss vss vss trim4 trim3 trim2 trim1 trim0 vs
 + dly t ibias_tap1 vdd vss tap_slice
 cdecoder t vss 5f
 
+* POWER-UP STATE
+* The operating point can leave the launch catcher in any of its states, and a slice that starts
+* mid-run fires once at power-up and leaves its open load plates charged otherwise. The slice
+* starts idle, armed and with both nodes reset, as it is between symbols.
+.ic v(xtap.armed)={vdd} v(xtap.armed_b)=0 v(xtap.go)=0 v(xtap.go_b)={vdd} v(xtap.node1)=0 v(xtap.node2)={vdd}
+
 .options klu
 
 .control
