@@ -9,7 +9,7 @@ UNIT_TESTS := $(patsubst tests/unit/%.cpp,build/test/%,$(wildcard tests/unit/*_t
 
 SIGNOFF_CONFIG := signoff/lira_rx.toml
 
-.PHONY: all tools test rtl-test lane model-bench delay delay_supply latch_offset channel logic model-params boost-step layout layout-plot slice-delay signoff clean
+.PHONY: all tools test rtl-test lane model-bench delay carries delay_supply latch_offset channel logic model-params boost-step layout layout-plot slice-delay signoff clean
 all: tools
 
 tools: $(TOOLS)
@@ -47,7 +47,7 @@ rtl-test:
 
 # BENCHES, ONE CORNER
 CORNER ?= tt
-lane delay delay_supply latch_offset channel: tools $(MODEL_TOOLS)
+lane delay carries delay_supply latch_offset channel: tools $(MODEL_TOOLS)
 	signoff sim $(SIGNOFF_CONFIG) $@ --corner $(CORNER)
 
 model-bench: tools $(MODEL_TOOLS)

@@ -518,3 +518,77 @@ schematic.
   schematic's CPU. The time-outs are now at least twice the times these benches took in CI's first
   run on the extracted slice (README, CI time); slice_delay's is 60 minutes against its 1700 to
   1775 s there.
+
+Sign-off cost
+-------------
+
+The sign-off spent about 380 CPU minutes on the extracted slice. Each entry below was met while
+bringing that down. Unless an entry says otherwise, its runs are ``signoff sim`` runs or hand runs of
+the decks that ``signoff sim`` wrote, on the extracted slice, outside CI and on a loaded machine.
+
+- **Setup grew with the square of the transistor count.** Magic writes every finger of the drawn
+  slice as a device of its own (410 a slice against 151 device lines in the schematic), and the kit's
+  transistor is a subcircuit with its own model cards, which ngspice expands for each instance. One
+  slice took 4.5 s to expand, three 27 s and six 92 s, and a lane deck spent 67 to 92 s before its
+  first time point. The command benches now fold fingers that stand exactly in parallel, with equal
+  junctions, into one device with m (410 to 297 transistors a slice), and run ngspice with
+  ``skywaterpdk`` set. The lane deck's setup fell to 36 s and its resident memory from 1.74 to
+  1.38 GB, and its waves came out bit for bit the same with and without ``skywaterpdk``.
+- **Memory is setup, not run time.** A lane deck reaches its full size (1.7 GB unfolded) while it
+  expands the model cards and then stays there for the whole transient, so the growth of about
+  20 MB a second seen before was the setup. Memory is therefore bounded by how many large decks run
+  at once: one lane deck a corner, and at most three block decks at a time in each bench.
+- **The power-up state of the launch catcher.** The receiver has no reset, and the operating point
+  can leave a slice's launch catcher in any of its states. The folded netlist moved the solver onto
+  another path, so every slice started mid-run (armed at 0.03 V, node1 at 0.81 V), fired once at
+  0.7 ns and left its open load plates charged otherwise. The lane's latch clocks then ran 3 to 6 ps
+  late for the whole segment, drifting back by about 1 ps over 120 ns, and the margin read 95.5 ps
+  in place of 100.8 ps at tt. The same state broke the old supply deck's code search and moved the
+  2 ns table at ff. ``.nodeset`` is ignored under the lane's gmin stepping, so every deck that holds
+  a slice now sets its launch catcher idle (armed, node1 low, node2 high) with ``.ic``. The lane then
+  gave 100.791 ps against 100.792 ps before folding.
+- **CPU time grows with the load.** A one-slice deck took 11.8 CPU seconds alone, 13 to 17 s with
+  three to five like it, and 15.5 to 21 s with eight on the eight cores. CPU figures in this
+  section were taken at loads of 4 to 15 and carry that spread.
+- **A lane segment was too short for its own PRBS7 check.** Each of the three segments sent 120
+  bits, fewer than one PRBS7 period, so ``sent_prbs7_ok`` read 0 in every CI run with segments.
+  The lane now runs as one deck of 164 symbols, which also saves two setups and 52 ns of settling.
+- **The supply deck picked its code from the power-up symbol.** The old delay_supply search timed
+  only the first symbol after the operating point, which read 0.67 to 0.73 ns at every code at ss,
+  so it stopped at code 127 and the 1.10 ps/mV reported at ss belonged to a 1.90 ns delay. The deck
+  now wakes the line with two symbols, interpolates the code between codes 48 and 112 and checks it
+  on the nominal symbol, and the post fails if the symbol before the nominal one reads more than
+  20 ps from it.
+- **Supply symbols must be 5 ns apart.** Each symbol disturbs the line's bias, which recovers with a
+  time constant near 1 ns. A symbol 3 ns after another read 50 ps late at tt and one 5 ns after
+  6.7 ps late, so the eight ripple phases are taken 5 ns (five eighths of a ripple period) apart.
+  A +-20 mV step was still 1.4 ps from its final delay 3 ns after it, so each level is judged 8 ns
+  after its change.
+- **Control-block vectors do not survive the next transient.** The first rework of the supply deck
+  kept its interpolated code in a vector, which the next transient's plot hid, so ``alter`` failed
+  and the supply run kept the search codes. The deck keeps such results in shell variables.
+- **ngspice's compatibility mode moves the front end.** The deck benches run under the sign-off's
+  start-up file (``ngbehavior=hsa``), and the command benches in ngspice's own mode. On the lane deck
+  at tt the compatibility mode moved launch 4.7 ps later and the latch clocks 5.8 to 6.1 ps later.
+  Which mode fits the kit was not settled; it stands in ``signoff/pending``.
+- **The latch offset search depended on its own history.** At a 1.6 ns period the StrongARM's out_m
+  and out_q were still about 20 mV below vdd at the next clock, so each decision leaned on the one
+  before and the offset table zigzagged by about 4 mV between neighbouring codes, in all 16 samples
+  at tt. At ss the search at trim -14 never turned. latch_offset now runs at the lane's 2 ns period.
+- **Search steps cut short by a late decision.** The latch_offset update window opened 1.15 ns after
+  launch, while t settles up to 1.38 ns after launch at tt and 1.51 ns at ss, so some steps came out
+  up to 30 % short and a level could leave its bracket. The window opens at 1.6 ns, and the post
+  fails a code that read low at a level as high as one it read high at.
+- **A B-source division by three dropped a step.** ngspice evaluates x/3 through the reciprocal, so
+  floor(12/3) gave 3 and the first step of every narrow search was 1 mV in place of 8 mV. The new
+  contradiction check caught it. The count is now floored half a cycle past its integer.
+- **The line remembers a slow code.** At ss code 127 played 4 ns after another code 127 samples
+  37 ps later than with 5 ns between them, and 50 ps later again at 3 ns. The spaced sweep therefore
+  keeps its 4 ns spacing, split into two halves run at once, and its figures are those of a line
+  4 ns after its last symbol. The slow node has not been traced.
+- **Merging the step deck's slices.** One slice with m=3 in place of the step deck's three slices
+  saved about 80 CPU seconds a corner but moved the tt step tables by up to 33 mV between 1.5 and
+  3.5 ns after the edge, and forcing t high did not bring the three-slice result back. The three
+  slices stay.
+- **KLU in the supply pair deck.** Under KLU the pair deck's first time point failed with a time step
+  too small at tt, so that deck stays on the default solver.

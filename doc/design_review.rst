@@ -271,7 +271,113 @@ reads it. None of the findings eased a limit.
    * - 30
      - The extracted lanes doubled the CPU time of a lane segment.
      - moderate
-     - Three lane segments at once and both sign-off configurations at once.
-     - The CI time in ``bench/lane_time``: 56.7 minutes for the run of e21cc26, against the 30-minute
-       aim.
+     - Three lane segments at once and both sign-off configurations at once, then folded fingers
+       and one lane deck a corner (R36 below).
+     - The CPU total that ``.ci/run`` prints (README, CI time).
 
+
+Findings of the review of the drawn slice and its revision
+----------------------------------------------------------
+
+The drawn slice's CI run and the revision that followed it were read by reviewers who had no part in
+the design. Their findings are numbered 26 to 43 in the review itself, which is not the numbering of
+the project's own findings in the table above, so they are listed here by that number with an R. Most
+of them belong to later work on the line, the latch, the logic and the flow, and are not built yet.
+None eased a limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R26
+     - The line's supply term comes from its L = 0.25 sources, whose current rises with vdd, and the
+       compensation reaches them late, so delay_supply misses at every corner.
+     - serious
+     - Cascoded source banks and a compensation sized part by part. Not built yet.
+     - ``delay_supply`` at every corner, missed and in ``signoff/pending``. The temperature ends
+       are not run yet.
+   * - R27
+     - The varactor trim collapses on the drawn drains, and at ss the latch does not resolve a few
+       millivolts while its clock is high.
+     - serious
+     - A trim that loads each drain equally at every code, and a longer latch clock. Not built yet.
+     - ``block/latch_trim_range`` and ``block/latch_decision_time`` in ``signoff/pending``.
+   * - R28
+     - latch_offset runs at tt alone, from an ideal clock, so it cannot see R27.
+     - serious
+     - Samples at ss and ff. Not built yet. The bench now runs at the lane's 2 ns period, where its
+       search no longer depends on the decision before.
+     - ``latch_offset`` at tt. The ss and ff rows are not built yet.
+   * - R29
+     - The delay rows never meet slow-cold or fast-hot.
+     - moderate
+     - Rows at ss, -40 C and ff, 105 C. Not built yet.
+     - The ``crossed/`` rows in ``signoff/pending``.
+   * - R30
+     - The capture window is timed against launch, not the delayed capture clock.
+     - moderate
+     - Not built yet.
+     - ``block/capture_window`` in ``signoff/pending``.
+   * - R31 to R34
+     - The trim search keeps a tie, an unbracketed null passes training, ``ripple_phases`` mixes two
+       latches, and a start written to a dead lane wedges the host.
+     - serious and moderate
+     - A bracketed trim search, a failing status bit, per-latch sampling instants and a loss of
+       signal that clears busy. Not built yet.
+     - ``logic_bench`` and ``logic/noise_free_trim_seeds`` in ``signoff/pending``.
+   * - R35
+     - The flow's slack and the model's E0 sign.
+     - moderate
+     - Constraints that time the lane's paths, and a sign-extended E0. Not built yet.
+     - The flow rows and ``bench/flow`` in ``signoff/pending``.
+   * - R36
+     - A clean-clone CI took 56.7 minutes on 8 cores and about 380 CPU minutes.
+     - serious
+     - Folded fingers and ``skywaterpdk`` in the command benches, characterisation of only what the
+       model reads, the lane as one deck, split sweeps, a short carries bench for the circuit faults,
+       and the supply and latch decks cut to one parse.
+     - The CPU total that ``.ci/run`` prints (README, CI time). The 120 CPU-minute aim is not met
+       yet.
+   * - R37
+     - The supply deck held the latch inputs' common mode at 1.3 V, read four phases and searched its
+       code from time zero.
+     - moderate
+     - The common mode from the CTLE's own load, eight phases, an interpolated code, and a search
+       judged after two wake symbols.
+     - ``delay_supply`` at every corner, and the supply tests in ``tests/unit/delay_test.cpp``.
+   * - R38
+     - The CPU caps did not add up, and nothing could fail on them.
+     - serious
+     - ``.ci/run`` prints the CPU of each configuration and of the whole run.
+     - The CPU total of each CI run, against 120 CPU minutes.
+   * - R39
+     - A cascode on the nmos bank raises the level that node1 must reach.
+     - serious
+     - Cascode the pmos bank only, after a decomposition bench. Not built yet.
+     - Not built yet.
+   * - R40
+     - The planned trim could not reach its range, and its reference did not exist.
+     - serious
+     - Not built yet.
+     - ``block/latch_trim_range`` in ``signoff/pending``.
+   * - R41
+     - The line is not reset within the period at codes that training visits at ss.
+     - serious
+     - A period budget and an alignment bracket that stops at the first code past E3. Not built yet.
+     - ``block/line_period_spread`` in ``signoff/pending``.
+   * - R42
+     - The CI, flow and training work was too large for one piece.
+     - serious
+     - Taken as three pieces in turn, the CI cost first.
+     - This table.
+   * - R43
+     - An ss lane segment was killed when the machine ran out of memory.
+     - serious
+     - One lane deck a corner, at most three block decks at a time in a bench, fewer sign-off jobs
+       at once, and folded netlists (1.38 in place of 1.74 GB a lane deck).
+     - The peak ngspice memory that ``.ci/run`` prints.

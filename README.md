@@ -173,35 +173,45 @@ make layout                                # the drawn tap slice, build/gds/tap_
 make lane CORNER=tt                        # one lane run at one corner, through signoff sim
 ```
 
-`make delay`, `make delay_supply`, `make latch_offset`, `make channel`, `make model-bench`,
+`make delay`, `make carries`, `make delay_supply`, `make latch_offset`, `make channel`, `make model-bench`,
 `make logic` and `make slice-delay` run the other benches the same way, and `make signoff` runs the
 whole sign-off of the receiver. `make layout-plot` redraws `doc/tap_slice_layout.png` from the GDS.
 `make boost-step CORNER=tt` runs the lane with the boost register stepped, outside CI. `.ci/run`
 installs what it needs, builds the layout, runs `make test` and then `signoff run` on every
-configuration in `signoff/` at once (`lira_rx` and `tap_slice`), each with its own log.
+configuration in `signoff/` at once (`lira_rx` with six jobs, `tap_slice` with two), each with its own
+log. It then prints the CPU time of each configuration and of the whole run, and the peak resident
+memory of the ngspice processes together.
 
 ## Benches
 
 | Bench | Kind | What it prints |
 |---|---|---|
 | channel | deck and post | loss of both traces at 2 GHz, the 25 mm ladder's pulse against the inverse FFT of its S21 |
-| delay | command | sampling delay from the comparator input at all 128 codes (code 0, code 127, largest step, non-monotonic steps), and the 2 ns period run with its offset and spread; the spaced sweep and the 2 ns run are two decks run at once |
-| delay_supply | deck and post | supply sensitivity at the code nearest 1.25 ns, the larger of a +-20 mV step and a 40 mVpp 125 MHz ripple at four phases |
-| latch_offset | deck and post, 16 mismatch samples | the latch's offset at every trim on transistors, then the logic's own trim search on it through `trim_residual`, and the residual in time |
+| delay | command | sampling delay from the comparator input at all 128 codes (code 0, code 127, largest step, non-monotonic steps), and the 2 ns period run with its offset and spread; the spaced sweep runs as two halves, at once with the 2 ns run |
+| carries | deck and post | sampling delay at each major carry (2^k - 1 to 2^k) and at codes 0 and 127, on a short run of its own: carries that do not rise, and the code-127 delay |
+| delay_supply | deck and post | supply sensitivity at the code nearest 1.25 ns, the larger of a +-20 mV step and a 40 mVpp 125 MHz ripple at eight phases, in one transient, with the latch inputs' common mode from the CTLE's own load |
+| latch_offset | deck and post, 16 mismatch samples | the latch's offset at every trim on transistors at the lane's 2 ns period, then the logic's own trim search on it through `trim_residual`, and the residual in time |
 | model | command | characterises the blocks, trains the logic on the link model on both traces, and runs a million PRBS7 bits on each |
-| lane | command | the model bench's characterisation and training, then the transistor lane with the codes and trims found, run as three segments of 52 measured symbols at once, and the model replayed on the same symbols |
+| lane | command | the model bench's characterisation and training, then the transistor lane with the codes and trims found, as one deck of 164 symbols, and the model replayed on the same symbols |
 | logic | command, no corners | the logic bench's 16 cases on each of the tt, ss and ff parameter sets (failures in all and on each set), and the Icarus reset test |
 | slice_delay (`signoff/tap_slice.toml`) | deck and post | the drawn slice alone, launched by the comparator's output inverter: delay from launch to dly at all 128 codes, largest step and non-monotonic steps |
 
+The command benches fold the extracted slice's parallel fingers into one device with m
+(`build/bin/fold_netlist`, never under mismatch) and run ngspice with `skywaterpdk` set, and every
+deck that holds a slice starts its launch catcher idle with `.ic`. `doc/design_failures.rst`, section
+"Sign-off cost", gives the reasons and the checks behind each.
+
 Four planted faults come with the parts they test: `swapped_code_bits` (two code bits' loads swapped
-in the schematic, from which `make layout` redraws the slice, caught by `delay_monotonic`),
-`tap_bias_units` (the bias's fixed tap units typed as 16 in place of 6, caught by `model_bits` because
-training fails), `narrow_edge_sum` (the centring sum cut to 11 bits, caught by `logic_bench_tt`) and
-`layout_track_clearance` in `signoff/tap_slice.toml` (the layout script's track packing with the sign
-of its clearance turned, so two nets share a track, caught by LVS). The CI run of e21cc26 caught all
-four.
-`logic_bench_tt` is a row of the project's own configuration, the logic bench's failures on the tt
-parameter set, because `logic_bench` itself misses on the clean design.
+in the schematic, from which `make layout` redraws the slice, caught by `carries_monotonic`),
+`tap_bias_units` (the bias's fixed tap units typed as 16 in place of 6, caught by `carries_range_high`
+because every line runs on about three times its current), `narrow_edge_sum` (the centring sum cut to
+11 bits, caught by `logic_bench_tt`) and `layout_track_clearance` in `signoff/tap_slice.toml` (the
+layout script's track packing with the sign of its clearance turned, so two nets share a track,
+caught by LVS). `logic_bench_tt`, `carries_monotonic` and `carries_range_high` are rows of the
+project's own configuration. The first is the logic bench's failures on the tt parameter set, because
+`logic_bench` itself misses on the clean design. The other two hold the major carries and code 127 on
+the carries bench, so that the circuit faults rerun a bench of about a minute and not the delay or
+model bench.
 
 The measurements (`src/`) are C++ with unit tests under `tests/unit/`. Design failures met on the way
 are in `doc/design_failures.rst`, the crossed corners in `doc/crossed_corners.rst`, and the review of
