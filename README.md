@@ -29,38 +29,47 @@ done. The host then switches the transmitter to PRBS7, and the checker counts er
 The slice is now drawn, and every bench of the receiver simulates the extracted slice (capacitance
 only) in place of its schematic; the other blocks stay schematic, which is why the sign-off's table
 calls these rows "on the schematic". The figures below come from the whole CI run on a clean clone
-(`signoff run signoff/lira_rx.toml`, commit e21cc26). The lane carries 164 PRBS7 symbols through the 25 mm trace with 40 mVpp of
-125 MHz ripple on vdd, using the codes and trims that the logic found on the link model at the same
-corner. It runs as three segments of 52 measured symbols, each after 8 settling symbols, and compares
-264 to 288 bits. A transistor run this short proves no low error rate, and ngspice's devices are
-noiseless in transient. The model's rates are estimates over a million bits a trace, with 3 ps rms of
-edge jitter on every transmitter edge and 1 mV rms of noise at every latch decision.
+(`signoff run signoff/lira_rx.toml`, commit 30cc71e). The lane carries 164 PRBS7 symbols through the
+25 mm trace with 40 mVpp of 125 MHz ripple on vdd, using the codes and trims that the logic found on
+the link model at the same corner. It runs as one deck, measures the 156 symbols after its 8 settling
+symbols and compares 296 to 304 bits. A transistor run this short proves no low error rate, and
+ngspice's devices are noiseless in transient. The model's rates are estimates over a million bits a
+trace, with 3 ps rms of edge jitter on every transmitter edge and 1 mV rms of noise at every latch
+decision.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | PRBS7 bit errors (lane, extracted slice) | 0 | 0 | 0 | 0 |
-| Bits compared (lane) | 264 | 288 | 264 | 254 or more |
-| Timing margin, worst latch (lane, extracted slice) | 100.8 ps | 95.5 ps | 103.1 ps | 50 ps or more |
-| Model margin on the same symbols and codes (lane, model replay) | 90.9 ps | 102.7 ps | 109.3 ps | |
-| Model against transistors (lane) | 9.8 % | 7.5 % | 6.0 % | 20 % or less |
-| Receiver energy (lane, vdd and iref) | 14.7 pJ/bit | 13.2 pJ/bit | 16.0 pJ/bit | 20 pJ/bit at tt |
-| Codes, latches 1 to 3 (training on the model) | 32, 54, 76 | 23, 44, 67 | 42, 66, 88 | |
-| Calibration, 8 mm / 25 mm (model) | 2420 / 2459 | 2786 / 2799 | 2651 / 2664 | 4096 word clocks |
+| Bits compared (lane) | 296 | 304 | 304 | 254 or more |
+| Timing margin, worst latch (lane, extracted slice) | 103.3 ps | 85.1 ps | 106.4 ps | 50 ps or more |
+| Model margin on the same symbols and codes (lane, model replay) | 99.6 ps | 92.1 ps | 104.6 ps | |
+| Model against transistors (lane) | 3.6 % | 8.2 % | 1.6 % | 20 % or less |
+| Receiver energy (lane, vdd and iref) | 14.8 pJ/bit | 13.3 pJ/bit | 16.1 pJ/bit | 20 pJ/bit at tt |
+| Codes, latches 1 to 3 (training on the model) | 30, 54, 76 | 22, 44, 66 | 42, 66, 88 | |
+| Trims, latches 1 to 3 (training on the model) | 1, 1, 4 | 0, -4, 14 | 2, 3, 3 | |
+| Calibration, 8 mm / 25 mm (model) | 2571 / 2649 | 2536 / 2635 | 2547 / 2651 | 4096 word clocks |
 | PRBS7 bit errors, 8 mm / 25 mm (model, 10^6 bits each) | 0 / 0 | 0 / 0 | 0 / 0 | 0 |
-| Sampling delay at code 0 (delay, extracted slice) | 0.499 ns | 0.582 ns | 0.431 ns | 0.6 ns or less |
+| Model margin after training, 8 mm / 25 mm (model) | 108.4 / 104.0 ps | 97.1 / 92.0 ps | 106.9 / 99.1 ps | |
+| Sampling delay at code 0 (delay, extracted slice) | 0.499 ns | 0.582 ns | 0.426 ns | 0.6 ns or less |
 | Sampling delay at code 127 (delay, extracted slice) | 1.710 ns | 1.945 ns | 1.477 ns | 1.4 ns or more |
-| Largest delay step (delay, extracted slice) | 11.8 ps | 14.1 ps | 10.3 ps | 20 ps or less |
+| Largest delay step (delay, extracted slice) | 11.8 ps | 14.2 ps | 10.3 ps | 20 ps or less |
 | Non-monotonic steps (delay, extracted slice) | 0 | 0 | 0 | 0 |
-| Supply sensitivity, worst of step and ripple (delay_supply) | 0.79 ps/mV | 1.10 ps/mV | 0.80 ps/mV | 0.5 ps/mV or less |
-| Latch residual after trim, worst of 16 mismatch samples (latch_offset) | 1.90 ps | | | 15 ps or less |
-| Logic bench cases failed, all sets / tt set (logic, no corner) | 3 of 48 / 0 of 16 | | | 0 |
+| Major carries not rising, code 127 (carries, extracted slice) | 0, 1.680 ns | 0, 1.910 ns | 0, 1.445 ns | 0, 1.4 ns or more |
+| Supply sensitivity, worst of step and ripple (delay_supply) | 0.713 ps/mV | 0.769 ps/mV | 0.732 ps/mV | 0.5 ps/mV or less |
+| Static supply term (delay_supply) | -0.425 ps/mV | -0.593 ps/mV | -0.288 ps/mV | |
+| Latch residual after trim, worst of 16 mismatch samples (latch_offset) | 0.93 ps | | | 15 ps or less |
+| Logic bench cases failed, all sets / tt set (logic, no corner) | 2 of 48 / 0 of 16 | | | 0 |
 
-The sign-off runs the mismatch samples at tt alone. On the extracted slice the line is slower for the same code, so the trained codes at ss are 23
-to 67 (25 to 62 on the schematic), and the 2 ns run's table at ss ends at code 64, before a code that
-is not reset within the period. The supply sensitivity is over its row, as on the schematic, and
-worse since the line's sources grew. The logic bench fails two noise-free ss cases, because the
-latch's trim range has shrunk on the extracted slice, and one ripple case. These rows and every
-other open item stand in `signoff/pending` with their reasons.
+The sign-off runs the mismatch samples at tt alone. Against the run of e21cc26 the delay rows moved
+by 0.1 ps or less (the ss step by 0.2 ps, from the split sweep), and the lane's and model's figures
+moved for three reasons given in `doc/design_failures.rst` (section "Sign-off cost"): every slice now
+starts idle, so the characterisation that trains the logic changed and with it the codes and trims;
+the lane measures 156 symbols as one deck in place of three segments of 52, so its worst symbol is
+taken over more symbols (ss from 95.5 to 85.1 ps); and the supply bench now times the code nearest
+1.25 ns, where the old one timed code 127 at ss. The supply sensitivity is over its row at every
+corner. The logic bench fails one noise-free ss offset case, because the latch's trim range has shrunk
+on the extracted slice, and one ripple case. These rows and every other open item stand in
+`signoff/pending` with their reasons.
 
 ![Eye at the latch inputs, ss](doc/lane_eye_ss.png)
 
@@ -219,23 +228,26 @@ the plan in `doc/design_review.rst`.
 
 ## CI time
 
-The whole `.ci/run` of commit e21cc26 on a clean clone, with an empty HOME and 8 cores, took 56.7
-minutes (3402 s) and exited 0, against the 30-minute aim. Both sign-off configurations ran at once:
-`lira_rx` took 3265 s (spec check 2471 s, its three planted faults 792 s) and ended `SIGNOFF OPEN`,
-and `tap_slice` took 1791 s and ended `SIGNOFF PASS`. Before the slice was drawn, four runs took 28.4
-to 32.8 minutes. The wall time of each bench in that run, with every other job running:
+The whole `.ci/run` of commit 30cc71e on a clean clone, with an empty HOME and 8 cores, took 40 minutes
+and exited 0. It printed 242.8 CPU minutes in all (user and system, build and tests included), against
+the aim of 120, and a peak of 9.47 GiB for the ngspice processes together, against 12. `lira_rx`
+spent 211.7 CPU minutes in 2288 s (spec check 2155 s, its three planted faults 132 s) and ended
+`SIGNOFF OPEN`, and `tap_slice` spent 26.3 CPU minutes in 1353 s and ended `SIGNOFF PASS`. The run of
+e21cc26 took 56.7 minutes and about 380 CPU minutes. The CPU of each part, as its bench prints it:
 
-| Bench | Wall time | Time-out |
-|---|---|---|
-| lane, each corner | 2321 to 2471 s | 120 minutes |
-| delay, each corner | 906 to 966 s | 45 minutes |
-| model, each corner | 675 to 690 s | 45 minutes |
-| delay_supply, each corner | 544 to 648 s | 40 minutes |
-| latch_offset, each of 16 samples | 242 to 353 s | 30 minutes |
-| slice_delay (`tap_slice`), each corner | 1700 to 1775 s | 40 minutes in that run, 60 since |
-| logic | 51 s | 10 minutes |
-| channel | 35 s | the sign-off's own |
+| Part | CPU each | Runs | Cap each (architecture) |
+|---|---|---|---|
+| lane, transistor deck of 342 ns | 1499 to 1624 s | 3 | 10 minutes |
+| lane and model, characterisation | 444 to 536 s | 6 | 2.5 minutes |
+| model, training and a million bits a trace | 45 to 51 s | 3 | |
+| delay, sweep halves and 2 ns run | 510 to 547 s | 3 | 4 minutes |
+| slice_delay and the slice's checks (`tap_slice`) | 26.3 minutes in all | | 3 minutes a corner |
+| latch_offset, delay_supply, carries, channel, logic and the faults | about 55 minutes in all | | |
 
-The extracted slices make each transistor lane segment about twice as slow as on the schematic, so the
-lane now runs in three segments at once; it is still the critical path, and the lane alone takes
-longer than the aim. The cores were oversubscribed for most of the run (a load of about 17 on 8).
+The lane is the largest part. Its deck holds about 1200 transistors, runs at the 10 ps step cap
+(36013 time points for 342 ns) and needs about three Newton iterations a point, so each point costs
+about 44 ms of CPU on this machine. The cap, the bit count and the corners stay, so the lane alone
+spends about 80 CPU minutes. Meeting 120 CPU minutes in all needs the lane, the characterisation and
+the latch_offset samples each brought down by another factor of two or more, which this work did not
+reach.
+
