@@ -61,7 +61,10 @@ decision.
 | Logic bench cases failed, all sets / tt set (logic, no corner) | 2 of 48 / 0 of 16 | | | 0 |
 
 The sign-off runs the mismatch samples at tt alone. Against the run of e21cc26 the delay rows moved
-by 0.1 ps or less (the ss step by 0.2 ps, from the split sweep), and the lane's and model's figures
+by 0.2 ps or less, except code 0 at ff, which reads 5.4 ps earlier (0.431 to 0.426 ns). That change
+came with the folded netlist, before the idle start was added, and was not isolated; a different
+power-up state of the slice, which moves the early symbols by this much and in this direction, is the
+likely cause. The lane's and model's figures
 moved for three reasons given in `doc/design_failures.rst` (section "Sign-off cost"): every slice now
 starts idle, so the characterisation that trains the logic changed and with it the codes and trims;
 the lane measures 156 symbols as one deck in place of three segments of 52, so its worst symbol is
