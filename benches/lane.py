@@ -387,8 +387,7 @@ def lane_deck(folder, codes, trims, symbols, boost_steps=(), first_symbol=0):
     # charged otherwise, which moved the margins by up to 6 ps over a segment. Every slice therefore
     # starts idle, armed and with both nodes reset, as it is between symbols. The solver's gmin
     # stepping ignores .nodeset, so these are initial conditions of the operating point.
-    vdd = f"{float(os.environ['SIGNOFF_VDD']):g}"
-    idle = {"armed": vdd, "armed_b": "0", "go": "0", "go_b": vdd, "node1": "0", "node2": vdd}
+    idle = {"armed": "{vdd}", "armed_b": "0", "go": "0", "go_b": "{vdd}", "node1": "0", "node2": "{vdd}"}
     for latch in (1, 2, 3):
         lines.append(".ic " + " ".join(f"v(xrx.xtap{latch}.{net})={level}" for net, level in idle.items()))
 
