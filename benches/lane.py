@@ -23,8 +23,10 @@ LANE_SYMBOLS = 164
 # the least CPU: each further segment adds its own setup (36 s) and 26 ns of settling.
 LANE_SEGMENTS = 1
 # Block decks run at most three at a time, which bounds the load and the memory (up to 1.4 GB a deck)
-# that one bench adds to the sign-off's own parallel jobs.
-DECKS_AT_ONCE = 3
+# that one bench adds to the sign-off's own parallel jobs. CI sets LIRA_DECKS_AT_ONCE=1 and gives
+# the sign-off one job a core, because more processes than cores raised each deck's CPU time by
+# up to half.
+DECKS_AT_ONCE = os.environ.get("LIRA_DECKS_AT_ONCE", "3")
 LANE_TRAINING_BITS = 20000  # enough for the checker to lock; the model bench runs the million
 
 # The boost register moves during PRBS7 at these times (ns), to these codes.
@@ -38,6 +40,11 @@ REGISTER_OHMS = "1k"
 def fail(message):
     print(f"lane: {message}", file=sys.stderr)
     sys.exit(1)
+
+
+if not DECKS_AT_ONCE.isdigit() or not 1 <= int(DECKS_AT_ONCE) <= 8:
+    fail(f"LIRA_DECKS_AT_ONCE must be a whole number from 1 to 8, not '{DECKS_AT_ONCE}'")
+DECKS_AT_ONCE = int(DECKS_AT_ONCE)
 
 
 def note(message):
@@ -146,7 +153,10 @@ def ngspice_all(decks, at_once=DECKS_AT_ONCE):
 
 # Magic extracts every finger of the drawn slice as a device of its own. Fingers that stand exactly
 # in parallel are folded into one device with m, which gives the same crossings (0.01 ps on the line
-# at tt) for about half the setup and a quarter less load time. A mismatch run is never folded.
+# at tt) for about half the setup and a quarter less load time. The line's 127 load units then join
+# into one unit a code bit and node (13 in all), each plate's parasitics moved onto the joined plate:
+# over 60 ns of the lane every crossing stayed within 0.04 ps at tt, ss and ff, for 27 % less CPU
+# time and a quarter less memory. A mismatch run is never folded.
 def folded_netlist():
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     folded = folder / "cells_folded.spice"
@@ -154,7 +164,8 @@ def folded_netlist():
         tool = require(BIN / "fold_netlist", "the fold_netlist tool")
         _, counts = figures([tool, os.environ["SIGNOFF_NETLIST"], "--header", os.environ["SIGNOFF_HEADER"],
                              "--out", folded], folder)
-        note(f"netlist folded from {counts['devices_in']:.0f} to {counts['devices_out']:.0f} transistors")
+        note(f"netlist folded from {counts['devices_in']:.0f} to {counts['devices_out']:.0f} transistors, "
+             f"{counts['units_in']:.0f} load units joined into {counts['units_out']:.0f}")
     return folded
 
 

@@ -27,18 +27,22 @@ int main(int argc, char **argv) {
         std::string header = read_file(options.text("header"));
 
         lira::FoldResult result;
+        lira::UnitResult units;
         if (lira::header_has_mismatch(header)) {
             std::fprintf(stderr, "fold_netlist: mismatch is on, so the netlist is copied unfolded\n");
-            result.text = netlist;
+            units.text = netlist;
         } else {
             result = lira::fold_parallel(netlist);
+            units = lira::fold_units(result.text);
         }
 
         std::ofstream out(options.text("out"));
-        out << result.text;
+        out << units.text;
         if (!out) throw std::runtime_error("cannot write " + options.text("out"));
         lira::print_figure("devices_in", result.devices_in);
         lira::print_figure("devices_out", result.devices_out);
+        lira::print_figure("units_in", units.units_in);
+        lira::print_figure("units_out", units.units_out);
         return 0;
     } catch (const std::exception &error) {
         std::fprintf(stderr, "fold_netlist: %s\n", error.what());

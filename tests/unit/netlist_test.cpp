@@ -92,6 +92,41 @@ TEST_CASE(groups_end_at_their_subcircuit) {
     CHECK(result.text.find("x12 a b sky130_fd_pr__cap_mim_m3_1") != std::string::npos);
 }
 
+TEST_CASE(alike_units_join_on_the_first_plate) {
+    auto result = fold_units(slurp("tests/cases/netlist/units.spice"));
+    CHECK(has(device(result.text, "xcap1"), "m=3"));
+    CHECK(has(device(result.text, "xsw1"), "m=3"));
+    for (const char *name : {"xcap2", "xsw2", "xcap3", "xsw3"}) CHECK(device(result.text, name).empty());
+    // three alike and one on its own gate; plate5 and the port are no units
+    CHECK(result.units_in == 4);
+    CHECK(result.units_out == 2);
+}
+
+TEST_CASE(parasitics_follow_the_joined_plate) {
+    auto result = fold_units(slurp("tests/cases/netlist/units.spice"));
+    // between two plates of the group: gone; to other nets: moved to plate1
+    CHECK(device(result.text, "c12").empty());
+    CHECK(device(result.text, "c13").empty());
+    CHECK(device(result.text, "c1n") == "c1n plate1 node 0.4f");
+    CHECK(device(result.text, "c2n") == "c2n plate1 node 0.5f");
+    CHECK(device(result.text, "c24") == "c24 plate1 plate4 0.3f");
+    CHECK(device(result.text, "c3v") == "c3v vss plate1 0.6f");
+}
+
+TEST_CASE(units_unlike_or_reached_otherwise_stay) {
+    auto result = fold_units(slurp("tests/cases/netlist/units.spice"));
+    for (const char *name : {"xcap4", "xsw4", "xcap5", "xsw5", "xsense", "xcap6", "xsw6"}) {
+        CHECK(!device(result.text, name).empty());
+        CHECK(!has(device(result.text, name), "m=2"));
+    }
+}
+
+TEST_CASE(units_outside_a_subcircuit_fail) {
+    CHECK_THROWS(fold_units(".subckt a x\n.subckt b y\n.ends\n.ends\n"));
+    CHECK_THROWS(fold_units(".subckt a x\nc1 x 0 1f\n"));
+    CHECK_THROWS(fold_units(".ends\n"));
+}
+
 TEST_CASE(garbled_junction_fails) { CHECK_THROWS(fold_parallel(slurp("tests/cases/netlist/garbled.spice"))); }
 
 TEST_CASE(mismatch_state_from_header) {
@@ -108,7 +143,15 @@ TEST_CASE(tool_folds_without_mismatch_and_copies_with_it) {
     CHECK(run.status == 0);
     CHECK(figure(run, "devices_in") == 14);
     CHECK(figure(run, "devices_out") == 11);
+    CHECK(figure(run, "units_in") == 0);
     CHECK(has(device(slurp(folded), "x1"), "m=2"));
+
+    auto units = scratch("units.spice");
+    run = run_tool("fold_netlist", "tests/cases/netlist/units.spice --header tests/cases/netlist/header_nominal.spice --out " + units);
+    CHECK(run.status == 0);
+    CHECK(figure(run, "units_in") == 4);
+    CHECK(figure(run, "units_out") == 2);
+    CHECK(has(device(slurp(units), "xsw1"), "m=3"));
 
     auto copied = scratch("copied.spice");
     run = run_tool("fold_netlist", "tests/cases/netlist/fingers.spice --header tests/cases/netlist/header_mismatch.spice --out " + copied);
