@@ -24,8 +24,8 @@ LANE_SYMBOLS = 164
 LANE_SEGMENTS = 1
 # Block decks run at most three at a time, which bounds the load and the memory (up to 1.4 GB a deck)
 # that one bench adds to the sign-off's own parallel jobs. CI sets LIRA_DECKS_AT_ONCE=1 and gives
-# the sign-off one job a core, because more processes than cores raised each deck's CPU time by
-# up to half.
+# the sign-off one job a core, because more processes than cores raised the block decks' CPU time
+# by half.
 DECKS_AT_ONCE = os.environ.get("LIRA_DECKS_AT_ONCE", "3")
 LANE_TRAINING_BITS = 20000  # enough for the checker to lock; the model bench runs the million
 
