@@ -13,18 +13,19 @@ xtap2_diode ibias_tap2 ibias_tap2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=
 xtap3_diode ibias_tap3 ibias_tap3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * CTLE-LIKE INPUT
-* The training symbols 0 1 2 3 3 repeated every 10 ns from 20 ns, with no ripple.
+* The training symbols 0 1 2 3 3 repeated every 10 ns from 6 ns, with no ripple. The circuit holds
+* its operating point until then, and a start at 20 ns gave the same table within 1 fs at tt.
 vcm cm 0 1.3
-vpwm_p stim_p cm pwl(0n {-a} 19.95n {-a} 20n {-a} 20.05n {a} 20.575n {a}
-+ 20.675n {-a} 21.95n {-a} 22.05n {a} 22.825n {a} 22.925n {-a}
-+ 23.95n {-a} 24.05n {a} 25.075n {a} 25.175n {-a} 25.95n {-a}
-+ 26.05n {a} 27.325n {a} 27.425n {-a} 27.95n {-a} 28.05n {a}
-+ 29.325n {a} 29.425n {-a} 30n {-a}) r=20n
-vpwm_n stim_n cm pwl(0n {a} 19.95n {a} 20n {a} 20.05n {-a} 20.575n {-a}
-+ 20.675n {a} 21.95n {a} 22.05n {-a} 22.825n {-a} 22.925n {a}
-+ 23.95n {a} 24.05n {-a} 25.075n {-a} 25.175n {a} 25.95n {a}
-+ 26.05n {-a} 27.325n {-a} 27.425n {a} 27.95n {a} 28.05n {-a}
-+ 29.325n {-a} 29.425n {a} 30n {a}) r=20n
+vpwm_p stim_p cm pwl(0n {-a} 5.95n {-a} 6n {-a} 6.05n {a} 6.575n {a}
++ 6.675n {-a} 7.95n {-a} 8.05n {a} 8.825n {a} 8.925n {-a}
++ 9.95n {-a} 10.05n {a} 11.075n {a} 11.175n {-a} 11.95n {-a}
++ 12.05n {a} 13.325n {a} 13.425n {-a} 13.95n {-a} 14.05n {a}
++ 15.325n {a} 15.425n {-a} 16n {-a}) r=6n
+vpwm_n stim_n cm pwl(0n {a} 5.95n {a} 6n {a} 6.05n {-a} 6.575n {-a}
++ 6.675n {a} 7.95n {a} 8.05n {-a} 8.825n {-a} 8.925n {a}
++ 9.95n {a} 10.05n {-a} 11.075n {-a} 11.175n {a} 11.95n {a}
++ 12.05n {-a} 13.325n {-a} 13.425n {a} 13.95n {a} 14.05n {-a}
++ 15.325n {-a} 15.425n {a} 16n {a}) r=6n
 rsource_p stim_p inp 400
 rsource_n stim_n inn 400
 cwire_inp inp vss 15f
@@ -51,23 +52,24 @@ xother3p other3 launch vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.3
 cgo_b3 other3 vss 100f
 
 * CODE UNDER TEST
-* Codes 0, 8, ..., 120, eight symbols each, moved 0.3 ns before a rising crossing. The table stops
-* at 112 at ff and earlier elsewhere, so 120 is the last code run.
+* Codes 0, 8, ..., 112, eight symbols each, moved 0.3 ns before a rising crossing. The period table
+* ends at 112 or earlier at every corner: ff reaches a 1.5 ns sampling delay at 112, and dly misses
+* a launch at 120 at tt and at 96 at ss. delay_spread prints the last code and its sampling delay,
+* so a table cut short by the end of the record is seen.
 vcode0 code_drive0 0 0
 vcode1 code_drive1 0 0
 vcode2 code_drive2 0 0
-vcode3 code_drive3 0 pwl(0n 0 35.65n 0 35.75n {vdd} 51.65n {vdd} 51.75n 0 67.65n 0
-+ 67.75n {vdd} 83.65n {vdd} 83.75n 0 99.65n 0 99.75n {vdd} 115.65n {vdd}
-+ 115.75n 0 131.65n 0 131.75n {vdd} 147.65n {vdd} 147.75n 0 163.65n 0
-+ 163.75n {vdd} 179.65n {vdd} 179.75n 0 195.65n 0 195.75n {vdd}
-+ 211.65n {vdd} 211.75n 0 227.65n 0 227.75n {vdd} 243.65n {vdd} 243.75n 0
-+ 259.65n 0 259.75n {vdd})
-vcode4 code_drive4 0 pwl(0n 0 51.65n 0 51.75n {vdd} 83.65n {vdd} 83.75n 0 115.65n 0
-+ 115.75n {vdd} 147.65n {vdd} 147.75n 0 179.65n 0 179.75n {vdd}
-+ 211.65n {vdd} 211.75n 0 243.65n 0 243.75n {vdd})
-vcode5 code_drive5 0 pwl(0n 0 83.65n 0 83.75n {vdd} 147.65n {vdd} 147.75n 0 211.65n 0
-+ 211.75n {vdd})
-vcode6 code_drive6 0 pwl(0n 0 147.65n 0 147.75n {vdd})
+vcode3 code_drive3 0 pwl(0n 0 21.65n 0 21.75n {vdd} 37.65n {vdd} 37.75n 0
++ 53.65n 0 53.75n {vdd} 69.65n {vdd} 69.75n 0 85.65n 0 85.75n {vdd}
++ 101.65n {vdd} 101.75n 0 117.65n 0 117.75n {vdd} 133.65n {vdd} 133.75n 0
++ 149.65n 0 149.75n {vdd} 165.65n {vdd} 165.75n 0 181.65n 0 181.75n {vdd}
++ 197.65n {vdd} 197.75n 0 213.65n 0 213.75n {vdd} 229.65n {vdd} 229.75n 0)
+vcode4 code_drive4 0 pwl(0n 0 37.65n 0 37.75n {vdd} 69.65n {vdd} 69.75n 0
++ 101.65n 0 101.75n {vdd} 133.65n {vdd} 133.75n 0 165.65n 0 165.75n {vdd}
++ 197.65n {vdd} 197.75n 0 229.65n 0 229.75n {vdd})
+vcode5 code_drive5 0 pwl(0n 0 69.65n 0 69.75n {vdd} 133.65n {vdd} 133.75n 0
++ 197.65n 0 197.75n {vdd})
+vcode6 code_drive6 0 pwl(0n 0 133.65n 0 133.75n {vdd})
 rcode0 code_drive0 code0 1k
 rcode1 code_drive1 code1 1k
 rcode2 code_drive2 code2 1k
@@ -102,8 +104,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save i(vtap) v(inp) v(inn) v(launch) v(dly_under_test) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
-tran 20p 277n
-meas tran tap_supply_current avg i(vtap) from=20n to=276n
+tran 20p 247n
+meas tran tap_supply_current avg i(vtap) from=6n to=246n
 wrdata delay_period_wave.txt v(inp) v(inn) v(launch) v(dly_under_test) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 .endc
 

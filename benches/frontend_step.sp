@@ -63,8 +63,10 @@ cdecoder3 t3 0 5f
 .ic v(xtap2.armed)={vdd} v(xtap2.armed_b)=0 v(xtap2.go)=0 v(xtap2.go_b)={vdd} v(xtap2.node1)=0 v(xtap2.node2)={vdd}
 .ic v(xtap3.armed)={vdd} v(xtap3.armed_b)=0 v(xtap3.go)=0 v(xtap3.go_b)={vdd} v(xtap3.node1)=0 v(xtap3.node2)={vdd}
 
-* Each record runs 8.4 ns past the edge at 1 ns. A 10 ps step cap moves the 50 % crossing
-* by 0.5 ps against 5 ps, for two thirds of the time.
+* Each record runs 8.05 ns past the edge at 0.25 ns, and the step tables read 8 ns of it. The
+* circuit holds its operating point until the edge, so the edge comes early: at 1 ns it gave the
+* same tables within 1 nV at tt, for 11 % more time points.
+* A 10 ps step cap moves the 50 % crossing by 0.5 ps against 5 ps, for two thirds of the time.
 * KLU moves the step tables by less than 1 uV at tt against the default solver.
 .options klu
 .save v(tx_open) v(outp) v(outn)
@@ -72,11 +74,11 @@ cdecoder3 t3 0 5f
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-tran 2p 9.4n 0 10p
+tran 2p 8.3n 0 10p
 wrdata frontend_step_8mm.txt v(tx_open) v(outp) v(outn)
 alter rselect_8mm = 1e12
 alter rselect_25mm = 1e-3
-tran 2p 9.4n 0 10p
+tran 2p 8.3n 0 10p
 wrdata frontend_step_25mm.txt v(tx_open) v(outp) v(outn)
 .endc
 .end

@@ -33,6 +33,9 @@ BOOST_STEP_CODES = [(40.0, 3), (70.0, 0), (100.0, 1), (130.0, 2)]
 BOOST_STEP_LATCH_CODES = (20, 45, 70)
 REGISTER_EDGE_PS = 100
 REGISTER_OHMS = "1k"
+# The line supply search starts at the code that read nearest 1.25 ns at each corner, so it brackets
+# 1.25 ns in two runs there. Any start finds the same code, and an unlisted corner starts at tt's.
+LINE_SUPPLY_FIRST_CODE = {"tt": 86, "ss": 71, "ff": 106}
 
 
 def fail(message):
@@ -184,7 +187,7 @@ def write_deck(folder, name, title, body, params=None):
 # Every block deck is written first and all run at once, and then each tool reads its deck's waves.
 def step_deck(folder):
     deck_source = require(BENCHES / "frontend_step.sp", "the front-end step deck")
-    run([BIN / "tx_pwl", "--pattern", "step", "--t0-ns", "1", "--out-source", "tx_step.spice"],
+    run([BIN / "tx_pwl", "--pattern", "step", "--t0-ns", "0.25", "--out-source", "tx_step.spice"],
         folder / "tx_step.log", folder)
     return write_deck(folder, "frontend_step.sp", "* lane characterisation, front-end step",
                       bench_body(deck_source), {"boost1_level": BOOST[0], "boost0_level": BOOST[1]})
@@ -217,6 +220,13 @@ def block_table(folder, name, tool, arguments, scalars=(), out_option="--out"):
     return require(folder / out, f"the {name} table").name, {key: values[key] for key in scalars}
 
 
+def line_supply_deck(folder):
+    deck_source = require(BENCHES / "line_supply.sp", "the line supply pair deck")
+    first_code = LINE_SUPPLY_FIRST_CODE.get(os.environ["SIGNOFF_CORNER"], LINE_SUPPLY_FIRST_CODE["tt"])
+    return write_deck(folder, "line_supply.sp", "* lira-edge line supply pair", bench_body(deck_source),
+                      {"first_code": first_code})
+
+
 def netlist_source():
     text = Path(os.environ["SIGNOFF_NETLIST"]).read_text(errors="replace").lower()
     return "from the schematic with extracted layout" if "extract" in text else "from the schematic"
@@ -230,7 +240,7 @@ def characterise(folder):
             step_deck(folder),
             block_deck(folder, "comparator", "comparator_char.sp"),
             block_deck(folder, "line", "delay_2ns.sp"),
-            block_deck(folder, "line supply pair", "line_supply.sp"),
+            line_supply_deck(folder),
             block_deck(folder, "latch", "latch_char.sp"),
         ])
 

@@ -1,6 +1,7 @@
 lira-edge line delay against a static supply step at the code nearest 1.25 ns
 
 .param a=0.2
+.csparam search_start={first_code}
 
 * SUPPLY AND REFERENCE
 * vstep moves vdd for the static pair
@@ -15,11 +16,16 @@ xtap2_diode ibias_tap2 ibias_tap2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=
 xtap3_diode ibias_tap3 ibias_tap3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * CTLE-LIKE INPUT
-* One symbol every 10 ns. The first follows the operating point, so the search and the pair time
-* the second, and the pair runs on to the third launch, which closes that symbol's window.
+* Two symbols 10 ns apart. The first follows the operating point, so the search and the pair time
+* the second. A third symbol 3 ns after the second gives the launch that closes its window, and the
+* pair ends just after it. The second symbol's line edge comes before the third starts, so the pair
+* takes the same time points as with a third symbol 10 ns later, for 7 ns less a run. The supply term
+* moved by 0.001 % at tt, because the launch level is read from a shorter record.
 vcm cm 0 1.3
-vstim_p stim_p cm pulse({-a} {a} 2.95n 100p 100p 0.9n 10n)
-vstim_n stim_n cm pulse({a} {-a} 2.95n 100p 100p 0.9n 10n)
+vstim_p stim_p cm pwl(0 {-a} 2.95n {-a} 3.05n {a} 3.95n {a} 4.05n {-a} 12.95n {-a} 13.05n {a} 13.95n {a}
++ 14.05n {-a} 15.95n {-a} 16.05n {a} 16.95n {a} 17.05n {-a})
+vstim_n stim_n cm pwl(0 {a} 2.95n {a} 3.05n {-a} 3.95n {-a} 4.05n {a} 12.95n {a} 13.05n {-a} 13.95n {-a}
++ 14.05n {a} 15.95n {a} 16.05n {-a} 16.95n {-a} 17.05n {a})
 rsource_p stim_p inp 400
 rsource_n stim_n inn 400
 cwire_inp inp vss 15f
@@ -83,6 +89,10 @@ cdecoder1 t1 vss 5f
 * starts idle, armed and with both nodes reset, as it is between symbols.
 .ic v(xtap1.armed)={vdd} v(xtap1.armed_b)=0 v(xtap1.go)=0 v(xtap1.go_b)={vdd} v(xtap1.node1)=0 v(xtap1.node2)={vdd}
 
+* KLU takes the same time points as the default solver here and gave the same delays and supply
+* term to six digits at tt, for a tenth less CPU.
+.options klu
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -91,14 +101,16 @@ save v(inp) v(inn) v(launch) v(dly_under_test) v(vdd)
 
 * CODE NEAREST 1.25 NS
 * A secant search at nominal supply brackets 1.25 ns between two neighbouring codes, and the
-* nearer of them is used; a tie goes to the lower code. The first guess takes 10 ps a code. The
-* first symbol still carries the operating point (it reads 1.25 ns near code 16 at tt, against
+* nearer of them is used; a tie goes to the lower code. Each trial aims one code past the predicted
+* crossing, so the next run lands on the far side of 1.25 ns and a good guess brackets it in two
+* runs. The search starts at first_code, which the script sets from the corner, with 10 ps a code.
+* The first symbol still carries the operating point (it reads 1.25 ns near code 16 at tt, against
 * code 86 on the second). State is kept in shell variables, because each run opens a plot of its own.
 set lo = -1
 set hi = 128
 set lo_delay = 0
 set hi_delay = 0
-set trial = 64
+set trial = $&search_start
 set previous = -1
 set previous_delay = 0
 set runs = 0
@@ -138,7 +150,10 @@ repeat 12
   if slope <= 0
     let slope = 10e-12
   end
-  let next = $trial + floor((1.25e-9 - $delay) / slope)
+  let next = $trial + ceil((1.25e-9 - $delay) / slope)
+  if $delay > 1.25e-9
+    let next = $trial - ceil(($delay - 1.25e-9) / slope)
+  end
   if next < $lo + 1
     let next = $lo + 1
   end
@@ -178,10 +193,10 @@ foreach bit 0 1 2 3 4 5 6
   alter vbit$bit dc = $&level
 end
 alter vstep dc = -0.02
-tran 10p 24n
+tran 10p 17n
 wrdata line_supply_low.txt v(inp) v(inn) v(launch) v(dly_under_test)
 alter vstep dc = 0.02
-tran 10p 24n
+tran 10p 17n
 wrdata line_supply_high.txt v(inp) v(inn) v(launch) v(dly_under_test)
 .endc
 
