@@ -590,5 +590,24 @@ the decks that ``signoff sim`` wrote, on the extracted slice, outside CI and on 
   saved about 80 CPU seconds a corner but moved the tt step tables by up to 33 mV between 1.5 and
   3.5 ns after the edge, and forcing t high did not bring the three-slice result back. The three
   slices stay.
-- **KLU in the supply pair deck.** Under KLU the pair deck's first time point failed with a time step
-  too small at tt, so that deck stays on the default solver.
+- **KLU in the supply pair deck.** Under KLU the pair deck's first time point once failed with a time
+  step too small at tt, before the slices started idle from ``.ic``. With the idle start the deck
+  runs under KLU with the same delays to seven digits at tt, ss and ff.
+- **The lane's cost is in its devices, not its steps.** The lane deck takes 36013 time points for
+  342 ns, within 5 % of what the 10 ps cap alone allows, at 2.6 to 3.4 Newton iterations a point, and
+  three quarters of its time is device evaluation. A hand run at tt took 1487 CPU seconds alone
+  against 1624 s in CI, so the load was not the cause. Over 60 ns at tt the deserialiser and word
+  divider (300 transistors) took 40 % of the deck's time and the thermo decoder 9 %.
+- **Joining the line's load units.** Each of the line's 127 load units is a MIM capacitor and a switch
+  of its own in the extracted netlist, 381 transistors in a lane. The folded netlist joins the units
+  of one code bit and node into one capacitor and one switch with m, and moves each plate's parasitic
+  capacitors onto the joined plate. Over 60 ns of the lane every crossing stayed within 0.04 ps at
+  tt, ss and ff, and the deck ran 27 % faster in 25 % less memory. The latch table moved by one step
+  of its own search (aperture 0.54 ps, edge offset 1.8 mV, offset at trim 0 0.43 mV at tt), and the
+  training on the model then chose other trims (latch 1 at trim 8 in place of 1), which moved the
+  lane's margin at tt from 103.3 to 106.7 ps. The training's sensitivity to a one-step change of the
+  latch table belongs to the trim search, whose repair is pending.
+- **More simulators than cores.** In the CI run of 30cc71e, at a load of 8 to 20 on 8 cores, the
+  block decks of one characterisation spent 1.5 times their CPU time alone and the lane deck 1.1
+  times. CI now gives the sign-off one job a core and runs each command bench's decks one at a
+  time.
