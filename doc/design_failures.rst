@@ -597,7 +597,7 @@ the decks that ``signoff sim`` wrote, on the extracted slice, outside CI and on 
   342 ns, within 5 % of what the 10 ps cap alone allows, at 2.6 to 3.4 Newton iterations a point, and
   three quarters of its time is device evaluation. A hand run at tt took 1487 CPU seconds alone
   against 1624 s in CI, so the load was not the cause. Over 60 ns at tt the deserialiser and word
-  divider (300 transistors) took 40 % of the deck's time and the thermo decoder 9 %.
+  divider (300 transistors) took 40 % of the deck's time and the thermo decoder 10 %.
 - **Joining the line's load units.** Each of the line's 127 load units is a MIM capacitor and a switch
   of its own in the extracted netlist, 381 transistors in a lane. The folded netlist joins the units
   of one code bit and node into one capacitor and one switch with m, and moves each plate's parasitic
