@@ -89,9 +89,8 @@ cdecoder1 t1 vss 5f
 * starts idle, armed and with both nodes reset, as it is between symbols.
 .ic v(xtap1.armed)={vdd} v(xtap1.armed_b)=0 v(xtap1.go)=0 v(xtap1.go_b)={vdd} v(xtap1.node1)=0 v(xtap1.node2)={vdd}
 
-* KLU takes the same time points as the default solver here and gave the same delays and supply
-* term to six digits at tt, for a tenth less CPU.
-.options klu
+* The default solver stays: under KLU the first time point of a search run failed with a time step
+* too small at ss, on the bit sources' branches.
 
 .control
 set wr_singlescale

@@ -590,9 +590,10 @@ the decks that ``signoff sim`` wrote, on the extracted slice, outside CI and on 
   saved about 80 CPU seconds a corner but moved the tt step tables by up to 33 mV between 1.5 and
   3.5 ns after the edge, and forcing t high did not bring the three-slice result back. The three
   slices stay.
-- **KLU in the supply pair deck.** Under KLU the pair deck's first time point once failed with a time
-  step too small at tt, before the slices started idle from ``.ic``. With the idle start the deck
-  runs under KLU with the same delays to seven digits at tt, ss and ff.
+- **KLU in the supply pair deck.** Under KLU the pair deck's first time point failed with a time step
+  too small at tt, before the slices started idle from ``.ic``. With the idle start it ran at tt, ss
+  and ff, but once the load units were joined the first search run at ss failed the same way, on the
+  code bits' source branches. The deck stays on the default solver.
 - **The lane's cost is in its devices, not its steps.** The lane deck takes 36013 time points for
   342 ns, within 5 % of what the 10 ps cap alone allows, at 2.6 to 3.4 Newton iterations a point, and
   three quarters of its time is device evaluation. A hand run at tt took 1487 CPU seconds alone
