@@ -61,10 +61,14 @@ logic: tools $(MODEL_TOOLS)
 # corner. Run it after any change to a characterisation deck, and commit the three files.
 model-params: model-params-tt model-params-ss model-params-ff
 
+# The model bench compares its characterisation with the committed set, so a stale set misses that
+# row; the set is copied whenever the bench wrote one.
 model-params-%: tools $(MODEL_TOOLS)
-	signoff sim $(SIGNOFF_CONFIG) model --corner $* --out build/model_params/$*
+	rm -rf build/model_params/$*
+	-signoff sim $(SIGNOFF_CONFIG) model --corner $* --out build/model_params/$*
+	test -s build/model_params/$*/spec/model/$*/params.txt
 	{ sed -n 1p build/model_params/$*/spec/model/$*/params.txt; \
-	  echo "# copied by make model-params from that model bench run, for the logic and latch_offset benches"; \
+	  echo "# copied by make model-params from that model bench run, for the lane, logic and latch_offset benches"; \
 	  sed 1d build/model_params/$*/spec/model/$*/params.txt; } > model/params/$*.txt
 
 # BOOST STEP, ONE CORNER, OUTSIDE CI

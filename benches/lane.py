@@ -484,16 +484,50 @@ def replay(folder, codes, trims):
                     "--settle", str(SETTLE_SYMBOLS)], folder)
 
 
+# COMMITTED PARAMETER SETS
+# The lane bench trains on the committed set of its corner, which the model bench checks against its
+# own characterisation in the same sign-off, so the blocks are characterised once a corner.
+def committed_params(corner):
+    return ROOT / "model" / "params" / f"{corner}.txt"
+
+
+def compare_params(folder):
+    committed = require(committed_params(os.environ["SIGNOFF_CORNER"]),
+                        f"the committed parameter set of corner {os.environ['SIGNOFF_CORNER']}")
+    tool = require(BIN / "params_compare", "the params_compare tool (make model)")
+    result = subprocess.run([tool, "params.txt", committed], cwd=folder, capture_output=True, text=True)
+    sys.stderr.write(result.stderr)
+    if result.returncode != 0:
+        fail(f"params_compare exited {result.returncode}")
+    changed = [line for line in result.stdout.splitlines() if line.startswith("params_changed = ")]
+    if len(changed) != 1:
+        fail("params_compare printed no params_changed")
+    print(changed[0])
+
+
+def use_committed_params(folder):
+    corner = os.environ["SIGNOFF_CORNER"]
+    source = require(committed_params(corner), f"the committed parameter set of corner {corner}")
+    words = [line.split() for line in source.read_text().splitlines()]
+    if ["corner", corner] not in words:
+        fail(f"{source} is not the set of corner {corner}")
+    params = folder / "params.txt"
+    params.write_text(source.read_text())
+    note(f"training on the committed parameter set {source.relative_to(ROOT)}")
+    return params
+
+
 # MODES
 def model_bench(folder):
     characterise(folder)
+    compare_params(folder)
     with Step("training and a million bits a trace"):
         text, _ = train(folder, codes_out=False)
     sys.stdout.write(text)
 
 
 def lane_bench(folder):
-    params = characterise(folder)
+    params = use_committed_params(folder)
     with Step("training"):
         _, trained = train(folder, LANE_TRAINING_BITS)
     for name in ("cal_word_clocks_25mm", "e0_extrapolated_25mm"):

@@ -12,7 +12,7 @@ MODEL_CORE := params frontend source measure
 MODEL_LOGIC := link host cases
 MODEL_CORE_OBJECTS := $(patsubst %,build/model/obj/%.o,$(MODEL_CORE))
 MODEL_LOGIC_OBJECTS := $(patsubst %,build/model/obj/%.o,$(MODEL_LOGIC))
-MODEL_TOOLS := build/bin/link_model build/bin/trim_residual build/bin/logic_bench
+MODEL_TOOLS := build/bin/link_model build/bin/trim_residual build/bin/logic_bench build/bin/params_compare
 MODEL_TESTS := $(patsubst tests/unit/%.cpp,build/test/%,$(wildcard tests/unit/model_*_test.cpp))
 MODEL_HEADERS := $(wildcard model/*.hpp) $(wildcard src/lira/*.hpp)
 MODEL_VARCHIVES := $(MODEL_VDIR)/V$(MODEL_TOP)__ALL.a $(MODEL_VDIR)/libverilated.a
@@ -37,7 +37,8 @@ build/model/obj/%.o: model/%.cpp $(MODEL_HEADERS)
 	@mkdir -p $(dir $@)
 	$(CXX) $(CPPFLAGS) -I. $(CXXFLAGS) -c $< -o $@
 
-$(MODEL_LOGIC_OBJECTS) build/model/obj/link_model.o build/model/obj/trim_residual.o build/model/obj/logic_bench.o: \
+$(MODEL_LOGIC_OBJECTS) build/model/obj/link_model.o build/model/obj/trim_residual.o build/model/obj/logic_bench.o \
+		build/model/obj/params_compare.o: \
 		build/model/obj/%.o: model/%.cpp $(MODEL_HEADERS) $(MODEL_VARCHIVES)
 	@mkdir -p $(dir $@)
 	$(CXX) $(CPPFLAGS) -I. -isystem $(MODEL_VDIR) -isystem $(VERILATOR_ROOT)/include \

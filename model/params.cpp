@@ -108,6 +108,56 @@ Params parse_params(const std::string &text, const std::string &path) {
     return params;
 }
 
+std::vector<std::string> param_differences(const Params &fresh, const Params &committed, double tolerance) {
+    std::vector<std::string> out;
+    auto differs = [tolerance](double a, double b, double scale) {
+        return std::fabs(a - b) > tolerance * std::max({std::fabs(a), std::fabs(b), scale});
+    };
+    auto number = [](double value) {
+        std::ostringstream text;
+        text.precision(9);
+        text << value;
+        return text.str();
+    };
+    if (fresh.corner != committed.corner)
+        out.push_back("corner " + fresh.corner + " against " + committed.corner);
+
+    for (const auto &[name, value] : fresh.scalars) {
+        auto found = committed.scalars.find(name);
+        if (found == committed.scalars.end())
+            out.push_back("scalar " + name + " is new");
+        else if (differs(value, found->second, 0))
+            out.push_back("scalar " + name + " " + number(value) + " against " + number(found->second));
+    }
+    for (const auto &[name, value] : committed.scalars)
+        if (!fresh.scalars.count(name)) out.push_back("scalar " + name + " is gone");
+
+    for (const auto &[name, table] : fresh.tables) {
+        auto found = committed.tables.find(name);
+        if (found == committed.tables.end()) {
+            out.push_back("table " + name + " is new");
+            continue;
+        }
+        const Table &old = found->second;
+        if (table.columns != old.columns || table.rows.size() != old.rows.size()) {
+            out.push_back("table " + name + " has other columns or " + std::to_string(table.rows.size()) +
+                          " rows against " + std::to_string(old.rows.size()));
+            continue;
+        }
+        for (std::size_t column = 0; column < table.columns.size(); ++column) {
+            double scale = 0;
+            for (const auto &row : old.rows) scale = std::max(scale, std::fabs(row[column]));
+            for (std::size_t row = 0; row < table.rows.size(); ++row)
+                if (differs(table.rows[row][column], old.rows[row][column], scale))
+                    out.push_back("table " + name + " row " + std::to_string(row + 1) + " " + table.columns[column] +
+                                  " " + number(table.rows[row][column]) + " against " + number(old.rows[row][column]));
+        }
+    }
+    for (const auto &[name, table] : committed.tables)
+        if (!fresh.tables.count(name)) out.push_back("table " + name + " is gone");
+    return out;
+}
+
 Params read_params(const std::string &path) {
     std::ifstream in(path);
     if (!in) throw std::runtime_error("cannot open parameter file " + path);

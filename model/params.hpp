@@ -31,6 +31,11 @@ struct Params {
 Params parse_params(const std::string &text, const std::string &path);
 Params read_params(const std::string &path);
 
+// Every number of `fresh` that differs from `committed` by more than `tolerance` times the
+// largest magnitude of its own column (or of the scalar itself), and every table, column, row or
+// scalar that one file has and the other lacks, one line each. The corners must match.
+std::vector<std::string> param_differences(const Params &fresh, const Params &committed, double tolerance);
+
 // Throws unless every table and scalar that the link model uses is present, with its columns in order.
 void require_link_params(const Params &params);
 

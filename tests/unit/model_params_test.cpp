@@ -23,6 +23,53 @@ const std::string small =
 
 }  // namespace
 
+// COMPARISON WITH THE COMMITTED SET
+TEST_CASE(equal_sets_have_no_differences) {
+    auto params = parse_params(small, "small");
+    CHECK(param_differences(params, params, 1e-5).empty());
+}
+
+TEST_CASE(a_changed_number_is_named_in_either_order) {
+    auto base = parse_params(small, "base");
+    auto doubled = parse_params(
+        "corner ss\nvdd 1.71\ntable line code delay spread\n0 3e-10 1e-12\n127 1.6e-9 4e-12\nend\n", "doubled");
+    auto forward = param_differences(doubled, base, 1e-5);
+    auto backward = param_differences(base, doubled, 1e-5);
+    CHECK(forward.size() == 1);
+    CHECK(backward.size() == 1);
+    CHECK(forward[0].find("spread") != std::string::npos);
+    CHECK(forward[0].find("row 2") != std::string::npos);
+}
+
+TEST_CASE(a_change_below_the_tolerance_is_no_difference) {
+    auto base = parse_params(small, "base");
+    // 1e-12 is the column's largest magnitude, so 1e-19 is 1e-7 of it; the first row's spread moves
+    auto near = parse_params(
+        "corner ss\nvdd 1.71\ntable line code delay spread\n0 3e-10 1.0000001e-12\n127 1.6e-9 2e-12\nend\n", "near");
+    CHECK(param_differences(near, base, 1e-5).empty());
+    CHECK(param_differences(near, base, 1e-8).size() == 1);
+}
+
+TEST_CASE(swapped_rows_differ) {
+    auto base = parse_params(small, "base");
+    auto swapped = parse_params(
+        "corner ss\nvdd 1.71\ntable line code delay spread\n127 1.6e-9 2e-12\n0 3e-10 1e-12\nend\n", "swapped");
+    CHECK(param_differences(swapped, base, 1e-5).size() == 6);
+}
+
+TEST_CASE(missing_parts_and_corner_are_named) {
+    auto base = parse_params(small, "base");
+    auto lacking = parse_params("corner ss\nvtt 0.9\n", "lacking");
+    auto forward = param_differences(lacking, base, 1e-5);
+    auto backward = param_differences(base, lacking, 1e-5);
+    // vtt new, vdd gone, line gone; and the mirror
+    CHECK(forward.size() == 3);
+    CHECK(backward.size() == 3);
+    auto corner = parse_params("corner tt\nvdd 1.71\ntable line code delay spread\n0 3e-10 1e-12\n127 1.6e-9 2e-12\nend\n",
+                               "corner");
+    CHECK(param_differences(corner, base, 1e-5).size() == 1);
+}
+
 // READER
 TEST_CASE(reads_scalars_and_tables) {
     auto params = parse_params(small, "small");

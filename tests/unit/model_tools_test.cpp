@@ -174,4 +174,25 @@ TEST_CASE(logic_bench_counts_failures_by_set) {
     CHECK(run.status != 0);
 }
 
+TEST_CASE(params_compare_counts_and_fails_on_bad_input) {
+    auto run = run_tool("params_compare", ideal + " " + ideal);
+    CHECK(run.status == 0);
+    CHECK(figure(run, "params_changed") == 0);
+
+    std::string text = slurp(ideal);
+    auto at = text.find("\nvdd ");
+    CHECK(at != std::string::npos);
+    std::string changed = scratch("params_vdd_changed.txt");
+    std::ofstream(changed) << text.substr(0, at) << "\nvdd 3.6\n# vdd doubled\n" << text.substr(text.find('\n', at + 1) + 1);
+    run = run_tool("params_compare", changed + " " + ideal);
+    CHECK(run.status == 0);
+    CHECK(figure(run, "params_changed") == 1);
+
+    CHECK(run_tool("params_compare", ideal + " tests/cases/model/absent.txt").status != 0);
+    std::string garbled = scratch("params_garbled.txt");
+    std::ofstream(garbled) << "corner tt\nvdd one\n";
+    CHECK(run_tool("params_compare", garbled + " " + ideal).status != 0);
+    CHECK(run_tool("params_compare", ideal).status != 0);
+}
+
 TEST_MAIN("model_tools")
