@@ -188,11 +188,18 @@ make lane CORNER=tt                        # one lane run at one corner, through
 `make delay`, `make carries`, `make delay_supply`, `make latch_offset`, `make channel`, `make model-bench`,
 `make logic` and `make slice-delay` run the other benches the same way, and `make signoff` runs the
 whole sign-off of the receiver. `make layout-plot` redraws `doc/tap_slice_layout.png` from the GDS.
-`make boost-step CORNER=tt` runs the lane with the boost register stepped, outside CI. `.ci/run`
-installs what it needs, builds the layout, runs `make test` and then `signoff run` on every
-configuration in `signoff/` at once (`lira_rx` with six jobs, `tap_slice` with two), each with its own
-log. It then prints the CPU time of each configuration and of the whole run, and the peak resident
-memory of the ngspice processes together.
+`make boost-step CORNER=tt` runs the lane with the boost register stepped, outside CI.
+`make model-params` rewrites the committed parameter sets `model/params/{tt,ss,ff}.txt` from a model
+bench run at each corner, and must be run and committed after any change to a block that the model
+characterises, because the lane, logic and latch_offset benches read those sets and the model bench
+fails `params_current` when its own characterisation no longer gives them back.
+
+`.ci/run` installs what it needs, builds the layout, runs `make test` and then `signoff run` on every
+configuration in `signoff/` at once, each with its own log. It runs one simulator a core: `tap_slice`
+takes one job, `lira_rx` the other cores, and each command bench runs its decks one at a time
+(`LIRA_DECKS_AT_ONCE=1`; outside CI a bench runs up to three at once). It then prints the CPU time of
+each configuration and of the whole run, and the peak resident memory of the ngspice processes
+together.
 
 ## Benches
 
