@@ -67,7 +67,7 @@ double boundary(const std::vector<LatchDecision> &window, bool high_above, doubl
 
 }  // namespace
 
-std::vector<LatchDecision> latch_decisions(const Wave &wave) {
+std::vector<LatchDecision> latch_decisions(const Wave &wave, bool last_at_end) {
     for (const char *name : {"v(vin)", "v(dly)", "v(t)", "v(trim4)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)"})
         if (!wave.has(name)) throw std::runtime_error(std::string("latch wave has no column ") + name);
     const auto &time = wave.time();
@@ -89,21 +89,29 @@ std::vector<LatchDecision> latch_decisions(const Wave &wave) {
         input_crossings = crossings(time, difference(wave.column("v(inp)"), wave.column("v(inn)")), 0.0);
     }
 
+    // t settles 1.06 ns after the clock at the latest at tt
+    const double settle = 1.2e-9;
+    if (last_at_end && time.back() - clocks.back() < settle)
+        throw std::runtime_error("the wave stops " + std::to_string((time.back() - clocks.back()) * 1e9) +
+                                 " ns after its last clock, before t has settled");
+
     std::vector<LatchDecision> decisions;
-    for (std::size_t k = 0; k + 1 < clocks.size(); ++k) {
+    std::size_t count = last_at_end ? clocks.size() : clocks.size() - 1;
+    for (std::size_t k = 0; k < count; ++k) {
         LatchDecision d{};
         d.clock = clocks[k];
         d.input = value_at(time, wave.column("v(vin)"), d.clock);
         d.trim = decode_trim(wave, d.clock, half);
         d.mode = edges ? decode_mode(value_at(time, wave.column("v(mode)"), d.clock)) : SearchMode::level;
-        d.high = value_at(time, decision, clocks[k + 1]) > half;
+        d.high = (k + 1 < clocks.size() ? value_at(time, decision, clocks[k + 1]) : decision.back()) > half;
         d.crossing = NAN;
         if (d.mode != SearchMode::level) {
             bool want_rising = d.mode == SearchMode::rising_edge;
             double begin = k == 0 ? time.front() : clocks[k - 1];
+            double end = k + 1 < clocks.size() ? clocks[k + 1] : time.back();
             double best = INFINITY;
             for (const auto &crossing : input_crossings)
-                if (crossing.rising == want_rising && crossing.time > begin && crossing.time < clocks[k + 1] &&
+                if (crossing.rising == want_rising && crossing.time > begin && crossing.time < end &&
                     std::fabs(crossing.time - d.clock) < std::fabs(best - d.clock))
                     best = crossing.time;
             if (!std::isfinite(best))
@@ -119,26 +127,25 @@ std::vector<LatchDecision> latch_decisions(const Wave &wave) {
 namespace {
 
 // Every level read low must lie below every level read high.
-void check_level_search(const std::vector<LatchDecision> &window) {
+void check_level_search(const std::vector<LatchDecision> &decisions) {
     double lowest_high = INFINITY, highest_low = -INFINITY;
-    for (const auto &decision : window)
+    for (const auto &decision : decisions)
         if (decision.high)
             lowest_high = std::min(lowest_high, decision.input);
         else
             highest_low = std::max(highest_low, decision.input);
     if (highest_low >= lowest_high)
-        throw std::runtime_error("the search at trim " + std::to_string(window.front().trim) + " read low at " +
+        throw std::runtime_error("the search at trim " + std::to_string(decisions.front().trim) + " read low at " +
                                  std::to_string(highest_low * 1e3) + " mV and high at " +
                                  std::to_string(lowest_high * 1e3) + " mV");
 }
 
 }  // namespace
 
-std::vector<OffsetPoint> offsets_from_levels(const std::vector<LatchDecision> &decisions, bool every_code) {
+std::vector<OffsetPoint> offsets_from_levels(const std::vector<LatchDecision> &decisions) {
     std::vector<OffsetPoint> points;
     for (const auto &window : windows(decisions)) {
         if (window.front().mode != SearchMode::level) continue;
-        if (every_code) check_level_search(window);
         OffsetPoint point{};
         point.trim = window.front().trim;
         double threshold = boundary(window, true, &LatchDecision::input, &point.bracket);
@@ -148,13 +155,55 @@ std::vector<OffsetPoint> offsets_from_levels(const std::vector<LatchDecision> &d
     }
     if (points.empty()) throw std::runtime_error("no level search in the wave");
     std::sort(points.begin(), points.end(), [](const OffsetPoint &a, const OffsetPoint &b) { return a.trim < b.trim; });
-    if (every_code) {
-        if (points.size() != 31)
-            throw std::runtime_error("expected trims -15 to 15, found " + std::to_string(points.size()) + " codes");
-        for (int i = 0; i < 31; ++i)
-            if (points[i].trim != i - 15) throw std::runtime_error("trim " + std::to_string(i - 15) + " is missing");
-    }
     return points;
+}
+
+std::vector<OffsetPoint> offsets_from_trims(const std::vector<LatchDecision> &decisions) {
+    std::map<int, std::vector<LatchDecision>> by_trim;
+    for (const auto &decision : decisions) {
+        if (decision.mode != SearchMode::level) throw std::runtime_error("an edge search in a trim table's wave");
+        by_trim[decision.trim].push_back(decision);
+    }
+    if (by_trim.empty()) throw std::runtime_error("no level search in the wave");
+
+    std::vector<OffsetPoint> rows;
+    for (const auto &[trim, visits] : by_trim) {
+        check_level_search(visits);
+        double highest_low = -INFINITY, lowest_high = INFINITY;
+        for (const auto &visit : visits)
+            if (visit.high)
+                lowest_high = std::min(lowest_high, visit.input);
+            else
+                highest_low = std::max(highest_low, visit.input);
+        if (std::isinf(highest_low) || std::isinf(lowest_high)) continue;
+        rows.push_back({trim, -0.5 * (highest_low + lowest_high), lowest_high - highest_low,
+                        static_cast<long>(visits.size())});
+    }
+    if (rows.empty() || rows.front().trim != -15 || rows.back().trim != 15)
+        throw std::runtime_error("the trims read both ways must include -15 and 15");
+
+    // A one-sided trim has no row, so its decisions are held to the rows around it.
+    for (const auto &[trim, visits] : by_trim)
+        for (const auto &visit : visits) {
+            double threshold = -offset_at(rows, trim);
+            if (visit.high != (visit.input > threshold))
+                throw std::runtime_error("trim " + std::to_string(trim) + " read " + (visit.high ? "high" : "low") +
+                                         " at " + std::to_string(visit.input * 1e3) +
+                                         " mV against a threshold of " + std::to_string(threshold * 1e3) +
+                                         " mV from the rows");
+        }
+    return rows;
+}
+
+double offset_at(const std::vector<OffsetPoint> &rows, double trim) {
+    for (std::size_t i = 0; i < rows.size(); ++i) {
+        if (rows[i].trim == trim) return rows[i].offset;
+        if (i > 0 && rows[i - 1].trim < trim && trim < rows[i].trim) {
+            double fraction = (trim - rows[i - 1].trim) / (rows[i].trim - rows[i - 1].trim);
+            return rows[i - 1].offset + fraction * (rows[i].offset - rows[i - 1].offset);
+        }
+    }
+    throw std::runtime_error("no rows around trim " + std::to_string(trim));
 }
 
 std::vector<AperturePoint> apertures_from_edges(const std::vector<LatchDecision> &decisions, double slope) {

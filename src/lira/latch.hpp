@@ -21,8 +21,9 @@ struct LatchDecision {
 };
 
 // Columns time, v(vin), v(dly), v(t) and v(trim4) to v(trim0); v(mode), v(inp) and v(inn) are needed for
-// edge searches only. The last clock has no following one to read t at, so it gives no decision.
-std::vector<LatchDecision> latch_decisions(const Wave &wave);
+// edge searches only. Each decision is t at the next clock. The last clock gives none, unless
+// last_at_end is set: then it is t at the end of the wave, which must run on at least 1.2 ns past it.
+std::vector<LatchDecision> latch_decisions(const Wave &wave, bool last_at_end = false);
 
 struct OffsetPoint {
     int trim;
@@ -33,9 +34,18 @@ struct OffsetPoint {
 
 // Offset at each trim code from its level search: the latch turns over midway between the latest level
 // decided low and the latest decided high. Every code must form one window holding both kinds of
-// decision. With every_code set, the codes must be exactly -15 to 15, and a code fails if it read low
-// at a level as high as one it read high at, as a step cut short or a latch with memory gives.
-std::vector<OffsetPoint> offsets_from_levels(const std::vector<LatchDecision> &decisions, bool every_code);
+// decision.
+std::vector<OffsetPoint> offsets_from_levels(const std::vector<LatchDecision> &decisions);
+
+// Offset table of a search that visits trims in any order. Every decision at a trim counts, and a trim
+// fails if it read low at a level as high as one it read high at, as a step cut short or a latch with
+// memory gives. A trim that read both ways is a row, midway between its highest level read low and its
+// lowest read high. A trim that read one way only must agree with the rows' linear interpolation
+// there, and the rows must include trims -15 and 15.
+std::vector<OffsetPoint> offsets_from_trims(const std::vector<LatchDecision> &decisions);
+
+// Linear interpolation of the offset between rows, which must bracket the trim.
+double offset_at(const std::vector<OffsetPoint> &rows, double trim);
 
 struct AperturePoint {
     int trim;

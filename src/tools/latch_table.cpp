@@ -21,8 +21,9 @@ const char *usage =
     "latch_offset tables to --out (latch_table.txt). The edge slope (3e9 V/s, the deck's) only scales\n"
     "the offset printed from the edge searches.\n"
     "With --params: reads latch_offset_wave.txt (benches/latch_offset.sp), writes the latch_offset table\n"
-    "of all 31 codes to --out (latch_offset_table.txt), runs the logic's trim search on it with the\n"
-    "parameter set, and prints the residual offset as time at the slope of the set's step_25mm table.\n";
+    "of the trims that read both high and low to --out (latch_offset_table.txt), runs the logic's trim\n"
+    "search on it with the parameter set, and prints the residual offset as time at the slope of the\n"
+    "set's step_25mm table. The trim found must be a row of the table.\n";
 
 std::string quoted(const std::string &text) {
     std::string out = "'";
@@ -65,7 +66,7 @@ const lira::OffsetPoint &at_trim(const std::vector<lira::OffsetPoint> &points, i
 void characterise(const lira::Options &options) {
     auto wave = lira::read_wave(options.text("wave", "latch_char_wave.txt"));
     auto decisions = lira::latch_decisions(wave);
-    auto offsets = lira::offsets_from_levels(decisions, false);
+    auto offsets = lira::offsets_from_levels(decisions);
     auto apertures = lira::apertures_from_edges(decisions, options.number("edge-slope", 3e9));
 
     std::vector<std::vector<double>> aperture_rows;
@@ -97,7 +98,7 @@ void characterise(const lira::Options &options) {
 // ONE MISMATCH SAMPLE
 void sample(const lira::Options &options) {
     auto wave = lira::read_wave(options.text("wave", "latch_offset_wave.txt"));
-    auto offsets = lira::offsets_from_levels(lira::latch_decisions(wave), true);
+    auto offsets = lira::offsets_from_trims(lira::latch_decisions(wave, true));
 
     std::string params = options.text("params");
     std::ifstream in(params);
@@ -112,22 +113,24 @@ void sample(const lira::Options &options) {
     std::string tool = options.text("residual-tool", "build/bin/trim_residual");
     auto search = lira::parse_trim_residual(
         run_command(quoted(tool) + " --params " + quoted(params) + " --offset-table " + quoted(table)));
-    at_trim(offsets, static_cast<int>(search.trim_found));
+    const auto &found = at_trim(offsets, static_cast<int>(search.trim_found));
 
-    double step_max = 0, range = INFINITY, bracket_max = 0;
+    double step_max = 0, bracket_max = 0;
     long reversed = 0;
     for (std::size_t i = 1; i < offsets.size(); ++i) {
+        double codes = offsets[i].trim - offsets[i - 1].trim;
         double step = offsets[i].offset - offsets[i - 1].offset;  // the offset rises with the code
-        step_max = std::max(step_max, std::fabs(step));
+        step_max = std::max(step_max, std::fabs(step) / codes);
         // A step counts as reversed only beyond what the two searches can resolve.
         if (step < -0.5 * (offsets[i - 1].bracket + offsets[i].bracket)) ++reversed;
     }
     for (const auto &point : offsets) bracket_max = std::max(bracket_max, point.bracket);
-    double zero = at_trim(offsets, 0).offset;
-    range = std::min(std::fabs(at_trim(offsets, 15).offset - zero), std::fabs(at_trim(offsets, -15).offset - zero));
+    double zero = lira::offset_at(offsets, 0);
+    double range = std::min(std::fabs(at_trim(offsets, 15).offset - zero), std::fabs(at_trim(offsets, -15).offset - zero));
 
     lira::print_figure("residual_ps", std::fabs(search.residual) / slope * 1e12);
     lira::print_figure("residual_mv", search.residual * 1e3);
+    lira::print_figure("residual_bracket_mv", found.bracket * 1e3);
     lira::print_figure("trim_found", search.trim_found);
     lira::print_figure("offset_trim0_mv", zero * 1e3);
     lira::print_figure("slope_mv_per_ps", slope * 1e-9);

@@ -1,4 +1,5 @@
 #include <cmath>
+#include <functional>
 #include <fstream>
 
 #include "check.hpp"
@@ -18,7 +19,8 @@ struct Cycle {
 
 // Search record with a clock every 2 ns from 2 ns: dly 40 ps ramps, t settling 150 ps after its clock,
 // code, mode and level changing 1.5 ns after the clock before theirs, edges of 3 mV/ps between +-0.15 V.
-static Wave record(const std::vector<Cycle> &cycles, bool edges) {
+// With a tail, the record stops that long after its last clock in place of clocking once more.
+static Wave record(const std::vector<Cycle> &cycles, bool edges, double tail = 0) {
     const double period = 2e-9, start = 2e-9, slope = 3e9, swing = 0.15;
     std::vector<PwlPoint> dly{{0, 0}}, t{{0, 0}}, vin{{0, cycles.front().level}}, mode{{0, 1.0 * cycles.front().mode}};
     std::vector<std::vector<PwlPoint>> bit(5);
@@ -32,6 +34,7 @@ static Wave record(const std::vector<Cycle> &cycles, bool edges) {
 
     for (std::size_t k = 0; k <= cycles.size(); ++k) {
         double clock = start + period * static_cast<double>(k);
+        if (k == cycles.size() && tail > 0) break;
         dly.push_back({clock - 20e-12, 0});
         dly.push_back({clock + 20e-12, 1.8});
         dly.push_back({clock + 1e-9, 1.8});
@@ -63,7 +66,8 @@ static Wave record(const std::vector<Cycle> &cycles, bool edges) {
 
     Wave wave;
     std::vector<double> time;
-    double stop = start + period * static_cast<double>(cycles.size() + 1);
+    double stop = tail > 0 ? start + period * static_cast<double>(cycles.size() - 1) + tail
+                           : start + period * static_cast<double>(cycles.size() + 1);
     for (long i = 0; i * 2e-12 <= stop; ++i) time.push_back(static_cast<double>(i) * 2e-12);
     wave.names = {"time", "v(vin)", "v(dly)", "v(t)", "v(trim4)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)"};
     wave.columns = {time, sample_pwl(vin, time), sample_pwl(dly, time), sample_pwl(t, time), sample_pwl(bit[4], time),
@@ -113,7 +117,7 @@ static std::vector<int> every_code() {
 }
 
 TEST_CASE(level_search_gives_known_offsets) {
-    auto points = offsets_from_levels(latch_decisions(record(level_searches(every_code()), false)), true);
+    auto points = offsets_from_trims(latch_decisions(record(level_searches(every_code()), false)));
     CHECK(points.size() == 31);
     // the narrow searches end on a 4 mV bracket, the wide one on 0.5 mV
     for (const auto &point : points) CHECK_NEAR(point.offset * 1e3, known_offset(point.trim) * 1e3, 2.0);
@@ -142,7 +146,7 @@ TEST_CASE(stray_decision_before_the_search_is_ignored) {
     // A clock before the first launch edge reads high at zero, far from a threshold of +63 mV.
     auto cycles = level_searches({-15, -14});
     cycles.insert(cycles.begin(), Cycle{-15, 0, 0.0, 0, true});
-    auto points = offsets_from_levels(latch_decisions(record(cycles, false)), false);
+    auto points = offsets_from_levels(latch_decisions(record(cycles, false)));
     CHECK_NEAR(points.front().offset * 1e3, -63.0, 1.0);
 }
 
@@ -163,38 +167,145 @@ static std::vector<Cycle> contradicting_searches(bool contradiction_first) {
 TEST_CASE(contradicting_decisions_fail) {
     for (bool first : {false, true}) {
         auto decisions = latch_decisions(record(contradicting_searches(first), false));
-        CHECK_THROWS(offsets_from_levels(decisions, true));
-        CHECK(offsets_from_levels(decisions, false).size() == 31);
+        CHECK_THROWS(offsets_from_trims(decisions));
+        CHECK(offsets_from_levels(decisions).size() == 31);
     }
-    auto clean = offsets_from_levels(latch_decisions(record(level_searches(every_code()), false)), true);
+    auto clean = offsets_from_trims(latch_decisions(record(level_searches(every_code()), false)));
     CHECK(clean.size() == 31);
-}
-
-TEST_CASE(search_beyond_its_reach_fails) {
-    // trim 4 turns over 25 mV below trim 3, past the 12 mV that steps of 8 and 4 mV reach
-    auto cycles = level_searches(every_code());
-    for (auto &cycle : cycles)
-        if (cycle.trim == 4) cycle.high = cycle.level > -(known_offset(4) + 20e-3);
-    CHECK_THROWS(offsets_from_levels(latch_decisions(record(cycles, false)), true));
-}
-
-TEST_CASE(missing_code_fails) {
-    auto trims = every_code();
-    trims.erase(trims.begin() + 20);
-    auto decisions = latch_decisions(record(level_searches(trims), false));
-    CHECK_THROWS(offsets_from_levels(decisions, true));
-    CHECK(offsets_from_levels(decisions, false).size() == 30);
 }
 
 TEST_CASE(search_that_never_turns_fails) {
     std::vector<Cycle> cycles;
     for (int j = 0; j < 6; ++j) cycles.push_back({0, 0, 0.01 * j, 0, true});
-    CHECK_THROWS(offsets_from_levels(latch_decisions(record(cycles, false)), false));
+    CHECK_THROWS(offsets_from_levels(latch_decisions(record(cycles, false))));
+    CHECK_THROWS(offsets_from_trims(latch_decisions(record(cycles, false))));
 }
 
 TEST_CASE(code_coming_back_fails) {
     auto cycles = level_searches({-1, 0, -1});
-    CHECK_THROWS(offsets_from_levels(latch_decisions(record(cycles, false)), false));
+    CHECK_THROWS(offsets_from_levels(latch_decisions(record(cycles, false))));
+}
+
+// DECK SEARCH
+// The deck's 17 decisions: a sign search at zero input that ends on trims n and n+1, two levels at
+// each of n, n-1, n+1 and n+2, and two at each of trims -15 and 15 from a prediction at 2.35 mV a code.
+static std::vector<Cycle> deck_search(const std::function<double(int)> &offset) {
+    std::vector<Cycle> cycles;
+    auto decide = [&](int trim, double level) {
+        bool high = level > -offset(trim);
+        cycles.push_back({trim, 0, level, 0, high});
+        return high;
+    };
+    int trial = 0;
+    bool high = decide(trial, 0);
+    for (int step : {8, 4, 2, 1}) {
+        trial += high ? -step : step;
+        high = decide(trial, 0);
+    }
+    int n = trial - (high ? 1 : 0);
+    int less = std::max(n - 1, -15), at = std::max(n, -15), next = std::min(n + 1, 15), after = std::min(n + 2, 15);
+
+    // brackets at n and n+1, with a guessed far end where a search did not turn
+    double n_low, n_high, next_low, next_high;
+    if (decide(at, 4e-3)) {
+        bool second = decide(at, 2e-3);
+        n_low = second ? 0 : 2e-3;
+        n_high = second ? 2e-3 : 4e-3;
+    } else {
+        bool second = decide(at, 8e-3);
+        n_low = second ? 4e-3 : 8e-3;
+        n_high = second ? 8e-3 : 12e-3;
+    }
+    double less_middle;
+    if (decide(less, n_high + 2e-3)) {
+        decide(less, n_low - 1e-3);
+        less_middle = 0.5 * (n_low + n_high + 1e-3);
+    } else {
+        decide(less, n_high + 6e-3);
+        less_middle = n_high + 4e-3;
+    }
+    if (decide(next, -4e-3)) {
+        bool second = decide(next, -8e-3);
+        next_low = second ? -12e-3 : -8e-3;
+        next_high = second ? -8e-3 : -4e-3;
+    } else {
+        bool second = decide(next, -2e-3);
+        next_low = second ? -4e-3 : -2e-3;
+        next_high = second ? -2e-3 : 0;
+    }
+    double after_middle;
+    if (decide(after, next_low - 2e-3)) {
+        decide(after, next_low - 6e-3);
+        after_middle = next_low - 4e-3;
+    } else {
+        decide(after, next_high + 1e-3);
+        after_middle = 0.5 * (next_low - 1e-3 + next_high);
+    }
+
+    const double nominal = 2.35e-3;
+    double level = less_middle + nominal * (less + 15), step = 2e-3 + 0.35e-3 * (less + 15);
+    decide(-15, decide(-15, level) ? level - step : level + step);
+    level = after_middle - nominal * (15 - after);
+    step = 2e-3 + 0.35e-3 * (15 - after);
+    decide(15, decide(15, level) ? level - step : level + step);
+    return cycles;
+}
+
+// -7 mV at trim 0 and 2.4 mV a code: the null lies between trims 2 and 3.
+static double deck_offset(int trim) { return -7e-3 + 2.4e-3 * trim; }
+
+TEST_CASE(deck_search_gives_known_rows) {
+    auto rows = offsets_from_trims(latch_decisions(record(deck_search(deck_offset), false, 1.6e-9), true));
+    std::vector<int> trims;
+    for (const auto &row : rows) {
+        trims.push_back(row.trim);
+        CHECK(std::fabs(row.offset - deck_offset(row.trim)) <= 0.5 * row.bracket + 1e-6);
+    }
+    CHECK((trims == std::vector<int>{-15, 1, 2, 3, 4, 15}));
+    // trim 2 read low at 2 mV and high at 4 mV, trim 3 high at zero and low at -2 mV
+    CHECK_NEAR(rows[2].offset * 1e3, -3.0, 1e-3);
+    CHECK_NEAR(rows[2].bracket * 1e3, 2.0, 1e-3);
+    CHECK_NEAR(rows[3].offset * 1e3, 1.0, 1e-3);
+    CHECK_NEAR(rows[3].bracket * 1e3, 2.0, 1e-3);
+    CHECK_NEAR(rows[0].offset * 1e3, -43.0, 4.0);
+    CHECK_NEAR(rows[5].offset * 1e3, 29.0, 4.0);
+    CHECK_NEAR(offset_at(rows, 0) * 1e3, -7.0, 1.5);
+}
+
+TEST_CASE(last_decision_read_at_the_end) {
+    auto cycles = deck_search(deck_offset);
+    auto ended = latch_decisions(record(cycles, false, 1.6e-9), true);
+    CHECK(ended.size() == cycles.size());
+    for (std::size_t k = 0; k < ended.size() && k < cycles.size(); ++k) CHECK(ended[k].high == cycles[k].high);
+    CHECK(latch_decisions(record(cycles, false, 1.6e-9)).size() == cycles.size() - 1);
+    CHECK_THROWS(latch_decisions(record(cycles, false, 0.8e-9), true));
+}
+
+TEST_CASE(sign_against_the_rows_fails) {
+    // trim -8 reads high at zero input, where the rows give an offset of about -28 mV
+    auto cycles = deck_search(deck_offset);
+    cycles.insert(cycles.begin() + 2, Cycle{-8, 0, 0.0, 0, true});
+    CHECK_THROWS(offsets_from_trims(latch_decisions(record(cycles, false, 1.6e-9), true)));
+    cycles[2].high = false;
+    CHECK(offsets_from_trims(latch_decisions(record(cycles, false, 1.6e-9), true)).size() == 6);
+}
+
+TEST_CASE(far_trim_that_never_turns_fails) {
+    // 30 mV above the line, trim 15 lies past the 8 mV reach of its two decisions
+    auto cycles = deck_search([](int trim) { return -7e-3 + 2.4e-3 * trim + (trim == 15 ? 30e-3 : 0); });
+    CHECK_THROWS(offsets_from_trims(latch_decisions(record(cycles, false, 1.6e-9), true)));
+    cycles.resize(cycles.size() - 2);
+    CHECK_THROWS(offsets_from_trims(latch_decisions(record(cycles, false, 1.6e-9), true)));
+}
+
+TEST_CASE(reversed_trim_is_not_read_as_a_null) {
+    // A trim wired with the wrong sign: every trial reads high, the pair shrinks to trim -15, and
+    // neither far trim turns at the levels the nominal step predicts.
+    auto cycles = deck_search([](int trim) { return 12e-3 - 2.4e-3 * trim; });
+    auto decisions = latch_decisions(record(cycles, false, 1.6e-9), true);
+    for (int k = 0; k < 5; ++k) CHECK(decisions[k].high);
+    CHECK(decisions[4].trim == -15);
+    CHECK_THROWS(offsets_from_trims(decisions));
 }
 
 TEST_CASE(missing_column_fails) {
@@ -275,57 +386,102 @@ TEST_CASE(trim_search_output_parsed) {
 }
 
 // TOOL
-TEST_CASE(tool_sample_mode_converts_residual_by_slope) {
+static ToolRun sample_run(const Wave &record, const std::string &search_tool) {
     std::string wave = scratch("latch_offset_wave.txt");
-    write_wave(wave, record(level_searches(every_code()), false));
-    std::string table = scratch("latch_offset_table.txt");
+    write_wave(wave, record);
+    return run_tool("latch_table", "--wave " + wave + " --out " + scratch("latch_offset_table.txt") +
+                                       " --params tests/cases/latch/params.txt --residual-tool tests/cases/latch/" +
+                                       search_tool);
+}
 
-    auto run = run_tool("latch_table", "--wave " + wave + " --out " + table +
-                                           " --params tests/cases/latch/params.txt"
-                                           " --residual-tool tests/cases/latch/trim_search_stub.sh");
+TEST_CASE(tool_sample_mode_converts_residual_by_slope) {
+    auto run = sample_run(record(deck_search(deck_offset), false, 1.6e-9), "trim_search_stub.sh");
     CHECK(run.status == 0);
     // The stub reports -3 mV at trim 2; the step table rises at 3 mV/ps.
     CHECK_NEAR(figure(run, "residual_ps"), 1.0, 0.02);
     CHECK_NEAR(figure(run, "residual_mv"), -3.0, 1e-6);
+    CHECK_NEAR(figure(run, "residual_bracket_mv"), 2.0, 1e-3);
     CHECK(figure(run, "trim_found") == 2);
-    CHECK_NEAR(figure(run, "offset_trim0_mv"), 12.0, 2.0);
+    CHECK_NEAR(figure(run, "offset_trim0_mv"), -7.0, 1.5);
     CHECK_NEAR(figure(run, "slope_mv_per_ps"), 3.0, 0.03);
     CHECK(figure(run, "trim_reversed_steps") == 0);
-    CHECK(slurp(table).rfind("table latch_offset trim offset\n-15 ", 0) == 0);
+    // trim -15's bracket, 2 mV and 0.35 mV for each of the 16 codes from trim 1
+    CHECK_NEAR(figure(run, "search_bracket_max_mv"), 7.6, 1e-3);
+    // rows -15, 1, 2, 3, 4 and 15, with trim 2 to 3 the steepest at 4 mV
+    CHECK_NEAR(figure(run, "trim_step_max_mv"), 4.0, 1e-3);
+    std::string table = slurp(scratch("latch_offset_table.txt"));
+    CHECK(table.rfind("table latch_offset trim offset\n-15 ", 0) == 0);
+    CHECK(table.find("\n2 -3.000000e-03\n3 1.000000e-03\n") != std::string::npos);
 
-    // 2 mV a code as on the extracted latch, so the 8 mV bump stays within the narrow search's reach
-    bumped_trim = 4;
+    // the full sweep of the earlier deck reads the same way, a row at every trim
+    auto sweep = sample_run(record(level_searches(every_code()), false), "trim_search_stub.sh");
+    CHECK(sweep.status == 0);
+    CHECK_NEAR(figure(sweep, "offset_trim0_mv"), 12.0, 2.0);
+    CHECK(figure(sweep, "trim_reversed_steps") == 0);
+}
+
+TEST_CASE(tool_picks_the_widest_bracket_in_both_orders) {
+    // One more decision inside a far row's bracket halves it, leaving the other far row the widest:
+    // 5.85 mV at trim 15 (11 codes from trim 4) and 7.6 mV at trim -15 (16 codes from trim 1).
+    for (auto [narrowed, widest] : {std::pair<int, double>{-15, 5.85}, {15, 7.6}}) {
+        auto cycles = deck_search(deck_offset);
+        double low = -INFINITY, high = INFINITY;
+        for (const auto &cycle : cycles) {
+            if (cycle.trim != narrowed) continue;
+            if (cycle.high)
+                high = std::min(high, cycle.level);
+            else
+                low = std::max(low, cycle.level);
+        }
+        double middle = 0.5 * (low + high);
+        cycles.push_back({narrowed, 0, middle, 0, middle > -deck_offset(narrowed)});
+        auto run = sample_run(record(cycles, false, 1.6e-9), "trim_search_stub.sh");
+        CHECK(run.status == 0);
+        CHECK_NEAR(figure(run, "search_bracket_max_mv"), widest, 1e-3);
+    }
+}
+
+TEST_CASE(tool_picks_the_steepest_step_in_both_orders) {
+    // 2 mV a code as on the extracted latch, so an 8 mV bump stays within the narrow search's reach
     trim_slope = 2e-3;
-    write_wave(wave, record(level_searches(every_code()), false));
+    for (int bump : {-10, 4}) {
+        bumped_trim = bump;
+        auto bumped = sample_run(record(level_searches(every_code()), false), "trim_search_stub.sh");
+        CHECK(bumped.status == 0);
+        CHECK(figure(bumped, "trim_reversed_steps") == 1);
+        CHECK_NEAR(figure(bumped, "trim_step_max_mv"), 10.0, 2.0);
+    }
     bumped_trim = 99;
-    trim_slope = 5e-3;
-    auto bumped = run_tool("latch_table", "--wave " + wave + " --out " + table +
-                                              " --params tests/cases/latch/params.txt"
-                                              " --residual-tool tests/cases/latch/trim_search_stub.sh");
-    CHECK(bumped.status == 0);
-    CHECK(figure(bumped, "trim_reversed_steps") == 1);
-    CHECK_NEAR(figure(bumped, "trim_step_max_mv"), 10.0, 2.0);
 
     // A trim wired with the wrong sign makes every step reversed, at 9 mV a code to clear the 4 mV brackets.
     trim_slope = -9e-3;
-    write_wave(wave, record(level_searches(every_code()), false));
+    auto swapped = sample_run(record(level_searches(every_code()), false), "trim_search_stub.sh");
     trim_slope = 5e-3;
-    auto swapped = run_tool("latch_table", "--wave " + wave + " --out " + table +
-                                               " --params tests/cases/latch/params.txt"
-                                               " --residual-tool tests/cases/latch/trim_search_stub.sh");
     CHECK(swapped.status == 0);
     CHECK(figure(swapped, "trim_reversed_steps") == 30);
+}
 
-    auto failing = run_tool("latch_table", "--wave " + wave + " --out " + table +
-                                               " --params tests/cases/latch/params.txt"
-                                               " --residual-tool tests/cases/latch/trim_search_fails.sh");
+TEST_CASE(tool_sample_mode_fails_without_a_result) {
+    auto deck = record(deck_search(deck_offset), false, 1.6e-9);
+    auto failing = sample_run(deck, "trim_search_fails.sh");
     CHECK(failing.status != 0);
     CHECK(failing.figures.count("residual_ps") == 0);
 
-    auto no_params = run_tool("latch_table", "--wave " + wave + " --out " + table + " --params " +
-                                                 scratch("no_such_params.txt") +
+    // trim 7 is interpolated, never measured
+    auto unmeasured = sample_run(deck, "trim_search_unmeasured.sh");
+    CHECK(unmeasured.status != 0);
+    CHECK(unmeasured.figures.count("residual_ps") == 0);
+
+    std::string wave = scratch("latch_offset_wave.txt");
+    auto no_params = run_tool("latch_table", "--wave " + wave + " --out " + scratch("latch_offset_table.txt") +
+                                                 " --params " + scratch("no_such_params.txt") +
                                                  " --residual-tool tests/cases/latch/trim_search_stub.sh");
     CHECK(no_params.status != 0);
+    auto no_wave = run_tool("latch_table", "--wave " + scratch("no_such_wave.txt") +
+                                               " --params tests/cases/latch/params.txt"
+                                               " --residual-tool tests/cases/latch/trim_search_stub.sh");
+    CHECK(no_wave.status != 0);
+    CHECK(no_wave.figures.empty());
     auto garbled = run_tool("latch_table", "--wave tests/cases/wave/garbled.txt --params tests/cases/latch/params.txt"
                                            " --residual-tool tests/cases/latch/trim_search_stub.sh");
     CHECK(garbled.status != 0);
