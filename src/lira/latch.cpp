@@ -175,7 +175,12 @@ std::vector<OffsetPoint> offsets_from_trims(const std::vector<LatchDecision> &de
                 lowest_high = std::min(lowest_high, visit.input);
             else
                 highest_low = std::max(highest_low, visit.input);
-        if (std::isinf(highest_low) || std::isinf(lowest_high)) continue;
+        if (std::isinf(highest_low) || std::isinf(lowest_high)) {
+            if (visits.size() > 1)
+                throw std::runtime_error("the search at trim " + std::to_string(trim) +
+                                         " never crossed the latch's threshold (all decisions alike)");
+            continue;
+        }
         rows.push_back({trim, -0.5 * (highest_low + lowest_high), lowest_high - highest_low,
                         static_cast<long>(visits.size())});
     }

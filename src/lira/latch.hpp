@@ -40,8 +40,8 @@ std::vector<OffsetPoint> offsets_from_levels(const std::vector<LatchDecision> &d
 // Offset table of a search that visits trims in any order. Every decision at a trim counts, and a trim
 // fails if it read low at a level as high as one it read high at, as a step cut short or a latch with
 // memory gives. A trim that read both ways is a row, midway between its highest level read low and its
-// lowest read high. A trim that read one way only must agree with the rows' linear interpolation
-// there, and the rows must include trims -15 and 15.
+// lowest read high. A trim decided more than once must read both ways. A trim decided once must agree
+// with the rows' linear interpolation there, and the rows must include trims -15 and 15.
 std::vector<OffsetPoint> offsets_from_trims(const std::vector<LatchDecision> &decisions);
 
 // Linear interpolation of the offset between rows, which must bracket the trim.

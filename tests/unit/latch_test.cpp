@@ -290,6 +290,16 @@ TEST_CASE(sign_against_the_rows_fails) {
     CHECK(offsets_from_trims(latch_decisions(record(cycles, false, 1.6e-9), true)).size() == 6);
 }
 
+TEST_CASE(near_trim_that_never_turns_fails) {
+    // a step of 9 mV from trim 1 to 2 leaves trim 1 past the reach of its two decisions
+    auto cycles = deck_search([](int trim) { return deck_offset(trim) - (trim <= 1 ? 9e-3 : 0); });
+    auto decisions = latch_decisions(record(cycles, false, 1.6e-9), true);
+    int at_one = 0;
+    for (const auto &decision : decisions) at_one += decision.trim == 1;
+    CHECK(at_one == 2);
+    CHECK_THROWS(offsets_from_trims(decisions));
+}
+
 TEST_CASE(far_trim_that_never_turns_fails) {
     // 30 mV above the line, trim 15 lies past the 8 mV reach of its two decisions
     auto cycles = deck_search([](int trim) { return -7e-3 + 2.4e-3 * trim + (trim == 15 ? 30e-3 : 0); });
