@@ -451,6 +451,19 @@ TEST_CASE(tool_picks_the_widest_bracket_in_both_orders) {
     }
 }
 
+TEST_CASE(tool_picks_the_smaller_range_in_both_orders) {
+    // -7 mV at trim 0, 2 mV a code on one side of it and 2.6 mV on the other: 30 mV against 39 mV
+    for (bool shallow_below : {true, false}) {
+        auto offset = [shallow_below](int trim) {
+            double below = shallow_below ? 2e-3 : 2.6e-3, above = shallow_below ? 2.6e-3 : 2e-3;
+            return -7e-3 + (trim < 0 ? below : above) * trim;
+        };
+        auto run = sample_run(record(deck_search(offset), false, 1.6e-9), "trim_search_stub.sh");
+        CHECK(run.status == 0);
+        CHECK_NEAR(figure(run, "trim_range_mv"), 30.0, 3.5);
+    }
+}
+
 TEST_CASE(tool_picks_the_steepest_step_in_both_orders) {
     // 2 mV a code as on the extracted latch, so an 8 mV bump stays within the narrow search's reach
     trim_slope = 2e-3;
