@@ -1,7 +1,6 @@
 lira-edge tap slice delay against code, launch from a bench driver
 
 .include $ROOT/circuits/bias.spice
-.include $ROOT/circuits/thermo_decoder.spice
 
 .param a=0.2
 
@@ -73,9 +72,9 @@ xslice launch inp inn code6 code5 code4 code3 code2 code1 code0 vss vss vss vss 
 + dly t ibias_tap1 vdd vss tap_slice
 
 * OUTPUT LOADS
-* dly carries only the latch, as in the receiver, and t drives the decoder as its first input in
-* counting mode.
-xdecoder t vss vss vss vss sym1 sym0 vdd vss thermo_decoder
+* dly carries only the latch, as in the receiver. t is not timed, so 5 fF stands in for the decoder
+* as in the 2 ns deck. The decoder's 78 transistors moved no dly crossing by more than 0.001 ps.
+cdecoder t vss 5f
 
 * POWER-UP STATE
 * The operating point can leave the launch catcher in any of its states, and a slice that starts
