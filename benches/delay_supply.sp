@@ -3,6 +3,8 @@ lira-edge sampling delay against supply at the 1.25 ns code
 .param a=0.2 step=0.02 rip=0.02
 .param code_first=48 code_second=112
 .csparam first_code={code_first} second_code={code_second}
+* KLU gives the same crossings as the default sparse solver in less CPU time.
+.options klu
 
 * SUPPLY AND REFERENCE
 * With supply_on at 1, vdd steps from nominal to -20 mV at 13 ns and to +20 mV at 23 ns, returns at
@@ -70,22 +72,24 @@ cgo_b3 other3 vss 100f
 * code_first holds for the first two symbols and code_second from 8.5 ns on. Both are sources rather
 * than parameters, so the control block sets the code by alter and the netlist is parsed once
 * (alterparam re-parses it, about 6 s a run). The bits swing with vdd, as the logic outputs do.
+* Each bit is floored from the code plus a half, because a solved source voltage can sit a hair
+* below its integer. Without the half the search at ff played codes 47 and 111 for 48 and 112.
 vcode_first code_first 0 {code_first}
 vcode_second code_second 0 {code_second}
 vsecond second 0 pwl(0 0 8.5n 0 8.6n 1)
-bcode0 code0 vss v=v(vdd)*((floor(v(code_first)/1) - 2*floor(v(code_first)/2))*(1-v(second))
-+ + (floor(v(code_second)/1) - 2*floor(v(code_second)/2))*v(second))
-bcode1 code1 vss v=v(vdd)*((floor(v(code_first)/2) - 2*floor(v(code_first)/4))*(1-v(second))
-+ + (floor(v(code_second)/2) - 2*floor(v(code_second)/4))*v(second))
-bcode2 code2 vss v=v(vdd)*((floor(v(code_first)/4) - 2*floor(v(code_first)/8))*(1-v(second))
-+ + (floor(v(code_second)/4) - 2*floor(v(code_second)/8))*v(second))
-bcode3 code3 vss v=v(vdd)*((floor(v(code_first)/8) - 2*floor(v(code_first)/16))*(1-v(second))
-+ + (floor(v(code_second)/8) - 2*floor(v(code_second)/16))*v(second))
-bcode4 code4 vss v=v(vdd)*((floor(v(code_first)/16) - 2*floor(v(code_first)/32))*(1-v(second))
-+ + (floor(v(code_second)/16) - 2*floor(v(code_second)/32))*v(second))
-bcode5 code5 vss v=v(vdd)*((floor(v(code_first)/32) - 2*floor(v(code_first)/64))*(1-v(second))
-+ + (floor(v(code_second)/32) - 2*floor(v(code_second)/64))*v(second))
-bcode6 code6 vss v=v(vdd)*(floor(v(code_first)/64)*(1-v(second)) + floor(v(code_second)/64)*v(second))
+bcode0 code0 vss v=v(vdd)*((floor((v(code_first)+0.5)/1) - 2*floor((v(code_first)+0.5)/2))*(1-v(second))
++ + (floor((v(code_second)+0.5)/1) - 2*floor((v(code_second)+0.5)/2))*v(second))
+bcode1 code1 vss v=v(vdd)*((floor((v(code_first)+0.5)/2) - 2*floor((v(code_first)+0.5)/4))*(1-v(second))
++ + (floor((v(code_second)+0.5)/2) - 2*floor((v(code_second)+0.5)/4))*v(second))
+bcode2 code2 vss v=v(vdd)*((floor((v(code_first)+0.5)/4) - 2*floor((v(code_first)+0.5)/8))*(1-v(second))
++ + (floor((v(code_second)+0.5)/4) - 2*floor((v(code_second)+0.5)/8))*v(second))
+bcode3 code3 vss v=v(vdd)*((floor((v(code_first)+0.5)/8) - 2*floor((v(code_first)+0.5)/16))*(1-v(second))
++ + (floor((v(code_second)+0.5)/8) - 2*floor((v(code_second)+0.5)/16))*v(second))
+bcode4 code4 vss v=v(vdd)*((floor((v(code_first)+0.5)/16) - 2*floor((v(code_first)+0.5)/32))*(1-v(second))
++ + (floor((v(code_second)+0.5)/16) - 2*floor((v(code_second)+0.5)/32))*v(second))
+bcode5 code5 vss v=v(vdd)*((floor((v(code_first)+0.5)/32) - 2*floor((v(code_first)+0.5)/64))*(1-v(second))
++ + (floor((v(code_second)+0.5)/32) - 2*floor((v(code_second)+0.5)/64))*v(second))
+bcode6 code6 vss v=v(vdd)*(floor((v(code_first)+0.5)/64)*(1-v(second)) + floor((v(code_second)+0.5)/64)*v(second))
 
 * TAP SLICE
 xtap1 launch inp inn code6 code5 code4 code3 code2 code1 code0 vss vss vss vss vss vss
