@@ -3,6 +3,9 @@ lira-edge tap sampling delay against code, spaced edges
 .param a=0.2
 * KLU gives the same crossings as the default sparse solver in less CPU time.
 .options klu
+* upper is set by delay.py: 0 for the lower half of the codes, 1 for the upper half
+.param start={20e-9-16e-9*upper}
+.csparam stop={start+(64+8*upper)*4e-9}
 
 * SUPPLY AND REFERENCE
 vsupply vdd 0 {vdd}
@@ -15,10 +18,10 @@ xtap2_diode ibias_tap2 ibias_tap2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=
 xtap3_diode ibias_tap3 ibias_tap3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * CTLE-LIKE INPUT
-* Symbol k rises at 20 ns + k*4 ns and stays high 1 ns, so the line is idle when the code moves.
+* Symbol k rises at start + k*4 ns and stays high 1 ns, so the line is idle when the code moves.
 vcm cm 0 1.3
-vspaced_p stim_p cm pulse({-a} {a} 19.95n 100p 100p 0.9n 4n)
-vspaced_n stim_n cm pulse({a} {-a} 19.95n 100p 100p 0.9n 4n)
+vspaced_p stim_p cm pulse({-a} {a} {start-0.05e-9} 100p 100p 0.9n 4n)
+vspaced_n stim_n cm pulse({a} {-a} {start-0.05e-9} 100p 100p 0.9n 4n)
 rsource_p stim_p inp 400
 rsource_n stim_n inn 400
 cwire_inp inp vss 15f
@@ -45,16 +48,19 @@ xother3p other3 launch vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.3
 cgo_b3 other3 vss 100f
 
 * CODE UNDER TEST
-* Codes 0 to 127 in order, one deck. The first symbol comes at 20 ns, because a slow node of the
-* line moves code 0 by 6 ps at tt if it comes at 4 ns. Bit b toggles every 2^b symbols, 0.6 ns
-* before a rising crossing.
-vcode0 code_drive0 0 pulse(0 {vdd} 23.35n 100p 100p 3.9n 8n)
-vcode1 code_drive1 0 pulse(0 {vdd} 27.35n 100p 100p 7.9n 16n)
-vcode2 code_drive2 0 pulse(0 {vdd} 35.35n 100p 100p 15.9n 32n)
-vcode3 code_drive3 0 pulse(0 {vdd} 51.35n 100p 100p 31.9n 64n)
-vcode4 code_drive4 0 pulse(0 {vdd} 83.35n 100p 100p 63.9n 128n)
-vcode5 code_drive5 0 pulse(0 {vdd} 147.35n 100p 100p 127.9n 256n)
-vcode6 code_drive6 0 pulse(0 {vdd} 275.35n 100p 100p 255.9n 512n)
+* The sweep runs as two decks at once. The lower half (upper=0) plays codes 0 to 63 from 20 ns, as
+* the single sweep did, because a slow node of the line moves code 0 by 6 ps at tt if the first
+* symbol comes at 4 ns. The upper half (upper=1) plays codes 56 to 127 from 4 ns, and delay_table
+* drops the first eight (--lead 8). They give code 64 the history it had in one long sweep, since
+* at ss the line still recalls a slow code 4 ns later.
+* Bit b toggles every 2^b symbols, 0.6 ns before a rising crossing.
+vcode0 code_drive0 0 pulse(0 {vdd} {start+3.35e-9} 100p 100p 3.9n 8n)
+vcode1 code_drive1 0 pulse(0 {vdd} {start+7.35e-9} 100p 100p 7.9n 16n)
+vcode2 code_drive2 0 pulse(0 {vdd} {start+15.35e-9} 100p 100p 15.9n 32n)
+vcode3 code_drive3 0 pulse({upper*vdd} {(1-upper)*vdd} {start+31.35e-9} 100p 100p 31.9n 64n)
+vcode4 code_drive4 0 pulse({upper*vdd} {(1-upper)*vdd} {start+(8*upper+16*(1-upper))*4e-9-0.65e-9} 100p 100p 63.9n 128n)
+vcode5 code_drive5 0 pulse({upper*vdd} {(1-upper)*vdd} {start+(8*upper+32*(1-upper))*4e-9-0.65e-9} 100p 100p 127.9n 256n)
+vcode6 code_drive6 0 pulse(0 {upper*vdd} {start+31.35e-9} 100p 100p 1 2)
 rcode0 code_drive0 code0 1k
 rcode1 code_drive1 code1 1k
 rcode2 code_drive2 code2 1k
@@ -83,7 +89,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save v(inp) v(inn) v(launch) v(dly_under_test)
-tran 20p 532n
+tran 20p $&stop
 wrdata delay_wave.txt v(inp) v(inn) v(launch) v(dly_under_test)
 .endc
 
