@@ -1,14 +1,17 @@
 #!/usr/bin/env python3
 import argparse
+import os
 import sys
 
-from lane import BENCHES, BIN, Step, bench_body, block_deck, environment, fail, figures, ngspice_all, one_thread, \
-    require, write_deck
+from lane import BENCHES, BIN, DECKS_AT_ONCE, Step, bench_body, committed_params, environment, fail, figures, \
+    ngspice_all, one_thread, require, write_deck
 
 
-# The spaced sweep runs as two halves, each on its own wave file, at once with the 2 ns run, so the
-# bench takes about as long as the longest of the three. The upper half opens with eight symbols at
-# codes 56 to 63, which delay_table drops (--lead 8).
+# The spaced sweep runs as two halves, each on its own wave file, so the bench takes about as long
+# as the longer half when both run at once. The upper half opens with eight symbols at codes 56 to
+# 63, which delay_table drops (--lead 8). The 2 ns run is the model bench's own line deck, so the
+# spaced edges are set against the line table of the committed parameter set of the corner, which
+# that bench holds to its own run (params_current).
 def sweep_half(folder, upper):
     wave = f"delay_wave_{'high' if upper else 'low'}.txt"
     body = [line.replace("delay_wave.txt", wave) for line in
@@ -22,19 +25,19 @@ def sweep_half(folder, upper):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--at-once", type=int, default=3, help="decks run at once, 1 to 3")
+    parser.add_argument("--at-once", type=int, default=min(DECKS_AT_ONCE, 2), help="decks run at once, 1 or 2")
     at_once = parser.parse_args().at_once
-    if not 1 <= at_once <= 3:
-        fail("--at-once must be 1, 2 or 3")
+    if not 1 <= at_once <= 2:
+        fail("--at-once must be 1 or 2")
     folder = environment()
     one_thread(folder)
+    params = require(committed_params(os.environ["SIGNOFF_CORNER"]), "the committed parameter set of the corner")
     low, low_wave = sweep_half(folder, False)
     high, high_wave = sweep_half(folder, True)
-    decks = [low, high, block_deck(folder, "line at the 2 ns period", "delay_2ns.sp")]
-    with Step(f"spaced sweep halves and 2 ns run, {at_once} at once"):
-        ngspice_all(decks, at_once)
+    with Step(f"spaced sweep halves, {at_once} at once"):
+        ngspice_all([low, high], at_once)
     text, _ = figures([require(BIN / "delay_table", "the delay_table tool"), low_wave, high_wave, "--lead", "8",
-                       "--period-wave", "delay_period_wave.txt"], folder)
+                       "--period-params", params], folder)
     sys.stdout.write(text)
 
 

@@ -221,6 +221,49 @@ void write_line_table(const std::string &path, const std::vector<PeriodRow> &row
     if (!out) throw std::runtime_error("write failed on " + path);
 }
 
+std::vector<PeriodRow> read_line_table(const std::string &path) {
+    std::ifstream in(path);
+    if (!in) throw std::runtime_error("cannot open parameter file " + path);
+    std::vector<PeriodRow> rows;
+    bool inside = false, found = false, ended = false;
+    std::string line;
+    for (long number = 1; std::getline(in, line); ++number) {
+        auto hash = line.find('#');
+        if (hash != std::string::npos) line.erase(hash);
+        std::istringstream words(line);
+        std::vector<std::string> fields;
+        for (std::string word; words >> word;) fields.push_back(word);
+        if (fields.empty()) continue;
+        std::string where = path + ":" + std::to_string(number);
+        if (!inside) {
+            if (fields.size() >= 2 && fields[0] == "table" && fields[1] == "line") {
+                if (found) throw std::runtime_error(where + ": table line given twice");
+                if (fields != std::vector<std::string>{"table", "line", "code", "delay", "spread"})
+                    throw std::runtime_error(where + ": table line must have columns code delay spread");
+                inside = found = true;
+            }
+            continue;
+        }
+        if (fields.size() == 1 && fields[0] == "end") {
+            inside = false;
+            ended = true;
+            continue;
+        }
+        if (fields.size() != 3) throw std::runtime_error(where + ": a line row holds code, delay and spread");
+        PeriodRow row{};
+        double code = parse_number(fields[0], where + " code");
+        if (code != std::floor(code) || code < 0) throw std::runtime_error(where + ": code " + fields[0] + " is no code");
+        row.code = static_cast<long>(code);
+        row.line_mean = parse_number(fields[1], where + " delay");
+        row.line_spread = parse_number(fields[2], where + " spread");
+        rows.push_back(row);
+    }
+    if (!found) throw std::runtime_error(path + " holds no table line");
+    if (!ended) throw std::runtime_error(path + ": table line has no end");
+    if (rows.empty()) throw std::runtime_error(path + ": table line has no rows");
+    return rows;
+}
+
 DelayFigures delay_figures(const std::vector<double> &delays) {
     if (delays.size() < 2) throw std::runtime_error("need at least two codes for delay figures");
     for (double delay : delays)

@@ -64,6 +64,10 @@ double period_offset(const std::vector<PeriodRow> &rows, const std::vector<doubl
 // "table line code delay spread" block of the link-model parameter file, in seconds.
 void write_line_table(const std::string &path, const std::vector<PeriodRow> &rows);
 
+// The same block read back from a parameter file that holds it once; sampling_mean and symbols
+// stay zero, because the file does not hold them.
+std::vector<PeriodRow> read_line_table(const std::string &path);
+
 struct DelayFigures {
     double min_ns;            // delay at the lowest code
     double max_ns;            // delay at the highest code

@@ -52,18 +52,22 @@ int carries(const lira::Options &options) {
 
 int main(int argc, char **argv) {
     try {
-        lira::Options options(argc, argv, {"codes", "lead", "table-out", "period-wave", "settle", "last-ns", "carries"});
+        lira::Options options(argc, argv, {"codes", "lead", "table-out", "period-wave", "period-params", "settle",
+                                           "last-ns", "carries"});
         if (options.has("carries")) return carries(options);
         if (options.positional().empty())
             throw std::runtime_error("usage: delay_table WAVE... [--codes 128] [--lead 0] [--table-out FILE] "
-                                     "[--period-wave FILE [--settle 3] [--last-ns 1.5]] | --carries WAVE");
+                                     "[--period-wave FILE [--settle 3] [--last-ns 1.5] | --period-params FILE] | "
+                                     "--carries WAVE");
         long codes = options.integer("codes", 128);
         if (codes < 2) throw std::runtime_error("--codes must be at least 2");
         long lead = options.integer("lead", 0);
         if (lead < 0) throw std::runtime_error("--lead must not be negative");
 
         bool period = options.has("period-wave");
-        auto sweep = read_sweep(options.positional(), codes, static_cast<std::size_t>(lead), period);
+        bool period_params = options.has("period-params");
+        if (period && period_params) throw std::runtime_error("give --period-wave or --period-params, not both");
+        auto sweep = read_sweep(options.positional(), codes, static_cast<std::size_t>(lead), period || period_params);
         auto figures = lira::delay_figures(sweep.sampling);
 
         // PERIOD RUN AGAINST THE SPACED EDGES
@@ -79,6 +83,13 @@ int main(int argc, char **argv) {
             period_codes = static_cast<long>(rows.size());
             last_sampling_ns = rows.back().sampling_mean * 1e9;
         }
+        // the line table of a parameter file, the 2 ns run's codes that the model reads
+        long table_codes = 0;
+        if (period_params) {
+            auto rows = lira::read_line_table(options.text("period-params"));
+            offset_ps = lira::period_offset(rows, sweep.line) * 1e12;
+            table_codes = static_cast<long>(rows.size());
+        }
         if (options.has("table-out")) lira::write_delay_table(options.text("table-out"), sweep.sampling);
 
         lira::print_figure("min_ns", figures.min_ns);
@@ -91,6 +102,10 @@ int main(int argc, char **argv) {
             lira::print_figure("period_spread_ps", spread_ps);
             lira::print_figure("period_codes", period_codes);
             lira::print_figure("period_last_sampling_ns", last_sampling_ns);
+        }
+        if (period_params) {
+            lira::print_figure("table_offset_ps", offset_ps);
+            lira::print_figure("table_codes", table_codes);
         }
         return 0;
     } catch (const std::exception &error) {

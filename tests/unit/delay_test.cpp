@@ -1,3 +1,4 @@
+#include <fstream>
 #include <algorithm>
 #include <cmath>
 
@@ -430,6 +431,46 @@ TEST_CASE(period_offset_sign) {
     spaced[8] += 20e-12;
     CHECK_NEAR(period_offset(rows, spaced), 0, 1e-16);
     CHECK_THROWS(period_offset(rows, linear_delays(0.3e-9, 10e-12, 8)));
+}
+
+TEST_CASE(line_table_reads_back) {
+    std::vector<PeriodRow> rows = {{0, 0.30e-9, 0.2e-12, 0, 0}, {8, 0.38e-9, 0.4e-12, 0, 0}};
+    std::string path = scratch("params_with_line.txt");
+    write_line_table(path, rows);
+    auto back = read_line_table(path);
+    CHECK(back.size() == 2);
+    CHECK(back[1].code == 8);
+    CHECK_NEAR(back[1].line_mean, 0.38e-9, 1e-15);
+    CHECK_NEAR(back[0].line_spread, 0.2e-12, 1e-17);
+
+    std::string garbled = scratch("params_line_garbled.txt");
+    std::ofstream(garbled) << "corner tt\ntable line code delay spread\n0 0.3e-9\nend\n";
+    CHECK_THROWS(read_line_table(garbled));
+    std::string unended = scratch("params_line_unended.txt");
+    std::ofstream(unended) << "table line code delay spread\n0 0.3e-9 1e-13\n";
+    CHECK_THROWS(read_line_table(unended));
+    std::string other = scratch("params_no_line.txt");
+    std::ofstream(other) << "table aperture trim aperture\n0 1e-12\nend\n";
+    CHECK_THROWS(read_line_table(other));
+    CHECK_THROWS(read_line_table("tests/cases/delay/absent.txt"));
+}
+
+TEST_CASE(tool_offset_against_a_parameter_file) {
+    // spaced line delays 0.25 ns + 10 ps a code; the table's rows read 10 ps and 30 ps longer
+    std::string wave = scratch("delay_wave_params.txt");
+    write_wave(wave, delay_wave(linear_delays(0.45e-9, 10e-12)));
+    std::string params = scratch("params_line_offset.txt");
+    write_line_table(params, {{0, 0.26e-9, 0, 0, 0}, {8, 0.36e-9, 0, 0, 0}});
+    auto run = run_tool("delay_table", wave + " --period-params " + params);
+    CHECK(run.status == 0);
+    CHECK_NEAR(figure(run, "table_offset_ps"), 20.0, 1e-3);
+    CHECK_NEAR(figure(run, "table_codes"), 2, 0);
+    // shorter in the table than spaced: the sign turns
+    write_line_table(params, {{0, 0.23e-9, 0, 0, 0}, {8, 0.31e-9, 0, 0, 0}});
+    run = run_tool("delay_table", wave + " --period-params " + params);
+    CHECK_NEAR(figure(run, "table_offset_ps"), -20.0, 1e-3);
+    CHECK(run_tool("delay_table", wave + " --period-params tests/cases/delay/absent.txt").status != 0);
+    CHECK(run_tool("delay_table", wave + " --period-params " + params + " --period-wave " + wave).status != 0);
 }
 
 TEST_CASE(line_delays_from_launch) {

@@ -206,19 +206,22 @@ together.
 | Bench | Kind | What it prints |
 |---|---|---|
 | channel | deck and post | loss of both traces at 2 GHz, the 25 mm ladder's pulse against the inverse FFT of its S21 |
-| delay | command | sampling delay from the comparator input at all 128 codes (code 0, code 127, largest step, non-monotonic steps), and the 2 ns period run with its offset and spread; the spaced sweep runs as two halves, at once with the 2 ns run |
-| carries | deck and post | sampling delay at each major carry (2^k - 1 to 2^k) and at codes 0 and 127, on a short run of its own: carries that do not rise, and the code-127 delay |
-| delay_supply | deck and post | supply sensitivity at the code nearest 1.25 ns, the larger of a +-20 mV step and a 40 mVpp 125 MHz ripple at eight phases, in one transient, with the latch inputs' common mode from the CTLE's own load |
-| latch_offset | deck and post, 16 mismatch samples | the latch's offset at every trim on transistors at the lane's 2 ns period, then the logic's own trim search on it through `trim_residual`, and the residual in time |
-| model | command | characterises the blocks, trains the logic on the link model on both traces, and runs a million PRBS7 bits on each |
-| lane | command | the model bench's characterisation and training, then the transistor lane with the codes and trims found, as one deck of 164 symbols, and the model replayed on the same symbols |
+| delay | command | sampling delay from the comparator input at all 128 codes (code 0, code 127, largest step, non-monotonic steps) in a spaced sweep run as two halves, and the line's offset against the 2 ns table of the committed parameter set (`table_offset_ps`, over the codes that table holds) |
+| carries | command, folded deck | sampling delay at each major carry (2^k - 1 to 2^k) and at codes 0 and 127, on a short run of its own: carries that do not rise, and the code-127 delay |
+| delay_supply | command, folded deck | supply sensitivity at the code nearest 1.25 ns, the larger of a +-20 mV step and a 40 mVpp 125 MHz ripple at eight phases, in one transient, with the latch inputs' common mode from the CTLE's own load |
+| latch_offset | deck and post, 16 mismatch samples | the latch's offset on transistors at the lane's 2 ns period in 17 decisions: a sign search for the pair of trims around the null in the logic's own order, two decisions at that pair and at the trim either side, and two at trims -15 and 15; then the logic's own trim search on that table through `trim_residual`, and the residual in time |
+| model | command | characterises the blocks, counts the numbers of the committed parameter set of its corner that its characterisation does not give back (`params_changed`), trains the logic on the link model on both traces, and runs a million PRBS7 bits on each |
+| lane | command | training on the committed parameter set of its corner, then the transistor lane with the codes and trims found, as one deck of 164 symbols, and the model replayed on the same symbols |
 | logic | command, no corners | the logic bench's 16 cases on each of the tt, ss and ff parameter sets (failures in all and on each set), and the Icarus reset test |
-| slice_delay (`signoff/tap_slice.toml`) | deck and post | the drawn slice alone, launched by the comparator's output inverter: delay from launch to dly at all 128 codes, largest step and non-monotonic steps |
+| slice_delay (`signoff/tap_slice.toml`) | command, folded deck | the drawn slice alone, launched by the comparator's output inverter, with 5 fF on t: delay from launch to dly at all 128 codes, largest step and non-monotonic steps |
 
-The command benches fold the extracted slice's parallel fingers into one device with m
-(`build/bin/fold_netlist`, never under mismatch) and run ngspice with `skywaterpdk` set, and every
-deck that holds a slice starts its launch catcher idle with `.ic`. `doc/design_failures.rst`, section
-"Sign-off cost", gives the reasons and the checks behind each.
+The command benches fold the extracted slice's parallel fingers into one device with m and join the
+line's load units a code bit at a time (`build/bin/fold_netlist`, never under mismatch). The lane,
+model and delay benches run ngspice with `skywaterpdk` set. The folded decks (`benches/folded_deck.py`)
+are deck benches' decks run on the folded netlist under the sign-off's own ngspice start-up
+(`ngbehavior=hsa`), so they differ from the deck bench only by the fold. Every deck that holds a slice
+starts its launch catcher idle with `.ic`. `doc/design_failures.rst`, section "Sign-off cost", gives
+the reasons and the checks behind each.
 
 Four planted faults come with the parts they test: `swapped_code_bits` (two code bits' loads swapped
 in the schematic, from which `make layout` redraws the slice, caught by `carries_monotonic`),
