@@ -612,3 +612,45 @@ the decks that ``signoff sim`` wrote, on the extracted slice, outside CI and on 
   block decks of one characterisation spent 1.5 times their CPU time alone and the lane deck 1.1
   times. CI now gives the sign-off one job a core and runs each command bench's decks one at a
   time.
+
+- **Trims reach the latch slowly.** In the short latch_offset deck a trim changed 0.57 ns before the
+  clock still read as the old trim, so the sign search found the null about six codes off. Even 1.07
+  to 1.27 ns after a step of 8 to 15 codes the turnover sat 3 to 5 mV toward the old trim, although
+  every trimctl node had settled. The decision after a trim change is now launched 3 to 4.5 ns after
+  the one before, longer after larger steps. The node that settles slowly has not been traced.
+- **The trim search ends beside the null pair.** The logic's search in trim_residual ends anywhere
+  from one trim below to two above the pair of trims around the null, and 1 mV of noise in a full
+  table moved its result by one trim in 26 of 128 trials. A first short deck that measured only the
+  pair failed a sample where the search ended on the trim below. The deck now measures the pair and
+  one trim either side, and the post fails if the trim found is not a measured row.
+- **A trim decided twice at one level.** A latch at its threshold can read both ways at the same trim
+  and level, which the post counts as a contradiction. The deck never decides a trim twice at the same
+  level, and the near search reaches 8 mV, because one sample stepped 4.5 mV between trims -1 and 0.
+- **Closer symbols for the low codes.** Playing codes 0 to 95 at 2.5 ns in place of 4 ns read every
+  code after the first later at ss, by 0.7 ps at code 1, 1.6 ps at code 7, 41 ps at code 63 and 68 ps
+  at code 91, and 3 ns read codes 64 to 127 24 to 64 ps late. The line recovers from every symbol with
+  a time constant of about 1 ns, not only from a slow code, so the spaced sweeps keep 4 ns between all
+  symbols.
+- **Code bits floored from a solved voltage.** delay_supply floored its code bits from a DC source set
+  by alter, which at ff solved a hair below its integer, so the search played codes 47 and 111 for 48
+  and 112, the supply run played 106 while it reported 107, and every operating point failed gmin and
+  source stepping. Each bit is now floored from the code plus a half, and the ff operating points
+  converge by dynamic gmin stepping.
+- **One sweep deck in place of two halves.** One 532 ns deck needed 6 % fewer Newton iterations than
+  the two halves, but run beside them at tt it took about the same CPU time and twice the wall time.
+  The halves stay.
+- **CPU time is noisy on this machine.** The same latch_offset sample took 14.6 s in one run and about
+  27 s minutes later at a similar load, and pairs of identical decks run together differed by up to a
+  tenth. Decks are therefore compared by Newton iterations or side by side.
+- **Characterising once a corner.** The lane and model benches each characterised the blocks, six
+  characterisations a CI of about 4 CPU minutes each. The lane bench now trains on the committed
+  parameter set of its corner, and the model bench counts every number of that set that its own
+  characterisation does not give back within 1e-5 of its column's largest magnitude, against the row
+  ``params_current``. The delay bench sets its spaced sweep against the same set's 2 ns table in
+  place of running the 2 ns deck a third time.
+- **Deck benches on the folded netlist.** slice_delay, carries and delay_supply ran as deck benches on
+  the unfolded extracted slice. They now run the same decks through ``benches/folded_deck.py`` on the
+  folded netlist under the sign-off's own start-up file, which took slice_delay from 344 to 127 CPU
+  seconds, carries from 55 to 24 s and delay_supply from 107 to 57 s at tt, with every figure within
+  0.012 ps (signoff sim at tt, against the deck benches' runs at tt). slice_delay also loads t with
+  5 fF in place of the 78-transistor thermo decoder, which moved no code by 0.001 ps.
