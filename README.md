@@ -29,27 +29,29 @@ done. The host then switches the transmitter to PRBS7, and the checker counts er
 The slice is now drawn, and every bench of the receiver simulates the extracted slice (capacitance
 only) in place of its schematic; the other blocks stay schematic, which is why the sign-off's table
 calls these rows "on the schematic". The figures below come from the whole CI run on a clean clone
-(`signoff run signoff/lira_rx.toml`, commit 30cc71e). The lane carries 164 PRBS7 symbols through the
+(`signoff run signoff/lira_rx.toml`, commit 50cd4fb). The lane carries 164 PRBS7 symbols through the
 25 mm trace with 40 mVpp of 125 MHz ripple on vdd, using the codes and trims that the logic found on
-the link model at the same corner. It runs as one deck, measures the 156 symbols after its 8 settling
-symbols and compares 296 to 304 bits. A transistor run this short proves no low error rate, and
-ngspice's devices are noiseless in transient. The model's rates are estimates over a million bits a
-trace, with 3 ps rms of edge jitter on every transmitter edge and 1 mV rms of noise at every latch
-decision.
+the link model at the same corner, on the committed parameter set of that corner (`model/params/`),
+which the model bench's own characterisation gave back number for number in the same run. It runs
+as one deck, measures the 156 symbols after its 8 settling symbols and compares 296 to 304 bits. A
+transistor run this short proves no low error rate, and ngspice's devices are noiseless in
+transient. The model's rates are estimates over a million bits a trace, with 3 ps rms of edge jitter
+on every transmitter edge and 1 mV rms of noise at every latch decision.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | PRBS7 bit errors (lane, extracted slice) | 0 | 0 | 0 | 0 |
 | Bits compared (lane) | 296 | 304 | 304 | 254 or more |
-| Timing margin, worst latch (lane, extracted slice) | 103.3 ps | 85.1 ps | 106.4 ps | 50 ps or more |
-| Model margin on the same symbols and codes (lane, model replay) | 99.6 ps | 92.1 ps | 104.6 ps | |
-| Model against transistors (lane) | 3.6 % | 8.2 % | 1.6 % | 20 % or less |
+| Timing margin, worst latch (lane, extracted slice) | 106.7 ps | 85.6 ps | 104.6 ps | 50 ps or more |
+| Model margin on the same symbols and codes (lane, model replay) | 105.3 ps | 96.4 ps | 107.1 ps | |
+| Model against transistors (lane) | 1.3 % | 12.6 % | 2.4 % | 20 % or less |
 | Receiver energy (lane, vdd and iref) | 14.8 pJ/bit | 13.3 pJ/bit | 16.1 pJ/bit | 20 pJ/bit at tt |
-| Codes, latches 1 to 3 (training on the model) | 30, 54, 76 | 22, 44, 66 | 42, 66, 88 | |
-| Trims, latches 1 to 3 (training on the model) | 1, 1, 4 | 0, -4, 14 | 2, 3, 3 | |
-| Calibration, 8 mm / 25 mm (model) | 2571 / 2649 | 2536 / 2635 | 2547 / 2651 | 4096 word clocks |
+| Codes, latches 1 to 3 (training on the model) | 31, 54, 76 | 21, 45, 65 | 42, 66, 88 | |
+| Trims, latches 1 to 3 (training on the model) | 8, 3, 4 | 10, 5, 11 | 2, 2, 1 | |
+| Calibration, 8 mm / 25 mm (model) | 2446 / 2649 | 2445 / 2747 | 2258 / 2612 | 4096 word clocks |
 | PRBS7 bit errors, 8 mm / 25 mm (model, 10^6 bits each) | 0 / 0 | 0 / 0 | 0 / 0 | 0 |
-| Model margin after training, 8 mm / 25 mm (model) | 108.4 / 104.0 ps | 97.1 / 92.0 ps | 106.9 / 99.1 ps | |
+| Model margin after training, 8 mm / 25 mm (model) | 106.6 / 104.9 ps | 90.3 / 96.3 ps | 114.3 / 106.4 ps | |
+| Committed parameter numbers not given back (model) | 0 | 0 | 0 | 0 |
 | Sampling delay at code 0 (delay, extracted slice) | 0.499 ns | 0.582 ns | 0.426 ns | 0.6 ns or less |
 | Sampling delay at code 127 (delay, extracted slice) | 1.710 ns | 1.945 ns | 1.477 ns | 1.4 ns or more |
 | Largest delay step (delay, extracted slice) | 11.8 ps | 14.2 ps | 10.3 ps | 20 ps or less |
@@ -57,22 +59,21 @@ decision.
 | Major carries not rising, code 127 (carries, extracted slice) | 0, 1.680 ns | 0, 1.910 ns | 0, 1.445 ns | 0, 1.4 ns or more |
 | Supply sensitivity, worst of step and ripple (delay_supply) | 0.713 ps/mV | 0.769 ps/mV | 0.732 ps/mV | 0.5 ps/mV or less |
 | Static supply term (delay_supply) | -0.425 ps/mV | -0.593 ps/mV | -0.288 ps/mV | |
-| Latch residual after trim, worst of 16 mismatch samples (latch_offset) | 0.93 ps | | | 15 ps or less |
-| Logic bench cases failed, all sets / tt set (logic, no corner) | 2 of 48 / 0 of 16 | | | 0 |
+| Latch residual after trim, worst of 16 mismatch samples (latch_offset) | 1.26 ps | | | 15 ps or less |
+| Logic bench cases failed, all sets / tt set (logic, no corner) | 4 of 48 / 0 of 16 | | | 0 |
 
-The sign-off runs the mismatch samples at tt alone. Against the run of e21cc26 the delay rows moved
-by 0.2 ps or less, except code 0 at ff, which reads 5.4 ps earlier (0.431 to 0.426 ns). That change
-came with the folded netlist, before the idle start was added, and was not isolated; a different
-power-up state of the slice, which moves the early symbols by this much and in this direction, is the
-likely cause. The lane's and model's figures
-moved for three reasons given in `doc/design_failures.rst` (section "Sign-off cost"): every slice now
-starts idle, so the characterisation that trains the logic changed and with it the codes and trims;
-the lane measures 156 symbols as one deck in place of three segments of 52, so its worst symbol is
-taken over more symbols (ss from 95.5 to 85.1 ps); and the supply bench now times the code nearest
-1.25 ns, where the old one timed code 127 at ss. The supply sensitivity is over its row at every
-corner. The logic bench fails one noise-free ss offset case, because the latch's trim range has shrunk
-on the extracted slice, and one ripple case. These rows and every other open item stand in
-`signoff/pending` with their reasons.
+The sign-off runs the mismatch samples at tt alone. Against the CI run of 30cc71e the delay, carries
+and supply rows moved by 0.012 ps or less (0.00001 ps/mV for the supply). The lane's and model's
+figures moved because the committed parameter sets changed. The command benches now join the line's
+load units (within 0.04 ps on every lane crossing), and the latch table that the model reads moved by
+far more than that (the tt aperture at trim 0 by 0.54 ps, ff at trim 8 by 5.4 ps, and the ss offsets
+by up to 6 mV), which is itself a pending item (`bench/latch_char_stability`). Training on the new
+sets chose other trims, and latch 1 at tt now sits at trim 8 in place of 1, so the margins moved by
++3.4, +0.5 and -1.8 ps. latch_offset now measures seven trims a sample in 17 decisions in place of all
+31, and its residuals moved by up to 1 ps a sample, within the two decks' resolutions (0.36 to 0.72 ps
+a step). The supply sensitivity is over its row at every corner. The logic bench fails four ss cases
+on the new ss set, whose trim table is not monotonic (block/latch_trim_range). These rows and every
+other open item stand in `signoff/pending` with their reasons.
 
 ![Eye at the latch inputs, ss](doc/lane_eye_ss.png)
 
@@ -241,26 +242,31 @@ the plan in `doc/design_review.rst`.
 
 ## CI time
 
-The whole `.ci/run` of commit 30cc71e on a clean clone, with an empty HOME and 8 cores, took 40 minutes
-and exited 0. It printed 242.8 CPU minutes in all (user and system, build and tests included), against
-the aim of 120, and a peak of 9.47 GiB for the ngspice processes together, against 12. `lira_rx`
-spent 211.7 CPU minutes in 2288 s (spec check 2155 s, its three planted faults 132 s) and ended
-`SIGNOFF OPEN`, and `tap_slice` spent 26.3 CPU minutes in 1353 s and ended `SIGNOFF PASS`. The run of
-e21cc26 took 56.7 minutes and about 380 CPU minutes. The CPU of each part, as its bench prints it:
+The whole `.ci/run` of commit 50cd4fb on a clean clone, with an empty HOME and 8 cores, took 21
+minutes and exited 0. It printed 99.0 CPU minutes in all (user and system, build and tests included),
+within the aim of 120, and a peak of 5.44 GiB for the ngspice processes together, within 12.
+`lira_rx` spent 84.2 CPU minutes in 1019 s (spec check 964 s, its three planted faults 54 s) and
+ended `SIGNOFF OPEN`, and `tap_slice` spent 9.6 CPU minutes in 578 s and ended `SIGNOFF PASS`. The run
+of 30cc71e took 40 minutes and 242.8 CPU minutes, and the run of e21cc26 56.7 minutes and about 380.
+The CPU of each part, as its bench prints it (latch_offset from its samples' run times, at a load near
+8, where CPU and wall time agree):
 
 | Part | CPU each | Runs | Cap each (architecture) |
 |---|---|---|---|
-| lane, transistor deck of 342 ns | 1499 to 1624 s | 3 | 10 minutes |
-| lane and model, characterisation | 444 to 536 s | 6 | 2.5 minutes |
-| model, training and a million bits a trace | 45 to 51 s | 3 | |
-| delay, sweep halves and 2 ns run | 510 to 547 s | 3 | 4 minutes |
-| slice_delay and the slice's checks (`tap_slice`) | 26.3 minutes in all | | 3 minutes a corner |
-| latch_offset, delay_supply, carries, channel, logic and the faults | about 55 minutes in all | | |
+| lane, transistor deck of 342 ns | 893 to 951 s | 3 | 10 minutes |
+| model, characterisation | 183 to 202 s | 3 | 2.5 minutes |
+| model, training and a million bits a trace | 45 to 60 s | 3 | |
+| delay, spaced sweep halves | 178 to 190 s | 3 | 4 minutes |
+| slice_delay (`tap_slice`) | 151 to 219 s | 3 | 3 minutes |
+| delay_supply | 77 to 88 s | 3 | 1.5 minutes |
+| carries | 21 to 24 s | 3, and 6 more for the two circuit faults | 0.5 minutes |
+| latch_offset, one mismatch sample | 26 to 29 s | 16 | 0.3 minutes |
 
-The lane is the largest part. Its deck holds about 1200 transistors, runs at the 10 ps step cap
-(36013 time points for 342 ns) and needs about three Newton iterations a point, so each point costs
-about 44 ms of CPU on this machine. The cap, the bit count and the corners stay, so the lane alone
-spends about 80 CPU minutes. Meeting 120 CPU minutes in all needs the lane, the characterisation and
-the latch_offset samples each brought down by another factor of two or more, which this work did not
-reach.
-
+The lane is the largest part and misses its cap. Its deck runs at the 10 ps step cap (36013 time
+points for 342 ns, 3.4 Newton iterations a point over 60 ns of data), and three quarters of its time
+is device evaluation: over 60 ns at tt the deserialiser and word divider took 40 % of it and the
+thermo decoder 10 %. The model bench's characterisation and the latch_offset samples also miss their
+caps, by a fifth and by half, and slice_delay misses at tt. The whole run meets 120 CPU minutes
+because the lane bench no longer characterises and the deck benches on the slice run on the folded
+netlist. CPU time on this machine varies by up to a third between runs of the same deck at the same
+load, so these figures carry that spread.
