@@ -266,7 +266,7 @@ The lane is the largest part and misses its cap. Its deck runs at the 10 ps step
 points for 342 ns, 3.4 Newton iterations a point over 60 ns of data), and three quarters of its time
 is device evaluation: over 60 ns at tt the deserialiser and word divider took 40 % of it and the
 thermo decoder 10 %. The model bench's characterisation and the latch_offset samples also miss their
-caps, by a fifth and by half, and slice_delay misses at tt. The whole run meets 120 CPU minutes
-because the lane bench no longer characterises and the deck benches on the slice run on the folded
-netlist. CPU time on this machine varies by up to a third between runs of the same deck at the same
+caps, by a fifth to a third and by half, and slice_delay misses at tt. The whole run meets 120 CPU
+minutes because the lane bench no longer characterises, the delay bench no longer runs the 2 ns
+deck, and slice_delay, carries and delay_supply run on the folded netlist. CPU time on this machine varies by up to a third between runs of the same deck at the same
 load, so these figures carry that spread.
