@@ -273,7 +273,8 @@ reads it. None of the findings eased a limit.
      - moderate
      - Three lane segments at once and both sign-off configurations at once, then folded fingers
        and one lane deck a corner (R36 below).
-     - The CPU total that ``.ci/run`` prints (README, CI time).
+     - The CPU total that ``.ci/run`` prints (README, CI time): 99.0 CPU minutes in the CI run of
+       50cd4fb.
 
 
 Findings of the review of the drawn slice and its revision
@@ -338,11 +339,14 @@ None eased a limit.
    * - R36
      - A clean-clone CI took 56.7 minutes on 8 cores and about 380 CPU minutes.
      - serious
-     - Folded fingers and ``skywaterpdk`` in the command benches, characterisation of only what the
-       model reads, the lane as one deck, split sweeps, a short carries bench for the circuit faults,
-       and the supply and latch decks cut to one parse.
-     - The CPU total that ``.ci/run`` prints (README, CI time). The 120 CPU-minute aim is not met
-       yet.
+     - Folded fingers, joined load units and ``skywaterpdk`` in the command benches, the lane as one
+       deck trained on the committed parameter sets that the model bench holds to its own
+       characterisation, split sweeps, a short carries bench for the circuit faults, a latch_offset
+       search of 17 decisions, the slice's deck benches on the folded netlist, and one simulator a
+       core.
+     - The CPU total that ``.ci/run`` prints (README, CI time): 99.0 CPU minutes in 21 minutes on
+       8 cores in the CI run of 50cd4fb. The lane, the model's characterisation, latch_offset and
+       slice_delay at tt still miss their own caps.
    * - R37
      - The supply deck held the latch inputs' common mode at 1.3 V, read four phases and searched its
        code from time zero.
@@ -354,7 +358,7 @@ None eased a limit.
      - The CPU caps did not add up, and nothing could fail on them.
      - serious
      - ``.ci/run`` prints the CPU of each configuration and of the whole run.
-     - The CPU total of each CI run, against 120 CPU minutes.
+     - The CPU total of each CI run, against 120 CPU minutes: 99.0 in the CI run of 50cd4fb.
    * - R39
      - A cascode on the nmos bank raises the level that node1 must reach.
      - serious
@@ -378,6 +382,6 @@ None eased a limit.
    * - R43
      - An ss lane segment was killed when the machine ran out of memory.
      - serious
-     - One lane deck a corner, at most three block decks at a time in a bench, fewer sign-off jobs
-       at once, and folded netlists (1.38 in place of 1.74 GB a lane deck).
-     - The peak ngspice memory that ``.ci/run`` prints.
+     - One lane deck a corner, one simulator a core in CI, and folded netlists with joined load
+       units (1.07 in place of 1.74 GB a lane deck).
+     - The peak ngspice memory that ``.ci/run`` prints: 5.44 GiB in the CI run of 50cd4fb.
