@@ -353,7 +353,8 @@ None eased a limit.
      - moderate
      - The common mode from the CTLE's own load, eight phases, an interpolated code, and a search
        judged after two wake symbols.
-     - ``delay_supply`` at every corner, and the supply tests in ``tests/unit/delay_test.cpp``.
+     - ``delay_supply`` at every corner (0.713, 0.769 and 0.732 ps/mV in the CI run of 50cd4fb), and
+       the supply tests in ``tests/unit/delay_test.cpp``.
    * - R38
      - The CPU caps did not add up, and nothing could fail on them.
      - serious
