@@ -537,7 +537,8 @@ the decks that ``signoff sim`` wrote, on the extracted slice, outside CI and on 
 - **Memory is setup, not run time.** A lane deck reaches its full size (1.7 GB unfolded) while it
   expands the model cards and then stays there for the whole transient, so the growth of about
   20 MB a second seen before was the setup. Memory is therefore bounded by how many large decks run
-  at once: one lane deck a corner, and at most three block decks at a time in each bench.
+  at once: one lane deck a corner, and in CI one deck at a time in each bench, one simulator a core.
+  The CI run of 50cd4fb peaked at 5.44 GiB for all its ngspice processes together.
 - **The power-up state of the launch catcher.** The receiver has no reset, and the operating point
   can leave a slice's launch catcher in any of its states. The folded netlist moved the solver onto
   another path, so every slice started mid-run (armed at 0.03 V, node1 at 0.81 V), fired once at
