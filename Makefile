@@ -68,7 +68,7 @@ model-params-%: tools $(MODEL_TOOLS)
 	-signoff sim $(SIGNOFF_CONFIG) model --corner $* --out build/model_params/$*
 	test -s build/model_params/$*/spec/model/$*/params.txt
 	{ sed -n 1p build/model_params/$*/spec/model/$*/params.txt; \
-	  echo "# copied by make model-params from that model bench run, for the lane, logic and latch_offset benches"; \
+	  echo "# copied by make model-params from that model bench run, for the lane, delay, logic and latch_offset benches"; \
 	  sed 1d build/model_params/$*/spec/model/$*/params.txt; } > model/params/$*.txt
 
 # BOOST STEP, ONE CORNER, OUTSIDE CI

@@ -32,7 +32,7 @@ calls these rows "on the schematic". The figures below come from the whole CI ru
 (`signoff run signoff/lira_rx.toml`, commit 50cd4fb). The lane carries 164 PRBS7 symbols through the
 25 mm trace with 40 mVpp of 125 MHz ripple on vdd, using the codes and trims that the logic found on
 the link model at the same corner, on the committed parameter set of that corner (`model/params/`),
-which the model bench's own characterisation gave back number for number in the same run. It runs
+which the model bench's own characterisation gave back in the same run, every number within 1e-5 of its column's largest magnitude. It runs
 as one deck, measures the 156 symbols after its 8 settling symbols and compares 296 to 304 bits. A
 transistor run this short proves no low error rate, and ngspice's devices are noiseless in
 transient. The model's rates are estimates over a million bits a trace, with 3 ps rms of edge jitter
@@ -192,7 +192,7 @@ whole sign-off of the receiver. `make layout-plot` redraws `doc/tap_slice_layout
 `make boost-step CORNER=tt` runs the lane with the boost register stepped, outside CI.
 `make model-params` rewrites the committed parameter sets `model/params/{tt,ss,ff}.txt` from a model
 bench run at each corner, and must be run and committed after any change to a block that the model
-characterises, because the lane, logic and latch_offset benches read those sets and the model bench
+characterises, because the lane, delay, logic and latch_offset benches read those sets and the model bench
 fails `params_current` when its own characterisation no longer gives them back.
 
 `.ci/run` installs what it needs, builds the layout, runs `make test` and then `signoff run` on every
