@@ -100,21 +100,22 @@ layout` writes `build/gds/tap_slice.gds`, which is never committed.
 
 `signoff/tap_slice.toml` signs the slice off alone: DRC in the kit's KLayout deck and Magic's full
 rules, LVS by Magic and Netgen, capacitance-only extraction, and `slice_delay_step` on the bench
-`slice_delay`, which drives launch from the comparator's output inverter, loads launch, dly and t as
-the receiver does, and times every code from launch to dly. `signoff/lira_rx.toml` gives the slice its
-layout key, so every bench of the receiver simulates the extracted netlist.
+`slice_delay`, which drives launch from the comparator's output inverter, loads launch and dly as the
+receiver does and t with 5 fF, and times every code from launch to dly on the folded extracted
+netlist. `signoff/lira_rx.toml` gives the slice its layout key, so every bench of the receiver
+simulates the extracted netlist.
 
-| Figure (`signoff run signoff/tap_slice.toml` in the CI run of e21cc26) | tt | ss | ff |
+| Figure (`signoff run signoff/tap_slice.toml`; area and wiring in the CI run of e21cc26, the rest in that of 50cd4fb) | tt | ss | ff |
 |---|---|---|---|
 | Area | 11844 um2 (76.8 by 154.2 um) | | |
 | Wiring capacitance, all nets | 1425 fF | | |
 | DRC (KLayout and Magic), LVS, extraction | pass | | |
-| Delay from launch to dly at code 0 (slice_delay, extracted) | 0.324 ns | 0.375 ns | 0.272 ns |
+| Delay from launch to dly at code 0 (slice_delay, extracted) | 0.318 ns | 0.369 ns | 0.272 ns |
 | Delay from launch to dly at code 127 (slice_delay, extracted) | 1.529 ns | 1.739 ns | 1.312 ns |
-| Largest step (slice_delay, extracted; row slice_delay_step, 20 ps or less) | 11.7 ps | 13.6 ps | 10.2 ps |
+| Largest step (slice_delay, extracted; row slice_delay_step, 20 ps or less) | 11.8 ps | 14.4 ps | 10.2 ps |
 | Non-monotonic steps (slice_delay, extracted) | 0 | 0 | 0 |
 
-The slice's configuration ended `SIGNOFF PASS tap_slice` in that run.
+The slice's configuration ended `SIGNOFF PASS tap_slice` in both runs.
 
 Drawing the slice moved the design. The open load units load their node through their floating
 plates, whose drawn fringe came to 1.1 fF each against the switch's junction alone in the schematic,
