@@ -243,12 +243,16 @@ the plan in `doc/design_review.rst`.
 
 ## CI time
 
-The whole `.ci/run` of commit 50cd4fb on a clean clone, with an empty HOME and 8 cores, took 21
+The whole `.ci/run` of commit 50cd4fb on a clean clone, with an empty HOME and 8 cores, took 20
 minutes and exited 0. It printed 99.0 CPU minutes in all (user and system, build and tests included),
 within the aim of 120, and a peak of 5.44 GiB for the ngspice processes together, within 12.
 `lira_rx` spent 84.2 CPU minutes in 1019 s (spec check 964 s, its three planted faults 54 s) and
 ended `SIGNOFF OPEN`, and `tap_slice` spent 9.6 CPU minutes in 578 s and ended `SIGNOFF PASS`. The run
 of 30cc71e took 40 minutes and 242.8 CPU minutes, and the run of e21cc26 56.7 minutes and about 380.
+A second clean-clone run, of 11ae054, which changes only documents, pending items and comments after
+50cd4fb, gave every row the same value in 19 minutes, 86.3 CPU minutes (`lira_rx` 75.2, `tap_slice`
+7.1) and a peak of 5.56 GiB. The table gives the first run's figures, and the second run's parts
+took 3 to 25 % less.
 The CPU of each part, as its bench prints it (latch_offset from its samples' run times, at a load near
 8, where CPU and wall time agree):
 
