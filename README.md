@@ -252,7 +252,7 @@ of 30cc71e took 40 minutes and 242.8 CPU minutes, and the run of e21cc26 56.7 mi
 A second clean-clone run, of 11ae054, which changes only documents, pending items and comments after
 50cd4fb, gave every row the same value in 19 minutes, 86.3 CPU minutes (`lira_rx` 75.2, `tap_slice`
 7.1) and a peak of 5.56 GiB. The table gives the first run's figures, and the second run's parts
-took 3 to 25 % less.
+took 3 to 30 % less.
 The CPU of each part, as its bench prints it (latch_offset from its samples' run times, at a load near
 8, where CPU and wall time agree):
 
