@@ -11,6 +11,7 @@
 #include <utility>
 
 #include "lira/options.hpp"
+#include "lira/params_file.hpp"
 
 namespace lira {
 
@@ -224,43 +225,23 @@ void write_line_table(const std::string &path, const std::vector<PeriodRow> &row
 std::vector<PeriodRow> read_line_table(const std::string &path) {
     std::ifstream in(path);
     if (!in) throw std::runtime_error("cannot open parameter file " + path);
+    std::stringstream text;
+    text << in.rdbuf();
+    Wave table = parameter_table_columns(text.str(), "line");
+    if (table.names != std::vector<std::string>{"code", "delay", "spread"})
+        throw std::runtime_error(path + ": table line must have columns code delay spread");
+    if (table.columns[0].empty()) throw std::runtime_error(path + ": table line has no rows");
     std::vector<PeriodRow> rows;
-    bool inside = false, found = false, ended = false;
-    std::string line;
-    for (long number = 1; std::getline(in, line); ++number) {
-        auto hash = line.find('#');
-        if (hash != std::string::npos) line.erase(hash);
-        std::istringstream words(line);
-        std::vector<std::string> fields;
-        for (std::string word; words >> word;) fields.push_back(word);
-        if (fields.empty()) continue;
-        std::string where = path + ":" + std::to_string(number);
-        if (!inside) {
-            if (fields.size() >= 2 && fields[0] == "table" && fields[1] == "line") {
-                if (found) throw std::runtime_error(where + ": table line given twice");
-                if (fields != std::vector<std::string>{"table", "line", "code", "delay", "spread"})
-                    throw std::runtime_error(where + ": table line must have columns code delay spread");
-                inside = found = true;
-            }
-            continue;
-        }
-        if (fields.size() == 1 && fields[0] == "end") {
-            inside = false;
-            ended = true;
-            continue;
-        }
-        if (fields.size() != 3) throw std::runtime_error(where + ": a line row holds code, delay and spread");
+    for (std::size_t i = 0; i < table.columns[0].size(); ++i) {
+        double code = table.columns[0][i];
+        if (code != std::floor(code) || code < 0)
+            throw std::runtime_error(path + ": table line holds no code " + std::to_string(code));
         PeriodRow row{};
-        double code = parse_number(fields[0], where + " code");
-        if (code != std::floor(code) || code < 0) throw std::runtime_error(where + ": code " + fields[0] + " is no code");
         row.code = static_cast<long>(code);
-        row.line_mean = parse_number(fields[1], where + " delay");
-        row.line_spread = parse_number(fields[2], where + " spread");
+        row.line_mean = table.columns[1][i];
+        row.line_spread = table.columns[2][i];
         rows.push_back(row);
     }
-    if (!found) throw std::runtime_error(path + " holds no table line");
-    if (!ended) throw std::runtime_error(path + ": table line has no end");
-    if (rows.empty()) throw std::runtime_error(path + ": table line has no rows");
     return rows;
 }
 

@@ -3,6 +3,7 @@
 #include <string>
 #include <vector>
 
+#include "lira/params_file.hpp"
 #include "lira/wave.hpp"
 
 namespace lira {
@@ -58,8 +59,6 @@ struct AperturePoint {
 // offset. Each code needs one window of each edge.
 std::vector<AperturePoint> apertures_from_edges(const std::vector<LatchDecision> &decisions, double slope);
 
-// Columns of table NAME in a model parameter file ("table NAME col...", rows, "end").
-Wave parameter_table_columns(const std::string &text, const std::string &name);
 
 // Slope (V/s) at the zero crossing of a step table (time, v) that rises from its settled low level.
 // A falling edge after a settled high mirrors it.

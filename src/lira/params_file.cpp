@@ -164,4 +164,39 @@ std::string assemble_params(const ParamHeader &header, const std::vector<ParamPa
     return out.str();
 }
 
+Wave parameter_table_columns(const std::string &text, const std::string &name) {
+    std::istringstream lines(text);
+    Wave table;
+    bool inside = false, closed = false;
+    for (std::string line; std::getline(lines, line);) {
+        auto hash = line.find('#');
+        if (hash != std::string::npos) line.erase(hash);
+        std::istringstream words(line);
+        std::vector<std::string> fields;
+        for (std::string word; words >> word;) fields.push_back(word);
+        if (fields.empty()) continue;
+        if (!inside) {
+            if (fields.size() > 2 && fields[0] == "table" && fields[1] == name) {
+                if (closed) throw std::runtime_error("table " + name + " appears twice");
+                table.names.assign(fields.begin() + 2, fields.end());
+                table.columns.assign(table.names.size(), {});
+                inside = true;
+            }
+            continue;
+        }
+        if (fields.size() == 1 && fields[0] == "end") {
+            inside = false;
+            closed = true;
+            continue;
+        }
+        if (fields.size() != table.names.size())
+            throw std::runtime_error("table " + name + ": row '" + line + "' has the wrong number of values");
+        for (std::size_t i = 0; i < fields.size(); ++i)
+            table.columns[i].push_back(parse_number(fields[i], "table " + name));
+    }
+    if (inside) throw std::runtime_error("table " + name + " has no end line");
+    if (!closed) throw std::runtime_error("no table " + name);
+    return table;
+}
+
 }  // namespace lira

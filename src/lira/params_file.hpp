@@ -4,6 +4,8 @@
 #include <utility>
 #include <vector>
 
+#include "lira/wave.hpp"
+
 namespace lira {
 
 struct ParamTable {
@@ -31,5 +33,8 @@ struct ParamHeader {
 // Checks that the parts hold every table and value the link model reads, once each, and
 // returns the whole file.
 std::string assemble_params(const ParamHeader &header, const std::vector<ParamPart> &parts);
+
+// Columns of table NAME in a model parameter file ("table NAME col...", rows, "end").
+Wave parameter_table_columns(const std::string &text, const std::string &name);
 
 }  // namespace lira
