@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
-import subprocess
 import sys
-from pathlib import Path
 
-from lane import ROOT, Step, bench_body, environment, fail, ngspice_all, require, write_deck
+from lane import ROOT, Step, bench_body, environment, fail, figures, ngspice_all, require, write_deck
 
 
 # ngspice runs as the sign-off runs a deck bench, so that the figures differ from the deck bench's
@@ -21,16 +19,12 @@ def main():
     tool = require(ROOT / arguments[2], "the post tool")
     folder = environment()
     signoff_start_up(folder)
-    lines = deck_source.read_text().splitlines()
-    title = lines[0] if lines and lines[0].startswith("*") else f"* {lines[0] if lines else deck_source.name}"
-    deck = write_deck(folder, deck_source.name, title, bench_body(deck_source))
+    title = deck_source.read_text().partition("\n")[0]
+    deck = write_deck(folder, deck_source.name, f"* {title}", bench_body(deck_source))
     with Step(f"{deck_source.name} on the folded netlist"):
         ngspice_all([deck], 1)
-    result = subprocess.run([str(tool), *arguments[3:]], cwd=folder, capture_output=True, text=True)
-    sys.stderr.write(result.stderr)
-    if result.returncode != 0:
-        fail(f"{arguments[2]} exited {result.returncode}")
-    sys.stdout.write(result.stdout)
+    text, _ = figures([tool, *arguments[3:]], folder)
+    sys.stdout.write(text)
 
 
 if __name__ == "__main__":

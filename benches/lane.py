@@ -495,24 +495,20 @@ def compare_params(folder):
     committed = require(committed_params(os.environ["SIGNOFF_CORNER"]),
                         f"the committed parameter set of corner {os.environ['SIGNOFF_CORNER']}")
     tool = require(BIN / "params_compare", "the params_compare tool (make model)")
-    result = subprocess.run([tool, "params.txt", committed], cwd=folder, capture_output=True, text=True)
-    sys.stderr.write(result.stderr)
-    if result.returncode != 0:
-        fail(f"params_compare exited {result.returncode}")
-    changed = [line for line in result.stdout.splitlines() if line.startswith("params_changed = ")]
-    if len(changed) != 1:
+    _, values = figures([tool, "params.txt", committed], folder)
+    if "params_changed" not in values:
         fail("params_compare printed no params_changed")
-    print(changed[0])
+    print(f"params_changed = {values['params_changed']:.0f}")
 
 
 def use_committed_params(folder):
     corner = os.environ["SIGNOFF_CORNER"]
     source = require(committed_params(corner), f"the committed parameter set of corner {corner}")
-    words = [line.split() for line in source.read_text().splitlines()]
-    if ["corner", corner] not in words:
+    text = source.read_text()
+    if ["corner", corner] not in [line.split() for line in text.splitlines()]:
         fail(f"{source} is not the set of corner {corner}")
     params = folder / "params.txt"
-    params.write_text(source.read_text())
+    params.write_text(text)
     note(f"training on the committed parameter set {source.relative_to(ROOT)}")
     return params
 
