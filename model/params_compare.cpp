@@ -1,6 +1,4 @@
 #include <cstdio>
-#include <fstream>
-#include <sstream>
 #include <stdexcept>
 
 #include "lira/options.hpp"
@@ -14,15 +12,8 @@ const char *usage =
     "Compares a parameter file written by a characterisation with the committed set of its corner.\n"
     "Prints params_changed, the count of numbers that differ by more than the tolerance times their\n"
     "column's largest magnitude, and of tables, columns, rows or scalars that one file lacks; each\n"
-    "difference is named on stderr. A file that is missing or unreadable exits 1.\n";
-
-model::Params read_any(const std::string &path) {
-    std::ifstream in(path);
-    if (!in) throw std::runtime_error("cannot open parameter file " + path);
-    std::stringstream text;
-    text << in.rdbuf();
-    return model::parse_params(text.str(), path);
-}
+    "difference is named on stderr. A file that is missing, unreadable or lacks a table the link model\n"
+    "reads exits 1.\n";
 
 }  // namespace
 
@@ -33,8 +24,8 @@ int main(int argc, char **argv) {
         if (options.positional().size() != 2) throw std::runtime_error("expected two parameter files");
         double tolerance = options.number("tolerance", 1e-5);
         if (!(tolerance > 0 && tolerance < 1)) throw std::runtime_error("the tolerance must lie between 0 and 1");
-        auto fresh = read_any(options.positional()[0]);
-        auto committed = read_any(options.positional()[1]);
+        auto fresh = model::read_params(options.positional()[0]);
+        auto committed = model::read_params(options.positional()[1]);
         auto differences = model::param_differences(fresh, committed, tolerance);
         for (const auto &difference : differences) std::fprintf(stderr, "params_compare: %s\n", difference.c_str());
         lira::print_figure("params_changed", static_cast<long>(differences.size()));
