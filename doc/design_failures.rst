@@ -598,7 +598,7 @@ the decks that ``signoff sim`` wrote, on the extracted slice, outside CI and on 
 - **The lane's cost is in its devices, not its steps.** The lane deck takes 36013 time points for
   342 ns, within 5 % of what the 10 ps cap alone allows, at 2.6 to 3.4 Newton iterations a point, and
   three quarters of its time is device evaluation. A hand run at tt took 1487 CPU seconds alone
-  against 1624 s in CI, so the load was not the cause. Over 60 ns at tt the deserialiser and word
+  against 1624 s in the CI run of 30cc71e, so the load was not the cause. Over 60 ns at tt the deserialiser and word
   divider (300 transistors) took 40 % of the deck's time and the thermo decoder 10 %.
 - **Joining the line's load units.** Each of the line's 127 load units is a MIM capacitor and a switch
   of its own in the extracted netlist, 381 transistors in a lane. The folded netlist joins the units
@@ -644,7 +644,7 @@ the decks that ``signoff sim`` wrote, on the extracted slice, outside CI and on 
   27 s minutes later at a similar load, and pairs of identical decks run together differed by up to a
   tenth. Decks are therefore compared by Newton iterations or side by side.
 - **Characterising once a corner.** The lane and model benches each characterised the blocks, six
-  characterisations a CI of about 4 CPU minutes each. The lane bench now trains on the committed
+  characterisations a CI of 444 to 536 CPU seconds each in the CI run of 30cc71e. The lane bench now trains on the committed
   parameter set of its corner, and the model bench counts every number of that set that its own
   characterisation does not give back within 1e-5 of its column's largest magnitude, against the row
   ``params_current``. The delay bench sets its spaced sweep against the same set's 2 ns table in
