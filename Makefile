@@ -9,7 +9,7 @@ UNIT_TESTS := $(patsubst tests/unit/%.cpp,build/test/%,$(wildcard tests/unit/*_t
 
 SIGNOFF_CONFIG := signoff/lira_rx.toml
 
-.PHONY: all tools test rtl-test lane model-bench delay carries delay_supply latch_offset channel logic model-params boost-step layout layout-plot slice-delay signoff clean
+.PHONY: all tools test rtl-test lane model-bench delay carries delay_supply latch_offset channel logic flow flow-bench model-params boost-step layout layout-plot slice-delay signoff clean
 all: tools
 
 tools: $(TOOLS)
@@ -55,6 +55,17 @@ model-bench: tools $(MODEL_TOOLS)
 
 logic: tools $(MODEL_TOOLS)
 	signoff sim $(SIGNOFF_CONFIG) logic
+
+# LOGIC THROUGH THE STOCK OPENROAD FLOW
+# make flow runs the flow alone into build/flow; flow-bench runs it as the sign-off does and reads
+# its reports. FLOW_THREADS sets the flow's threads (the sign-off's bench uses one).
+FLOW_THREADS ?= 1
+flow:
+	rm -rf build/flow
+	flow/run_flow.sh build/flow $(FLOW_THREADS)
+
+flow-bench: tools
+	signoff sim $(SIGNOFF_CONFIG) flow
 
 # COMMITTED MODEL PARAMETERS
 # The logic and latch_offset benches read model/params, written here from a model bench run at each

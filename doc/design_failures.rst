@@ -199,6 +199,23 @@ Logic and model
 - **Arithmetic over one clock.** Through the kit's stock flow at ss, the one-cycle interpolation
   divider, the checker's error count and the centring sums missed 8 ns by up to 19 ns. The divider
   now takes a bit a clock, the sums are taken in two halves, and the checker's count is pipelined.
+- **Controls that reached the slice after the symbols that measured them.** The sequencer dropped
+  one word after each change of code, trim, sel or swap. The word register loads 4.15 ns before
+  clk_word rises and holds the four symbols launched 10 to 4 ns before its load, so the first word
+  kept held a symbol launched 1.85 ns after the clk_word edge of the change. In the first run of the
+  logic through the stock flow at ss_100C_1v60 a code output left the logic 4.17 ns after that edge
+  (1.27 ns of clock tree, 0.93 ns of flop, then the override select, the mux and the output
+  buffer): the clock tree and the flop alone spend 2.2 ns. A trim then takes 3 to 4.5 ns
+  more to reach its latch (section Sign-off cost, "Trims reach the latch
+  slowly"). The link model applied every change from the next launch, so it could not show this.
+  The sequencer now drops two words (``SETTLE_WORDS``), so the first symbol it keeps launches
+  9.85 ns after the edge, and ``flow/constraint.sdc`` gives the logic 5.85 ns and the slice 4.5 ns
+  of that. In the Icarus case with offsets, mismatch and noise over the five pattern phases,
+  calibration took 2623 to 2948 word clocks with both changes of this section (2708 to 2820 before).
+- **The trim vernier's midpoint in one clock.** In the first routed run the bracket's sum, the
+  rounding compare and the sign-magnitude conversion of the vernier's midpoint, all in one clock,
+  missed setup at ss by 0.41 ns before repair and 0.044 ns after it. The midpoint now takes a clock
+  of its own (``VERNIER_MIDPOINT``).
 - **Line table for the whole code range.** The model first required the 2 ns run at every code up
   to 127, but the line is not reset in 2 ns past the band that training searches. The 2 ns run now
   stops at the first spaced code past E3, and the model extrapolates the linear line beyond it.
@@ -250,6 +267,21 @@ Benches
   sweep and the 2 ns deck at once. Removing the sweep's zero-valued PWL sources, and with them their
   breakpoints, moved the ss figures by up to 12 ps (code 127 from 2.0535 to 2.0417 ns), so the
   sweep, which has no step cap, is sensitive to its time grid at that level.
+
+- **The reset test read the host port too soon.** The reset test read host_rdata 1 ns after setting
+  its address. On the routed netlist with the slow corner's delays the read path takes about 4 ns,
+  so the test read the address before, and with clk_word stopped the status register read 0 where
+  the loss-of-signal bit was set. The test now reads 9 ns after the address, within the 8 ns of the
+  host's 10 that the constraints give the read.
+- **Register names in the SDF.** OpenROAD names each flattened register after its RTL path
+  (``\sequencer.code2[3]$_DFFE_PN0P_``), and Icarus's SDF reader takes the dots and brackets of such
+  a name for hierarchy and bit selects: on the first routed netlist it reported 18389 SDF errors and
+  left all 977 registers, the cells with such names, and the wires into them without delays, while
+  the test still passed. ``tests/logic/plain_names.py``
+  now gives each escaped name one plain name in copies of the netlist and the SDF, drops the three
+  wire delays that end on antenna diodes (physical cells, which the netlist leaves out), and the
+  test fails on any SDF error. The SDF also needs its typical value written
+  (``write_sdf -include_typ``), because Icarus takes the typical of each triple.
 
 Line table against the lane
 ---------------------------

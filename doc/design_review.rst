@@ -334,8 +334,13 @@ None eased a limit.
    * - R35
      - The flow's slack and the model's E0 sign.
      - moderate
-     - Constraints that time the lane's paths, and a sign-extended E0. Not built yet.
-     - The flow rows and ``bench/flow`` in ``signoff/pending``.
+     - Constraints that time the lane's paths (``flow/constraint.sdc``), with the logic through the
+       stock flow at both corners; two dropped words after each change of a control, and the trim
+       vernier's midpoint in a clock of its own. The sign-extended E0 is not built yet.
+     - The flow part: the ``flow`` bench's rows (``flow_derate``, ``flow_setup_slow``,
+       ``flow_hold_slow``, ``flow_setup_fast``, ``flow_hold_fast``, ``flow_routing``, and the
+       project's ``flow_constraints`` and gate-level reset rows). The E0
+       part stands in ``signoff/pending`` with the training work.
    * - R36
      - A clean-clone CI took 56.7 minutes on 8 cores and about 380 CPU minutes.
      - serious

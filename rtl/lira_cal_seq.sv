@@ -36,6 +36,12 @@ module lira_cal_seq #(
   localparam logic [3:0]  VERNIER_WORDS = 4'd5;
   localparam logic [4:0]  HALF          = 5'd8;      // symbol counts are out of 16
   localparam logic [4:0]  CHECK_WORDS   = 5'd16;
+  // Words dropped after any change of code, trim, sel or swap. The first word kept holds symbols
+  // launched from 9.85 ns after the change's clock edge and sampled 0.5 ns or more later. The logic
+  // delivers the change within 5.85 ns (flow/constraint.sdc), which leaves the slice 4.5 ns, the
+  // longest a trim took to reach its latch. With one dropped word the first kept symbol launched
+  // 1.85 ns after the edge, before the controls could leave the logic at the slow corner.
+  localparam logic [4:0]  SETTLE_WORDS  = 5'd2;
   localparam logic [9:0]  TIMEOUT       = 10'd1023;
   localparam logic [6:0]  CODE_MAX      = 7'd127;
   localparam logic [6:0]  SWEEP_STEP    = 7'd8;
@@ -63,6 +69,7 @@ module lira_cal_seq #(
     VERNIER_COUNT,
     VERNIER_EVAL,
     VERNIER_BRACKET,
+    VERNIER_MIDPOINT,
     VERNIER_ROUND,
     SEARCH_BEGIN,
     SEARCH_LOWER,
@@ -199,6 +206,7 @@ module lira_cal_seq #(
   logic [5:0]       above_trim;           // lowest trim read above, 32 for none
   logic [5:0]       bracket_sum;
   logic [4:0]       coarse_trim;
+  logic [4:0]       vernier_result;         // sign-magnitude midpoint of the bracket
 
   // centring and results
   logic [10:0]      edge_upper;
@@ -447,6 +455,7 @@ module lira_cal_seq #(
       above_trim       <= 6'd32;
       bracket_sum      <= 6'd0;
       coarse_trim      <= 5'd16;
+      vernier_result   <= 5'd0;
       edge_upper       <= 11'd0;
       edge_lower       <= 12'd0;
       edge_q           <= '0;
@@ -718,15 +727,23 @@ module lira_cal_seq #(
               state         <= VERNIER_TEST;
             end else begin
               bracket_sum <= {1'b0, below_trim} + above_trim;
-              state       <= VERNIER_ROUND;
+              state       <= VERNIER_MIDPOINT;
             end
+          end
+
+          // The midpoint takes a clock of its own: the sum, the rounding
+          // compare and the sign-magnitude conversion in one clock missed the
+          // slow corner's setup.
+          VERNIER_MIDPOINT: begin
+            vernier_result <= sign_magnitude(vernier_trim);
+            state          <= VERNIER_ROUND;
           end
 
           // A half-step result rounds towards the coarse trim. Without a trim
           // read below and one read above, the coarse trim stands.
           VERNIER_ROUND: begin
             if (below_trim != 5'd0 && above_trim != 6'd32)
-              trim_q[latch] <= sign_magnitude(vernier_trim);
+              trim_q[latch] <= vernier_result;
             else
               trim_q[latch] <= best_trim;
             swap_q        <= 3'b000;
@@ -858,9 +875,9 @@ module lira_cal_seq #(
 
           CHECK_RUN: begin
             measure_count <= measure_count + 5'd1;
-            if (measure_count != 5'd0 && check_mismatch) begin
+            if (measure_count >= SETTLE_WORDS && check_mismatch) begin
               state <= FAILED;
-            end else if (measure_count == CHECK_WORDS) begin
+            end else if (measure_count == CHECK_WORDS + SETTLE_WORDS - 5'd1) begin
               done  <= 1'b1;
               busy  <= 1'b0;
               state <= IDLE;
@@ -868,11 +885,11 @@ module lira_cal_seq #(
           end
 
           // MEASUREMENT
-          // The first word after any change is dropped, because the symbol in
-          // flight was launched with the old setting.
+          // The first SETTLE_WORDS words after any change are dropped, because
+          // their symbols were launched before the change reached the slice.
           MEASURE: begin
             measure_count <= measure_count + 5'd1;
-            if (measure_count == 5'd0) begin
+            if (measure_count < SETTLE_WORDS) begin
               ones         <= '0;
               symbol3_ones <= 5'd0;
             end else begin
@@ -880,7 +897,7 @@ module lira_cal_seq #(
                 ones[c] <= ones[c] + ones_add[c];
               symbol3_ones <= symbol3_ones + {4'd0, ones_add[3][0]} + {4'd0, ones_add[4][0]};
             end
-            if (measure_count == {1'b0, measure_words})
+            if (measure_count == {1'b0, measure_words} + SETTLE_WORDS - 5'd1)
               state <= measure_return;
           end
 

@@ -30,6 +30,9 @@ double parse_number(const std::string &text, const std::string &what);
 long parse_integer(const std::string &text, const std::string &what);
 std::vector<double> parse_list(const std::string &text, const std::string &what);
 
+// The whole text of a file; throws if it cannot be opened.
+std::string read_file(const std::string &path);
+
 // Prints usage and returns true when --help is among the arguments.
 bool print_help(int argc, char **argv, const char *usage);
 

@@ -1,30 +1,17 @@
 #include <cstdio>
 #include <fstream>
-#include <sstream>
 #include <stdexcept>
 
 #include "lira/netlist.hpp"
 #include "lira/options.hpp"
-
-namespace {
-
-std::string read_file(const std::string &path) {
-    std::ifstream in(path);
-    if (!in) throw std::runtime_error("cannot read " + path);
-    std::stringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
-
-}  // namespace
 
 int main(int argc, char **argv) {
     try {
         lira::Options options(argc, argv, {"header", "out"});
         if (options.positional().size() != 1)
             throw std::runtime_error("usage: fold_netlist NETLIST --header HEADER --out FOLDED");
-        std::string netlist = read_file(options.positional()[0]);
-        std::string header = read_file(options.text("header"));
+        std::string netlist = lira::read_file(options.positional()[0]);
+        std::string header = lira::read_file(options.text("header"));
 
         lira::FoldResult result;
         lira::UnitResult units;

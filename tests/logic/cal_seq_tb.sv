@@ -96,6 +96,7 @@ module cal_seq_tb;
   // CASES
   initial begin
     int clocks;
+    int longest;
     logic [7:0] centre;
     bit ok;
 
@@ -134,6 +135,7 @@ module cal_seq_tb;
     // nominal lane with offsets, mismatch and noise, every pattern phase. A quarter
     // code a trim step is a strong trim, so the trim phases run long here.
     ok = 1'b1;
+    longest = 0;
     for (int start_phase = 0; start_phase < 5; start_phase++) begin
       lane.set_edges(20.3, 45.6, 70.2, 95.8);
       for (int k = 0; k < 4; k++) begin
@@ -145,6 +147,8 @@ module cal_seq_tb;
       lane.lane_offset[3] = 0.7;
       lane.noise = 0.6;
       calibrate(start_phase, clocks);
+      $display("  start phase %0d: %0d word clocks", start_phase, cal_clocks);
+      if (int'(cal_clocks) > longest) longest = int'(cal_clocks);
       if (!done || fail
           || abs_int(int'(code1) - expected_code(1)) > 1
           || abs_int(int'(code2) - expected_code(2)) > 1
@@ -160,6 +164,8 @@ module cal_seq_tb;
     end
     $display("  calibration word clocks (last run): %0d", cal_clocks);
     report("nominal_all_phases", ok, "see lines above");
+    // calibration in 3500 word clocks or less keeps 15 % of the specification's 4096 in hand
+    report("nominal_within_3500", longest <= 3500, $sformatf("longest %0d word clocks", longest));
     lane.noise = 0.0;
 
     // a latch that samples after the next rising edge reads 1 again, eight codes past E3

@@ -1,0 +1,100 @@
+#!/usr/bin/env python3
+"""The flow bench: the logic through the stock OpenROAD flow, then the figures of its own reports.
+
+Runs flow/run_flow.sh in the bench's folder, reads the routed design's slack at each corner, the
+derate that the timer holds and the routing violations (build/bin/flow_figures), prints the worst
+paths before and after repair into the log, and runs the Icarus reset test on the routed netlist
+with each corner's delays.
+"""
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from lane import BIN, ROOT, Step, child_cpu, figures
+
+CORNERS = ("slow", "fast")
+DESIGN = Path("sky130hd") / "lira_rx_logic" / "base"
+
+
+def fail(message):
+    print(f"flow: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def section(report, title):
+    """The text of one section of a stock-flow report, between its title and the next rule of '='."""
+    text = require_text(report)
+    match = re.search(r"^[^\n]*" + re.escape(title) + r"\n-+\n(.*?)(?=^=+$|\Z)", text, re.S | re.M)
+    if not match:
+        fail(f"{report} has no section '{title}'")
+    return match.group(1)
+
+
+def require_text(path):
+    if not path.is_file() or path.stat().st_size == 0:
+        fail(f"the flow did not write {path}")
+    return path.read_text(errors="replace")
+
+
+def gate_reset_test(netlist, sdf, corner):
+    result = subprocess.run(["sh", str(ROOT / "tests" / "logic" / "run_reset_test.sh"), "--netlist", str(netlist),
+                             "--sdf", str(sdf)], capture_output=True, text=True)
+    sys.stderr.write(f"== gate-level reset test, {corner} delays\n{result.stdout}{result.stderr}")
+    values = {}
+    for name in ("reset_unknown_outputs", "stopped_clock_mismatches"):
+        match = re.search(r"^" + name + r" = (\d+)$", result.stdout, re.M)
+        if result.returncode not in (0, 1) or not match:
+            fail(f"the gate-level reset test at {corner} gave no {name} (exit {result.returncode})")
+        values[name] = int(match.group(1))
+    return values
+
+
+def main():
+    if not os.environ.get("SIGNOFF_DIR"):
+        fail("not run by signoff: SIGNOFF_DIR unset")
+    work = Path(os.environ["SIGNOFF_DIR"]) / "flow"
+    shutil.rmtree(work, ignore_errors=True)
+    work.mkdir(parents=True)
+
+    start = child_cpu()
+    with Step("flow"):
+        with open(work / "flow.log", "w") as log:
+            code = subprocess.run(["sh", str(ROOT / "flow" / "run_flow.sh"), str(work), "1"], stdout=log,
+                                  stderr=subprocess.STDOUT).returncode
+        if code != 0:
+            sys.stderr.write("".join((work / "flow.log").read_text(errors="replace").splitlines(True)[-40:]))
+            fail(f"flow/run_flow.sh exited {code}, see {work / 'flow.log'}")
+    reports = work / "reports" / DESIGN
+    logs = work / "logs" / DESIGN
+    results = work / "results" / DESIGN
+
+    text, _ = figures([BIN / "flow_figures", "--reports", reports, "--logs", logs], ROOT)
+    sys.stdout.write(text)
+
+    # WORST PATHS BEFORE AND AFTER REPAIR
+    # Before: the stock flow's report after the clock tree is built, before setup and hold repair,
+    # with both corners loaded. After: each corner alone, on the routed and extracted design.
+    before = reports / "4_cts_pre-repair-timing.rpt"
+    for delay in ("max", "min"):
+        sys.stderr.write(f"== before repair (clock tree built), worst path, report_checks -path_delay {delay}\n")
+        sys.stderr.write(section(before, f"report_checks -path_delay {delay}"))
+    sys.stderr.write("== after repair, routed and extracted\n" + require_text(reports / "6_corners_paths.rpt"))
+    sys.stderr.write("== check_setup on the routed design\n" + (reports / "6_check_setup.rpt").read_text())
+
+    # GATE LEVEL
+    netlist = results / "6_final.v"
+    require_text(netlist)
+    for corner in CORNERS:
+        values = gate_reset_test(netlist, results / f"6_final_{corner}.sdf", corner)
+        print(f"gate_reset_unknown_outputs_{corner} = {values['reset_unknown_outputs']}")
+        print(f"gate_stopped_clock_mismatches_{corner} = {values['stopped_clock_mismatches']}")
+
+    print(f"cpu_s = {child_cpu() - start:.0f}")
+    print(f"flow: flow folder {work}", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,35 @@
+# Stock OpenROAD flow settings for the receiver's logic on sky130hd. flow/run_flow.sh passes this
+# file to the flow as DESIGN_CONFIG, with FLOW_ROOT set to the project's root.
+export DESIGN_NAME     = lira_rx_logic
+export DESIGN_NICKNAME = lira_rx_logic
+export PLATFORM        = sky130hd
+
+# The same RTL that the link model verilates, read by read_slang.
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES      = $(sort $(wildcard $(FLOW_ROOT)/rtl/*.sv))
+export SDC_FILE           = $(FLOW_ROOT)/flow/constraint.sdc
+
+# Repair and timing at both corners that the specification names.
+LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS         = slow fast
+export SLOW_LIB_FILES  = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES  = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# Floorplan and placement. At the platform's placement density of 0.60 without padding, detailed
+# routing still held over 1100 violations after three passes of 2.5 to 6 CPU minutes each; at 0.45
+# with a site of padding beside each cell it converged in six passes.
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY    = 0.45
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+export SETUP_SLACK_MARGIN = 0.2
+export HOLD_SLACK_MARGIN  = 0.05
+export TNS_END_PERCENT   = 100
+
+# Reports before repair (DETAILED_METRICS writes the timing after the clock tree, before setup and hold
+# repair), and the per-corner reports that the flow bench reads.
+export DETAILED_METRICS      = 1
+export POST_FINAL_REPORT_TCL = $(FLOW_ROOT)/flow/final_corners.tcl
+
+# The first detailed routing reuses the pin access that global routing stored (flow/detail_route_once.tcl).
+export PRE_DETAIL_ROUTE_TCL  = $(FLOW_ROOT)/flow/detail_route_once.tcl

@@ -164,6 +164,24 @@ every warning on, and `tests/logic/` holds its Icarus benches and the reset test
 | 7 | PHASE | training pattern phase found |
 | 8 to 11 | EDGE0 to EDGE3 | edges in codes, 7.4 fixed point, EDGE0 signed |
 
+The logic goes through the kit's stock OpenROAD flow on sky130hd (`$FLOW_HOME`) by one short
+script, `flow/run_flow.sh` (`make flow`), with `flow/config.mk` and the constraints in
+`flow/constraint.sdc`. Yosys reads the same RTL with `read_slang`. The flow repairs and times
+ss_100C_1v60 and ff_n40C_1v95 (`CORNERS = slow fast`) with a 5 % derate on every delay. The
+constraints declare clk_word (8 ns) and clk_host (10 ns) asynchronous, bound every crossing
+between them to one clk_word period of data path (`set_max_delay -ignore_clock_latency`, no hold
+check), give word[7:0] the lane's timing (the word register loads about 4.15 ns before clk_word
+rises, so the word arrives 3.85 ns after one edge and holds until 3.85 ns after the next), and give
+the controls to the slice 5.85 ns from the clk_word edge that changes them, because the sequencer
+drops the two words after a change (`doc/design_failures.rst`, section Logic and model). The `flow`
+bench runs the script and reads its figures from the flow's own reports: the worst slack of each
+corner alone from the routed, extracted design, the derate from the constraints that the timer
+writes back, the detailed router's violations, and `check_setup`. It logs the worst paths after the
+clock tree, before repair, and after routing. It then runs the Icarus reset test on the routed
+netlist with the kit's sky130hd cell models and each corner's SDF, with clk_word running and
+stopped. Icarus 13 reads the cell models' timing checks and does not run them, which a one-flop probe
+shows in every run, so no flop's notifier is disabled and no timing check is judged there.
+
 The link model (`model/`) is a bit-by-bit C++ simulator around the Verilated logic. For each symbol it
 superposes the step response of transmitter, trace, termination and CTLE, adds the comparator latency
 against overdrive and slope, the line delay of each code from the 2 ns period run, the aperture and
@@ -173,8 +191,9 @@ the tt, ss and ff sets of one `model` bench run each, which the `logic` and `lat
 
 ## Running it
 
-The project needs the `signoff` command, ngspice, Verilator, Icarus Verilog, Yosys, KLayout with its
-Python module, Magic, Netgen and the SKY130 PDK under `PDK_ROOT`, as installed on the machines this
+The project needs the `signoff` command, ngspice, Verilator, Icarus Verilog, Yosys, OpenROAD with the
+stock OpenROAD-flow-scripts under `FLOW_HOME`, KLayout with its Python module, Magic, Netgen and the
+SKY130 PDK under `PDK_ROOT`, as installed on the machines this
 project runs on. `signoff` is the project's
 sign-off: its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means
 that everything that failed is listed in `signoff/pending`, which is printed by CI.
@@ -188,8 +207,8 @@ make lane CORNER=tt                        # one lane run at one corner, through
 ```
 
 `make delay`, `make carries`, `make delay_supply`, `make latch_offset`, `make channel`, `make model-bench`,
-`make logic` and `make slice-delay` run the other benches the same way, and `make signoff` runs the
-whole sign-off of the receiver. `make layout-plot` redraws `doc/tap_slice_layout.png` from the GDS.
+`make logic`, `make flow-bench` and `make slice-delay` run the other benches the same way, and `make signoff` runs the
+whole sign-off of the receiver. `make flow` runs the logic's OpenROAD flow alone into `build/flow`. `make layout-plot` redraws `doc/tap_slice_layout.png` from the GDS.
 `make boost-step CORNER=tt` runs the lane with the boost register stepped, outside CI.
 `make model-params` rewrites the committed parameter sets `model/params/{tt,ss,ff}.txt` from a model
 bench run at each corner, and must be run and committed after any change to a block that the model
@@ -215,6 +234,7 @@ together.
 | model | command | characterises the blocks, counts the numbers of the committed parameter set of its corner that its characterisation does not give back (`params_changed`), trains the logic on the link model on both traces, and runs a million PRBS7 bits on each |
 | lane | command | training on the committed parameter set of its corner, then the transistor lane with the codes and trims found, as one deck of 164 symbols, and the model replayed on the same symbols |
 | logic | command, no corners | the logic bench's 16 cases on each of the tt, ss and ff parameter sets (failures in all and on each set), and the Icarus reset test |
+| flow | command, no corners | the logic through the stock OpenROAD flow (`flow/run_flow.sh`): setup and hold slack at the slow and fast corners, each alone, the derate the timer holds, detailed-routing violations, `check_setup` warnings, cell count and area, and the Icarus reset test on the routed netlist with each corner's SDF |
 | slice_delay (`signoff/tap_slice.toml`) | command, folded deck | the drawn slice alone, launched by the comparator's output inverter, with 5 fF on t: delay from launch to dly at all 128 codes, largest step and non-monotonic steps |
 
 The command benches fold the extracted slice's parallel fingers into one device with m and join the
