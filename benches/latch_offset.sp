@@ -1,14 +1,16 @@
 lira-edge latch offset against trim, one mismatch sample
-* A state machine in behavioural sources runs 17 latch decisions in one transient. Each decision is
+* A state machine in behavioural sources runs 19 latch decisions in one transient. Each decision is
 * held on a node of its own, and the trim and input level of every later decision follow from them:
 *   0 to 4    the sign of the offset at zero input, by successive approximation over the trims in the
 *             logic's own order (0, then 8 or -8, and so on), which ends on the pair of neighbouring
 *             trims n and n+1 that read low and high
-*   5 to 12   two decisions at each of n, n-1, n+1 and n+2, from 4 mV or from the neighbour's bracket
-*   13 to 16  two decisions at trim -15 and two at 15, at the level that the nearest row and the
+*   5 to 14   two decisions at each of n, n-1, n+1, n+2 and n+3, from 4 mV or from the neighbour's
+*             bracket
+*   15 to 18  two decisions at trim -15 and two at 15, at the level that the nearest row and the
 *             nominal step predict and then a step that grows with the distance
-* The logic's search ends on a trim from n-1 to n+2 in the full tables, so each of those is measured
-* and the residual never comes from interpolation. The post takes every decision from t itself and
+* The logic's search ends on a trim from n-1 to n+3 in the full tables, so each of those is measured
+* and the residual never comes from interpolation. It reached n+3 once the sequencer dropped two
+* words after each change (tt sample 12 in the CI run of 8aa99fa), where it had reached n+2 at most. The post takes every decision from t itself and
 * makes a row of each trim that read both high and low, so a prediction can leave a row wider or make
 * the post fail, but never move it. The far rows give the table its span and the right sign away from
 * the null, and the model interpolates linearly between rows.
@@ -26,7 +28,8 @@ lira-edge latch offset against trim, one mismatch sample
 .param period=2n t0=2n launch_high=0.3n
 .param near=4m trim_step=2.35m
 .param l0=t0 l1={l0+4n} l2={l1+3.5n} l3={l2+3n} l4={l3+3n} l5={l4+3n} l6={l5+period} l7={l6+3n}
-.param l8={l7+period} l9={l8+3n} l10={l9+period} l11={l10+3n} l12={l11+period} l13={l12+4.5n}
+.param l8={l7+period} l9={l8+3n} l10={l9+period} l11={l10+3n} l12={l11+period}
+.param l12b={l12+3n} l12c={l12b+period} l13={l12c+4.5n}
 .param l14={l13+period} l15={l14+4.5n} l16={l15+period}
 * A decision is captured 1.5 ns after its launch edge, once t has settled (1.38 ns at tt at the
 * latest over the 16 samples), and the next trim and level apply from 1.75 ns. The run stops 1.95 ns
@@ -79,6 +82,7 @@ xhold7 d7 t hold at={l7}
 xhold9 d9 t hold at={l9}
 xhold10 d10 t hold at={l10}
 xhold11 d11 t hold at={l11}
+xhold12b d12b t hold at={l12b}
 xhold13 d13 t hold at={l13}
 xhold15 d15 t hold at={l15}
 
@@ -93,6 +97,7 @@ bn_less n_less 0 v = max(v(n) - 1, -15)
 bn_at n_at 0 v = max(v(n), -15)
 bn_next n_next 0 v = min(v(n) + 1, 15)
 bn_after n_after 0 v = min(v(n) + 2, 15)
+bn_third n_third 0 v = min(v(n) + 3, 15)
 
 * trim n reads low at zero input
 blevel6 level6 0 v = high(v(d5)) ? 0.5*near : 2*near
@@ -111,6 +116,9 @@ bnext_high next_high 0 v = high(v(d9)) ? (high(v(d10)) ? -2*near : -near) : (hig
 blevel11 level11 0 v = v(next_low) - 0.5*near
 blevel12 level12 0 v = high(v(d11)) ? v(next_low) - 1.5*near : v(next_high) + 0.25*near
 bafter_middle after_middle 0 v = high(v(d11)) ? v(next_low) - near : 0.5*(v(next_low) - 0.25*near + v(next_high))
+* trim n+3 from the middle at n+2, a step of about half the near level lower
+blevel12b level12b 0 v = v(after_middle) - 0.5*near
+blevel12c level12c 0 v = high(v(d12b)) ? v(level12b) - near : v(level12b) + 0.75*near
 
 * far trims, with a step that covers the spread of the step between samples
 bfar_less far_less 0 v = 0.5*near + 0.35m*(v(n_less) + 15)
@@ -124,11 +132,12 @@ blevel16 level16 0 v = v(level15) - (high(v(d15)) ? 1 : -1)*v(far_after)
 * Each bit is a sum over the decisions, so it ramps straight from its old value to its new one.
 .func magnitude_bit(j) {slot(l0,l1)*bit(v(trial1),j) + slot(l1,l2)*bit(v(trial2),j) + slot(l2,l3)*bit(v(trial3),j)
 + + slot(l3,l4)*bit(v(trial4),j) + slot(l4,l6)*bit(v(n_at),j) + slot(l6,l8)*bit(v(n_less),j)
-+ + slot(l8,l10)*bit(v(n_next),j) + slot(l10,l12)*bit(v(n_after),j) + slot(l12,l16)}
++ + slot(l8,l10)*bit(v(n_next),j) + slot(l10,l12)*bit(v(n_after),j) + slot(l12,l12c)*bit(v(n_third),j)
++ + slot(l12c,l16)}
 btrim4 trim_drive4 0 v = vdd*(slot(l0,l1)*negative(v(trial1)) + slot(l1,l2)*negative(v(trial2))
 + + slot(l2,l3)*negative(v(trial3)) + slot(l3,l4)*negative(v(trial4)) + slot(l4,l6)*negative(v(n_at))
 + + slot(l6,l8)*negative(v(n_less)) + slot(l8,l10)*negative(v(n_next)) + slot(l10,l12)*negative(v(n_after))
-+ + slot(l12,l14))
++ + slot(l12,l12c)*negative(v(n_third)) + slot(l12c,l14))
 btrim3 trim_drive3 0 v = vdd*magnitude_bit(3)
 btrim2 trim_drive2 0 v = vdd*magnitude_bit(2)
 btrim1 trim_drive1 0 v = vdd*magnitude_bit(1)
@@ -140,7 +149,8 @@ rtrim1 trim_drive1 trim1 1k
 rtrim0 trim_drive0 trim0 1k
 bvin vin 0 v = slot(l4,l5)*near + slot(l5,l6)*v(level6) + slot(l6,l7)*v(level7) + slot(l7,l8)*v(level8)
 + - slot(l8,l9)*near + slot(l9,l10)*v(level10) + slot(l10,l11)*v(level11) + slot(l11,l12)*v(level12)
-+ + slot(l12,l13)*v(level13) + slot(l13,l14)*v(level14) + slot(l14,l15)*v(level15) + slot(l15,l16)*v(level16)
++ + slot(l12,l12b)*v(level12b) + slot(l12b,l12c)*v(level12c)
++ + slot(l12c,l13)*v(level13) + slot(l13,l14)*v(level14) + slot(l14,l15)*v(level15) + slot(l15,l16)*v(level16)
 
 * LATCH INPUTS
 * 700 ohm and 40 fF stand in for the CTLE's load resistors and the wiring, so kickback reaches the
@@ -172,6 +182,8 @@ vlaunch launch 0 pwl(0 0
 + {l10} 0 {l10+40p} {vdd} {l10+40p+launch_high} {vdd} {l10+80p+launch_high} 0
 + {l11} 0 {l11+40p} {vdd} {l11+40p+launch_high} {vdd} {l11+80p+launch_high} 0
 + {l12} 0 {l12+40p} {vdd} {l12+40p+launch_high} {vdd} {l12+80p+launch_high} 0
++ {l12b} 0 {l12b+40p} {vdd} {l12b+40p+launch_high} {vdd} {l12b+80p+launch_high} 0
++ {l12c} 0 {l12c+40p} {vdd} {l12c+40p+launch_high} {vdd} {l12c+80p+launch_high} 0
 + {l13} 0 {l13+40p} {vdd} {l13+40p+launch_high} {vdd} {l13+80p+launch_high} 0
 + {l14} 0 {l14+40p} {vdd} {l14+40p+launch_high} {vdd} {l14+80p+launch_high} 0
 + {l15} 0 {l15+40p} {vdd} {l15+40p+launch_high} {vdd} {l15+80p+launch_high} 0

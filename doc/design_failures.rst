@@ -687,3 +687,17 @@ the decks that ``signoff sim`` wrote, on the extracted slice, outside CI and on 
   seconds, carries from 55 to 24 s and delay_supply from 107 to 57 s at tt, with every figure within
   0.012 ps (signoff sim at tt, against the deck benches' runs at tt). slice_delay also loads t with
   5 fF in place of the 78-transistor thermo decoder, which moved no code by 0.001 ps.
+- **The logic's flow is mostly pin access and routing.** Through the stock flow the logic (about
+  6500 cells) took 24.8 and 28.4 CPU minutes in two complete runs outside CI at the placement
+  settings it now has, before the hook below, about 90 % of it in global and detailed routing. The
+  detailed router's pin access took 151 to 186 CPU seconds each time, and the stock flow ran it three
+  times: for global routing, for detailed routing, and again after antenna repair had added diodes.
+  Its routing passes took about 13 minutes. At the platform's placement density of 0.60 without
+  padding pin access took 442 to 474 s, and the router still held over 1100 violations after three
+  passes of 4.5 to 6 minutes; at 0.45 with a site of padding beside each cell it converged in six
+  passes. A reduced cell set without gates of five or more inputs halved the distinct placed cells
+  (226 to 134), yet pin access on its design took 411 s against 276 s on the full set, run side by
+  side, so it was not kept. The first detailed routing now reuses the access points that global
+  routing stored (``flow/detail_route_once.tcl``). Passing ``-no_pin_access`` to every call stopped
+  the second one with DRT-0218, because the diodes that antenna repair adds have no stored access
+  points. The same pin access took 175 s beside one other job and 274 to 276 s beside three.

@@ -187,8 +187,9 @@ TEST_CASE(code_coming_back_fails) {
 }
 
 // DECK SEARCH
-// The deck's 17 decisions: a sign search at zero input that ends on trims n and n+1, two levels at
-// each of n, n-1, n+1 and n+2, and two at each of trims -15 and 15 from a prediction at 2.35 mV a code.
+// The deck's 19 decisions: a sign search at zero input that ends on trims n and n+1, two levels at
+// each of n, n-1, n+1, n+2 and n+3, and two at each of trims -15 and 15 from a prediction at 2.35 mV
+// a code.
 static std::vector<Cycle> deck_search(const std::function<double(int)> &offset) {
     std::vector<Cycle> cycles;
     auto decide = [&](int trim, double level) {
@@ -204,6 +205,7 @@ static std::vector<Cycle> deck_search(const std::function<double(int)> &offset) 
     }
     int n = trial - (high ? 1 : 0);
     int less = std::max(n - 1, -15), at = std::max(n, -15), next = std::min(n + 1, 15), after = std::min(n + 2, 15);
+    int third = std::min(n + 3, 15);
 
     // brackets at n and n+1, with a guessed far end where a search did not turn
     double n_low, n_high, next_low, next_high;
@@ -241,6 +243,8 @@ static std::vector<Cycle> deck_search(const std::function<double(int)> &offset) 
         decide(after, next_high + 1e-3);
         after_middle = 0.5 * (next_low - 1e-3 + next_high);
     }
+    double third_level = after_middle - 2e-3;
+    decide(third, decide(third, third_level) ? third_level - 4e-3 : third_level + 3e-3);
 
     const double nominal = 2.35e-3;
     double level = less_middle + nominal * (less + 15), step = 2e-3 + 0.35e-3 * (less + 15);
@@ -261,14 +265,16 @@ TEST_CASE(deck_search_gives_known_rows) {
         trims.push_back(row.trim);
         CHECK(std::fabs(row.offset - deck_offset(row.trim)) <= 0.5 * row.bracket + 1e-6);
     }
-    CHECK((trims == std::vector<int>{-15, 1, 2, 3, 4, 15}));
+    CHECK((trims == std::vector<int>{-15, 1, 2, 3, 4, 5, 15}));
     // trim 2 read low at 2 mV and high at 4 mV, trim 3 high at zero and low at -2 mV
     CHECK_NEAR(rows[2].offset * 1e3, -3.0, 1e-3);
     CHECK_NEAR(rows[2].bracket * 1e3, 2.0, 1e-3);
     CHECK_NEAR(rows[3].offset * 1e3, 1.0, 1e-3);
     CHECK_NEAR(rows[3].bracket * 1e3, 2.0, 1e-3);
     CHECK_NEAR(rows[0].offset * 1e3, -43.0, 4.0);
-    CHECK_NEAR(rows[5].offset * 1e3, 29.0, 4.0);
+    // trim 5 read high at -3.5 mV and low at -7.5 mV
+    CHECK_NEAR(rows[5].offset * 1e3, 5.5, 1e-3);
+    CHECK_NEAR(rows[6].offset * 1e3, 29.0, 4.0);
     CHECK_NEAR(offset_at(rows, 0) * 1e3, -7.0, 1.5);
 }
 
@@ -287,7 +293,7 @@ TEST_CASE(sign_against_the_rows_fails) {
     cycles.insert(cycles.begin() + 2, Cycle{-8, 0, 0.0, 0, true});
     CHECK_THROWS(offsets_from_trims(latch_decisions(record(cycles, false, 1.6e-9), true)));
     cycles[2].high = false;
-    CHECK(offsets_from_trims(latch_decisions(record(cycles, false, 1.6e-9), true)).size() == 6);
+    CHECK(offsets_from_trims(latch_decisions(record(cycles, false, 1.6e-9), true)).size() == 7);
 }
 
 TEST_CASE(near_trim_that_never_turns_fails) {
