@@ -283,6 +283,13 @@ Benches
   test fails on any SDF error. The SDF also needs its typical value written
   (``write_sdf -include_typ``), because Icarus takes the typical of each triple.
 
+- **The trim search reached past the measured trims.** latch_offset measures the trims from n-1 to
+  n+2 around the pair n, n+1 of its sign search, where the logic's search had always ended. With two
+  dropped words after each change, the search on tt sample 12's table ended on n+3 (trim 2, between
+  rows 1 and 15), and the post failed the sample, as it must when the trim found is not a measured
+  row (CI run of 8aa99fa). The deck now also takes two decisions at n+3 (19 in all); on the new row
+  the search ends at trim 0, with 0.36 ps left (CI run of 1e62e83).
+
 Line table against the lane
 ---------------------------
 

@@ -339,8 +339,9 @@ None eased a limit.
        vernier's midpoint in a clock of its own. The sign-extended E0 is not built yet.
      - The flow part: the ``flow`` bench's rows (``flow_derate``, ``flow_setup_slow``,
        ``flow_hold_slow``, ``flow_setup_fast``, ``flow_hold_fast``, ``flow_routing``, and the
-       project's ``flow_constraints`` and gate-level reset rows). The E0
-       part stands in ``signoff/pending`` with the training work.
+       project's ``flow_constraints`` and gate-level reset rows) in the CI run of 1e62e83: setup slack
+       +0.553 ns at ss and +3.241 ns at ff, hold slack +0.252 and +0.113 ns, no routing violation.
+       The E0 part stands in ``signoff/pending`` (``model/e0_sign``).
    * - R36
      - A clean-clone CI took 56.7 minutes on 8 cores and about 380 CPU minutes.
      - serious
@@ -351,7 +352,9 @@ None eased a limit.
        core.
      - The CPU total that ``.ci/run`` prints (README, CI time): 99.0 CPU minutes in 21 minutes on
        8 cores in the CI run of 50cd4fb. The lane, the model's characterisation, latch_offset and
-       slice_delay at tt still miss their own caps.
+       slice_delay at tt still miss their own caps. With the logic's flow (about 32 CPU minutes) the
+       CI runs of 8aa99fa and 1e62e83 printed 120.8 and 142.0, over the budget (``ci/cpu_total`` in
+       ``signoff/pending``).
    * - R37
      - The supply deck held the latch inputs' common mode at 1.3 V, read four phases and searched its
        code from time zero.
@@ -364,7 +367,8 @@ None eased a limit.
      - The CPU caps did not add up, and nothing could fail on them.
      - serious
      - ``.ci/run`` prints the CPU of each configuration and of the whole run.
-     - The CPU total of each CI run, against 120 CPU minutes: 99.0 in the CI run of 50cd4fb.
+     - The CPU total of each CI run, against 120 CPU minutes: 99.0 in the CI run of 50cd4fb, 120.8
+       and 142.0 in those of 8aa99fa and 1e62e83 with the logic's flow.
    * - R39
      - A cascode on the nmos bank raises the level that node1 must reach.
      - serious

@@ -29,7 +29,7 @@ done. The host then switches the transmitter to PRBS7, and the checker counts er
 The slice is now drawn, and every bench of the receiver simulates the extracted slice (capacitance
 only) in place of its schematic; the other blocks stay schematic, which is why the sign-off's table
 calls these rows "on the schematic". The figures below come from the whole CI run on a clean clone
-(`signoff run signoff/lira_rx.toml`, commit 50cd4fb). The lane carries 164 PRBS7 symbols through the
+(`signoff run signoff/lira_rx.toml`, commit 1e62e83). The lane carries 164 PRBS7 symbols through the
 25 mm trace with 40 mVpp of 125 MHz ripple on vdd, using the codes and trims that the logic found on
 the link model at the same corner, on the committed parameter set of that corner (`model/params/`),
 which the model bench's own characterisation gave back in the same run, every number within 1e-5 of its column's largest magnitude. It runs
@@ -42,15 +42,15 @@ on every transmitter edge and 1 mV rms of noise at every latch decision.
 |---|---|---|---|---|
 | PRBS7 bit errors (lane, extracted slice) | 0 | 0 | 0 | 0 |
 | Bits compared (lane) | 296 | 304 | 304 | 254 or more |
-| Timing margin, worst latch (lane, extracted slice) | 106.7 ps | 85.6 ps | 104.6 ps | 50 ps or more |
-| Model margin on the same symbols and codes (lane, model replay) | 105.3 ps | 96.4 ps | 107.1 ps | |
-| Model against transistors (lane) | 1.3 % | 12.6 % | 2.4 % | 20 % or less |
+| Timing margin, worst latch (lane, extracted slice) | 106.7 ps | 89.1 ps | 103.3 ps | 50 ps or more |
+| Model margin on the same symbols and codes (lane, model replay) | 105.3 ps | 99.8 ps | 107.1 ps | |
+| Model against transistors (lane) | 1.3 % | 12.1 % | 3.7 % | 20 % or less |
 | Receiver energy (lane, vdd and iref) | 14.8 pJ/bit | 13.3 pJ/bit | 16.1 pJ/bit | 20 pJ/bit at tt |
-| Codes, latches 1 to 3 (training on the model) | 31, 54, 76 | 21, 45, 65 | 42, 66, 88 | |
-| Trims, latches 1 to 3 (training on the model) | 8, 3, 4 | 10, 5, 11 | 2, 2, 1 | |
-| Calibration, 8 mm / 25 mm (model) | 2446 / 2649 | 2445 / 2747 | 2258 / 2612 | 4096 word clocks |
+| Codes, latches 1 to 3 (training on the model) | 31, 54, 76 | 21, 44, 65 | 42, 66, 88 | |
+| Trims, latches 1 to 3 (training on the model) | 2, 3, 4 | 11, -4, 12 | 4, 2, 3 | |
+| Calibration, 8 mm / 25 mm (model) | 2439 / 2809 | 2581 / 2965 | 2525 / 2968 | 4096 word clocks |
 | PRBS7 bit errors, 8 mm / 25 mm (model, 10^6 bits each) | 0 / 0 | 0 / 0 | 0 / 0 | 0 |
-| Model margin after training, 8 mm / 25 mm (model) | 106.6 / 104.9 ps | 90.3 / 96.3 ps | 114.3 / 106.4 ps | |
+| Model margin after training, 8 mm / 25 mm (model) | 105.6 / 104.9 ps | 95.5 / 99.7 ps | 112.1 / 106.4 ps | |
 | Committed parameter numbers not given back (model) | 0 | 0 | 0 | 0 |
 | Sampling delay at code 0 (delay, extracted slice) | 0.499 ns | 0.582 ns | 0.426 ns | 0.6 ns or less |
 | Sampling delay at code 127 (delay, extracted slice) | 1.710 ns | 1.945 ns | 1.477 ns | 1.4 ns or more |
@@ -62,18 +62,17 @@ on every transmitter edge and 1 mV rms of noise at every latch decision.
 | Latch residual after trim, worst of 16 mismatch samples (latch_offset) | 1.26 ps | | | 15 ps or less |
 | Logic bench cases failed, all sets / tt set (logic, no corner) | 4 of 48 / 0 of 16 | | | 0 |
 
-The sign-off runs the mismatch samples at tt alone. Against the CI run of 30cc71e the delay, carries
-and supply rows moved by 0.012 ps or less (0.00001 ps/mV for the supply). The lane's and model's
-figures moved because the committed parameter sets changed. The command benches now join the line's
-load units (within 0.04 ps on every lane crossing), and the latch table that the model reads moved by
-far more than that (the tt aperture at trim 0 by 0.54 ps, ff at trim 8 by 5.4 ps, and the ss offsets
-by up to 6 mV), which is itself a pending item (`bench/latch_char_stability`). Training on the new
-sets chose other trims, and latch 1 at tt now sits at trim 8 in place of 1, so the margins moved by
-+3.4, +0.5 and -1.8 ps. latch_offset now measures seven trims a sample in 17 decisions in place of all
-31, and its residuals moved by up to 1 ps a sample, within the two decks' resolutions (0.36 to 0.72 ps
-a step). The supply sensitivity is over its row at every corner. The logic bench fails four ss cases
-on the new ss set, whose trim table is not monotonic (block/latch_trim_range). These rows and every
-other open item stand in `signoff/pending` with their reasons.
+The sign-off runs the mismatch samples at tt alone. Against the CI run of 50cd4fb the delay,
+carries, supply, channel and energy rows gave the same values. Training moved, because the
+sequencer now drops two words after each change of a control, where it dropped one, and the trim
+vernier's midpoint takes a clock of its own (`doc/design_failures.rst`, section Logic and model).
+Calibration moved by -7 to +356 word clocks, the most at ff on the 25 mm trace (2612 to 2968), and
+several trim searches end elsewhere: latch 1 at tt now sits at trim 2 in place of 8, and latch 2 at
+ss at -4 in place of 5. The lane's margins moved by 0.0, +3.5 and -1.3 ps. latch_offset now takes 19
+decisions a sample, two of them at trim n+3, because the logic's trim search on one tt sample's table
+ended there. The supply sensitivity is over its row at every corner. The logic
+bench fails four ss cases, whose trim table is not monotonic (block/latch_trim_range). These rows
+and every other open item stand in `signoff/pending` with their reasons.
 
 ![Eye at the latch inputs, ss](doc/lane_eye_ss.png)
 
@@ -182,6 +181,22 @@ netlist with the kit's sky130hd cell models and each corner's SDF, with clk_word
 stopped. Icarus 13 reads the cell models' timing checks and does not run them, which a one-flop probe
 shows in every run, so no flop's notifier is disabled and no timing check is judged there.
 
+| Figure (`flow` bench, CI run of 1e62e83, routed and extracted) | slow, ss_100C_1v60 | fast, ff_n40C_1v95 | Limit |
+|---|---|---|---|
+| Worst setup slack, each corner alone | +0.553 ns | +3.241 ns | 0 or more |
+| Worst hold slack, each corner alone | +0.252 ns | +0.113 ns | 0 or more |
+| Derate held by the timer | 5 % | | 5 % or more |
+| Detailed-routing violations | 0 | | 0 |
+| `check_setup` warnings | 0 | | 0 (project row) |
+| Reset test on the routed netlist with the corner's SDF: unknown output bits, stopped-clock mismatches | 0, 0 | 0, 0 | 0 (project rows) |
+
+The routed logic holds 6511 cells (1625 of them well taps, 983 flops) in 57007 um2 of cell area, in a
+die of 123830 um2 (352 by 352 um). The worst setup path at the slow corner ends on the edge search's
+upper bracket register (`sequencer.edge_hi[6]`), and the worst hold check at the fast corner is the
+reset release (removal) of a word-side handshake register (`cdc.host_bus_word[31]`). The flow
+bench took 1929 CPU seconds in that run, almost all of it the flow's global and detailed routing
+(`doc/design_failures.rst`, section Sign-off cost).
+
 The link model (`model/`) is a bit-by-bit C++ simulator around the Verilated logic. For each symbol it
 superposes the step response of transmitter, trace, termination and CTLE, adds the comparator latency
 against overdrive and slope, the line delay of each code from the 2 ns period run, the aperture and
@@ -230,7 +245,7 @@ together.
 | delay | command | sampling delay from the comparator input at all 128 codes (code 0, code 127, largest step, non-monotonic steps) in a spaced sweep run as two halves, and the line's offset against the 2 ns table of the committed parameter set (`table_offset_ps`, over the codes that table holds) |
 | carries | command, folded deck | sampling delay at each major carry (2^k - 1 to 2^k) and at codes 0 and 127, on a short run of its own: carries that do not rise, and the code-127 delay |
 | delay_supply | command, folded deck | supply sensitivity at the code nearest 1.25 ns, the larger of a +-20 mV step and a 40 mVpp 125 MHz ripple at eight phases, in one transient, with the latch inputs' common mode from the CTLE's own load |
-| latch_offset | deck and post, 16 mismatch samples | the latch's offset on transistors at the lane's 2 ns period in 17 decisions: a sign search for the pair of trims around the null in the logic's own order, two decisions at that pair and at the trim either side, and two at trims -15 and 15; then the logic's own trim search on that table through `trim_residual`, and the residual in time |
+| latch_offset | deck and post, 16 mismatch samples | the latch's offset on transistors at the lane's 2 ns period in 19 decisions: a sign search for the pair of trims n and n+1 around the null in the logic's own order, two decisions at each trim from n-1 to n+3, and two at trims -15 and 15; then the logic's own trim search on that table through `trim_residual`, and the residual in time |
 | model | command | characterises the blocks, counts the numbers of the committed parameter set of its corner that its characterisation does not give back (`params_changed`), trains the logic on the link model on both traces, and runs a million PRBS7 bits on each |
 | lane | command | training on the committed parameter set of its corner, then the transistor lane with the codes and trims found, as one deck of 164 symbols, and the model replayed on the same symbols |
 | logic | command, no corners | the logic bench's 16 cases on each of the tt, ss and ff parameter sets (failures in all and on each set), and the Icarus reset test |
@@ -263,18 +278,21 @@ the plan in `doc/design_review.rst`.
 
 ## CI time
 
-The whole `.ci/run` of commit 50cd4fb on a clean clone, with an empty HOME and 8 cores, took 20
-minutes and exited 0. It printed 99.0 CPU minutes in all (user and system, build and tests included),
-within the aim of 120, and a peak of 5.44 GiB for the ngspice processes together, within 12.
-`lira_rx` spent 84.2 CPU minutes in 1019 s (spec check 964 s, its three planted faults 54 s) and
-ended `SIGNOFF OPEN`, and `tap_slice` spent 9.6 CPU minutes in 578 s and ended `SIGNOFF PASS`. The run
-of 30cc71e took 40 minutes and 242.8 CPU minutes, and the run of e21cc26 56.7 minutes and about 380.
-A second clean-clone run, of 11ae054, which changes only documents, pending items and comments after
-50cd4fb, gave every row the same value in 19 minutes, 86.3 CPU minutes (`lira_rx` 75.2, `tap_slice`
-7.1) and a peak of 5.56 GiB. The table gives the first run's figures, and the second run's parts
-took 3 to 30 % less.
-The CPU of each part, as its bench prints it (latch_offset from its samples' run times, at a load near
-8, where CPU and wall time agree):
+The whole `.ci/run` of commit 1e62e83 on a clean clone, with an empty HOME and 8 cores, took 44
+minutes and exited 0. It printed 142.0 CPU minutes in all (user and system, build and tests
+included), over the aim of 120, and a peak of 5.55 GiB for the ngspice processes together, within
+12. `lira_rx` spent 127.1 CPU minutes in 2375 s and ended `SIGNOFF OPEN`, and `tap_slice` spent 9.4
+CPU minutes in 568 s and ended `SIGNOFF PASS`. The `flow` bench alone took 1941 CPU seconds and is
+the run's longest job: the others had ended about 20 minutes before it. The run of 8aa99fa, one
+commit earlier, printed 120.8 CPU minutes (`lira_rx` 110.4, `tap_slice` 6.5, its `flow` bench 1929 s)
+and failed on one latch_offset sample that 1e62e83 measures. The two runs differ by 21 CPU minutes
+though they differ only in that deck: the lane decks took 932 to 1042 s in 8aa99fa and 1030 to 1129 s
+in 1e62e83, against 893 to 951 s in 50cd4fb. Before the logic's flow was added, the run of 50cd4fb took 20 minutes and 99.0
+CPU minutes, and that of 11ae054 86.3; the run of 30cc71e took 242.8 and that of e21cc26 about 380.
+The CI budget is open in `signoff/pending` (`ci/cpu_total`).
+
+The CPU of each part, as its bench prints it, in the run of 50cd4fb (latch_offset from its samples' run
+times, at a load near 8, where CPU and wall time agree), and the flow in that of 1e62e83:
 
 | Part | CPU each | Runs | Cap each (architecture) |
 |---|---|---|---|
@@ -286,12 +304,14 @@ The CPU of each part, as its bench prints it (latch_offset from its samples' run
 | delay_supply | 77 to 88 s | 3 | 1.5 minutes |
 | carries | 21 to 24 s | 3, and 6 more for the two circuit faults | 0.5 minutes |
 | latch_offset, one mismatch sample | 26 to 29 s | 16 | 0.3 minutes |
+| flow, the logic through OpenROAD and the gate-level reset tests | 1941 s | 1 | 10 minutes with the logic, channel and layout checks |
 
 The lane is the largest part and misses its cap. Its deck runs at the 10 ps step cap (36013 time
 points for 342 ns, 3.4 Newton iterations a point over 60 ns of data), and three quarters of its time
 is device evaluation: over 60 ns at tt the deserialiser and word divider took 40 % of it and the
 thermo decoder 10 %. The model bench's characterisation and the latch_offset samples also miss their
-caps, by a fifth to a third and by half, and slice_delay misses at tt. The whole run meets 120 CPU
+caps, by a fifth to a third and by half, and slice_delay misses at tt. The run of 50cd4fb met 120 CPU
 minutes because the lane bench no longer characterises, the delay bench no longer runs the 2 ns
-deck, and slice_delay, carries and delay_supply run on the folded netlist. CPU time on this machine varies by up to a third between runs of the same deck at the same
+deck, and slice_delay, carries and delay_supply run on the folded netlist; with the flow's 32 CPU
+minutes the runs of 8aa99fa and 1e62e83 did not. CPU time on this machine varies by up to a third between runs of the same deck at the same
 load, so these figures carry that spread.
