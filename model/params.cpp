@@ -42,17 +42,6 @@ const Table &Params::table(const std::string &name) const {
 }
 
 // PARSER
-namespace {
-
-std::vector<std::string> words_of(const std::string &line) {
-    std::istringstream in(line);
-    std::vector<std::string> words;
-    for (std::string word; in >> word;) words.push_back(word);
-    return words;
-}
-
-}  // namespace
-
 Params parse_params(const std::string &text, const std::string &path) {
     Params params;
     params.path = path;
@@ -66,7 +55,7 @@ Params parse_params(const std::string &text, const std::string &path) {
         ++number;
         auto hash = line.find('#');
         if (hash != std::string::npos) line.erase(hash);
-        auto words = words_of(line);
+        auto words = lira::split_words(line);
         if (words.empty()) continue;
 
         if (open) {

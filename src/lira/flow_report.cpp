@@ -24,13 +24,6 @@ bool ends_with(const std::string &text, const std::string &tail) {
     return text.size() >= tail.size() && text.compare(text.size() - tail.size(), tail.size(), tail) == 0;
 }
 
-std::vector<std::string> words(const std::string &line) {
-    std::istringstream in(line);
-    std::vector<std::string> all;
-    for (std::string word; in >> word;) all.push_back(word);
-    return all;
-}
-
 }  // namespace
 
 // CORNER SLACKS
@@ -48,7 +41,7 @@ std::vector<CornerSlack> read_corner_slacks(const std::string &text) {
         std::string line = trim(raw);
         if (line.empty() || starts_with(line, "----")) continue;
         if (starts_with(line, "corner ")) {
-            auto parts = words(line);
+            auto parts = split_words(line);
             if (parts.size() != 3 || (parts[2] != "setup" && parts[2] != "hold"))
                 throw std::runtime_error(where() + ": expected 'corner NAME setup|hold', read '" + line + "'");
             for (const auto &done : slacks)
@@ -70,7 +63,7 @@ std::vector<CornerSlack> read_corner_slacks(const std::string &text) {
         bool met = ends_with(line, "(MET)");
         bool violated = ends_with(line, "(VIOLATED)");
         if (!met && !violated) throw std::runtime_error(where() + ": cannot read '" + line + "'");
-        auto parts = words(line);
+        auto parts = split_words(line);
         if (parts.size() < 5) throw std::runtime_error(where() + ": too few fields in '" + line + "'");
         double slack = parse_number(parts[parts.size() - 2], where() + " slack");
         parse_number(parts[parts.size() - 3], where() + " actual delay");
@@ -106,7 +99,7 @@ double derate_percent(const std::string &sdc) {
     int number = 0;
     while (std::getline(in, raw)) {
         ++number;
-        auto parts = words(raw);
+        auto parts = split_words(raw);
         if (parts.empty() || parts[0] != "set_timing_derate") continue;
         std::string where = "constraints line " + std::to_string(number);
         int late = -1;

@@ -18,13 +18,6 @@ std::string lower(std::string text) {
     return text;
 }
 
-std::vector<std::string> words(const std::string &line) {
-    std::istringstream in(line);
-    std::vector<std::string> out;
-    for (std::string word; in >> word;) out.push_back(word);
-    return out;
-}
-
 bool is_kit_transistor(const std::vector<std::string> &fields) {
     if (fields.size() < 6 || std::tolower(static_cast<unsigned char>(fields[0][0])) != 'x') return false;
     std::string model = lower(fields[5]);
@@ -91,7 +84,7 @@ FoldResult fold_parallel(const std::string &netlist) {
     };
 
     for (const auto &line : logical_lines(netlist)) {
-        auto fields = words(line);
+        auto fields = split_words(line);
         std::string head = fields.empty() ? "" : lower(fields[0]);
         if (head == ".subckt" || head == ".ends" || head == ".end") {
             flush();
@@ -201,7 +194,7 @@ struct Unit {
 void join_units(const std::vector<std::string> &lines, const std::set<std::string> &ports, std::ostringstream &out,
                 UnitResult &result) {
     std::vector<std::vector<std::string>> fields;
-    for (const auto &line : lines) fields.push_back(words(line));
+    for (const auto &line : lines) fields.push_back(split_words(line));
 
     // every reference to a net, by line
     std::map<std::string, std::vector<std::size_t>> references;
@@ -302,7 +295,7 @@ UnitResult fold_units(const std::string &netlist) {
     std::set<std::string> ports;
     bool inside = false;
     for (const auto &line : logical_lines(netlist)) {
-        auto fields = words(line);
+        auto fields = split_words(line);
         std::string head = fields.empty() ? "" : lower(fields[0]);
         if (head == ".subckt") {
             if (inside) throw std::runtime_error("a .subckt inside another: " + line);
@@ -330,7 +323,7 @@ UnitResult fold_units(const std::string &netlist) {
 
 bool header_has_mismatch(const std::string &header) {
     for (const auto &line : logical_lines(header)) {
-        auto fields = words(lower(line));
+        auto fields = split_words(lower(line));
         if (fields.empty() || fields[0] != ".param") continue;
         for (std::size_t k = 1; k < fields.size(); ++k) {
             std::string field = fields[k];

@@ -99,6 +99,13 @@ bool print_help(int argc, char **argv, const char *usage) {
     return false;
 }
 
+std::vector<std::string> split_words(const std::string &line) {
+    std::istringstream in(line);
+    std::vector<std::string> words;
+    for (std::string word; in >> word;) words.push_back(word);
+    return words;
+}
+
 std::string read_file(const std::string &path) {
     std::ifstream in(path);
     if (!in) throw std::runtime_error("cannot read " + path);

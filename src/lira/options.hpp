@@ -33,6 +33,9 @@ std::vector<double> parse_list(const std::string &text, const std::string &what)
 // The whole text of a file; throws if it cannot be opened.
 std::string read_file(const std::string &path);
 
+// The fields of a line, split on white space.
+std::vector<std::string> split_words(const std::string &line);
+
 // Prints usage and returns true when --help is among the arguments.
 bool print_help(int argc, char **argv, const char *usage);
 
