@@ -1,11 +1,4 @@
 #!/usr/bin/env python3
-"""The flow bench: the logic through the stock OpenROAD flow, then the figures of its own reports.
-
-Runs flow/run_flow.sh in the bench's folder, reads the routed design's slack at each corner, the
-derate that the timer holds and the routing violations (build/bin/flow_figures), prints the worst
-paths before and after repair into the log, and runs the Icarus reset test on the routed netlist
-with each corner's delays.
-"""
 import os
 import re
 import shutil

@@ -203,7 +203,7 @@ Logic and model
   one word after each change of code, trim, sel or swap. The word register loads 4.15 ns before
   clk_word rises and holds the four symbols launched 10 to 4 ns before its load, so the first word
   kept held a symbol launched 1.85 ns after the clk_word edge of the change. In the first run of the
-  logic through the stock flow at ss_100C_1v60 a code output left the logic 4.17 ns after that edge
+  logic through the stock flow (by hand, outside CI) at ss_100C_1v60 a code output left the logic 4.17 ns after that edge
   (1.27 ns of clock tree, 0.93 ns of flop, then the override select, the mux and the output
   buffer): the clock tree and the flop alone spend 2.2 ns. A trim then takes 3 to 4.5 ns
   more to reach its latch (section Sign-off cost, "Trims reach the latch
@@ -212,7 +212,7 @@ Logic and model
   9.85 ns after the edge, and ``flow/constraint.sdc`` gives the logic 5.85 ns and the slice 4.5 ns
   of that. In the Icarus case with offsets, mismatch and noise over the five pattern phases,
   calibration took 2623 to 2948 word clocks with both changes of this section (2708 to 2820 before).
-- **The trim vernier's midpoint in one clock.** In the first routed run the bracket's sum, the
+- **The trim vernier's midpoint in one clock.** In the first routed run (by hand, outside CI) the bracket's sum, the
   rounding compare and the sign-magnitude conversion of the vernier's midpoint, all in one clock,
   missed setup at ss by 0.41 ns before repair and 0.044 ns after it. The midpoint now takes a clock
   of its own (``VERNIER_MIDPOINT``).
@@ -281,7 +281,8 @@ Benches
   now gives each escaped name one plain name in copies of the netlist and the SDF, drops the three
   wire delays that end on antenna diodes (physical cells, which the netlist leaves out), and the
   test fails on any SDF error. The SDF also needs its typical value written
-  (``write_sdf -include_typ``), because Icarus takes the typical of each triple.
+  (``write_sdf -include_typ``), because Icarus takes the typical of each triple, and the
+  script writes the header's voltage and temperature typical, which that option leaves out.
 
 - **The trim search reached past the measured trims.** latch_offset measures the trims from n-1 to
   n+2 around the pair n, n+1 of its sign search, where the logic's search had always ended. With two

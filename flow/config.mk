@@ -1,5 +1,3 @@
-# Stock OpenROAD flow settings for the receiver's logic on sky130hd. flow/run_flow.sh passes this
-# file to the flow as DESIGN_CONFIG, with FLOW_ROOT set to the project's root.
 export DESIGN_NAME     = lira_rx_logic
 export DESIGN_NICKNAME = lira_rx_logic
 export PLATFORM        = sky130hd

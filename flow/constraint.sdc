@@ -1,6 +1,3 @@
-# Timing constraints of lira_rx_logic, for the stock OpenROAD flow on sky130hd.
-# Times in ns. The flow reads this file at synthesis and carries it from stage to stage.
-
 # CLOCKS
 # clk_word comes from the lane's word divider (125 MHz). clk_host is the host's own clock (100 MHz in
 # the benches); the two have no phase relation.

@@ -1,8 +1,5 @@
 #!/bin/sh
-# Takes lira_rx_logic through the kit's stock OpenROAD flow on sky130hd ($FLOW_HOME): synthesis from
-# rtl/ with read_slang, floorplan, placement, clock tree, routing and the final report, with
-# flow/config.mk and flow/constraint.sdc. Everything it writes goes under WORK.
-# Usage: flow/run_flow.sh WORK [THREADS]     (THREADS defaults to 1, one core a sign-off job)
+# Usage: flow/run_flow.sh WORK [THREADS]
 set -eu
 
 root=$(cd "$(dirname "$0")/.." && pwd)

@@ -1,20 +1,11 @@
 #!/usr/bin/env python3
-"""Writes copies of a routed netlist and its SDF with every escaped name made plain.
-
-OpenROAD names the flattened registers after their RTL paths (\\sequencer.code2[3]$_DFFE_PN0P_), and
-Icarus's SDF reader takes the dots and brackets of such a name for hierarchy and bit selects, so it
-finds no cell to annotate. Each escaped name becomes the same plain name in both files: every
-character other than a letter, digit or underscore becomes an underscore, behind a leading "e_".
-write_sdf leaves the typical value out of the header's VOLTAGE and TEMPERATURE even with
--include_typ, and Icarus takes the typical of each triple, so the header's single value is written
-there too. The netlist leaves out physical cells (antenna diodes among them), so an INTERCONNECT entry that
-ends on a cell the netlist does not hold is dropped, and the count is printed.
-Usage: plain_names.py NETLIST SDF OUT_NETLIST OUT_SDF
-"""
 import re
 import sys
 
 
+# Icarus's SDF reader takes the dots and brackets of OpenROAD's register names
+# (\sequencer.code2[3]$_DFFE_PN0P_) for hierarchy and bit selects, so each escaped name becomes the
+# same plain name in the netlist and the SDF.
 def plain(name):
     return "e_" + re.sub(r"[^A-Za-z0-9_]", "_", name)
 
@@ -36,7 +27,8 @@ def main():
     new_sdf = re.sub(r"(?:[^\s()/\\]|\\.)*\\.(?:[^\s()/\\]|\\.)*",
                      lambda match: rename(re.sub(r"\\(.)", r"\1", match.group(0))), sdf)
 
-    # header triples of one corner, "(VOLTAGE 1.600::1.600)", get their typical value
+    # write_sdf leaves the header's typical value out even with -include_typ, and Icarus reads typical
+    # values, so the header's single corner value is written there too
     def header_typical(match):
         low, high = match.group(2), match.group(3)
         if low != high:
@@ -45,7 +37,8 @@ def main():
 
     new_sdf = re.sub(r"\((VOLTAGE|TEMPERATURE) ([0-9.+-]+)::([0-9.+-]+)\)", header_typical, new_sdf)
 
-    # INTERCONNECT entries whose ends are neither a port nor a pin of a cell in the netlist
+    # The netlist leaves out physical cells (antenna diodes among them), so an INTERCONNECT entry
+    # that ends on one is dropped and counted
     cells = set(re.findall(r"^\s*sky130_\w+\s+(\S+)\s*\(", new_netlist, re.M))
     kept = []
     dropped = 0

@@ -1,10 +1,6 @@
 #!/bin/sh
 # Usage: tests/logic/run_reset_test.sh [RTL_DIR]
 #        tests/logic/run_reset_test.sh --netlist NETLIST [--sdf SDF]
-# The first form runs tests/logic/reset_tb.sv on the RTL. The second runs it on a gate netlist with
-# the kit's sky130hd cell models (their timing views, with the SDF's delays when one is given).
-# Prints the testbench's unknown lines and reset_unknown_outputs = N and stopped_clock_mismatches = N;
-# exits 1 when a mismatch is found and 2 when the test cannot run.
 set -u
 
 root=$(cd "$(dirname "$0")/../.." && pwd)
