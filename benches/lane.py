@@ -16,12 +16,13 @@ RIPPLE_HZ = 125e6
 RIPPLE_PHASE_DEG = 0.0  # the vdd source is a plain sine from time zero
 BOOST = (1, 0)  # boost1 boost0, the cleanest crossings over the 25 mm trace at ss
 TRACE = "trace_25mm"
-LANE_SYMBOLS = 164
-# The transistor lane can run as several decks at once, each measuring its share of one PRBS7
-# sequence after its own settling symbols and starting a whole number of ripple periods (4 symbols)
-# into it, so every symbol sees the ripple phase that one long run would give it. One deck costs
-# the least CPU: each further segment adds its own setup (36 s) and 26 ns of settling.
-LANE_SEGMENTS = 1
+LANE_SYMBOLS = 160
+# The transistor lane runs as two decks at once, each measuring its half of one PRBS7 sequence after
+# its own settling symbols and starting a whole number of ripple periods (4 symbols) into it, so every
+# symbol sees the ripple phase that one long run would give it. The bits, errors and margins are
+# taken over the joined halves. Two decks halve the lane's wall time, which sets CI's, for one more
+# setup and 16 ns more settling than one deck.
+LANE_SEGMENTS = 2
 # Block decks run at most three at a time, which bounds the load and the memory (up to 1.4 GB a deck)
 # that one bench adds to the sign-off's own parallel jobs. CI sets LIRA_DECKS_AT_ONCE=1 and gives
 # the sign-off one job a core, because more processes than cores raised the block decks' CPU time
@@ -462,7 +463,8 @@ def lane_segments(folder, codes, trims):
         sent = (place / "sent_bits.txt").read_text().split()
         if sent != whole[2 * first:2 * (first + SETTLE_SYMBOLS + per_segment)]:
             fail(f"segment {segment + 1} does not send its part of the sequence")
-    ngspice_all(decks)
+    # The segments always run at once, whatever LIRA_DECKS_AT_ONCE allows the block decks.
+    ngspice_all(decks, LANE_SEGMENTS)
     return [deck.parent.name for deck in decks]
 
 
