@@ -1,7 +1,8 @@
 // Crossings between the word clock and the host clock.
 module lira_cdc #(
   parameter int TO_WORD_WIDTH = 37,
-  parameter int TO_HOST_WIDTH = 124
+  parameter int RESULT_WIDTH  = 107,
+  parameter int COUNT_WIDTH   = 16
 ) (
   input  logic                     clk_word,
   input  logic                     clk_host,
@@ -13,7 +14,7 @@ module lira_cdc #(
   input  logic                     start_toggle,      // host
   input  logic                     sequencer_busy,    // word
   output logic                     start_word,        // word, one clock
-  output logic                     start_ack,         // host, follows start_toggle once taken
+  output logic                     start_ack,         // host, follows start_toggle once the results are in
 
   // single bits
   input  logic                     done_host,
@@ -28,8 +29,10 @@ module lira_cdc #(
   // buses
   input  logic [TO_WORD_WIDTH-1:0] host_bus,
   output logic [TO_WORD_WIDTH-1:0] host_bus_word,
-  input  logic [TO_HOST_WIDTH-1:0] word_bus,
-  output logic [TO_HOST_WIDTH-1:0] word_bus_host
+  input  logic [RESULT_WIDTH-1:0]  results_word,      // sequencer registers, static while it is idle
+  output logic [RESULT_WIDTH-1:0]  results_host,
+  input  logic [COUNT_WIDTH-1:0]   count_word,        // error count
+  output logic [COUNT_WIDTH-1:0]   count_host
 );
 
   localparam logic [5:0] SILENT_LIMIT = 6'd32;
@@ -71,15 +74,16 @@ module lira_cdc #(
   assign lock_host        = lock_sync[1];
 
   // START TOGGLE
-  // A start is taken only while the sequencer is idle, and its
-  // acknowledgement travels back with the status bus.
+  // A start is taken only while the sequencer is idle and its last results
+  // have crossed (RESULTS below), so they stay put until the host has them.
   logic start_taken;
+  logic results_idle;
 
   always_ff @(posedge clk_word or negedge rst_word_n)
     if (!rst_word_n) start_taken <= 1'b0;
     else if (start_word) start_taken <= start_sync[1];
 
-  assign start_word = (start_sync[1] != start_taken) && !sequencer_busy;
+  assign start_word = (start_sync[1] != start_taken) && !sequencer_busy && results_idle;
 
   // HOST TO WORD BUS
   logic                     down_request, down_request_word;
@@ -112,42 +116,83 @@ module lira_cdc #(
       end
     end
 
-  // WORD TO HOST BUS
-  // The bus carries the start acknowledgement with the sequencer status, so
-  // the host never sees a finish together with the codes of the run before.
-  logic                     up_request, up_request_host;
-  logic [1:0]               up_request_sync, up_ack_sync;
-  logic [TO_HOST_WIDTH:0]   up_hold;
-  logic [TO_HOST_WIDTH:0]   up_bus_host;
+  // RESULTS
+  // The sequencer's results are static from done or fail until the next
+  // start, so the host copies them once per calibration straight from the
+  // sequencer's registers, with no hold register on the word side. The
+  // request goes once the sequencer is idle with results not yet sent (once
+  // after reset too), and no start is taken until the host has acknowledged
+  // them. The copy takes start_taken with the results, so start_ack follows
+  // start_toggle only together with the results of that start, and the host
+  // never sees a finish together with the codes of the run before.
+  logic                  result_request, result_request_host;
+  logic                  result_sent;                  // start_taken of the results last sent
+  logic [1:0]            result_request_sync, result_ack_sync;
+  logic [RESULT_WIDTH:0] result_copy;
 
   always_ff @(posedge clk_word or negedge rst_word_n)
     if (!rst_word_n) begin
-      up_request  <= 1'b0;
-      up_ack_sync <= 2'b00;
-      up_hold     <= '0;
+      result_request  <= 1'b0;
+      result_ack_sync <= 2'b00;
+      result_sent     <= 1'b1;
     end else begin
-      up_ack_sync <= {up_ack_sync[0], up_request_host};
-      if (up_request == up_ack_sync[1]) begin
-        up_hold    <= {start_taken, word_bus};
-        up_request <= ~up_request;
+      result_ack_sync <= {result_ack_sync[0], result_request_host};
+      if (!sequencer_busy && result_request == result_ack_sync[1] && result_sent != start_taken) begin
+        result_request <= ~result_request;
+        result_sent    <= start_taken;
+      end
+    end
+
+  assign results_idle = result_request == result_ack_sync[1] && result_sent == start_taken;
+
+  always_ff @(posedge clk_host or negedge rst_host_n)
+    if (!rst_host_n) begin
+      result_request_sync <= 2'b00;
+      result_request_host <= 1'b0;
+      result_copy         <= '0;
+    end else begin
+      result_request_sync <= {result_request_sync[0], result_request};
+      if (result_request_sync[1] != result_request_host) begin
+        result_copy         <= {start_taken, results_word};
+        result_request_host <= result_request_sync[1];
+      end
+    end
+
+  assign start_ack    = result_copy[RESULT_WIDTH];
+  assign results_host = result_copy[RESULT_WIDTH-1:0];
+
+  // ERROR COUNT
+  // The count moves while PRBS7 runs, so it has a small hold register of its
+  // own and is resent continuously.
+  logic                   count_request, count_request_host;
+  logic [1:0]             count_request_sync, count_ack_sync;
+  logic [COUNT_WIDTH-1:0] count_hold;
+
+  always_ff @(posedge clk_word or negedge rst_word_n)
+    if (!rst_word_n) begin
+      count_request  <= 1'b0;
+      count_ack_sync <= 2'b00;
+      count_hold     <= '0;
+    end else begin
+      count_ack_sync <= {count_ack_sync[0], count_request_host};
+      if (count_request == count_ack_sync[1]) begin
+        count_hold    <= count_word;
+        count_request <= ~count_request;
       end
     end
 
   always_ff @(posedge clk_host or negedge rst_host_n)
     if (!rst_host_n) begin
-      up_request_sync <= 2'b00;
-      up_request_host <= 1'b0;
-      up_bus_host     <= '0;
+      count_request_sync <= 2'b00;
+      count_request_host <= 1'b0;
+      count_host         <= '0;
     end else begin
-      up_request_sync <= {up_request_sync[0], up_request};
-      if (up_request_sync[1] != up_request_host) begin
-        up_bus_host     <= up_hold;
-        up_request_host <= up_request_sync[1];
+      count_request_sync <= {count_request_sync[0], count_request};
+      if (count_request_sync[1] != count_request_host) begin
+        count_host         <= count_hold;
+        count_request_host <= count_request_sync[1];
       end
     end
-
-  assign start_ack     = up_bus_host[TO_HOST_WIDTH];
-  assign word_bus_host = up_bus_host[TO_HOST_WIDTH-1:0];
 
   // LOSS OF SIGNAL
   // A clk_word/8 square wave is watched on the host clock. Two edges are

@@ -24,9 +24,9 @@ module lira_regs (
   output logic [4:0]  override_trim2,
   output logic [4:0]  override_trim3,
 
-  // sequencer status, already in this clock domain
+  // sequencer results, already in this clock domain; start_ack follows
+  // start_toggle once the results of that start have been copied
   input  logic        start_ack,
-  input  logic        sequencer_busy,
   input  logic        sequencer_done,
   input  logic        sequencer_fail,
   input  logic [3:0]  fail_phase,
@@ -76,12 +76,13 @@ module lira_regs (
     control_write = host_write && host_addr == ADDR_CONTROL;
     start_request = control_write && host_wdata[0] && !busy;
     boost_change  = control_write && !busy && host_wdata[2:1] != boost;
-    finished      = busy && start_ack == start_toggle && !sequencer_busy;
+    finished      = busy && start_ack == start_toggle;
   end
 
   // CONTROL AND STATUS
-  // Busy is set by the write itself and held until the sequencer has taken
-  // this start and finished it. A boost change needs a new calibration.
+  // Busy is set by the write itself and held until the results of this start
+  // have been copied, so done, fail and the end of busy show with them. A
+  // boost change needs a new calibration.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       busy         <= 1'b0;

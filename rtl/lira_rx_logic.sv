@@ -16,7 +16,8 @@ module lira_rx_logic (
 );
 
   localparam int TO_WORD_WIDTH = 37;
-  localparam int TO_HOST_WIDTH = 124;
+  localparam int RESULT_WIDTH  = 107;
+  localparam int COUNT_WIDTH   = 16;
 
   logic rst_word_n, rst_host_n;
 
@@ -34,7 +35,7 @@ module lira_rx_logic (
   logic [15:0] check_errors;
   logic        done_word, signal_lost_word;
   logic [TO_WORD_WIDTH-1:0] host_bus_word;
-  logic [TO_HOST_WIDTH-1:0] word_bus;
+  logic [RESULT_WIDTH-1:0]  results_word;
 
   // HOST DOMAIN SIGNALS
   logic        start_toggle, start_ack, done_host, lock_host, signal_lost_host;
@@ -42,8 +43,8 @@ module lira_rx_logic (
   logic [6:0]  override_code1, override_code2, override_code3;
   logic [4:0]  override_trim1, override_trim2, override_trim3;
   logic [TO_WORD_WIDTH-1:0] host_bus;
-  logic [TO_HOST_WIDTH-1:0] word_bus_host;
-  logic        host_seq_busy, host_seq_done, host_seq_fail, host_e0_extrapolated;
+  logic [RESULT_WIDTH-1:0]  results_host;
+  logic        host_seq_done, host_seq_fail, host_e0_extrapolated;
   logic [3:0]  host_fail_phase;
   logic [2:0]  host_phase;
   logic [6:0]  host_code1, host_code2, host_code3;
@@ -63,24 +64,27 @@ module lira_rx_logic (
                      override_trim2, override_code2,
                      override_trim1, override_code1};
 
-  assign word_bus = {seq_busy, seq_done, seq_fail, seq_e0_extrapolated, seq_fail_phase, seq_phase,
-                     seq_code3, seq_code2, seq_code1, seq_trim3, seq_trim2, seq_trim1,
-                     check_errors, seq_cal_clocks,
-                     seq_edge3, seq_edge2, seq_edge1, seq_edge0};
+  // The sequencer's results, straight from its registers, which hold from
+  // done or fail until the next start. The error count crosses on its own.
+  assign results_word = {seq_done, seq_fail, seq_e0_extrapolated, seq_fail_phase, seq_phase,
+                         seq_code3, seq_code2, seq_code1, seq_trim3, seq_trim2, seq_trim1,
+                         seq_cal_clocks,
+                         seq_edge3, seq_edge2, seq_edge1, seq_edge0};
 
   assign {word_override,
           word_trim3, word_code3,
           word_trim2, word_code2,
           word_trim1, word_code1} = host_bus_word;
 
-  assign {host_seq_busy, host_seq_done, host_seq_fail, host_e0_extrapolated, host_fail_phase, host_phase,
+  assign {host_seq_done, host_seq_fail, host_e0_extrapolated, host_fail_phase, host_phase,
           host_code3, host_code2, host_code1, host_trim3, host_trim2, host_trim1,
-          host_errors, host_cal_clocks,
-          host_edge3, host_edge2, host_edge1, host_edge0} = word_bus_host;
+          host_cal_clocks,
+          host_edge3, host_edge2, host_edge1, host_edge0} = results_host;
 
   lira_cdc #(
     .TO_WORD_WIDTH (TO_WORD_WIDTH),
-    .TO_HOST_WIDTH (TO_HOST_WIDTH)
+    .RESULT_WIDTH  (RESULT_WIDTH),
+    .COUNT_WIDTH   (COUNT_WIDTH)
   ) cdc (
     .clk_word         (clk_word),
     .clk_host         (clk_host),
@@ -99,8 +103,10 @@ module lira_rx_logic (
     .signal_lost_word (signal_lost_word),
     .host_bus         (host_bus),
     .host_bus_word    (host_bus_word),
-    .word_bus         (word_bus),
-    .word_bus_host    (word_bus_host)
+    .results_word     (results_word),
+    .results_host     (results_host),
+    .count_word       (check_errors),
+    .count_host       (host_errors)
   );
 
   // SEQUENCER
@@ -175,7 +181,6 @@ module lira_rx_logic (
     .override_trim2  (override_trim2),
     .override_trim3  (override_trim3),
     .start_ack       (start_ack),
-    .sequencer_busy  (host_seq_busy),
     .sequencer_done  (host_seq_done),
     .sequencer_fail  (host_seq_fail),
     .e0_extrapolated (host_e0_extrapolated),
