@@ -99,6 +99,32 @@ module reset_tb;
     end
   endtask
 
+  // Every register read while clk_word is stopped must give what it gave just before, the last
+  // results crossed from the word side, and STATUS the same with loss of signal set and lock clear.
+  logic [15:0] running_read [0:15];
+
+  task automatic record_reads();
+    for (int addr = 0; addr < 16; addr++) begin
+      host_addr = 4'(addr);
+      #(READ_WAIT);
+      running_read[addr] = host_rdata;
+    end
+  endtask
+
+  task automatic check_stopped_reads(input string when, inout int mismatches);
+    logic [15:0] want;
+    for (int addr = 0; addr < 16; addr++) begin
+      host_addr = 4'(addr);
+      #(READ_WAIT);
+      want = addr == 1 ? (running_read[addr] | 16'h0010) & ~16'h0008 : running_read[addr];
+      if (host_rdata !== want) begin
+        $display("mismatch: %s: address %0d reads %b, %b with clk_word running", when, addr, host_rdata,
+                 running_read[addr]);
+        mismatches++;
+      end
+    end
+  endtask
+
   // Reset asserted and released between host clock edges, then settle host clocks.
   task automatic reset_pulse(input int settle);
     #3 rst_n = 1'b0;
@@ -120,6 +146,7 @@ module reset_tb;
     repeat (5) @(posedge clk_host);
     reset_pulse(20);
     check_outputs("after reset", total);
+    record_reads();
 
     // 33 host clocks without a clk_word/8 edge set loss of signal; 60 leave room for the synchroniser
     word_running = 1'b0;
@@ -127,6 +154,7 @@ module reset_tb;
     #2;
     check_outputs("clk_word stopped", total);
     check_signal_lost("clk_word stopped", mismatches);
+    check_stopped_reads("clk_word stopped", mismatches);
 
     reset_pulse(60);
     check_outputs("reset with clk_word stopped", total);
