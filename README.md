@@ -163,6 +163,13 @@ every warning on, and `tests/logic/` holds its Icarus benches and the reset test
 | 7 | PHASE | training pattern phase found |
 | 8 to 11 | EDGE0 to EDGE3 | edges in codes, 7.4 fixed point, EDGE0 signed |
 
+The host copies a calibration's results (codes and trims, CAL_CLOCKS, PHASE, EDGE0 to EDGE3 and
+STATUS's done, fail, E0 and failing phase) once, straight from the sequencer's registers, and busy
+clears a host clock after they arrive, never before; during a calibration these registers read the
+results of the one before, and a start waits until those have crossed. ERRORS has a 16-bit handshake
+of its own, and while clk_word is stopped every register reads the last value that crossed, with
+loss of signal set.
+
 The logic goes through the kit's stock OpenROAD flow on sky130hd (`$FLOW_HOME`) by one short
 script, `flow/run_flow.sh` (`make flow`), with `flow/config.mk` and the constraints in
 `flow/constraint.sdc`. Yosys reads the same RTL with `read_slang`. The flow repairs and times
