@@ -81,8 +81,8 @@ module lira_regs (
 
   // CONTROL AND STATUS
   // Busy is set by the write itself and held until the results of this start
-  // have been copied, so done, fail and the end of busy show with them. A
-  // boost change needs a new calibration.
+  // have been copied, so done, fail and the end of busy never show before
+  // them. A boost change needs a new calibration.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       busy         <= 1'b0;
