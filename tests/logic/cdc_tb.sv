@@ -137,14 +137,6 @@ module cdc_tb;
     end
   endtask
 
-  task automatic switch_to_prbs();
-    do begin
-      @(posedge clk_word);
-      #2;
-    end while (lane.symbol_number % 5 != 0);
-    lane.send_prbs = 1'b1;
-  endtask
-
   task automatic cycles_to_signal_lost(input bit level, output int cycles);
     logic [15:0] status;
     @(posedge clk_word);
@@ -209,13 +201,20 @@ module cdc_tb;
     read_reg(STATUS, status);
     report("start_ignored_while_busy", !status[0] && status[1], $sformatf("STATUS %h", status));
 
-    // PRBS after done locks with no errors. Before lock the checker counts every run of seven
-    // zeros, and PRBS7 from its seed starts with six, so the switch follows a symbol 3.
-    switch_to_prbs();
+    // PRBS after done locks with no errors
+    lane.send_prbs = 1'b1;
     repeat (400) @(negedge clk_host);
     read_reg(STATUS, status);
     read_reg(ERRORS, value);
     report("prbs_lock", status[3] && value == 16'd0, $sformatf("STATUS %h ERRORS %0d", status, value));
+
+    // Before lock the checker counts every run of seven zeros, and PRBS7 from its seed starts with
+    // six, so a switch after a symbol 0 can count one at the seam. The count after lock must stay.
+    repeat (400) @(negedge clk_host);
+    read_reg(STATUS, status);
+    read_reg(ERRORS, latch_value);
+    report("prbs_no_errors_after_lock", status[3] && latch_value == value,
+           $sformatf("STATUS %h ERRORS %0d at lock, %0d 400 host cycles later", status, value, latch_value));
 
     // loss of signal within 64 host cycles, clock stopped high, and lock cleared
     cycles_to_signal_lost(1'b1, cycles);

@@ -14,6 +14,14 @@ fi
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 
+# Cases that fail and stay in are listed by name in tests/known_misses, as the unit tests' are, with
+# their reasons in signoff/pending. A listed case's failure is printed and fails no bench; a listed
+# case that passes fails its bench until its line is removed.
+misses=$root/tests/known_misses
+listed() {
+    [ -f "$misses" ] && grep -qx "$1" "$misses"
+}
+
 benches=0
 bad=0
 for bench in "$here"/*_tb.sv; do
@@ -33,7 +41,6 @@ for bench in "$here"/*_tb.sv; do
 
     vvp -n "$work/$name.vvp" >"$work/$name.log" 2>&1
     status=$?
-    grep -E '^(PASS|FAIL) ' "$work/$name.log"
     summary=$(grep -E '^[0-9]+ passed, [0-9]+ failed$' "$work/$name.log" | tail -n 1)
     if [ $status -ne 0 ] || [ -z "$summary" ]; then
         tail -n 20 "$work/$name.log" >&2
@@ -41,11 +48,32 @@ for bench in "$here"/*_tb.sv; do
         bad=$((bad + 1))
         continue
     fi
+    grep -E '^(PASS|FAIL) ' "$work/$name.log" > "$work/$name.cases"
+    unlisted=0
+    while IFS= read -r line; do
+        case "$line" in
+            "PASS "*)
+                case_name=${line#PASS }
+                if listed "$case_name"; then
+                    echo "FAIL $name $case_name: a listed miss passes; remove it from $misses"
+                    unlisted=$((unlisted + 1))
+                else
+                    echo "$line"
+                fi ;;
+            "FAIL "*)
+                case_name=${line#FAIL }
+                case_name=${case_name%%:*}
+                if listed "$case_name"; then
+                    echo "listed miss: ${line#FAIL }"
+                else
+                    echo "$line"
+                    unlisted=$((unlisted + 1))
+                fi ;;
+        esac
+    done < "$work/$name.cases"
     passed=${summary%% passed*}
-    failed=${summary#*, }
-    failed=${failed%% failed}
     echo "$name: $summary"
-    if [ "$failed" -ne 0 ] || [ "$passed" -eq 0 ]; then
+    if [ "$unlisted" -ne 0 ] || [ "$passed" -eq 0 ]; then
         bad=$((bad + 1))
     fi
 done
