@@ -44,6 +44,7 @@ rtl-test:
 	verilator --lint-only -Wall --top-module lira_rx_logic $(wildcard rtl/*.sv)
 	tests/logic/run_sv_tests.sh
 	tests/logic/run_reset_test.sh
+	tests/logic/run_gate_train_tests.sh
 
 # BENCHES, ONE CORNER
 CORNER ?= tt

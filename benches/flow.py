@@ -85,6 +85,17 @@ def main():
         print(f"gate_reset_unknown_outputs_{corner} = {values['reset_unknown_outputs']}")
         print(f"gate_stopped_clock_mismatches_{corner} = {values['stopped_clock_mismatches']}")
 
+        # training against the lane stub, compared with the RTL run of the same stimulus
+        result = subprocess.run(["sh", str(ROOT / "tests" / "logic" / "run_gate_train_test.sh"), "--netlist",
+                                 str(netlist), "--sdf", str(results / f"6_final_{corner}.sdf")],
+                                capture_output=True, text=True)
+        sys.stderr.write(f"== gate-level training, {corner} delays\n{result.stdout}{result.stderr}")
+        for name in ("gate_train_unknown_outputs", "gate_train_mismatches"):
+            match = re.search(r"^" + name + r" = (\d+)$", result.stdout, re.M)
+            if result.returncode not in (0, 1) or not match:
+                fail(f"the gate-level training at {corner} gave no {name} (exit {result.returncode})")
+            print(f"{name}_{corner} = {match.group(1)}")
+
     print(f"cpu_s = {child_cpu() - start:.0f}")
     print(f"flow: flow folder {work}", file=sys.stderr)
 
