@@ -115,14 +115,20 @@ module gate_train_tb;
     access(1'b0, addr, 16'd0, data);
   endtask
 
+  // 12000 word clocks, more than the eleven phases of the sequencer take if every one times out
+  localparam int POLL_LIMIT = 6000;
+
+  function automatic bit finished(input logic [15:0] status);
+    return status[0] === 1'b0 && (status[1] === 1'b1 || status[2] === 1'b1);
+  endfunction
+
   // Training on the pattern 0, 1, 2, 3, 3 through the lane's offsets and mismatch. The stub's noise
   // draws one number a latch on every stub clock, so both runs see the same draws.
   initial begin
     string       trace_file;
     logic [15:0] value, status, cal_clocks;
-    int          polls;
+    int          polls = 0;
 
-    polls = 0;
 
     if (!$value$plusargs("trace=%s", trace_file)) begin
       $display("gate_train_tb: no +trace=FILE");
@@ -167,15 +173,14 @@ module gate_train_tb;
 
     // calibration, override off, boost kept
     write_reg(CONTROL, 16'h0005);
-    polls = 0;
     read_reg(STATUS, status);
-    while (status[0] !== 1'b0 && polls < 6000) begin
+    while (!finished(status) && polls < POLL_LIMIT) begin
       read_reg(STATUS, status);
       polls++;
     end
-    if (status[0] !== 1'b0) begin
+    if (!finished(status)) begin
       $fdisplay(trace, "unfinished");
-      $display("gate_train_tb: still busy after %0d host clocks", polls);
+      $display("gate_train_tb: no done or fail after %0d host clocks", polls);
       $fclose(trace);
       $finish;
     end

@@ -180,6 +180,14 @@ clock tree, before repair, and after routing. It then runs the Icarus reset test
 netlist with the kit's sky130hd cell models and each corner's SDF, with clk_word running and
 stopped. Icarus 13 reads the cell models' timing checks and does not run them, which a one-flop probe
 shows in every run, so no flop's notifier is disabled and no timing check is judged there.
+Last, it trains the routed netlist with each corner's SDF against the lane stub (reset, a register
+written and read back, a full calibration, every register read) and compares its outputs clock for
+clock with the RTL run of the same stimulus (`tests/logic/run_gate_train_test.sh`). The word reaches
+the logic 3.85 ns after clk_word rises, and the controls are sampled, by the stub and the comparison,
+0.1 ns before the next clk_word edge, host_rdata and boost 0.1 ns before the next clk_host edge. In
+this case clk_host runs at 16 ns with every edge 4 ns from a clk_word edge, so that each crossing
+lands on the same clock with and without delays. Unknown output bits and output samples that differ
+from the RTL run are counted.
 
 | Figure (`flow` bench, CI run of 1e62e83, routed and extracted) | slow, ss_100C_1v60 | fast, ff_n40C_1v95 | Limit |
 |---|---|---|---|
