@@ -19,8 +19,8 @@ bad=0
 for bench in "$here"/*_tb.sv; do
     [ -f "$bench" ] || continue
     name=$(basename "$bench" .sv)
-    # the reset test has its own script and prints a count, not cases
-    [ "$name" = reset_tb ] && continue
+    # the reset test and the training case have their own scripts and print counts, not cases
+    case "$name" in reset_tb|gate_train_tb) continue ;; esac
     benches=$((benches + 1))
 
     if ! iverilog -g2012 -o "$work/$name.vvp" "$rtl_dir"/*.sv "$here/lira_lane_stub.sv" "$bench" \
