@@ -32,8 +32,11 @@ module gate_train_tb;
   // earlier, on the RTL and on the netlist alike, so the traces can be compared clock for clock.
   // The handshake buses are held for two cycles before they are read, and the host paths, timed
   // for 10 ns, have room at 16 ns.
-  always #4 clk_word = ~clk_word;
-  always #8 clk_host = ~clk_host;
+  localparam realtime WORD_PERIOD = 8.0;
+  localparam realtime HOST_PERIOD = 16.0;
+
+  always #(WORD_PERIOD / 2) clk_word = ~clk_word;
+  always #(HOST_PERIOD / 2) clk_host = ~clk_host;
 
   // LANE
   // The stub reads the controls 1 ns after its own clock edge, here 0.1 ns before the next clk_word
@@ -73,7 +76,7 @@ module gate_train_tb;
   event        host_sampled;
 
   always @(posedge clk_word) begin
-    #(8.0 - BEFORE_EDGE);
+    #(WORD_PERIOD - BEFORE_EDGE);
     if (recording) begin
       $fdisplay(trace, "w %0d %b %b %b %b %b %b %b %b", word_samples, code1, code2, code3, trim1, trim2, trim3,
                 swap, sel);
@@ -82,7 +85,7 @@ module gate_train_tb;
   end
 
   always @(posedge clk_host) begin
-    #(16.0 - BEFORE_EDGE);
+    #(HOST_PERIOD - BEFORE_EDGE);
     host_sample = host_rdata;
     if (recording) begin
       $fdisplay(trace, "h %0d %h %b %b %b", host_samples, host_addr, host_write, host_rdata, boost);
@@ -122,13 +125,13 @@ module gate_train_tb;
     return status[0] === 1'b0 && (status[1] === 1'b1 || status[2] === 1'b1);
   endfunction
 
-  // Training on the pattern 0, 1, 2, 3, 3 through the lane's offsets and mismatch. The stub's noise
-  // draws one number a latch on every stub clock, so both runs see the same draws.
+  // Training on the pattern 0, 1, 2, 3, 3 through the lane's offsets and mismatch. The stub draws its
+  // noise for every latch and symbol on every clock, whatever the controls, so both runs see the
+  // same draws.
   initial begin
     string       trace_file;
     logic [15:0] value, status, cal_clocks;
     int          polls = 0;
-
 
     if (!$value$plusargs("trace=%s", trace_file)) begin
       $display("gate_train_tb: no +trace=FILE");

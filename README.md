@@ -205,6 +205,13 @@ reset release (removal) of a word-side handshake register (`cdc.host_bus_word[31
 bench took 1929 CPU seconds in that run, almost all of it the flow's global and detailed routing
 (`doc/design_failures.rst`, section Sign-off cost).
 
+The training case has not run in CI yet. Run by hand on a routed netlist from a trial of the flow
+settings, it left no output bit unknown and gave no mismatch at either corner, over 3025 word clocks
+and 1513 host clocks with a calibration of 2948 word clocks. Its netlist simulation took 16 to 20 CPU
+seconds at each corner. OpenSTA, given that netlist's SDF and
+the case's own clocks and stimulus, found every crossing 2.2 ns or more ahead of the edge that samples
+it at the slow corner.
+
 The link model (`model/`) is a bit-by-bit C++ simulator around the Verilated logic. For each symbol it
 superposes the step response of transmitter, trace, termination and CTLE, adds the comparator latency
 against overdrive and slope, the line delay of each code from the 2 ns period run, the aperture and
