@@ -50,6 +50,7 @@ for bench in "$here"/*_tb.sv; do
     fi
     grep -E '^(PASS|FAIL) ' "$work/$name.log" > "$work/$name.cases"
     unlisted=0
+    misses_seen=0
     while IFS= read -r line; do
         case "$line" in
             "PASS "*)
@@ -65,6 +66,7 @@ for bench in "$here"/*_tb.sv; do
                 case_name=${case_name%%:*}
                 if listed "$case_name"; then
                     echo "listed miss: ${line#FAIL }"
+                    misses_seen=$((misses_seen + 1))
                 else
                     echo "$line"
                     unlisted=$((unlisted + 1))
@@ -72,7 +74,7 @@ for bench in "$here"/*_tb.sv; do
         esac
     done < "$work/$name.cases"
     passed=${summary%% passed*}
-    echo "$name: $summary"
+    echo "$name: $passed passed, $unlisted unlisted failures, $misses_seen listed misses"
     if [ "$unlisted" -ne 0 ] || [ "$passed" -eq 0 ]; then
         bad=$((bad + 1))
     fi
