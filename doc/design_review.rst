@@ -395,3 +395,136 @@ None eased a limit.
      - One lane deck a corner, one simulator a core in CI, and folded netlists with joined load
        units (1.07 in place of 1.74 GB a lane deck).
      - The peak ngspice memory that ``.ci/run`` prints: 5.44 GiB in the CI run of 50cd4fb.
+
+Findings of the review after the flow and of the blocks around the slice
+------------------------------------------------------------------------
+
+The first routed logic's CI run (9787ffb) was read by reviewers who had no part in the work, with a
+held-out decode of its lane decks, and the revision that followed and the schematic blocks around
+the slice were read the same way. Their findings are numbered 44 to 60 in the review and are listed
+here by that number with an R. None eased a limit. Most of them belong to later work on the
+simulator mode, the latch, the training, the references and loads and the flops, and are not built
+yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R44
+     - The lane, model and delay benches run ngspice without ``ngbehavior=hsa``, so multi-finger
+       devices are binned by their total width there and by their finger width elsewhere.
+     - serious
+     - Every deck under the kit's start-up, and the parameter sets characterised again. Not built
+       yet.
+     - ``bench/ngspice_mode`` in ``signoff/pending``.
+   * - R45
+     - No circuit fault moves a row of the model.
+     - serious
+     - A circuit fault judged on a row that the model computes from the same run's
+       characterisation. Not built yet.
+     - ``fault/model_row`` in ``signoff/pending``.
+   * - R46
+     - The folded netlist is never held to the extraction in CI.
+     - serious
+     - A fold that fails unless it keeps every capacitance, MIM area, switch and finger group, and a
+       carries run on the unfolded netlist. Not built yet.
+     - Not built yet.
+   * - R47
+     - The latch table that the model reads is not a property of the circuit.
+     - serious
+     - latch_offset's timing in latch_char, a trim-settling row and a table in two orders. Not built
+       yet.
+     - ``bench/latch_char_stability`` and ``bench/latch_offset_table`` in ``signoff/pending``.
+   * - R48
+     - The logic is four times a tap slice in area, and its flow in one thread sets CI's wall time.
+     - serious
+     - The host part: the calibration's results copied to the host once a calibration, straight
+       from the sequencer's registers, and the error count in a 16-bit handshake of its own, in
+       place of a 250-flop snapshot. The flow part: FLOW_FIX. The sequencer's shared data path is
+       not built yet.
+     - The ``flow`` bench's cell count and area and the CPU and wall time that ``.ci/run`` prints
+       (CI_R48). The sequencer part is not built yet.
+   * - R49
+     - The flow bench reads no antenna or electrical-rule figure, and the routed netlist is checked
+       only through reset.
+     - moderate
+     - Antenna nets and slew, capacitance and fanout violations as rows at zero, and a gate-level
+       training case on the routed netlist compared with the RTL run of the same stimulus.
+     - The project's rows ``flow_antenna``, ``flow_max_slew``, ``flow_max_capacitance``,
+       ``flow_max_fanout`` and ``flow_gate_train_unknown_slow`` to ``flow_gate_train_mismatches_fast``
+       (CI_R49), and ``tests/logic/run_gate_train_tests.sh``, which shows a sequencer bug
+       planted in a copy of the RTL giving 6017 mismatches.
+   * - R50
+     - The bracketed trim search does not fit 3500 word clocks.
+     - serious
+     - A trial that re-centres from its own counts, a band search inside the first bracket and a
+       time-out for each part. Not built yet.
+     - Not built yet.
+   * - R51
+     - A shared working trim would overwrite the other latches' trims.
+     - serious
+     - Working registers loaded from the latch's own at each phase's start, each phase writing back
+       only what it owns. Not built yet.
+     - Not built yet.
+   * - R52
+     - Registers without reset can reach the outputs and lock the pattern pointer.
+     - serious
+     - Resets kept on the state, counters, pattern pointer and every register that reaches a
+       control or the host. Not built yet.
+     - Not built yet.
+   * - R53
+     - A host read by address over the handshake cannot return the addressed register.
+     - serious
+     - The results copied to the host once a calibration and the error count in a handshake of its
+       own, with the host port a combinational read of host-side registers.
+     - ``cdc_tb`` (every register read with the lane running, with clk_word stopped at either level,
+       across a recalibration and during a start swept over 64 clock phases), the reset test's
+       stopped-clock reads on the RTL and, in the ``flow`` bench, on the routed netlist, and the
+       logic bench (4 of 48 cases failed, the same four as before the change).
+   * - R54
+     - The CI budget did not hold, and on 2 cores the receiver's configuration ran on one job.
+     - serious
+     - The lane as two decks at once, the lane and the flow started first, the flow routed in
+       threads, and jobs sized from the core count.
+     - The wall time, CPU total and peak memory that ``.ci/run`` prints (CI_R54).
+   * - R55
+     - The latch-table rule waited too little and compared the wrong quantities.
+     - moderate
+     - Each trim change waits the measured settling time; offsets compared against half a trim step,
+       apertures against 1 ps. Not built yet.
+     - Not built yet.
+   * - R56
+     - vtt is an ideal source shared with the transmitter.
+     - serious
+     - vtt made in the IP or brought through a stated network, and the transmitter's mid-level from
+       its own source with a skew case. Not built yet.
+     - Not built yet.
+   * - R57
+     - Estimated wire loads are missing on several schematics and between blocks.
+     - moderate
+     - Floorplan-based wire on every net that leaves a block, and the capture window timed at the top
+       code that training visits. Not built yet.
+     - ``block/capture_window`` in ``signoff/pending``.
+   * - R58
+     - The supply is ideal, and the lane sees four ripple phases.
+     - moderate
+     - A stated per-lane supply network with on-die decoupling, and the lane's decks at different
+       ripple phases. Not built yet.
+     - Not built yet.
+   * - R59
+     - The deserialiser and divider use heavy static flops, which set much of the lane's cost.
+     - moderate
+     - Single-phase flops and one static word latch. Not built yet.
+     - Not built yet.
+   * - R60
+     - Reasons beside several devices no longer match, and an idle input keeps the comparator
+       toggling.
+     - moderate
+     - The comparator's output sized for its load, the reasons corrected, and a deliberate trip or
+       squelch. Not built yet.
+     - ``block/comparator_zero_input`` and ``bench/comparator_launch_load`` in ``signoff/pending``.
