@@ -253,9 +253,13 @@ characterises, because the lane, delay, logic and latch_offset benches read thos
 fails `params_current` when its own characterisation no longer gives them back.
 
 `.ci/run` installs what it needs, builds the layout, runs `make test` and then `signoff run` on every
-configuration in `signoff/` at once, each with its own log. It runs one simulator a core: `tap_slice`
-takes one job, `lira_rx` the other cores, and each command bench runs its decks one at a time
-(`LIRA_DECKS_AT_ONCE=1`; outside CI a bench runs up to three at once). It then prints the CPU time of
+configuration in `signoff/` at once, each with its own log. Its jobs follow the core count: on four
+cores or more `tap_slice` takes one job and `lira_rx` the other cores, and on fewer `lira_rx` takes
+every core, so that it never runs on one job after `tap_slice` has ended. Each command bench runs its
+block decks one at a time (`LIRA_DECKS_AT_ONCE=1`; outside CI a bench runs up to three at once), the
+lane's two decks always run at once, and the flow routes in half the cores, at most four
+(`LIRA_FLOW_THREADS`). The sign-off starts its jobs in the order of its configuration, so the lane's
+three corners and the flow start first. It then prints the wall time, the CPU time of
 each configuration and of the whole run, and the peak resident memory of the ngspice processes
 together.
 
@@ -269,7 +273,7 @@ together.
 | delay_supply | command, folded deck | supply sensitivity at the code nearest 1.25 ns, the larger of a +-20 mV step and a 40 mVpp 125 MHz ripple at eight phases, in one transient, with the latch inputs' common mode from the CTLE's own load |
 | latch_offset | deck and post, 16 mismatch samples | the latch's offset on transistors at the lane's 2 ns period in 19 decisions: a sign search for the pair of trims n and n+1 around the null in the logic's own order, two decisions at each trim from n-1 to n+3, and two at trims -15 and 15; then the logic's own trim search on that table through `trim_residual`, and the residual in time |
 | model | command | characterises the blocks, counts the numbers of the committed parameter set of its corner that its characterisation does not give back (`params_changed`), trains the logic on the link model on both traces, and runs a million PRBS7 bits on each |
-| lane | command | training on the committed parameter set of its corner, then the transistor lane with the codes and trims found, as one deck of 164 symbols, and the model replayed on the same symbols |
+| lane | command | training on the committed parameter set of its corner, then the transistor lane with the codes and trims found, as two decks of 84 symbols run at once, each measuring its half of one PRBS7 sequence of 160 symbols after 8 settling symbols of its own, the bits, errors and margins taken over the joined halves, and the model replayed on the same symbols |
 | logic | command, no corners | the logic bench's 16 cases on each of the tt, ss and ff parameter sets (failures in all and on each set), and the Icarus reset test |
 | flow | command, no corners | the logic through the stock OpenROAD flow (`flow/run_flow.sh`): setup and hold slack at the slow and fast corners, each alone, the derate the timer holds, detailed-routing violations, `check_setup` warnings, cell count and area, and the Icarus reset test on the routed netlist with each corner's SDF |
 | slice_delay (`signoff/tap_slice.toml`) | command, folded deck | the drawn slice alone, launched by the comparator's output inverter, with 5 fF on t: delay from launch to dly at all 128 codes, largest step and non-monotonic steps |
