@@ -58,8 +58,9 @@ logic: tools $(MODEL_TOOLS)
 
 # LOGIC THROUGH THE STOCK OPENROAD FLOW
 # make flow runs the flow alone into build/flow; flow-bench runs it as the sign-off does and reads
-# its reports. FLOW_THREADS sets the flow's threads (the sign-off's bench uses one).
-FLOW_THREADS ?= 1
+# its reports. FLOW_THREADS sets the threads of make flow, LIRA_FLOW_THREADS those of the bench (both
+# default to the machine's cores, at most 4).
+FLOW_THREADS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 flow:
 	rm -rf build/flow
 	flow/run_flow.sh build/flow $(FLOW_THREADS)

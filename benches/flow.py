@@ -4,6 +4,7 @@ import re
 import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 from lane import BIN, ROOT, Step, child_cpu, figures
@@ -24,6 +25,16 @@ def section(report, title):
     if not match:
         fail(f"{report} has no section '{title}'")
     return match.group(1)
+
+
+def flow_threads():
+    """The flow's threads: LIRA_FLOW_THREADS, else the machine's cores up to 4."""
+    text = os.environ.get("LIRA_FLOW_THREADS")
+    if text is None:
+        return min(os.cpu_count() or 1, 4)
+    if not re.fullmatch(r"[0-9]+", text.strip()) or not 1 <= int(text) <= 64:
+        fail(f"LIRA_FLOW_THREADS must be a whole number from 1 to 64, not '{text}'")
+    return int(text)
 
 
 def require_text(path):
@@ -51,20 +62,27 @@ def main():
     work = Path(os.environ["SIGNOFF_DIR"]) / "flow"
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
+    threads = flow_threads()
 
     start = child_cpu()
+    wall_start = time.monotonic()
     with Step("flow"):
         with open(work / "flow.log", "w") as log:
-            code = subprocess.run(["sh", str(ROOT / "flow" / "run_flow.sh"), str(work), "1"], stdout=log,
+            code = subprocess.run(["sh", str(ROOT / "flow" / "run_flow.sh"), str(work), str(threads)], stdout=log,
                                   stderr=subprocess.STDOUT).returncode
         if code != 0:
             sys.stderr.write("".join((work / "flow.log").read_text(errors="replace").splitlines(True)[-40:]))
             fail(f"flow/run_flow.sh exited {code}, see {work / 'flow.log'}")
+    flow_wall = time.monotonic() - wall_start
+    flow_cpu = child_cpu() - start
     reports = work / "reports" / DESIGN
     logs = work / "logs" / DESIGN
     results = work / "results" / DESIGN
 
     text, _ = figures([BIN / "flow_figures", "--reports", reports, "--logs", logs], ROOT)
+    print(f"flow_threads = {threads}")
+    print(f"flow_wall_s = {flow_wall:.0f}")
+    print(f"flow_cpu_s = {flow_cpu:.0f}")
     sys.stdout.write(text)
 
     # WORST PATHS BEFORE AND AFTER REPAIR
@@ -86,6 +104,7 @@ def main():
         print(f"gate_stopped_clock_mismatches_{corner} = {values['stopped_clock_mismatches']}")
 
     print(f"cpu_s = {child_cpu() - start:.0f}")
+    print(f"wall_s = {time.monotonic() - wall_start:.0f}")
     print(f"flow: flow folder {work}", file=sys.stderr)
 
 

@@ -4,6 +4,7 @@ export PLATFORM        = sky130hd
 
 # The same RTL that the link model verilates, read by read_slang.
 export SYNTH_HDL_FRONTEND = slang
+export ABC_AREA           = 1
 export VERILOG_FILES      = $(sort $(wildcard $(FLOW_ROOT)/rtl/*.sv))
 export SDC_FILE           = $(FLOW_ROOT)/flow/constraint.sdc
 
@@ -16,8 +17,8 @@ export FAST_LIB_FILES  = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # Floorplan and placement. At the platform's placement density of 0.60 without padding, detailed
 # routing still held over 1100 violations after three passes of 2.5 to 6 CPU minutes each; at 0.45
 # with a site of padding beside each cell it converged in six passes.
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY    = 0.45
+export CORE_UTILIZATION = 50
+export PLACE_DENSITY    = 0.55
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 export SETUP_SLACK_MARGIN = 0.2
@@ -31,3 +32,6 @@ export POST_FINAL_REPORT_TCL = $(FLOW_ROOT)/flow/final_corners.tcl
 
 # The first detailed routing reuses the pin access that global routing stored (flow/detail_route_once.tcl).
 export PRE_DETAIL_ROUTE_TCL  = $(FLOW_ROOT)/flow/detail_route_once.tcl
+
+export LIRA_ANTENNA_MARGIN  = 20
+export PRE_GLOBAL_ROUTE_TCL = $(FLOW_ROOT)/flow/antenna_margin.tcl

@@ -193,4 +193,100 @@ long last_metric_integer(const std::string &json, const std::string &key) {
 
 long metric_integer(const std::string &json, const std::string &key) { return as_count(metric_number(json, key), key); }
 
+// REPORT SECTIONS
+namespace {
+
+long parse_count(const std::string &text, const std::string &what) {
+    if (text.empty() || text.size() > 12 || text.find_first_not_of("0123456789") != std::string::npos)
+        throw std::runtime_error(what + ": '" + text + "' is not a count");
+    return std::stol(text);
+}
+
+std::vector<std::string> text_lines(const std::string &text) {
+    std::vector<std::string> lines;
+    std::istringstream in(text);
+    for (std::string line; std::getline(in, line);) lines.push_back(trim(line));
+    return lines;
+}
+
+}  // namespace
+
+std::string report_section(const std::string &text, const std::string &title) {
+    auto lines = text_lines(text);
+    std::string body;
+    bool found = false;
+    for (std::size_t k = 0; k < lines.size(); ++k) {
+        if (lines[k] != title) continue;
+        if (found) throw std::runtime_error("report: section '" + title + "' appears twice");
+        if (k + 1 >= lines.size() || !starts_with(lines[k + 1], "---"))
+            throw std::runtime_error("report: section '" + title + "' has no rule under its title");
+        found = true;
+        for (std::size_t at = k + 2; at < lines.size() && !starts_with(lines[at], "==="); ++at) body += lines[at] + "\n";
+    }
+    if (!found) throw std::runtime_error("report: no section '" + title + "'");
+    return body;
+}
+
+long finish_violation_count(const std::string &report, const std::string &check) {
+    if (check != "slew" && check != "cap" && check != "fanout")
+        throw std::runtime_error("finish report: no electrical check '" + check + "'");
+    std::string title = "finish max_" + check + "_violation_count";
+    std::string head = "max " + check + " violation count ";
+    long count = -1;
+    for (const auto &line : text_lines(report_section(report, title))) {
+        if (line.empty()) continue;
+        if (count >= 0 || !starts_with(line, head))
+            throw std::runtime_error("finish report: cannot read '" + line + "' in section '" + title + "'");
+        count = parse_count(line.substr(head.size()), title);
+    }
+    if (count < 0) throw std::runtime_error("finish report: section '" + title + "' is empty");
+    return count;
+}
+
+// SYNTHESIS STATISTICS
+// The design's line "N AREA cells" (older Yosys writes "Number of cells: N") and the line
+// "Chip area for module 'NAME': AREA". A second module's figures would be ambiguous and throw.
+SynthStat read_synth_stat(const std::string &text) {
+    long cells = -1;
+    double area = NAN;
+    for (const auto &line : text_lines(text)) {
+        auto parts = split_words(line);
+        if (starts_with(line, "Chip area for module ")) {
+            if (!std::isnan(area)) throw std::runtime_error("synthesis statistics: more than one module's chip area");
+            area = parse_number(parts.back(), "synthesis statistics chip area");
+            if (area <= 0) throw std::runtime_error("synthesis statistics: chip area " + parts.back());
+        } else if (!parts.empty() && parts.back() == "cells" && (parts.size() == 2 || parts.size() == 3)) {
+            if (cells >= 0) throw std::runtime_error("synthesis statistics: more than one cell count");
+            cells = parse_count(parts[0], "synthesis statistics cell count");
+            if (parts.size() == 3) parse_number(parts[1], "synthesis statistics cell area");
+        } else if (starts_with(line, "Number of cells:")) {
+            if (cells >= 0) throw std::runtime_error("synthesis statistics: more than one cell count");
+            cells = parse_count(parts.back(), "synthesis statistics cell count");
+        }
+    }
+    if (cells < 0) throw std::runtime_error("synthesis statistics: no cell count");
+    if (std::isnan(area)) throw std::runtime_error("synthesis statistics: no chip area");
+    return {cells, area};
+}
+
+// ANTENNA CHECK
+// check_antennas logs "[INFO ANT-0002] Found N net violations." and "[INFO ANT-0001] Found N pin
+// violations.". Each must appear, and the last of each is the final check's.
+AntennaCount last_antenna_check(const std::string &log) {
+    long nets = -1, pins = -1;
+    for (const auto &line : text_lines(log)) {
+        for (const char *code : {"ANT-0002", "ANT-0001"}) {
+            if (line.find(std::string("[INFO ") + code + "]") == std::string::npos) continue;
+            bool net = std::string(code) == "ANT-0002";
+            auto parts = split_words(line);
+            std::string tail = net ? "net" : "pin";
+            if (parts.size() != 6 || parts[2] != "Found" || parts[4] != tail || parts[5] != "violations.")
+                throw std::runtime_error("antenna check: cannot read '" + line + "'");
+            (net ? nets : pins) = parse_count(parts[3], std::string("antenna check ") + tail + " violations");
+        }
+    }
+    if (nets < 0 || pins < 0) throw std::runtime_error("antenna check: the log holds no antenna check");
+    return {nets, pins};
+}
+
 }  // namespace lira

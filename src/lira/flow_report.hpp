@@ -40,4 +40,31 @@ double metric_number(const std::string &json, const std::string &key);
 // metrics hold the violations once for the first pass and again for the pass after antenna repair.
 long last_metric_integer(const std::string &json, const std::string &key);
 
+// The body of one section of a stock-flow metrics report (report_metrics): a title line such as
+// "finish max_slew_violation_count", a rule of '-', and the lines up to the next rule of '='. A missing
+// or repeated title throws.
+std::string report_section(const std::string &text, const std::string &title);
+
+// The count of one electrical check in the finish report (6_finish.rpt), check being "slew", "cap" or
+// "fanout": the section "finish max_CHECK_violation_count", which holds the single line
+// "max CHECK violation count N".
+long finish_violation_count(const std::string &report, const std::string &check);
+
+// Cells and area of the synthesised netlist from Yosys's stat report (synth_stat.txt) of a flat design.
+struct SynthStat {
+    long cells = 0;
+    double area_um2 = 0;
+};
+
+SynthStat read_synth_stat(const std::string &text);
+
+// The antenna checker's last verdict in a stage log: the last "Found N net violations" (ANT-0002) and
+// the last "Found N pin violations" (ANT-0001), which check_antennas writes together.
+struct AntennaCount {
+    long nets = 0;
+    long pins = 0;
+};
+
+AntennaCount last_antenna_check(const std::string &log);
+
 }  // namespace lira

@@ -35,6 +35,57 @@ const std::string corners =
     "min_delay/hold group clk_word\n"
     "cdc.start_sync[1]$_DFF_PN0_/D (sky130_fd_sc_hd__dfrtp_1)    0.46    0.58    0.12 (MET)\n";
 
+// The tail of a finish report: each count in a section of its own, with other sections between.
+const std::string finish =
+    "\n==========================================================================\n"
+    "finish max_slew_check_slack\n"
+    "--------------------------------------------------------------------------\n"
+    "0.312\n"
+    "\n==========================================================================\n"
+    "finish max_slew_violation_count\n"
+    "--------------------------------------------------------------------------\n"
+    "max slew violation count 7\n"
+    "\n==========================================================================\n"
+    "finish max_fanout_violation_count\n"
+    "--------------------------------------------------------------------------\n"
+    "max fanout violation count 2\n"
+    "\n==========================================================================\n"
+    "finish max_cap_violation_count\n"
+    "--------------------------------------------------------------------------\n"
+    "max cap violation count 13\n"
+    "\n==========================================================================\n"
+    "finish setup_violation_count\n"
+    "--------------------------------------------------------------------------\n"
+    "setup violation count 5\n";
+
+const std::string synth_stat =
+    "20. Printing statistics.\n"
+    "\n"
+    "=== lira_rx_logic ===\n"
+    "\n"
+    "        +----------Local Count, excluding submodules.\n"
+    "        |        +-Local Area, excluding submodules.\n"
+    "        | \n"
+    "     5920        - wires\n"
+    "       17        - ports\n"
+    "     4537 4.90E+04 cells\n"
+    "        5   43.792   sky130_fd_sc_hd__a2111oi_0\n"
+    "       20  150.144   sky130_fd_sc_hd__a211oi_1\n"
+    "\n"
+    "   Chip area for module '\\lira_rx_logic': 48971.241600\n";
+
+// The antenna checks of a detailed routing with one repair: two nets and three pins before the repair,
+// one net and one pin after it.
+const std::string route_log =
+    "[INFO DRT-0198] Complete detail routing.\n"
+    "[INFO ANT-0002] Found 2 net violations.\n"
+    "[INFO ANT-0001] Found 3 pin violations.\n"
+    "[INFO GRT-0012] Found 0 antenna violations.\n"
+    "[INFO DRT-0198] Complete detail routing.\n"
+    "[INFO ANT-0002] Found 1 net violations.\n"
+    "[INFO ANT-0001] Found 1 pin violations.\n"
+    "Design area 57007 um^2 46% utilization.\n";
+
 std::string replaced(std::string text, const std::string &from, const std::string &to) {
     auto at = text.find(from);
     if (at == std::string::npos) throw std::runtime_error("test text lacks " + from);
@@ -150,6 +201,69 @@ TEST_CASE(last_pass_of_a_repeated_count) {
     CHECK_THROWS(lira::last_metric_integer("{\"detailedroute__route__drc_errors\": 2.5}", "detailedroute__route__drc_errors"));
 }
 
+// FINISH REPORT
+TEST_CASE(finish_counts_by_check) {
+    CHECK(lira::finish_violation_count(finish, "slew") == 7);
+    CHECK(lira::finish_violation_count(finish, "fanout") == 2);
+    CHECK(lira::finish_violation_count(finish, "cap") == 13);
+    std::string clean = replaced(replaced(replaced(finish, "count 7", "count 0"), "count 2", "count 0"), "count 13", "count 0");
+    CHECK(lira::finish_violation_count(clean, "slew") == 0);
+    CHECK(lira::finish_violation_count(clean, "cap") == 0);
+}
+
+TEST_CASE(finish_count_missing_or_garbled_throws) {
+    CHECK_THROWS(lira::finish_violation_count(finish, "setup"));
+    CHECK_THROWS(lira::finish_violation_count("", "slew"));
+    CHECK_THROWS(lira::finish_violation_count(replaced(finish, "finish max_cap_violation_count", "finish max_cap_violations"), "cap"));
+    CHECK_THROWS(lira::finish_violation_count(replaced(finish, "max slew violation count 7", "max slew violation count"), "slew"));
+    CHECK_THROWS(lira::finish_violation_count(replaced(finish, "max slew violation count 7", "max slew violation count 7x"), "slew"));
+    CHECK_THROWS(lira::finish_violation_count(replaced(finish, "max slew violation count 7", "max slew violation count -1"), "slew"));
+    CHECK_THROWS(lira::finish_violation_count(replaced(finish, "max slew violation count 7", "max fanout violation count 7"), "slew"));
+    CHECK_THROWS(lira::finish_violation_count(replaced(finish, "max slew violation count 7", ""), "slew"));
+    CHECK_THROWS(lira::finish_violation_count(replaced(finish, "count 7\n", "count 7\nmax slew violation count 0\n"), "slew"));
+    CHECK_THROWS(lira::finish_violation_count(finish + "\n====\nfinish max_slew_violation_count\n----\nmax slew violation count 0\n", "slew"));
+    CHECK_THROWS(lira::finish_violation_count(replaced(finish, "finish max_fanout_violation_count\n---", "finish max_fanout_violation_count\nmax"), "fanout"));
+}
+
+// SYNTHESIS STATISTICS
+TEST_CASE(synthesis_cells_and_area) {
+    auto stat = lira::read_synth_stat(synth_stat);
+    CHECK(stat.cells == 4537);
+    CHECK_NEAR(stat.area_um2, 48971.2416, 1e-6);
+    CHECK(lira::read_synth_stat("   Number of cells:               3356\n   Chip area for module '\\top': 1234.5\n").cells == 3356);
+}
+
+TEST_CASE(synthesis_statistics_missing_or_garbled_throw) {
+    CHECK_THROWS(lira::read_synth_stat(""));
+    CHECK_THROWS(lira::read_synth_stat(replaced(synth_stat, "     4537 4.90E+04 cells\n", "")));
+    CHECK_THROWS(lira::read_synth_stat(replaced(synth_stat, "Chip area for module '\\lira_rx_logic': 48971.241600", "")));
+    CHECK_THROWS(lira::read_synth_stat(replaced(synth_stat, "4537 4.90E+04 cells", "45x7 4.90E+04 cells")));
+    CHECK_THROWS(lira::read_synth_stat(replaced(synth_stat, "48971.241600", "4897I.2")));
+    CHECK_THROWS(lira::read_synth_stat(synth_stat + "=== other ===\n     12 1.0E+02 cells\n"));
+}
+
+// ANTENNA CHECK
+TEST_CASE(last_antenna_check_is_read) {
+    auto last = lira::last_antenna_check(route_log);
+    CHECK(last.nets == 1);
+    CHECK(last.pins == 1);
+    auto first = lira::last_antenna_check(route_log.substr(0, route_log.find("[INFO GRT-0012]")));
+    CHECK(first.nets == 2);
+    CHECK(first.pins == 3);
+    auto clean = lira::last_antenna_check(replaced(replaced(route_log, "Found 1 net", "Found 0 net"), "Found 1 pin", "Found 0 pin"));
+    CHECK(clean.nets == 0);
+    CHECK(clean.pins == 0);
+}
+
+TEST_CASE(antenna_check_missing_or_garbled_throws) {
+    CHECK_THROWS(lira::last_antenna_check(""));
+    CHECK_THROWS(lira::last_antenna_check("[INFO DRT-0198] Complete detail routing.\n[INFO GRT-0012] Found 0 antenna violations.\n"));
+    CHECK_THROWS(lira::last_antenna_check("[INFO ANT-0002] Found 0 net violations.\n"));
+    CHECK_THROWS(lira::last_antenna_check("[INFO ANT-0001] Found 0 pin violations.\n"));
+    CHECK_THROWS(lira::last_antenna_check(replaced(route_log, "Found 1 net violations.", "Found one net violations.")));
+    CHECK_THROWS(lira::last_antenna_check(replaced(route_log, "Found 1 pin violations.", "Found 1 net violations.")));
+}
+
 // THE TOOL
 TEST_CASE(tool_prints_every_figure_and_fails_on_a_missing_report) {
     std::string reports = scratch("flow_reports");
@@ -162,7 +276,14 @@ TEST_CASE(tool_prints_every_figure_and_fails_on_a_missing_report) {
     write(reports + "/6_check_setup.rpt", "");
     write(logs + "/5_2_route.json", "{\"detailedroute__route__drc_errors\": 0}\n");
     write(logs + "/6_report.json", "{\"finish__design__instance__count__stdcell\": 4321,\n"
-                                   " \"finish__design__instance__area__stdcell\": 51234.5}\n");
+                                   " \"finish__design__instance__area__stdcell\": 51234.5,\n"
+                                   " \"finish__design__core__area\": 97135.7,\n"
+                                   " \"finish__design__die__area\": 99852.8}\n");
+    write(logs + "/3_5_place_dp.json", "{\"detailedplace__design__core__area\": 97135.7,\n"
+                                       " \"detailedplace__design__instance__count__stdcell\": 7078}\n");
+    write(logs + "/5_2_route.log", route_log);
+    write(reports + "/6_finish.rpt", finish);
+    write(reports + "/synth_stat.txt", synth_stat);
     auto run = run_tool("flow_figures", "--reports " + reports + " --logs " + logs);
     CHECK(run.status == 0);
     CHECK_NEAR(figure(run, "derate_pct"), 5.0, 1e-9);
@@ -173,6 +294,32 @@ TEST_CASE(tool_prints_every_figure_and_fails_on_a_missing_report) {
     CHECK(figure(run, "route_violations") == 0);
     CHECK(figure(run, "cell_count") == 4321);
     CHECK(figure(run, "constraint_warnings") == 0);
+    CHECK(figure(run, "synth_cell_count") == 4537);
+    CHECK_NEAR(figure(run, "synth_area_um2"), 48971.2, 0.05);
+    CHECK(figure(run, "placed_cell_count") == 7078);
+    CHECK_NEAR(figure(run, "core_area_um2"), 97135.7, 1e-6);
+    CHECK_NEAR(figure(run, "die_area_um2"), 99852.8, 1e-6);
+    CHECK(figure(run, "antenna_nets") == 1);
+    CHECK(figure(run, "antenna_pins") == 1);
+    CHECK(figure(run, "max_slew_violations") == 7);
+    CHECK(figure(run, "max_capacitance_violations") == 13);
+    CHECK(figure(run, "max_fanout_violations") == 2);
+
+    for (const char *name : {"/6_finish.rpt", "/synth_stat.txt"}) {
+        std::filesystem::remove(reports + name);
+        CHECK(run_tool("flow_figures", "--reports " + reports + " --logs " + logs).status == 1);
+    }
+    write(reports + "/synth_stat.txt", synth_stat);
+    write(reports + "/6_finish.rpt", replaced(finish, "max cap violation count 13", "max cap violation count"));
+    CHECK(run_tool("flow_figures", "--reports " + reports + " --logs " + logs).status == 1);
+    write(reports + "/6_finish.rpt", finish);
+    write(logs + "/5_2_route.log", "[INFO DRT-0198] Complete detail routing.\n");
+    CHECK(run_tool("flow_figures", "--reports " + reports + " --logs " + logs).status == 1);
+    write(logs + "/5_2_route.log", route_log);
+    std::filesystem::remove(logs + "/3_5_place_dp.json");
+    CHECK(run_tool("flow_figures", "--reports " + reports + " --logs " + logs).status == 1);
+    write(logs + "/3_5_place_dp.json", "{\"detailedplace__design__instance__count__stdcell\": 7078}\n");
+    CHECK(run_tool("flow_figures", "--reports " + reports + " --logs " + logs).status == 0);
 
     std::filesystem::remove(reports + "/6_check_setup.rpt");
     CHECK(run_tool("flow_figures", "--reports " + reports + " --logs " + logs).status == 1);
