@@ -709,3 +709,140 @@ the decks that ``signoff sim`` wrote, on the extracted slice, outside CI and on 
   routing stored (``flow/detail_route_once.tcl``). Passing ``-no_pin_access`` to every call stopped
   the second one with DRT-0218, because the diodes that antenna repair adds have no stored access
   points. The same pin access took 175 s beside one other job and 274 to 276 s beside three.
+- **The logic's flow in four threads.** We ran the flow seven times outside CI
+  (``flow/run_flow.sh WORK 4``, 4 threads, on the RTL of 9787ffb, with other jobs on the machine) to make the floorplan denser and detailed routing run once. CPU is the user and system
+  time of the whole flow. Each run changes the one before it.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Run
+       - Change
+       - Synthesised cells, area
+       - Placed cells
+       - Core, die (um2)
+       - Setup slow, fast (ns)
+       - Hold slow, fast (ns)
+       - Detailed routings
+       - CPU, wall (s)
+     * - 1
+       - ``ABC_AREA=1``, ``CORE_UTILIZATION`` 50, ``PLACE_DENSITY`` 0.55, antenna repair after global
+         routing to a 20 % margin
+       - 5729, 49296 um2
+       - 7078
+       - 97136, 99853
+       - stopped in global routing
+       -
+       -
+       -
+     * - 2
+       - antenna hook mended
+       - 5729, 49296 um2
+       - 7078
+       - 97136, 99853
+       - +0.447, +3.316
+       - +0.311, +0.072
+       - 1
+       - 1300, 538
+     * - 3
+       - ABC speed script
+       - 4499, 48971 um2
+       - 5904
+       - 96850, 99197
+       - stopped in detailed routing
+       -
+       -
+       - (539 wall)
+     * - 4
+       - ``CORE_MARGIN`` 4 um
+       - 4499, 48971 um2
+       - 5913
+       - 96993, 103012
+       - +0.516, +3.106
+       - +0.332, +0.150
+       - 2
+       - 1352, 525
+     * - 5
+       - met1 and met2 routing adjustment 0.5 and 0.4, diodes only, 30 % margin
+       - 4499, 48971 um2
+       - 5918
+       - 96993, 103012
+       - +0.453, +3.103
+       - +0.346, +0.147
+       - 2
+       - 930, 374
+     * - 6
+       - 50 % margin
+       - 4499, 48971 um2
+       - 5918
+       - 96993, 103012
+       - +0.451, +3.117
+       - +0.346, +0.145
+       - 2
+       - 978, 397
+     * - 7
+       - 30 % margin, ``PLACE_DENSITY`` 0.50
+       - 4499, 48971 um2
+       - 5918
+       - 96993, 103012
+       - +0.453, +3.103
+       - +0.346, +0.147
+       - 2
+       - 935, 383
+     * - 8
+       - 86 % margin, ``PLACE_DENSITY`` 0.55
+       - 4499, 48971 um2
+       - 5918
+       - 96993, 103012
+       - stopped in global routing
+       -
+       -
+       -
+
+  Every completed run ended with 0 routing violations, 0 antenna violations after the last repair,
+  and 0 slew, capacitance and fanout violations. Against the CI run of 1e62e83 (40 %, 0.45, 123830
+  um2 of die, 1929 to 1941 CPU s in one thread) run 5's settings, which are kept, take a die of 17 %
+  less area in 48 % of the CPU time and 6.2 minutes of wall time. The flow bench on them
+  (``signoff sim``, 4 threads, beside other jobs) ran the flow in 433 s and 1045 CPU s, with the same
+  figures as run 5. Its CPU stays over 15 minutes because detailed routing runs twice (below).
+
+- **ABC's area script gave more cells.** In this flow ``abc_area.script`` maps with ``map -B 0.9`` and
+  then buffers and sizes, and gave 5729 cells in 49296 um2 against 4499 in 48971 um2 from the speed
+  script. The 20 % more placed cells took 774 CPU s in the first four detailed routing passes,
+  against 495 s with the speed script at the same settings (run 3). The speed script is kept.
+- **A hook's variable inside a procedure.** The stock ``global_route.tcl`` sources
+  ``PRE_GLOBAL_ROUTE_TCL`` inside a procedure, so a variable that the hook set was local to it, and
+  run 1 stopped at antenna repair. The wrapper now reads the margin from the environment.
+- **Pins against the power grid.** At 50 % with the default 1 um core margin the core ended at
+  x = 313.72 um, and the last met4 VSS strap (313.49 um, 1.6 um wide) reached over the core's edge to
+  within 0.7 um of the die's. The met3 of its via stacks stood too close to the met3 pins on the
+  right side, and the router's stubborn-tile passes left 25 spacing violations, one pass taking 7.5
+  CPU minutes. Run 3 was stopped there. ``CORE_MARGIN`` is now 4 um.
+- **Global routing filled met1 and met2.** The platform's ``fastroute.tcl`` takes 20 % off every
+  layer, and global routing used 50 % of met1, 47 % of met2, 6 % of met3 and 9 % of met4, so the first
+  detailed routing pass left 2475 violations and the first detailed routing took 745 CPU s.
+  ``flow/fastroute.tcl`` takes 50 % off met1 and 40 % off met2 (67, 60, 16 and 19 % used), the first
+  pass leaves 1628, and the first detailed routing takes 378 to 463 CPU s.
+- **Antenna repair before detailed routing does not catch every net.** Repair after global routing
+  (jumpers and diodes at 20 %, or diodes only at 30 or 50 %) cleared every net on the global routes,
+  and detailed routing still left one: net570 in run 4, and in runs 5 to 7 ``cdc.lost_sync[0]``, 94 um
+  of met1 between the two synchroniser flops. The router hopped to met2 once along it, which cut the
+  gate's met1 from the driver's diffusion. The met1 side-area ratio of 434.7 then met the limit of
+  400 that holds without diffusion, where the global routes, all on met1 and joined to the driver,
+  read 537.8 against 2771.6. No ratio margin covers that. The stock repair after detailed routing
+  therefore stays: it added one diode and routed again, which took 137 to 208 CPU s (91 to 129 s of
+  it pin access) and 37 to 57 s of wall time. The antenna count is read after that last repair. The 30 % margin
+  with diodes (21 diodes on 17 nets) is kept; run 6's 50 % added 52 diodes and gained nothing. A
+  margin of 86 % would have held that net's met1 side-area ratio to 388 (below the 400 without
+  diffusion), but it applies to every ratio of every net: run 8 found 402 violating nets, and the
+  repair's iterations inserted 961, 565, 468 and 1029 diodes without converging, so it was stopped.
+  Setting ``SKIP_ANTENNA_REPAIR_POST_DRT`` would have skipped that repair even with a violation left,
+  so it is not used.
+- **Pin access once.** ``flow/detail_route_once.tcl`` is kept. With it the first detailed routing
+  spends 0 to 3 s on pin access, where the routing after the post-route repair, which must compute it
+  anew for the new diode, spends 91 to 129 CPU s.
+- **Placement density below the utilisation.** At ``CORE_UTILIZATION`` 50 the placer needs a target
+  of at least 0.55 with the padding, and raised run 7's 0.50 to 0.55 by itself (GPL-0302), so run 7
+  repeats run 5 and shows the spread of the CPU time (930 and 935 s).
+- **Threads.** Detailed routing used 3.1 to 3.3 CPU seconds a wall second in four threads, and
+  global routing about 2.

@@ -181,21 +181,33 @@ netlist with the kit's sky130hd cell models and each corner's SDF, with clk_word
 stopped. Icarus 13 reads the cell models' timing checks and does not run them, which a one-flop probe
 shows in every run, so no flop's notifier is disabled and no timing check is judged there.
 
-| Figure (`flow` bench, CI run of 1e62e83, routed and extracted) | slow, ss_100C_1v60 | fast, ff_n40C_1v95 | Limit |
+| Figure (`flow` bench, `signoff sim` outside CI at 49bbd8d, 4 threads, routed and extracted) | slow, ss_100C_1v60 | fast, ff_n40C_1v95 | Limit |
 |---|---|---|---|
-| Worst setup slack, each corner alone | +0.553 ns | +3.241 ns | 0 or more |
-| Worst hold slack, each corner alone | +0.252 ns | +0.113 ns | 0 or more |
+| Worst setup slack, each corner alone | +0.453 ns | +3.103 ns | 0 or more |
+| Worst hold slack, each corner alone | +0.346 ns | +0.147 ns | 0 or more |
 | Derate held by the timer | 5 % | | 5 % or more |
 | Detailed-routing violations | 0 | | 0 |
+| Antenna-violating nets (pins) after the last antenna repair | 0 (0) | | 0 (project row) |
+| Max slew, capacitance and fanout violations (finish report) | 0, 0, 0 | | 0 (project rows) |
 | `check_setup` warnings | 0 | | 0 (project row) |
 | Reset test on the routed netlist with the corner's SDF: unknown output bits, stopped-clock mismatches | 0, 0 | 0, 0 | 0 (project rows) |
 
-The routed logic holds 6511 cells (1625 of them well taps, 983 flops) in 57007 um2 of cell area, in a
-die of 123830 um2 (352 by 352 um). The worst setup path at the slow corner ends on the edge search's
-upper bracket register (`sequencer.edge_hi[6]`), and the worst hold check at the fast corner is the
-reset release (removal) of a word-side handshake register (`cdc.host_bus_word[31]`). The flow
-bench took 1929 CPU seconds in that run, almost all of it the flow's global and detailed routing
-(`doc/design_failures.rst`, section Sign-off cost).
+| Design figure (same run) | Value |
+|---|---|
+| Synthesised cells, area (ABC speed script) | 4499, 48971 um2 |
+| Cells after placement | 5918 |
+| Routed cells, cell area | 6159, 56408 um2 |
+| Core, die (`CORE_UTILIZATION` 50, 4 um core margin) | 96993 um2, 103012 um2 (321 by 321 um) |
+| Flow wall time, CPU time (`flow_wall_s`, `flow_cpu_s`) | 433 s, 1045 s |
+
+The worst setup path at the slow corner ends on a control output to the slice (`code1[5]`, from
+`sequencer.busy`), and the worst hold check at the fast corner is the reset release (removal) of a
+handshake register (`cdc.down_request`). The bench runs the flow in `LIRA_FLOW_THREADS` threads (a
+whole number from 1 to 64; by default the machine's cores, at most 4) and prints the flow's wall and
+CPU time beside those of the whole bench (`wall_s`, `cpu_s`). Global and detailed routing take about
+80 % of the flow. Antenna repair after global routing mends most nets before detailed routing, but a
+net can still break a rule after it, and the stock repair then adds a diode and routes again, which
+costs about 3 CPU minutes (`doc/design_failures.rst`, section Sign-off cost).
 
 The link model (`model/`) is a bit-by-bit C++ simulator around the Verilated logic. For each symbol it
 superposes the step response of transmitter, trace, termination and CTLE, adds the comparator latency
