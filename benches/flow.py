@@ -59,10 +59,10 @@ def gate_reset_test(netlist, sdf, corner):
 def main():
     if not os.environ.get("SIGNOFF_DIR"):
         fail("not run by signoff: SIGNOFF_DIR unset")
+    threads = flow_threads()
     work = Path(os.environ["SIGNOFF_DIR"]) / "flow"
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
-    threads = flow_threads()
 
     start = child_cpu()
     wall_start = time.monotonic()
