@@ -75,7 +75,7 @@ const std::string synth_stat =
     "   Chip area for module '\\lira_rx_logic': 48971.241600\n";
 
 // The antenna checks of a detailed routing with one repair: two nets and three pins before the repair,
-// one net and one pin after it.
+// one net and two pins after it.
 const std::string route_log =
     "[INFO DRT-0198] Complete detail routing.\n"
     "[INFO ANT-0002] Found 2 net violations.\n"
@@ -83,7 +83,7 @@ const std::string route_log =
     "[INFO GRT-0012] Found 0 antenna violations.\n"
     "[INFO DRT-0198] Complete detail routing.\n"
     "[INFO ANT-0002] Found 1 net violations.\n"
-    "[INFO ANT-0001] Found 1 pin violations.\n"
+    "[INFO ANT-0001] Found 2 pin violations.\n"
     "Design area 57007 um^2 46% utilization.\n";
 
 std::string replaced(std::string text, const std::string &from, const std::string &to) {
@@ -246,11 +246,11 @@ TEST_CASE(synthesis_statistics_missing_or_garbled_throw) {
 TEST_CASE(last_antenna_check_is_read) {
     auto last = lira::last_antenna_check(route_log);
     CHECK(last.nets == 1);
-    CHECK(last.pins == 1);
+    CHECK(last.pins == 2);
     auto first = lira::last_antenna_check(route_log.substr(0, route_log.find("[INFO GRT-0012]")));
     CHECK(first.nets == 2);
     CHECK(first.pins == 3);
-    auto clean = lira::last_antenna_check(replaced(replaced(route_log, "Found 1 net", "Found 0 net"), "Found 1 pin", "Found 0 pin"));
+    auto clean = lira::last_antenna_check(replaced(replaced(route_log, "Found 1 net", "Found 0 net"), "Found 2 pin", "Found 0 pin"));
     CHECK(clean.nets == 0);
     CHECK(clean.pins == 0);
 }
@@ -261,7 +261,7 @@ TEST_CASE(antenna_check_missing_or_garbled_throws) {
     CHECK_THROWS(lira::last_antenna_check("[INFO ANT-0002] Found 0 net violations.\n"));
     CHECK_THROWS(lira::last_antenna_check("[INFO ANT-0001] Found 0 pin violations.\n"));
     CHECK_THROWS(lira::last_antenna_check(replaced(route_log, "Found 1 net violations.", "Found one net violations.")));
-    CHECK_THROWS(lira::last_antenna_check(replaced(route_log, "Found 1 pin violations.", "Found 1 net violations.")));
+    CHECK_THROWS(lira::last_antenna_check(replaced(route_log, "Found 2 pin violations.", "Found 2 net violations.")));
 }
 
 // THE TOOL
@@ -300,7 +300,7 @@ TEST_CASE(tool_prints_every_figure_and_fails_on_a_missing_report) {
     CHECK_NEAR(figure(run, "core_area_um2"), 97135.7, 1e-6);
     CHECK_NEAR(figure(run, "die_area_um2"), 99852.8, 1e-6);
     CHECK(figure(run, "antenna_nets") == 1);
-    CHECK(figure(run, "antenna_pins") == 1);
+    CHECK(figure(run, "antenna_pins") == 2);
     CHECK(figure(run, "max_slew_violations") == 7);
     CHECK(figure(run, "max_capacitance_violations") == 13);
     CHECK(figure(run, "max_fanout_violations") == 2);
