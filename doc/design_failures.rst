@@ -709,7 +709,7 @@ the decks that ``signoff sim`` wrote, on the extracted slice, outside CI and on 
   routing stored (``flow/detail_route_once.tcl``). Passing ``-no_pin_access`` to every call stopped
   the second one with DRT-0218, because the diodes that antenna repair adds have no stored access
   points. The same pin access took 175 s beside one other job and 274 to 276 s beside three.
-- **The logic's flow in four threads.** We ran the flow seven times outside CI
+- **The logic's flow in four threads.** We ran the flow nine times outside CI
   (``flow/run_flow.sh WORK 4``, 4 threads, on the RTL of 9787ffb, with other jobs on the machine) to make the floorplan denser and detailed routing run once. CPU is the user and system
   time of the whole flow. Each run changes the one before it.
 
@@ -798,6 +798,15 @@ the decks that ``signoff sim`` wrote, on the extracted slice, outside CI and on 
        -
        -
        -
+     * - 9
+       - run 5 in 2 threads
+       - 4499, 48971 um2
+       - 5918
+       - 96993, 103012
+       - +0.453, +3.103
+       - +0.346, +0.147
+       - 2
+       - 977, 577
 
   Every completed run ended with 0 routing violations, 0 antenna violations after the last repair,
   and 0 slew, capacitance and fanout violations. Against the CI run of 1e62e83 (40 %, 0.45, 123830
@@ -845,4 +854,6 @@ the decks that ``signoff sim`` wrote, on the extracted slice, outside CI and on 
   of at least 0.55 with the padding, and raised run 7's 0.50 to 0.55 by itself (GPL-0302), so run 7
   repeats run 5 and shows the spread of the CPU time (930 and 935 s).
 - **Threads.** Detailed routing used 3.1 to 3.3 CPU seconds a wall second in four threads, and
-  global routing about 2.
+  global routing about 2. In two threads (run 9) the flow gave run 5's figures exactly, its detailed
+  routing took 661 CPU s against 592 s in four, and the flow 577 s of wall time against 374 s, so the
+  threads cost little CPU.
