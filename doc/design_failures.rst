@@ -710,7 +710,8 @@ the decks that ``signoff sim`` wrote, on the extracted slice, outside CI and on 
   the second one with DRT-0218, because the diodes that antenna repair adds have no stored access
   points. The same pin access took 175 s beside one other job and 274 to 276 s beside three.
 - **The logic's flow in four threads.** We ran the flow nine times outside CI
-  (``flow/run_flow.sh WORK 4``, 4 threads, on the RTL of 9787ffb, with other jobs on the machine) to make the floorplan denser and detailed routing run once. CPU is the user and system
+  (``flow/run_flow.sh WORK 4``, 4 threads but in run 9, on the RTL of 9787ffb, with other jobs on the
+  machine) to make the floorplan denser and detailed routing run once. CPU is the user and system
   time of the whole flow. Each run changes the one before it.
 
   .. list-table::
@@ -809,8 +810,8 @@ the decks that ``signoff sim`` wrote, on the extracted slice, outside CI and on 
        - 977, 577
 
   Every completed run ended with 0 routing violations, 0 antenna violations after the last repair,
-  and 0 slew, capacitance and fanout violations. Against the CI run of 1e62e83 (40 %, 0.45, 123830
-  um2 of die, 1929 to 1941 CPU s in one thread) run 5's settings, which are kept, take a die of 17 %
+  and 0 slew, capacitance and fanout violations. Against the CI runs of 8aa99fa and 1e62e83 (40 %, 0.45,
+  123830 um2 of die, a flow bench of 1929 to 1941 CPU s in one thread) run 5's settings, which are kept, take a die of 17 %
   less area in 48 % of the CPU time and 6.2 minutes of wall time. The flow bench on them
   (``signoff sim``, 4 threads, beside other jobs) ran the flow in 433 s and 1045 CPU s, with the same
   figures as run 5. Its CPU stays over 15 minutes because detailed routing runs twice (below).
@@ -836,12 +837,13 @@ the decks that ``signoff sim`` wrote, on the extracted slice, outside CI and on 
   (jumpers and diodes at 20 %, or diodes only at 30 or 50 %) cleared every net on the global routes,
   and detailed routing still left one: net570 in run 4, and in runs 5 to 7 ``cdc.lost_sync[0]``, 94 um
   of met1 between the two synchroniser flops. The router hopped to met2 once along it, which cut the
-  gate's met1 from the driver's diffusion. The met1 side-area ratio of 434.7 then met the limit of
-  400 that holds without diffusion, where the global routes, all on met1 and joined to the driver,
+  gate's met1 from the driver's diffusion. The met1 side-area ratio of 434.7 then exceeded the limit
+  of 400 that holds without diffusion, where the global routes, all on met1 and joined to the driver,
   read 537.8 against 2771.6. No ratio margin covers that. The stock repair after detailed routing
   therefore stays: it added one diode and routed again, which took 137 to 208 CPU s (91 to 129 s of
-  it pin access) and 37 to 57 s of wall time. The antenna count is read after that last repair. The 30 % margin
-  with diodes (21 diodes on 17 nets) is kept; run 6's 50 % added 52 diodes and gained nothing. A
+  it pin access) and 37 to 57 s of wall time. The antenna count is read after that last repair. The
+  30 % margin with diodes (21 diodes on 17 nets) is kept. Run 6's 50 % added 52 diodes and gained
+  nothing. A
   margin of 86 % would have held that net's met1 side-area ratio to 388 (below the 400 without
   diffusion), but it applies to every ratio of every net: run 8 found 402 violating nets, and the
   repair's iterations inserted 961, 565, 468 and 1029 diodes without converging, so it was stopped.
