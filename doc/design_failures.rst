@@ -241,6 +241,21 @@ Logic and model
   runs, would pass 30, 30, 21 and 28, but it was not built in the sequencer. Calibration now takes
   2518 to 2802 word clocks. The planted logic fault is judged on the tt set alone (row
   ``logic_bench_tt``), where every case passes.
+- **A PRBS7 seam that the checker counts.** Once the results crossed to the host once a calibration,
+  done showed a few word clocks earlier, and the Icarus case ``prbs_lock``, which switches the lane
+  stub to PRBS7 on the symbol that follows done, now switched after a symbol 0. PRBS7 starts from
+  its seed with six zeros, so the seam held a run of seven, which the checker counts before lock
+  (ERRORS read 1, and the checker held 1). The host read was right. The case stays in as a listed
+  miss (``tests/known_misses``), and ``prbs_no_errors_after_lock`` holds the count from lock, as the
+  model's PRBS7 run reads it.
+- **A start taken while the last results crossed.** In a copy of the first host-side rework, a start
+  taken before the host had acknowledged the results let the sequencer's registers change under the
+  copy. Only a start written right after reset showed it, so ``cdc_tb`` now sweeps that start over
+  64 clock phases. A start is taken only once the last results have crossed.
+- **Reset release one clock late on gates.** A synthesised netlist without the flow's repair, tried
+  while the gate-level training case was written, released reset to the sequencer's pattern counter
+  one clock late with the fast corner's delays, and only PHASE differed from the RTL (4 against 0).
+  The routed netlist buffers the reset, and the case compares every register, so such a skew shows.
 
 Benches
 -------
