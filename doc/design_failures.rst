@@ -248,10 +248,10 @@ Logic and model
   (ERRORS read 1, and the checker held 1). The host read was right. The case stays in as a listed
   miss (``tests/known_misses``), and ``prbs_no_errors_after_lock`` holds the count from lock, as the
   model's PRBS7 run reads it.
-- **A start taken while the last results crossed.** In a copy of the first host-side rework, a start
-  taken before the host had acknowledged the results let the sequencer's registers change under the
-  copy. Only a start written right after reset showed it, so ``cdc_tb`` now sweeps that start over
-  64 clock phases. A start is taken only once the last results have crossed.
+- **A start taken while the last results cross.** The results have no hold register on the word
+  side, so a start must wait until the host has acknowledged them, or the sequencer's registers
+  change under the copy. A copy of the RTL with that wait removed passed ``cdc_tb`` until the start
+  written right after reset was swept over 64 clock phases, which the bench now does.
 - **Reset release one clock late on gates.** A synthesised netlist without the flow's repair, tried
   while the gate-level training case was written, released reset to the sequencer's pattern counter
   one clock late with the fast corner's delays, and only PHASE differed from the RTL (4 against 0).
