@@ -29,23 +29,25 @@ done. The host then switches the transmitter to PRBS7, and the checker counts er
 The slice is now drawn, and every bench of the receiver simulates the extracted slice (capacitance
 only) in place of its schematic; the other blocks stay schematic, which is why the sign-off's table
 calls these rows "on the schematic". The figures below come from the whole CI run on a clean clone
-(`signoff run signoff/lira_rx.toml`, commit 1e62e83). The lane carries 164 PRBS7 symbols through the
+(`signoff run signoff/lira_rx.toml`, commit 7944a5e). The lane carries 160 PRBS7 symbols through the
 25 mm trace with 40 mVpp of 125 MHz ripple on vdd, using the codes and trims that the logic found on
 the link model at the same corner, on the committed parameter set of that corner (`model/params/`),
-which the model bench's own characterisation gave back in the same run, every number within 1e-5 of its column's largest magnitude. It runs
-as one deck, measures the 156 symbols after its 8 settling symbols and compares 296 to 304 bits. A
-transistor run this short proves no low error rate, and ngspice's devices are noiseless in
-transient. The model's rates are estimates over a million bits a trace, with 3 ps rms of edge jitter
+which the model bench's own characterisation gave back in the same run, every number within 1e-5 of
+its column's largest magnitude. It runs as two decks at once, each measuring its half of the 152
+symbols after 8 settling symbols of its own, and compares 272 to 288 bits: only words whose four
+symbols all lie in a deck's measured half are compared, so the two decks compare 16 to 32 bits fewer
+than the one deck of 164 symbols did before (296 to 304). A transistor run this short proves no low
+error rate, and ngspice's devices are noiseless in transient. The model's rates are estimates over a million bits a trace, with 3 ps rms of edge jitter
 on every transmitter edge and 1 mV rms of noise at every latch decision.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | PRBS7 bit errors (lane, extracted slice) | 0 | 0 | 0 | 0 |
-| Bits compared (lane) | 296 | 304 | 304 | 254 or more |
+| Bits compared (lane) | 272 | 288 | 288 | 254 or more |
 | Timing margin, worst latch (lane, extracted slice) | 106.7 ps | 89.1 ps | 103.3 ps | 50 ps or more |
 | Model margin on the same symbols and codes (lane, model replay) | 105.3 ps | 99.8 ps | 107.1 ps | |
 | Model against transistors (lane) | 1.3 % | 12.1 % | 3.7 % | 20 % or less |
-| Receiver energy (lane, vdd and iref) | 14.8 pJ/bit | 13.3 pJ/bit | 16.1 pJ/bit | 20 pJ/bit at tt |
+| Receiver energy (lane, vdd and iref) | 14.7 pJ/bit | 13.2 pJ/bit | 16.1 pJ/bit | 20 pJ/bit at tt |
 | Codes, latches 1 to 3 (training on the model) | 31, 54, 76 | 21, 44, 65 | 42, 66, 88 | |
 | Trims, latches 1 to 3 (training on the model) | 2, 3, 4 | 11, -4, 12 | 4, 2, 3 | |
 | Calibration, 8 mm / 25 mm (model) | 2439 / 2809 | 2581 / 2965 | 2525 / 2968 | 4096 word clocks |
@@ -62,15 +64,13 @@ on every transmitter edge and 1 mV rms of noise at every latch decision.
 | Latch residual after trim, worst of 16 mismatch samples (latch_offset) | 1.26 ps | | | 15 ps or less |
 | Logic bench cases failed, all sets / tt set (logic, no corner) | 4 of 48 / 0 of 16 | | | 0 |
 
-The sign-off runs the mismatch samples at tt alone. Against the CI run of 50cd4fb the delay,
-carries, supply, channel and energy rows gave the same values. Training moved, because the
-sequencer now drops two words after each change of a control, where it dropped one, and the trim
-vernier's midpoint takes a clock of its own (`doc/design_failures.rst`, section Logic and model).
-Calibration moved by -7 to +356 word clocks, the most at ff on the 25 mm trace (2612 to 2968), and
-several trim searches end elsewhere: latch 1 at tt now sits at trim 2 in place of 8, and latch 2 at
-ss at -4 in place of 5. The lane's margins moved by 0.0, +3.5 and -1.3 ps. latch_offset now takes 19
-decisions a sample, two of them at trim n+3, because the logic's trim search on one tt sample's table
-ended there. The supply sensitivity is over its row at every corner. The logic
+The sign-off runs the mismatch samples at tt alone. Against the CI run of 1e62e83 every row gave the
+same value but the lane's bits compared and its energy, which the two decks move: their joined
+halves give the same margins to the 0.1 ps given, and the energy moved by -0.05 to -0.06 pJ/bit
+(14.79, 13.27 and 16.11 before). The
+calibration, codes and trims did not move when the results began to reach the host once a
+calibration, because the sequencer is unchanged. The supply sensitivity is over its row at every
+corner. The logic
 bench fails four ss cases, whose trim table is not monotonic (block/latch_trim_range). These rows
 and every other open item stand in `signoff/pending` with their reasons.
 
