@@ -196,40 +196,46 @@ this case clk_host runs at 16 ns with every edge 4 ns from a clk_word edge, so t
 lands on the same clock with and without delays. Unknown output bits and output samples that differ
 from the RTL run are counted.
 
-| Figure (`flow` bench, `signoff sim` outside CI at 49bbd8d, 4 threads, routed and extracted) | slow, ss_100C_1v60 | fast, ff_n40C_1v95 | Limit |
+| Figure (`flow` bench, CI run of 7944a5e, 4 threads, routed and extracted) | slow, ss_100C_1v60 | fast, ff_n40C_1v95 | Limit |
 |---|---|---|---|
-| Worst setup slack, each corner alone | +0.453 ns | +3.103 ns | 0 or more |
-| Worst hold slack, each corner alone | +0.346 ns | +0.147 ns | 0 or more |
+| Worst setup slack, each corner alone | +0.468 ns | +3.121 ns | 0 or more |
+| Worst hold slack, each corner alone | +0.326 ns | +0.128 ns | 0 or more |
 | Derate held by the timer | 5 % | | 5 % or more |
 | Detailed-routing violations | 0 | | 0 |
 | Antenna-violating nets (pins) after the last antenna repair | 0 (0) | | 0 (project row) |
 | Max slew, capacitance and fanout violations (finish report) | 0, 0, 0 | | 0 (project rows) |
 | `check_setup` warnings | 0 | | 0 (project row) |
 | Reset test on the routed netlist with the corner's SDF: unknown output bits, stopped-clock mismatches | 0, 0 | 0, 0 | 0 (project rows) |
+| Training case on the routed netlist with the corner's SDF: unknown output bits, samples unlike the RTL run | 0, 0 | 0, 0 | 0 (project rows) |
 
-| Design figure (same run) | Value |
-|---|---|
-| Synthesised cells, area (ABC speed script) | 4499, 48971 um2 |
-| Cells after placement | 5918 |
-| Routed cells, cell area | 6159, 56408 um2 |
-| Core, die (`CORE_UTILIZATION` 50, 4 um core margin) | 96993 um2, 103012 um2 (321 by 321 um) |
-| Flow wall time, CPU time (`flow_wall_s`, `flow_cpu_s`) | 433 s, 1045 s |
+| Design figure (same run) | Value | CI run of 1e62e83 |
+|---|---|---|
+| Synthesised cells, area (ABC speed script) | 4558, 45256 um2 | 4537, 48971 um2 |
+| Flops | 880 | 983 |
+| Cells after placement | 5838 | |
+| Routed cells, cell area | 6039, 51788 um2 | 6511, 57007 um2 |
+| Core, die (`CORE_UTILIZATION` 50, 4 um core margin) | 89874 um2, 95388 um2 (309 by 309 um) | die 123830 um2 (352 by 352 um) |
+| Flow wall time, CPU time (`flow_wall_s`, `flow_cpu_s`) | 586 s, 1291 s (4 threads) | about 1900 s (1 thread) |
+| Flow bench wall time, CPU time with the gate-level tests (`wall_s`, `cpu_s`) | 652 s, 1358 s | 1941 s of CPU |
 
-The worst setup path at the slow corner ends on a control output to the slice (`code1[5]`, from
-`sequencer.busy`), and the worst hold check at the fast corner is the reset release (removal) of a
-handshake register (`cdc.down_request`). The bench runs the flow in `LIRA_FLOW_THREADS` threads (a
-whole number from 1 to 64; by default the machine's cores, at most 4) and prints the flow's wall and
-CPU time beside those of the whole bench (`wall_s`, `cpu_s`). Global and detailed routing take about
-80 % of the flow. Antenna repair after global routing mends most nets before detailed routing, but a
-net can still break a rule after it, and the stock repair then adds a diode and routes again, which
-costs about 3 CPU minutes (`doc/design_failures.rst`, section Sign-off cost).
+The worst setup path at the slow corner ends on the sequencer's state register from word[1]
+(`sequencer.state[0]`), and the worst hold checks are reset releases (removal) of a sequencer
+register at the slow corner (`sequencer.bracket_sum[3]`) and, at the fast corner, a host register's
+data input (`registers.override`, +0.128 ns). The bench runs the flow in `LIRA_FLOW_THREADS` threads
+(a whole number from 1 to 64; by default the machine's cores, at most 4) and prints the flow's wall
+and CPU time beside those of the whole bench. Global and detailed routing take about 80 % of the
+flow. Antenna repair after global routing mends the nets before detailed routing, which ran once in
+that run (eight passes, no antenna violation after them). In trials on the RTL before the host-side
+rework one net still broke its rule after detailed routing, and the stock repair then added a diode
+and routed again, at about 3 CPU minutes (`doc/design_failures.rst`, section Sign-off cost). The
+flow's CPU time is over the 15 minutes that the plan gives it (`ci/flow_cpu` in `signoff/pending`).
 
-The training case has not run in CI yet. Run by hand on a routed netlist from a trial of the flow
-settings, it left no output bit unknown and gave no mismatch at either corner, over 3025 word clocks
-and 1513 host clocks with a calibration of 2948 word clocks. Its netlist simulation took 16 to 20 CPU
-seconds at each corner. OpenSTA, given that netlist's SDF and
-the case's own clocks and stimulus, found every crossing 2.2 ns or more ahead of the edge that samples
-it at the slow corner.
+In the same run the training case compared 3021 word clocks of controls and 1511 host clocks of
+host_rdata and boost (27190 port samples) at each corner, with a calibration of 2948 word clocks,
+and found no unknown bit and no mismatch. Run by hand on a routed netlist from a trial of the flow
+settings (before the host-side rework), OpenSTA, given that netlist's SDF and the case's own clocks
+and stimulus, found every crossing 2.2 ns or more ahead of the edge that samples it at the slow
+corner; that check is not part of the bench.
 
 The link model (`model/`) is a bit-by-bit C++ simulator around the Verilated logic. For each symbol it
 superposes the step response of transmitter, trace, termination and CTLE, adds the comparator latency
@@ -317,40 +323,43 @@ the plan in `doc/design_review.rst`.
 
 ## CI time
 
-The whole `.ci/run` of commit 1e62e83 on a clean clone, with an empty HOME and 8 cores, took 44
-minutes and exited 0. It printed 142.0 CPU minutes in all (user and system, build and tests
-included), over the aim of 120, and a peak of 5.55 GiB for the ngspice processes together, within
-12. `lira_rx` spent 127.1 CPU minutes in 2375 s and ended `SIGNOFF OPEN`, and `tap_slice` spent 9.4
-CPU minutes in 568 s and ended `SIGNOFF PASS`. The `flow` bench alone took 1941 CPU seconds and is
-the run's longest job: the others had ended about 20 minutes before it. The run of 8aa99fa, one
-commit earlier, printed 120.8 CPU minutes (`lira_rx` 110.4, `tap_slice` 6.5, its `flow` bench 1929 s)
-and failed on one latch_offset sample that 1e62e83 measures. The two runs differ by 21 CPU minutes
-though they differ only in that deck: the lane decks took 932 to 1042 s in 8aa99fa and 1030 to 1129 s
-in 1e62e83, against 893 to 951 s in 50cd4fb. Before the logic's flow was added, the run of 50cd4fb took 20 minutes and 99.0
-CPU minutes, and that of 11ae054 86.3; the run of 30cc71e took 242.8 and that of e21cc26 about 380.
-The CI budget is open in `signoff/pending` (`ci/cpu_total`).
+The whole `.ci/run` of commit 7944a5e on a clean clone, with an empty HOME and 8 cores, exited 0. It
+printed 17.3 minutes of wall time, 85.7 CPU minutes in all (user and system, build and tests
+included) and a peak of 8.51 GiB for the ngspice processes together, against 30 minutes, 170 CPU
+minutes and 12 GiB. `lira_rx` spent 78.3 CPU minutes in 922 s (886 s of spec check, 35 s of faults)
+and ended `SIGNOFF OPEN`, and `tap_slice` spent 4.4 CPU minutes in 376 s and ended `SIGNOFF PASS`.
+TWO_CORE_RUN
 
-The CPU of each part, as its bench prints it, in the run of 50cd4fb (latch_offset from its samples' run
-times, at a load near 8, where CPU and wall time agree), and the flow in that of 1e62e83:
+The wall time is set by one path. The build and the unit tests took 1.9 minutes. The sign-off then
+starts its jobs in the order of the rows that judge them, the locked limits' rows first: the three
+lanes, the three delay sweeps and the first supply run took the seven jobs at once, and the flow
+started 3.9 minutes later, after the supply, latch_offset, model, channel and logic jobs had taken
+their turns. The lanes ended 8.2 to 8.6 minutes into the sign-off, and the flow, the last job of the
+spec check, 14.8 minutes in. The three faults then took 35 s, because each reruns a short bench
+(carries, or the logic bench after a model build). Six lane decks of 1.07 GB each ran together for about
+8 minutes, beside the delay, supply, latch_offset and model decks.
 
-| Part | CPU each | Runs | Cap each (architecture) |
-|---|---|---|---|
-| lane, transistor deck of 342 ns | 893 to 951 s | 3 | 10 minutes |
-| model, characterisation | 183 to 202 s | 3 | 2.5 minutes |
-| model, training and a million bits a trace | 45 to 60 s | 3 | |
-| delay, spaced sweep halves | 178 to 190 s | 3 | 4 minutes |
-| slice_delay (`tap_slice`) | 151 to 219 s | 3 | 3 minutes |
-| delay_supply | 77 to 88 s | 3 | 1.5 minutes |
-| carries | 21 to 24 s | 3, and 6 more for the two circuit faults | 0.5 minutes |
-| latch_offset, one mismatch sample | 26 to 29 s | 16 | 0.3 minutes |
-| flow, the logic through OpenROAD and the gate-level reset tests | 1941 s | 1 | 10 minutes with the logic, channel and layout checks |
+| Part | CPU each (7944a5e) | Wall each | Runs | Cap each (plan) |
+|---|---|---|---|---|
+| lane, two decks of 84 symbols at once | 701 to 753 s | 8.2 to 8.6 min | 3 | 19.5 min |
+| model, characterisation | 94 to 111 s | | 3 | 6 min with training |
+| model, training and a million bits a trace | 24 to 28 s | | 3 | |
+| delay, spaced sweep halves | 69 to 80 s | 1.5 to 1.9 min | 3 | 2.5 min |
+| delay_supply | 32 to 34 s | 0.8 min | 3 | 1.1 min |
+| carries | 12 to 14 s | 0.3 min | 3, and 6 more for the two circuit faults | 0.5 min |
+| latch_offset, one mismatch sample | | 14 to 32 s | 16 | 0.45 min |
+| flow bench, the flow in 4 threads and the gate-level tests | 1358 s (flow 1291 s) | 10.9 min (flow 9.8) | 1 | 15 min |
+| slice_delay (`tap_slice`) | 80 to 85 s | | 3 | 8 min for the whole configuration |
+| build, unit tests, logic bench, channel | | 1.9 min, 19 s, 7 s | 1 | 6 min |
 
-The lane is the largest part and misses its cap. Its deck runs at the 10 ps step cap (36013 time
-points for 342 ns, 3.4 Newton iterations a point over 60 ns of data), and three quarters of its time
-is device evaluation: over 60 ns at tt the deserialiser and word divider took 40 % of it and the
-thermo decoder 10 %. The model bench's characterisation and the latch_offset samples also miss their
-caps, by a fifth to a third and by half, and slice_delay misses at tt. The run of 50cd4fb met 120 CPU
-minutes because the lane bench no longer characterises, the delay bench no longer runs the 2 ns
-deck, and slice_delay, carries and delay_supply run on the folded netlist; with the flow's 32 CPU
-minutes the runs of 8aa99fa and 1e62e83 did not. CPU time on this machine varies by up to a third between runs of the same deck at the same
-load, so these figures carry that spread.
+The flow bench misses its cap (`ci/flow_cpu` in `signoff/pending`), and the flow, not the lane, ends
+last, because of the order in which the sign-off starts its jobs (`ci/flow_ends_last`). The lane
+runs at the 10 ps step cap, and three quarters of its time is device evaluation: over 60 ns at tt the
+deserialiser and word divider took 40 % of it and the thermo decoder 10 %. Its two decks cost one
+more setup and 8 more settling symbols than one deck, and in this run they took 701 to 753 CPU s
+together, where the one deck of the run of 1e62e83 took 1030 to 1129 s; every block deck of this run
+also took about half the CPU time it took then (the model's characterisation 94 to 111 s against 183
+to 202 s), so CPU time on these machines differs by up to a factor of two between runs of the same
+deck, and these figures carry that spread. Before this run, the run of 1e62e83 took 44 minutes and
+142.0 CPU minutes with the flow in one thread, that of 50cd4fb 20 minutes and 99.0 CPU minutes
+without the flow, and those of 30cc71e and e21cc26 242.8 and about 380 CPU minutes.
