@@ -353,8 +353,8 @@ None eased a limit.
      - The CPU total that ``.ci/run`` prints (README, CI time): 99.0 CPU minutes in 21 minutes on
        8 cores in the CI run of 50cd4fb. The lane, the model's characterisation, latch_offset and
        slice_delay at tt still miss their own caps. With the logic's flow (about 32 CPU minutes) the
-       CI runs of 8aa99fa and 1e62e83 printed 120.8 and 142.0, over the budget (``ci/cpu_total`` in
-       ``signoff/pending``).
+       CI runs of 8aa99fa and 1e62e83 printed 120.8 and 142.0. With the lane in two decks and the flow
+       in threads the CI run of 7944a5e printed 85.7 CPU minutes in 17.3 minutes (R54).
    * - R37
      - The supply deck held the latch inputs' common mode at 1.3 V, read four phases and searched its
        code from time zero.
@@ -367,8 +367,9 @@ None eased a limit.
      - The CPU caps did not add up, and nothing could fail on them.
      - serious
      - ``.ci/run`` prints the CPU of each configuration and of the whole run.
-     - The CPU total of each CI run, against 120 CPU minutes: 99.0 in the CI run of 50cd4fb, 120.8
-       and 142.0 in those of 8aa99fa and 1e62e83 with the logic's flow.
+     - The CPU total of each CI run: 99.0 in the CI run of 50cd4fb, 120.8 and 142.0 in those of
+       8aa99fa and 1e62e83 with the logic's flow in one thread, and 85.7 in that of 7944a5e, against
+       the 170 CPU minutes of the budget re-based after the flow (R54).
    * - R39
      - A cascode on the nmos bank raises the level that node1 must reach.
      - serious
@@ -392,9 +393,11 @@ None eased a limit.
    * - R43
      - An ss lane segment was killed when the machine ran out of memory.
      - serious
-     - One lane deck a corner, one simulator a core in CI, and folded netlists with joined load
-       units (1.07 in place of 1.74 GB a lane deck).
-     - The peak ngspice memory that ``.ci/run`` prints: 5.44 GiB in the CI run of 50cd4fb.
+     - Folded netlists with joined load units (1.07 in place of 1.74 GB a lane deck), one
+       simulator a core for the block decks in CI, and a bound on the decks that run at once. The
+       lane now runs as two decks a corner (R54), six of them at once.
+     - The peak ngspice memory that ``.ci/run`` prints: 5.44 GiB in the CI run of 50cd4fb, and
+       8.51 GiB with two lane decks a corner in that of 7944a5e, against 12.
 
 Findings of the review after the flow and of the blocks around the slice
 ------------------------------------------------------------------------
@@ -445,10 +448,15 @@ yet.
      - serious
      - The host part: the calibration's results copied to the host once a calibration, straight
        from the sequencer's registers, and the error count in a 16-bit handshake of its own, in
-       place of a 250-flop snapshot. The flow part: FLOW_FIX. The sequencer's shared data path is
-       not built yet.
+       place of a 250-flop snapshot. The flow part: a denser floorplan (``CORE_UTILIZATION`` 50,
+       ``PLACE_DENSITY`` 0.55), antenna repair after global routing, and routing in threads. The
+       area mapping script gave more cells for the same area and was not kept. The sequencer's
+       shared data path is not built yet.
      - The ``flow`` bench's cell count and area and the CPU and wall time that ``.ci/run`` prints
-       (CI_R48). The sequencer part is not built yet.
+       in the CI run of 7944a5e: 4558 synthesised cells in 45256 um2 (48971 before), a die of
+       95388 um2 (123830 before), the flow in 586 s of wall time and 1291 CPU s in 4 threads, and
+       the whole CI in 17.3 minutes. The flow's CPU is over its 15 minutes (``ci/flow_cpu``). The
+       sequencer part is not built yet.
    * - R49
      - The flow bench reads no antenna or electrical-rule figure, and the routed netlist is checked
        only through reset.
@@ -457,7 +465,7 @@ yet.
        training case on the routed netlist compared with the RTL run of the same stimulus.
      - The project's rows ``flow_antenna``, ``flow_max_slew``, ``flow_max_capacitance``,
        ``flow_max_fanout`` and ``flow_gate_train_unknown_slow`` to ``flow_gate_train_mismatches_fast``
-       (CI_R49), and ``tests/logic/run_gate_train_tests.sh``, which shows a sequencer bug
+       (all 0 in the CI run of 7944a5e), and ``tests/logic/run_gate_train_tests.sh``, which shows a sequencer bug
        planted in a copy of the RTL giving 6017 mismatches.
    * - R50
      - The bracketed trim search does not fit 3500 word clocks.
@@ -491,7 +499,9 @@ yet.
      - serious
      - The lane as two decks at once, the lane and the flow started first, the flow routed in
        threads, and jobs sized from the core count.
-     - The wall time, CPU total and peak memory that ``.ci/run`` prints (CI_R54).
+     - The wall time, CPU total and peak memory that ``.ci/run`` prints: 17.3 minutes, 85.7 CPU
+       minutes and 8.51 GiB on 8 cores in the CI run of 7944a5e. The flow still ends after the lane,
+       because the sign-off starts its jobs in the order of the locked rows (``ci/flow_ends_last``).
    * - R55
      - The latch-table rule waited too little and compared the wrong quantities.
      - moderate
