@@ -880,11 +880,11 @@ the decks that ``signoff sim`` wrote, on the extracted slice, outside CI and on 
   threads and 586 s of wall time, at a load near 10 beside the lanes, against 930 to 1045 CPU s in
   the trials above. Whether detailed routing runs once depends on where one short met1 net falls, so
   the second routing can come back with the next change of the logic.
-- **The lane in two decks again.** One deck of 164 symbols took 17 to 19 minutes of wall time a
+- **The lane in two decks again.** One deck of 164 symbols took 17 to 19 CPU minutes a
   corner in CI and set the CI's wall time with the flow. The lane now runs as two decks of 84
   symbols at once, each of which holds 168 bits, more than one PRBS7 period, and each measures its
   half of one sequence after 8 settling symbols of its own. In ``signoff sim`` at ss alone the two
-  decks took 5.5 minutes and 631 CPU s with the same margin (89.07 ps), and in the CI run of 7944a5e
+  decks took 5.5 minutes and 631 CPU s for a margin of 89.07 ps, and in the CI run of 7944a5e
   8.2 to 8.6 minutes with the margins of the one deck to 0.1 ps. Only words whose four symbols all
   lie in a deck's measured half are compared, so 272 to 288 bits are compared, against 296 to 304.
 - **Jobs start in the order of the rows.** The benches of ``signoff/lira_rx.toml`` were first moved
