@@ -294,7 +294,7 @@ together.
 | model | command | characterises the blocks, counts the numbers of the committed parameter set of its corner that its characterisation does not give back (`params_changed`), trains the logic on the link model on both traces, and runs a million PRBS7 bits on each |
 | lane | command | training on the committed parameter set of its corner, then the transistor lane with the codes and trims found, as two decks of 84 symbols run at once, each measuring its half of one PRBS7 sequence of 160 symbols after 8 settling symbols of its own, the bits, errors and margins taken over the joined halves, and the model replayed on the same symbols |
 | logic | command, no corners | the logic bench's 16 cases on each of the tt, ss and ff parameter sets (failures in all and on each set), and the Icarus reset test |
-| flow | command, no corners | the logic through the stock OpenROAD flow (`flow/run_flow.sh`): setup and hold slack at the slow and fast corners, each alone, the derate the timer holds, detailed-routing violations, `check_setup` warnings, cell count and area, and the Icarus reset test on the routed netlist with each corner's SDF |
+| flow | command, no corners | the logic through the stock OpenROAD flow (`flow/run_flow.sh`) in `LIRA_FLOW_THREADS` threads: setup and hold slack at the slow and fast corners, each alone, the derate the timer holds, detailed-routing violations, antenna nets and pins after the last repair, slew, capacitance and fanout violations, `check_setup` warnings, cell counts and areas, the flow's wall and CPU time, and on the routed netlist with each corner's SDF the Icarus reset test and the training case compared with the RTL run |
 | slice_delay (`signoff/tap_slice.toml`) | command, folded deck | the drawn slice alone, launched by the comparator's output inverter, with 5 fF on t: delay from launch to dly at all 128 codes, largest step and non-monotonic steps |
 
 The command benches fold the extracted slice's parallel fingers into one device with m and join the
