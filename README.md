@@ -275,7 +275,7 @@ configuration in `signoff/` at once, each with its own log. Its jobs follow the 
 cores or more `tap_slice` takes one job and `lira_rx` the other cores, and on fewer `lira_rx` takes
 every core, so that it never runs on one job after `tap_slice` has ended. Each command bench runs its
 block decks one at a time (`LIRA_DECKS_AT_ONCE=1`; outside CI a bench runs up to three at once), the
-lane's two decks always run at once, and the flow routes in every core, at most four
+lane's two decks always run at once, and the flow routes in one thread a core, at most four
 (`LIRA_FLOW_THREADS`). The sign-off starts its jobs in the order of the rows that judge them, the
 locked limits' rows first, so the lane's three corners start first and the flow after the delay,
 supply, latch_offset, model, channel and logic jobs. It then prints the wall time, the CPU time of
