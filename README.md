@@ -328,7 +328,13 @@ printed 17.3 minutes of wall time, 85.7 CPU minutes in all (user and system, bui
 included) and a peak of 8.51 GiB for the ngspice processes together, against 30 minutes, 170 CPU
 minutes and 12 GiB. `lira_rx` spent 78.3 CPU minutes in 922 s (886 s of spec check, 35 s of faults)
 and ended `SIGNOFF OPEN`, and `tap_slice` spent 4.4 CPU minutes in 376 s and ended `SIGNOFF PASS`.
-TWO_CORE_RUN
+The same commit run again on a clean clone pinned to 2 cores (`taskset -c 0,1`, so `nproc` reads 2)
+exited 0 and printed 49.2 minutes of wall time, 77.2 CPU minutes and 4.29 GiB, with every row's value
+the same as on 8 cores. There `lira_rx` took both cores and `tap_slice` a third job: the lanes at tt
+and ss ran first (12.6 minutes), `tap_slice` ended after 631 s, and the flow, in one thread then,
+started 24.5 minutes into the sign-off and took 21.3 minutes, the last job before the faults (71 s).
+`.ci/run` now gives the flow one thread a core up to four, so on 2 cores it routes in two; that was
+not run, and in a trial outside CI two threads took 577 s of wall time where four took 374 s.
 
 The wall time is set by one path. The build and the unit tests took 1.9 minutes. The sign-off then
 starts its jobs in the order of the rows that judge them, the locked limits' rows first: the three
