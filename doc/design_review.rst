@@ -500,7 +500,8 @@ yet.
      - The lane as two decks at once, the lane and the flow started first, the flow routed in
        threads, and jobs sized from the core count.
      - The wall time, CPU total and peak memory that ``.ci/run`` prints: 17.3 minutes, 85.7 CPU
-       minutes and 8.51 GiB on 8 cores in the CI run of 7944a5e. The flow still ends after the lane,
+       minutes and 8.51 GiB on 8 cores in the CI run of 7944a5e, and 49.2 minutes, 77.2 CPU minutes
+       and 4.29 GiB for the same commit pinned to 2 cores. The flow still ends after the lane,
        because the sign-off starts its jobs in the order of the locked rows (``ci/flow_ends_last``).
    * - R55
      - The latch-table rule waited too little and compared the wrong quantities.
