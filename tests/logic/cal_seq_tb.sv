@@ -137,15 +137,7 @@ module cal_seq_tb;
     ok = 1'b1;
     longest = 0;
     for (int start_phase = 0; start_phase < 5; start_phase++) begin
-      lane.set_edges(20.3, 45.6, 70.2, 95.8);
-      for (int k = 0; k < 4; k++) begin
-        lane.lane_edge[2][k] = lane.lane_edge[2][k] + 1.3;
-        lane.lane_edge[3][k] = lane.lane_edge[3][k] - 0.8;
-      end
-      lane.lane_offset[1] = 2.0;
-      lane.lane_offset[2] = -1.5;
-      lane.lane_offset[3] = 0.7;
-      lane.noise = 0.6;
+      lane.set_nominal();
       calibrate(start_phase, clocks);
       $display("  start phase %0d: %0d word clocks", start_phase, cal_clocks);
       if (int'(cal_clocks) > longest) longest = int'(cal_clocks);

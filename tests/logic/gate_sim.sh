@@ -56,3 +56,12 @@ gate_probe() {
     echo "$probe"
 }
 
+# SDF ANNOTATION
+# gate_check_sdf LOG fails when the simulation's log holds an SDF error.
+gate_check_sdf() {
+    if grep -q 'SDF ERROR' "$1"; then
+        grep 'SDF ERROR' "$1" | head -n 20 >&2
+        echo "$tool: the SDF was not annotated in full" >&2
+        return 2
+    fi
+}

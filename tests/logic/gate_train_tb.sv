@@ -144,15 +144,7 @@ module gate_train_tb;
     end
     $fdisplay(trace, "gate_train_trace 1");
 
-    lane.set_edges(20.3, 45.6, 70.2, 95.8);
-    for (int k = 0; k < 4; k++) begin
-      lane.lane_edge[2][k] = lane.lane_edge[2][k] + 1.3;
-      lane.lane_edge[3][k] = lane.lane_edge[3][k] - 0.8;
-    end
-    lane.lane_offset[1] = 2.0;
-    lane.lane_offset[2] = -1.5;
-    lane.lane_offset[3] = 0.7;
-    lane.noise = 0.6;
+    lane.set_nominal();
 
     // reset, asserted and released on falling clk_host edges, 4 ns from every clk_word edge
     repeat (2) @(negedge clk_host);

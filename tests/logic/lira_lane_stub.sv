@@ -107,4 +107,17 @@ module lira_lane_stub (
     end
   endtask
 
+  // nominal lane with edge mismatch between latches, offsets and noise
+  task automatic set_nominal();
+    set_edges(20.3, 45.6, 70.2, 95.8);
+    for (int k = 0; k < 4; k++) begin
+      lane_edge[2][k] = lane_edge[2][k] + 1.3;
+      lane_edge[3][k] = lane_edge[3][k] - 0.8;
+    end
+    lane_offset[1] = 2.0;
+    lane_offset[2] = -1.5;
+    lane_offset[3] = 0.7;
+    noise = 0.6;
+  endtask
+
 endmodule

@@ -90,11 +90,7 @@ if [ -n "$netlist" ]; then
     compile netlist $gate_flags "$gate_netlist" -l "$gate_models/primitives.v" -l "$gate_models/sky130_fd_sc_hd.v"
     device=netlist
     run netlist $gate_plusargs "+trace=$traces/device.trace"
-    if grep -q 'SDF ERROR' "$work/netlist.log"; then
-        grep 'SDF ERROR' "$work/netlist.log" | head -n 20 >&2
-        echo "$tool: the SDF was not annotated in full" >&2
-        exit 2
-    fi
+    gate_check_sdf "$work/netlist.log" || exit 2
     if ! grep -q '^delays: ' "$work/netlist.log"; then
         echo "$tool: the netlist simulation read no SDF" >&2
         exit 2

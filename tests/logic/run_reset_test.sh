@@ -59,11 +59,7 @@ if [ $status -ne 0 ] || [ -z "$result" ] || [ -z "$mismatches" ]; then
     exit 2
 fi
 
-if grep -q 'SDF ERROR' "$work/sim.log"; then
-    grep 'SDF ERROR' "$work/sim.log" | head -n 20 >&2
-    echo "run_reset_test: the SDF was not annotated in full" >&2
-    exit 2
-fi
+gate_check_sdf "$work/sim.log" || exit 2
 if [ -n "$sdf" ]; then
     echo "SDF timing checks not supported by this simulator: $(grep -c 'TIMINGCHECK not supported' "$work/sim.log")"
 fi
