@@ -43,15 +43,16 @@ def require_text(path):
     return path.read_text(errors="replace")
 
 
-def gate_reset_test(netlist, sdf, corner):
-    result = subprocess.run(["sh", str(ROOT / "tests" / "logic" / "run_reset_test.sh"), "--netlist", str(netlist),
+def gate_test(script, title, names, netlist, sdf, corner):
+    """Runs a gate-level test script on the routed netlist with one corner's SDF and reads its counts."""
+    result = subprocess.run(["sh", str(ROOT / "tests" / "logic" / script), "--netlist", str(netlist),
                              "--sdf", str(sdf)], capture_output=True, text=True)
-    sys.stderr.write(f"== gate-level reset test, {corner} delays\n{result.stdout}{result.stderr}")
+    sys.stderr.write(f"== gate-level {title}, {corner} delays\n{result.stdout}{result.stderr}")
     values = {}
-    for name in ("reset_unknown_outputs", "stopped_clock_mismatches"):
+    for name in names:
         match = re.search(r"^" + name + r" = (\d+)$", result.stdout, re.M)
         if result.returncode not in (0, 1) or not match:
-            fail(f"the gate-level reset test at {corner} gave no {name} (exit {result.returncode})")
+            fail(f"the gate-level {title} at {corner} gave no {name} (exit {result.returncode})")
         values[name] = int(match.group(1))
     return values
 
@@ -99,20 +100,17 @@ def main():
     netlist = results / "6_final.v"
     require_text(netlist)
     for corner in CORNERS:
-        values = gate_reset_test(netlist, results / f"6_final_{corner}.sdf", corner)
+        sdf = results / f"6_final_{corner}.sdf"
+        values = gate_test("run_reset_test.sh", "reset test", ("reset_unknown_outputs", "stopped_clock_mismatches"),
+                           netlist, sdf, corner)
         print(f"gate_reset_unknown_outputs_{corner} = {values['reset_unknown_outputs']}")
         print(f"gate_stopped_clock_mismatches_{corner} = {values['stopped_clock_mismatches']}")
 
         # training against the lane stub, compared with the RTL run of the same stimulus
-        result = subprocess.run(["sh", str(ROOT / "tests" / "logic" / "run_gate_train_test.sh"), "--netlist",
-                                 str(netlist), "--sdf", str(results / f"6_final_{corner}.sdf")],
-                                capture_output=True, text=True)
-        sys.stderr.write(f"== gate-level training, {corner} delays\n{result.stdout}{result.stderr}")
-        for name in ("gate_train_unknown_outputs", "gate_train_mismatches"):
-            match = re.search(r"^" + name + r" = (\d+)$", result.stdout, re.M)
-            if result.returncode not in (0, 1) or not match:
-                fail(f"the gate-level training at {corner} gave no {name} (exit {result.returncode})")
-            print(f"{name}_{corner} = {match.group(1)}")
+        values = gate_test("run_gate_train_test.sh", "training", ("gate_train_unknown_outputs", "gate_train_mismatches"),
+                           netlist, sdf, corner)
+        for name, count in values.items():
+            print(f"{name}_{corner} = {count}")
 
     print(f"cpu_s = {child_cpu() - start:.0f}")
     print(f"wall_s = {time.monotonic() - wall_start:.0f}")
