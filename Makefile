@@ -9,7 +9,7 @@ UNIT_TESTS := $(patsubst tests/unit/%.cpp,build/test/%,$(wildcard tests/unit/*_t
 
 SIGNOFF_CONFIG := signoff/lira_rx.toml
 
-.PHONY: all tools test rtl-test lane model-bench delay carries delay_supply latch_offset channel logic flow flow-bench model-params boost-step layout layout-plot slice-delay signoff clean
+.PHONY: all tools test rtl-test lane model-bench delay carries delay_supply latch_offset channel logic flow flow-bench model-params boost-step layout layout-plot slice-delay signoff datasheet eye-plot clean
 all: tools
 
 tools: $(TOOLS)
@@ -36,6 +36,7 @@ include model/model.mk
 # UNIT TESTS
 test: $(UNIT_TESTS) $(TOOLS) $(MODEL_TOOLS) rtl-test
 	tests/run_unit.sh $(UNIT_TESTS)
+	python3 tests/datasheet/datasheet_test.py
 
 # LOGIC TESTS
 # Yosys reads the logic as the flow will, and Verilator lints it with every warning on.
@@ -106,6 +107,21 @@ slice-delay: tools layout
 
 signoff: tools layout
 	signoff run $(SIGNOFF_CONFIG)
+
+# DATASHEET
+# The results tables of doc/datasheet.rst and the lane's eye come from a CI run on a clean clone
+# (RUN, the clone's root) and a release run of the same commit in another clone (RELEASE_RUN).
+RUN ?=
+RELEASE_RUN ?=
+datasheet:
+	@test -n "$(RUN)" -a -n "$(RELEASE_RUN)" || { echo "make datasheet needs RUN=clone and RELEASE_RUN=clone" >&2; exit 1; }
+	python3 scripts/datasheet.py --run $(RUN) --release-run $(RELEASE_RUN)
+
+eye-plot:
+	@test -n "$(RUN)" || { echo "make eye-plot needs RUN=clone" >&2; exit 1; }
+	$(PLOT_PYTHON) scripts/plot_eye.py --out doc/lane_eye.png \
+		--caption "lane bench, extracted slice, CI run of $$(git -C $(RUN) rev-parse --short=7 HEAD)" \
+		$(foreach corner,tt ss ff,--lane $(corner) $(RUN)/build/signoff/lira_rx/spec/lane/$(corner))
 
 clean:
 	rm -rf build

@@ -540,6 +540,8 @@ def lane_bench(folder):
         segments = lane_segments(folder, codes, trims)
         apertures_ps = [aperture_at(params, trim) * 1e12 for trim in trims]
         text, lane = measure(folder, apertures_ps, segments)
+    for latch, aperture in enumerate(apertures_ps, start=1):
+        print(f"aperture_ps_latch{latch} = {aperture:.3f}")
     sys.stdout.write(text)
 
     with Step("model replay"):
