@@ -331,6 +331,74 @@ def aperture_at(params, trim):
     fail(f"trim {trim} lies outside the aperture table")
 
 
+# BLOCK SUPPLY SENSING
+# Every block of lira_rx that has a vdd terminal, by instance, and the name of its energy figure.
+# lane_measure reads i(vsense_<name>) for each.
+SENSED_BLOCKS = {"xbias": "bias", "xctle": "ctle", "xcomp": "comparator", "xtap1": "tap1", "xtap2": "tap2",
+                 "xtap3": "tap3", "xdecoder": "decoder", "xdeserialiser": "deserialiser", "xdivider": "divider"}
+
+
+def logical_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.rstrip())
+    return lines
+
+
+def sensed_receiver():
+    """Writes lira_rx_sensed into the run folder: lira_rx with each block's vdd terminal on a port of
+    its own, vdd_<name>, which the deck feeds from vdd through a 0 V source."""
+    source = require(ROOT / "circuits" / "lira_rx.spice", "the receiver netlist")
+    lines = logical_lines(source.read_text())
+    starts = [i for i, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", "lira_rx"]]
+    if len(starts) != 1:
+        fail(f"{source} holds {len(starts)} definitions of lira_rx, not one")
+    start = starts[0]
+    ends = [i for i, line in enumerate(lines) if i > start and line.lower().startswith(".ends")]
+    if not ends:
+        fail(f"{source}: lira_rx has no .ends")
+    end = ends[0]
+    ports = lines[start].split()[2:]
+    if ports.count("vdd") != 1:
+        fail(f"{source}: lira_rx must have exactly one vdd port")
+
+    # Each element on vdd must be one of the expected block instances, and each of those must be
+    # there, so the block sum covers every block of the receiver.
+    body = []
+    found = []
+    for line in lines[start + 1:end]:
+        words = line.split()
+        if not words or words[0].startswith("*") or words[0].startswith("."):
+            body.append(line)
+            continue
+        name = words[0].lower()
+        if "vdd" not in words[1:]:
+            body.append(line)
+            continue
+        if name not in SENSED_BLOCKS:
+            fail(f"{source}: {words[0]} connects to vdd and is not a sensed block, so the block sum would "
+                 "miss it; add it to SENSED_BLOCKS in benches/lane.py")
+        if name in found:
+            fail(f"{source}: {words[0]} is defined twice")
+        found.append(name)
+        node = f"vdd_{SENSED_BLOCKS[name]}"
+        body.append(" ".join(node if word == "vdd" else word for word in words))
+    missing = [name for name in SENSED_BLOCKS if name not in found]
+    if missing:
+        fail(f"{source} no longer has the block instances {', '.join(missing)} on vdd, so their supply "
+             "cannot be sensed")
+
+    sense_ports = [f"vdd_{block}" for block in SENSED_BLOCKS.values()]
+    text = [f"* lira_rx from {source}, each block's vdd on a port of its own",
+            " ".join([".subckt", "lira_rx_sensed", *ports, *sense_ports]), *body, ".ends lira_rx_sensed"]
+    sensed = Path(os.environ["SIGNOFF_DIR"]).resolve() / "lira_rx_sensed.spice"
+    sensed.write_text("\n".join(text) + "\n")
+    return sensed
+
+
 # LANE DECK
 def bit_sources(prefix, value, width):
     lines = []
@@ -372,7 +440,7 @@ def lane_deck(folder, codes, trims, symbols, boost_steps=(), first_symbol=0):
     stop_ns = T0_NS + 2.0 * symbols + 4.0
     lines = header_lines("* lira-edge lane, PRBS7 through the 25 mm trace")
     lines += [
-        f".include {ROOT / 'circuits' / 'lira_rx.spice'}",
+        f".include {sensed_receiver()}",
         f".include {ROOT / 'channel' / (TRACE + '.spice')}",
         ".include tx_source.spice",
         "",
@@ -382,6 +450,9 @@ def lane_deck(folder, codes, trims, symbols, boost_steps=(), first_symbol=0):
         "vvtt_tx vtt_tx 0 {vtt}",
         "vref_supply ref_supply 0 {vdd}",
         "iiref ref_supply iref 20u",
+        "",
+        "* BLOCK SUPPLY SENSES",
+        *[f"vsense_{block} vdd vdd_{block} 0" for block in SENSED_BLOCKS.values()],
         "",
         "* TRANSMITTER AND TRACE",
         "rtx tx_open tx_out 50",
@@ -402,7 +473,8 @@ def lane_deck(folder, codes, trims, symbols, boost_steps=(), first_symbol=0):
     ports += ["swap1", "swap2", "swap3", "sel1", "sel0"]
     ports += [f"word{bit}" for bit in range(7, -1, -1)] + ["clk_word"]
     ports += ["outp", "outn", "launch", "dly1", "dly2", "dly3", "t1", "t2", "t3", "sym1", "sym0", "load", "vdd", "0"]
-    lines += ["", "* RECEIVER", "xrx " + " ".join(ports) + " lira_rx"]
+    ports += [f"vdd_{block}" for block in SENSED_BLOCKS.values()]
+    lines += ["", "* RECEIVER", "xrx " + " ".join(ports) + " lira_rx_sensed"]
 
     # The receiver has no reset, so the operating point may leave a slice's launch catcher in any of
     # its states. A slice that starts mid-run fires once at power-up and leaves its open load plates
@@ -418,6 +490,8 @@ def lane_deck(folder, codes, trims, symbols, boost_steps=(), first_symbol=0):
 
     probes = ["v(outp)", "v(outn)", "v(launch)", "v(dly1)", "v(dly2)", "v(dly3)", "v(sym1)", "v(sym0)",
               "v(load)", "v(clk_word)"] + [f"v(word{bit})" for bit in range(7, -1, -1)] + ["v(vdd)", "i(vvdd)"]
+    # vvtt returns the termination's current and holds the CTLE's reference gate.
+    probes += [f"i(vsense_{block})" for block in SENSED_BLOCKS.values()] + ["v(vtt)", "i(vvtt)"]
     if boost_steps:
         probes += ["v(boost1)", "v(boost0)"]
     # Only the probes are kept, and the step is capped at 10 ps. A 5 ps cap took 1.5 times as long

@@ -29,4 +29,26 @@ double energy_per_bit(const std::vector<double> &time, const std::vector<double>
     return mean_power / bit_rate;
 }
 
+double block_energy_per_bit(const std::string &block, const std::vector<double> &time,
+                            const std::vector<double> &vdd, const std::vector<double> &sense_current, double begin,
+                            double end, double extra_current, double bit_rate) {
+    if (!(bit_rate > 0)) throw std::runtime_error("bit rate must be positive");
+    if (!(extra_current >= 0)) throw std::runtime_error("reference current must not be negative");
+
+    double current = mean_between(time, sense_current, begin, end);
+    if (!(current > 0)) {
+        char text[200];
+        std::snprintf(text, sizeof text,
+                      "mean supply current of %s is %.4g A; a block draws positive current through its sense "
+                      "source, so the block delivers power or the sense source is reversed",
+                      block.c_str(), current);
+        throw std::runtime_error(text);
+    }
+
+    std::vector<double> power(time.size());
+    for (std::size_t i = 0; i < time.size(); ++i) power[i] = vdd[i] * sense_current[i];
+    double mean_power = mean_between(time, power, begin, end) + extra_current * mean_between(time, vdd, begin, end);
+    return mean_power / bit_rate;
+}
+
 }  // namespace lira

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <string>
 #include <vector>
 
 namespace lira {
@@ -10,5 +11,12 @@ namespace lira {
 double energy_per_bit(const std::vector<double> &time, const std::vector<double> &vdd,
                       const std::vector<double> &supply_current, double begin, double end, double iref,
                       double bit_rate);
+
+// Energy per bit in joules over [begin, end] of one block, from its own supply current through a
+// 0 V sense source from vdd, which reads positive while the block draws current. extra_current is
+// drawn at the mean supply beside it (the bias's reference current).
+double block_energy_per_bit(const std::string &block, const std::vector<double> &time,
+                            const std::vector<double> &vdd, const std::vector<double> &sense_current, double begin,
+                            double end, double extra_current, double bit_rate);
 
 }  // namespace lira

@@ -124,11 +124,23 @@ CaptureWindow capture_window(const std::vector<double> &launch_edges, std::vecto
     return window;
 }
 
+const std::vector<std::string> &lane_blocks() {
+    static const std::vector<std::string> names{"bias", "ctle",    "comparator",   "tap1",   "tap2",
+                                                "tap3", "decoder", "deserialiser", "divider"};
+    return names;
+}
+
 const std::vector<std::string> &lane_columns() {
-    static const std::vector<std::string> names{
-        "time",     "v(outp)",  "v(outn)",  "v(launch)", "v(dly1)",  "v(dly2)",  "v(dly3)",
-        "v(sym1)",  "v(sym0)",  "v(load)",  "v(clk_word)", "v(word7)", "v(word6)", "v(word5)",
-        "v(word4)", "v(word3)", "v(word2)", "v(word1)",  "v(word0)", "v(vdd)",   "i(vvdd)"};
+    static const std::vector<std::string> names = [] {
+        std::vector<std::string> all{
+            "time",     "v(outp)",  "v(outn)",  "v(launch)", "v(dly1)",  "v(dly2)",  "v(dly3)",
+            "v(sym1)",  "v(sym0)",  "v(load)",  "v(clk_word)", "v(word7)", "v(word6)", "v(word5)",
+            "v(word4)", "v(word3)", "v(word2)", "v(word1)",  "v(word0)", "v(vdd)",   "i(vvdd)"};
+        for (const auto &block : lane_blocks()) all.push_back("i(vsense_" + block + ")");
+        all.push_back("v(vtt)");
+        all.push_back("i(vvtt)");
+        return all;
+    }();
     return names;
 }
 
@@ -263,6 +275,36 @@ LaneReport measure_lane(const Wave &wave, const std::vector<int> &bits, const La
         add("energy_pj_per_bit", energy * 1e12);
     });
 
+    // ENERGY BY BLOCK
+    // The bias carries the reference current, as the total does. The register drivers hang on the vdd
+    // source outside every block, so their share is the total less the block sum.
+    attempt("block energy", [&] {
+        std::vector<double> energies;
+        double sum = 0;
+        for (const auto &block : lane_blocks()) {
+            double extra = block == "bias" ? settings.iref : 0.0;
+            double energy = block_energy_per_bit(block, time, vdd, wave.column("i(vsense_" + block + ")"), begin,
+                                                 stop, extra, settings.bit_rate);
+            energies.push_back(energy);
+            sum += energy;
+        }
+        for (std::size_t b = 0; b < energies.size(); ++b)
+            add("energy_pj_per_bit_" + lane_blocks()[b], energies[b] * 1e12);
+        add("energy_pj_per_bit_blocks", sum * 1e12);
+    });
+
+    // VTT SUPPLY
+    // vtt returns the termination's current and drives the CTLE's reference gate. Positive figures
+    // are current and power that the vtt source delivers, negative ones what it must sink.
+    attempt("vtt", [&] {
+        const auto &vtt_current = wave.column("i(vvtt)");
+        const auto &vtt = wave.column("v(vtt)");
+        std::vector<double> power(time.size());
+        for (std::size_t i = 0; i < time.size(); ++i) power[i] = -vtt[i] * vtt_current[i];
+        add("vtt_current_ua", -mean_between(time, vtt_current, begin, stop) * 1e6);
+        add("vtt_power_uw", mean_between(time, power, begin, stop) * 1e6);
+    });
+
     // CAPTURE WINDOW OF THE SHIFT REGISTER
     attempt("capture window", [&] {
         auto transitions = crossings(time, wave.column("v(sym1)"), threshold);
@@ -309,7 +351,7 @@ LaneReport combine_lane_reports(const std::vector<LaneReport> &segments) {
 
         double value;
         bool smallest = name == "sent_prbs7_ok" || name.rfind("margin_ps", 0) == 0 || name.rfind("capture_", 0) == 0;
-        if (name == "energy_pj_per_bit") {
+        if (name.rfind("energy_pj_per_bit", 0) == 0 || name.rfind("vtt_", 0) == 0) {
             double total = 0;
             double weight = 0;
             for (std::size_t s = 0; s < values.size(); ++s) {
@@ -317,7 +359,7 @@ LaneReport combine_lane_reports(const std::vector<LaneReport> &segments) {
                 weight += weights[s];
             }
             if (!(weight > 0)) {
-                combined.failures.push_back("energy: no symbols measured to weight the segments by");
+                combined.failures.push_back(name + ": no symbols measured to weight the segments by");
                 continue;
             }
             value = total / weight;

@@ -60,12 +60,17 @@ struct CaptureWindow {
 CaptureWindow capture_window(const std::vector<double> &launch_edges, std::vector<double> transitions,
                              double period);
 
+// Blocks of the receiver whose vdd current the lane deck senses, each through its own 0 V source
+// vsense_<block>, in the order of their figures.
+const std::vector<std::string> &lane_blocks();
+
 const std::vector<std::string> &lane_columns();
 
 LaneReport measure_lane(const Wave &wave, const std::vector<int> &bits, const LaneSettings &settings);
 
 // One report for a lane run in segments that each measure their own consecutive symbols. Counts
-// add up, margins and capture windows take the smallest, energy is weighted by symbols measured.
+// add up, margins and capture windows take the smallest, energy and the vtt figures are weighted by
+// symbols measured.
 // A figure missing from any segment is a failure, as is a failure of any segment.
 LaneReport combine_lane_reports(const std::vector<LaneReport> &segments);
 

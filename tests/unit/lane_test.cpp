@@ -1,3 +1,4 @@
+#include <fstream>
 #include <map>
 
 #include "check.hpp"
@@ -24,6 +25,10 @@ struct Scenario {
     int flipped_bit = 0;
     double vdd = 1.8;
     double current = -5e-3;
+    // bias, ctle, comparator, tap1 to tap3, decoder, deserialiser, divider
+    std::array<double, 9> block_current{0.2e-3, 1.0e-3, 0.6e-3, 0.5e-3, 0.55e-3, 0.6e-3, 0.3e-3, 0.7e-3, 0.4e-3};
+    double vtt = 0.9;
+    double vtt_current = 2e-4;  // into the vtt source, so vtt sinks it
     double tail = 4e-9;  // record beyond the last symbol
 };
 
@@ -114,6 +119,9 @@ static Wave lane_wave(const Scenario &s) {
     for (const auto &changes : word_changes) wave.columns.push_back(sample_pwl(steps(changes, 0.0), time));
     wave.columns.push_back(std::vector<double>(time.size(), s.vdd));
     wave.columns.push_back(std::vector<double>(time.size(), s.current));
+    for (double current : s.block_current) wave.columns.push_back(std::vector<double>(time.size(), current));
+    wave.columns.push_back(std::vector<double>(time.size(), s.vtt));
+    wave.columns.push_back(std::vector<double>(time.size(), s.vtt_current));
     return wave;
 }
 
@@ -275,6 +283,59 @@ TEST_CASE(energy_of_known_current) {
     CHECK_NEAR(measure_lane(lane_wave(s), s.bits, settings).value("energy_pj_per_bit"), 9.0, 1e-6);
 }
 
+TEST_CASE(block_energy_of_known_currents) {
+    Scenario s;
+    auto report = measure(s);
+    CHECK(report.failures.empty());
+    // 1.8 V times each block's current at 1 Gb/s, and 20 uA more in the bias
+    const std::map<std::string, double> expected{
+        {"bias", 0.396},   {"ctle", 1.8},     {"comparator", 1.08},   {"tap1", 0.9},   {"tap2", 0.99},
+        {"tap3", 1.08},    {"decoder", 0.54}, {"deserialiser", 1.26}, {"divider", 0.72}};
+    CHECK(expected.size() == lane_blocks().size());
+    for (const auto &block : lane_blocks()) CHECK_NEAR(report.value("energy_pj_per_bit_" + block), expected.at(block), 1e-6);
+    CHECK_NEAR(report.value("energy_pj_per_bit_blocks"), 8.766, 1e-6);
+    CHECK_NEAR(report.value("energy_pj_per_bit"), 9.036, 1e-6);
+    CHECK_NEAR(report.value("vtt_current_ua"), -200, 1e-6);
+    CHECK_NEAR(report.value("vtt_power_uw"), -180, 1e-6);
+
+    s.vtt_current = -3e-4;
+    s.vdd = 1.7;
+    s.block_current[4] = 1.1e-3;
+    report = measure(s);
+    CHECK_NEAR(report.value("vtt_current_ua"), 300, 1e-6);
+    CHECK_NEAR(report.value("vtt_power_uw"), 270, 1e-6);
+    CHECK_NEAR(report.value("energy_pj_per_bit_tap2"), 1.87, 1e-6);
+    CHECK_NEAR(report.value("energy_pj_per_bit_bias"), 0.374, 1e-6);
+    CHECK_NEAR(report.value("energy_pj_per_bit_blocks"), 1.7 * 5.4 + 0.034, 1e-6);
+}
+
+TEST_CASE(block_current_of_wrong_sign_fails) {
+    Scenario s;
+    s.block_current[7] = -0.7e-3;
+    auto report = measure(s);
+    CHECK(report.failures.size() == 1);
+    CHECK(report.failures[0].find("block energy") == 0);
+    CHECK(report.failures[0].find("deserialiser") != std::string::npos);
+    CHECK(!report.has("energy_pj_per_bit_blocks"));
+    CHECK(!report.has("energy_pj_per_bit_bias"));
+    CHECK(report.has("energy_pj_per_bit"));
+
+    s.block_current[7] = 0;
+    CHECK(!measure(s).failures.empty());
+}
+
+TEST_CASE(missing_sense_column_fails) {
+    Scenario s;
+    for (const std::string name : {"i(vsense_divider)", "i(vsense_bias)", "i(vvtt)", "v(vtt)"}) {
+        Wave wave = lane_wave(s);
+        std::size_t column = 0;
+        while (wave.names[column] != name) ++column;
+        wave.names.erase(wave.names.begin() + static_cast<long>(column));
+        wave.columns.erase(wave.columns.begin() + static_cast<long>(column));
+        CHECK_THROWS(measure_lane(wave, s.bits, settings_for(s)));
+    }
+}
+
 TEST_CASE(supply_absorbing_power_fails) {
     Scenario s;
     s.current = 5e-3;
@@ -376,10 +437,13 @@ TEST_CASE(tool_on_written_wave) {
 
     auto run = run_tool("lane_measure", "--wave " + wave + " --bits " + bits + " --t0-ns 4 --settle-symbols 4");
     CHECK(run.status == 0);
-    CHECK(run.figures.size() == 14);
+    CHECK(run.figures.size() == 26);
     CHECK_NEAR(figure(run, "bit_errors"), 0, 0);
     CHECK_NEAR(figure(run, "margin_ps"), 125, 1e-3);
     CHECK_NEAR(figure(run, "energy_pj_per_bit"), 9.036, 1e-4);
+    CHECK_NEAR(figure(run, "energy_pj_per_bit_blocks"), 8.766, 1e-4);
+    CHECK_NEAR(figure(run, "energy_pj_per_bit_comparator"), 1.08, 1e-4);
+    CHECK_NEAR(figure(run, "vtt_current_ua"), -200, 1e-3);
     CHECK(run.out.find("code_") == std::string::npos);
 
     run = run_tool("lane_measure", "--wave " + wave + " --bits " + bits + " --t0-ns 4 --settle-symbols 4 --aperture-ps 1,2");
@@ -418,6 +482,46 @@ TEST_CASE(tool_fails_on_wrong_current_sign) {
     CHECK(run.err.find("absorbs power") != std::string::npos);
 }
 
+TEST_CASE(tool_fails_on_sense_faults) {
+    Scenario s;
+    std::string bits = scratch("lane_bits_sense.txt");
+    write_bits(bits, s.bits);
+
+    s.block_current[2] = -0.6e-3;
+    std::string wave = scratch("lane_wave_sense_sign.txt");
+    write_wave(wave, lane_wave(s));
+    auto run = run_tool("lane_measure", "--wave " + wave + " --bits " + bits + " --t0-ns 4 --settle-symbols 4");
+    CHECK(run.status != 0);
+    CHECK(run.figures.count("energy_pj_per_bit_blocks") == 0);
+    CHECK(run.err.find("comparator") != std::string::npos);
+
+    s.block_current[2] = 0.6e-3;
+    Wave without = lane_wave(s);
+    without.names.pop_back();
+    without.columns.pop_back();
+    wave = scratch("lane_wave_no_vtt.txt");
+    write_wave(wave, without);
+    run = run_tool("lane_measure", "--wave " + wave + " --bits " + bits + " --t0-ns 4 --settle-symbols 4");
+    CHECK(run.status != 0);
+    CHECK(run.err.find("i(vvtt)") != std::string::npos);
+    CHECK(run.figures.empty());
+
+    // one sample of a sense column garbled
+    wave = scratch("lane_wave_sense_garbled.txt");
+    write_wave(wave, lane_wave(s));
+    std::string text = slurp(wave);
+    std::size_t row = 0;
+    for (int line = 0; line < 500; ++line) row = text.find('\n', row) + 1;
+    std::size_t end = text.find('\n', row);
+    std::size_t field = text.rfind(' ', text.rfind(' ', end - 1) - 1);
+    field = text.rfind(' ', field - 1);
+    text.replace(field + 1, 4, "1.x5");
+    std::ofstream(wave) << text;
+    run = run_tool("lane_measure", "--wave " + wave + " --bits " + bits + " --t0-ns 4 --settle-symbols 4");
+    CHECK(run.status != 0);
+    CHECK(run.err.find("bad number") != std::string::npos);
+}
+
 // COMBINED SEGMENTS
 static LaneReport segment_report(double margin1, double margin2, double energy, double sent, long errors) {
     LaneReport report;
@@ -450,6 +554,29 @@ TEST_CASE(segments_combine_in_both_orders) {
         CHECK_NEAR(combined.value("energy_pj_per_bit"), 11.5, 1e-12);
         CHECK(combined.value("word_latency_symbols") == 2);
     }
+}
+
+TEST_CASE(block_and_vtt_figures_combine_by_symbols) {
+    auto a = segment_report(60, 90, 10, 60, 0);
+    auto b = segment_report(80, 70, 16, 20, 0);
+    a.figures.push_back({"energy_pj_per_bit_ctle", 2, false});
+    b.figures.push_back({"energy_pj_per_bit_ctle", 6, false});
+    a.figures.push_back({"energy_pj_per_bit_blocks", 9, false});
+    b.figures.push_back({"energy_pj_per_bit_blocks", 13, false});
+    a.figures.push_back({"vtt_current_ua", -100, false});
+    b.figures.push_back({"vtt_current_ua", 300, false});
+    for (const auto &order : {std::vector<LaneReport>{a, b}, std::vector<LaneReport>{b, a}}) {
+        auto combined = combine_lane_reports(order);
+        CHECK(combined.failures.empty());
+        CHECK_NEAR(combined.value("energy_pj_per_bit_ctle"), 3, 1e-12);
+        CHECK_NEAR(combined.value("energy_pj_per_bit_blocks"), 10, 1e-12);
+        CHECK_NEAR(combined.value("vtt_current_ua"), 0, 1e-12);
+    }
+
+    b.figures.pop_back();
+    auto combined = combine_lane_reports({a, b});
+    CHECK(!combined.failures.empty());
+    CHECK(!combined.has("vtt_current_ua"));
 }
 
 TEST_CASE(segments_with_a_gap_fail) {
@@ -491,13 +618,14 @@ TEST_CASE(tool_combines_segments) {
                                                scratch("lane_bits_first.txt") + " --t0-ns 4 --settle-symbols 4");
     auto run = run_tool("lane_measure", "--wave " + waves + " --bits " + bits + " --t0-ns 4 --settle-symbols 4");
     CHECK(run.status == 0);
-    CHECK(run.figures.size() == 14);
+    CHECK(run.figures.size() == 26);
     CHECK_NEAR(figure(run, "symbols_sent"), 2 * figure(single, "symbols_sent"), 0);
     CHECK_NEAR(figure(run, "bits_compared"), 2 * figure(single, "bits_compared"), 0);
     CHECK_NEAR(figure(run, "margin_ps"), 40, 1e-3);
     CHECK_NEAR(figure(run, "margin_ps_latch2"), 40, 1e-3);
     CHECK_NEAR(figure(run, "margin_ps_latch1"), 125, 1e-3);
     CHECK_NEAR(figure(run, "energy_pj_per_bit"), 9.036, 1e-4);
+    CHECK_NEAR(figure(run, "energy_pj_per_bit_blocks"), 8.766, 1e-4);
 
     run = run_tool("lane_measure", "--wave " + waves + " --bits " + scratch("lane_bits_first.txt") +
                                        " --t0-ns 4 --settle-symbols 4");
