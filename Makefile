@@ -9,7 +9,7 @@ UNIT_TESTS := $(patsubst tests/unit/%.cpp,build/test/%,$(wildcard tests/unit/*_t
 
 SIGNOFF_CONFIG := signoff/lira_rx.toml
 
-.PHONY: all tools test rtl-test lane model-bench delay carries delay_supply latch_offset channel logic flow flow-bench model-params boost-step layout layout-plot slice-delay signoff clean
+.PHONY: all tools test rtl-test lane model-bench delay carries delay_supply latch_offset channel logic flow flow-bench model-params boost-step pin-loads layout layout-plot slice-delay signoff clean
 all: tools
 
 tools: $(TOOLS)
@@ -87,6 +87,11 @@ model-params-%: tools $(MODEL_TOOLS)
 # BOOST STEP, ONE CORNER, OUTSIDE CI
 boost-step: tools $(MODEL_TOOLS)
 	signoff sim benches/boost_step.toml boost_step --corner $(CORNER) --out build/boost_step/$(CORNER) -j 1
+
+# PIN LOADS AND PAD INPUT AT TT, OUTSIDE CI
+pin-loads: layout
+	signoff sim benches/pin_loads.toml pin_loads --corner tt --out build/pin_loads/loads -j 1
+	signoff sim benches/pin_loads.toml pad_input --corner tt --out build/pin_loads/pad -j 1
 
 # DRAWN TAP SLICE
 # The GDS is built here and never committed. The plot is committed, redrawn by layout-plot.

@@ -264,7 +264,8 @@ make lane CORNER=tt                        # one lane run at one corner, through
 `make delay`, `make carries`, `make delay_supply`, `make latch_offset`, `make channel`, `make model-bench`,
 `make logic`, `make flow-bench` and `make slice-delay` run the other benches the same way, and `make signoff` runs the
 whole sign-off of the receiver. `make flow` runs the logic's OpenROAD flow alone into `build/flow`. `make layout-plot` redraws `doc/tap_slice_layout.png` from the GDS.
-`make boost-step CORNER=tt` runs the lane with the boost register stepped, outside CI.
+`make boost-step CORNER=tt` runs the lane with the boost register stepped, outside CI, and `make pin-loads`
+runs the pin_loads and pad_input decks at tt into `build/pin_loads`.
 `make model-params` rewrites the committed parameter sets `model/params/{tt,ss,ff}.txt` from a model
 bench run at each corner, and must be run and committed after any change to a block that the model
 characterises, because the lane, delay, logic and latch_offset benches read those sets and the model bench
@@ -292,9 +293,11 @@ together.
 | delay_supply | command, folded deck | supply sensitivity at the code nearest 1.25 ns, the larger of a +-20 mV step and a 40 mVpp 125 MHz ripple at eight phases, in one transient, with the latch inputs' common mode from the CTLE's own load |
 | latch_offset | deck and post, 16 mismatch samples | the latch's offset on transistors at the lane's 2 ns period in 19 decisions: a sign search for the pair of trims n and n+1 around the null in the logic's own order, two decisions at each trim from n-1 to n+3, and two at trims -15 and 15; then the logic's own trim search on that table through `trim_residual`, and the residual in time |
 | model | command | characterises the blocks, counts the numbers of the committed parameter set of its corner that its characterisation does not give back (`params_changed`), trains the logic on the link model on both traces, and runs a million PRBS7 bits on each |
-| lane | command | training on the committed parameter set of its corner, then the transistor lane with the codes and trims found, as two decks of 84 symbols run at once, each measuring its half of one PRBS7 sequence of 160 symbols after 8 settling symbols of its own, the bits, errors and margins taken over the joined halves, and the model replayed on the same symbols |
+| lane | command | training on the committed parameter set of its corner, then the transistor lane with the codes and trims found, as two decks of 84 symbols run at once, each measuring its half of one PRBS7 sequence of 160 symbols after 8 settling symbols of its own, the bits, errors and margins taken over the joined halves, and the model replayed on the same symbols; beside the receiver's energy, that of each block through a 0 V sense source of its own (`energy_pj_per_bit_<block>`, the bias with the reference current) and their sum (`energy_pj_per_bit_blocks`), and the vtt source's mean current and power (`vtt_current_ua`, `vtt_power_uw`, positive while vtt delivers) |
 | logic | command, no corners | the logic bench's 16 cases on each of the tt, ss and ff parameter sets (failures in all and on each set), and the Icarus reset test |
 | flow | command, no corners | the logic through the stock OpenROAD flow (`flow/run_flow.sh`) in `LIRA_FLOW_THREADS` threads: setup and hold slack at the slow and fast corners, each alone, the derate the timer holds, detailed-routing violations, antenna nets and pins after the last repair, slew, capacitance and fanout violations, `check_setup` warnings, cell counts and areas, the flow's wall and CPU time, and on the routed netlist with each corner's SDF the Icarus reset test and the training case compared with the RTL run |
+| pin_loads (`benches/pin_loads.toml`, outside CI) | deck | the receiver with the extracted slice, idle: the charge that each control pin of latch 1 (code, trim, swap), sel1, sel0, boost1 and boost0 draws over a 0 to vdd edge, over vdd (`<pin>_load_ff`), and iref's level at 20 uA |
+| pad_input (`benches/pin_loads.toml`, outside CI) | deck | the pad's capacitance beside the termination, from an AC run at 2 GHz with the pad at vtt |
 | slice_delay (`signoff/tap_slice.toml`) | command, folded deck | the drawn slice alone, launched by the comparator's output inverter, with 5 fF on t: delay from launch to dly at all 128 codes, largest step and non-monotonic steps |
 
 The command benches fold the extracted slice's parallel fingers into one device with m and join the
