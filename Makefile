@@ -9,7 +9,7 @@ UNIT_TESTS := $(patsubst tests/unit/%.cpp,build/test/%,$(wildcard tests/unit/*_t
 
 SIGNOFF_CONFIG := signoff/lira_rx.toml
 
-.PHONY: all tools test rtl-test lane model-bench delay carries delay_supply latch_offset channel logic flow flow-bench model-params boost-step layout layout-plot slice-delay signoff clean
+.PHONY: all tools test rtl-test lane model-bench delay carries delay_supply latch_offset channel logic flow flow-bench model-params boost-step layout layout-plot slice-delay signoff bathtub training-trace clean
 all: tools
 
 tools: $(TOOLS)
@@ -100,6 +100,32 @@ build/gds/tap_slice.gds: layout/tap_slice.py circuits/tap_slice.spice
 
 layout-plot: build/gds/tap_slice.gds
 	$(PLOT_PYTHON) scripts/plot_layout.py build/gds/tap_slice.gds --out doc/tap_slice_layout.png
+
+# LINK MODEL PLOTS
+# Every run starts afresh and is named by the commit it was made from, with -dirty when the tree
+# holds changes, so a plot never names a commit whose code did not make it.
+MODEL_RUN = link model, commit $(shell git describe --always --dirty --abbrev=7)
+BATHTUB_CORNERS := tt ss ff
+
+bathtub: $(patsubst %,bathtub-%,$(BATHTUB_CORNERS))
+	$(PLOT_PYTHON) scripts/plot_bathtub.py "$(MODEL_RUN), parameter sets model/params/{tt,ss,ff}.txt" \
+		$(foreach corner,$(BATHTUB_CORNERS),--corner $(corner) build/bathtub/$(corner)_rows.txt build/bathtub/$(corner)_figures.txt) \
+		--out doc/bathtub.png
+
+.PHONY: $(patsubst %,bathtub-%,$(BATHTUB_CORNERS))
+$(patsubst %,bathtub-%,$(BATHTUB_CORNERS)): bathtub-%: $(MODEL_TOOLS)
+	@mkdir -p build/bathtub
+	rm -f build/bathtub/$*_rows.txt build/bathtub/$*_figures.txt
+	build/bin/link_model --params model/params/$*.txt --bathtub build/bathtub/$*_rows.txt > build/bathtub/$*_figures.tmp
+	mv build/bathtub/$*_figures.tmp build/bathtub/$*_figures.txt
+
+training-trace: $(MODEL_TOOLS)
+	@mkdir -p build/training
+	rm -f build/training/ss_trace.txt build/training/ss_figures.txt
+	build/bin/link_model --params model/params/ss.txt --training-trace build/training/ss_trace.txt > build/training/ss_figures.tmp
+	mv build/training/ss_figures.tmp build/training/ss_figures.txt
+	$(PLOT_PYTHON) scripts/plot_training.py "$(MODEL_RUN), parameter set model/params/ss.txt" \
+		build/training/ss_trace.txt --figures build/training/ss_figures.txt --out doc/training_ss.png
 
 slice-delay: tools layout
 	signoff sim signoff/tap_slice.toml slice_delay --corner $(CORNER)

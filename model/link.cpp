@@ -5,6 +5,7 @@
 #include <stdexcept>
 
 #include "Vlira_rx_logic.h"
+#include "Vlira_rx_logic___024root.h"
 #include "verilated.h"
 
 namespace model {
@@ -63,6 +64,27 @@ Settings Link::settings() const {
 }
 
 int Link::boost() const { return logic_->boost & 3u; }
+
+// The names below are those Verilator gives the sequencer's registers. A rename in rtl/ or a new
+// Verilator that flattens them differently breaks this build rather than the trace.
+SequencerState Link::sequencer() const {
+    const auto *root = logic_->rootp;
+    SequencerState s;
+    s.busy = root->lira_rx_logic__DOT__seq_busy;
+    s.done = root->lira_rx_logic__DOT__seq_done;
+    s.phase_id = root->lira_rx_logic__DOT__sequencer__DOT__phase_id & 0xfu;
+    s.state = root->lira_rx_logic__DOT__sequencer__DOT__state & 0x3fu;
+    s.pattern_phase = root->lira_rx_logic__DOT__sequencer__DOT__phase_q & 7u;
+    s.clocks = root->lira_rx_logic__DOT__sequencer__DOT__cal_count;
+
+    // edge0 is signed 7.4, the others unsigned 7.4 packed three in 33 bits
+    int edge0 = root->lira_rx_logic__DOT__sequencer__DOT__edge0_q & 0xfff;
+    if (edge0 & 0x800) edge0 -= 0x1000;
+    s.edge[0] = edge0 / 16.0;
+    const std::uint64_t packed = root->lira_rx_logic__DOT__sequencer__DOT__edge_q;
+    for (int k = 1; k <= 3; ++k) s.edge[k] = static_cast<double>((packed >> (11 * (k - 1))) & 0x7ffu) / 16.0;
+    return s;
+}
 
 // HOST PORT
 void Link::reset(long host_cycles) {
@@ -169,6 +191,7 @@ void Link::launch_symbol(const SentSymbol &sent, SymbolTiming timing) {
         bits_compared_ += 2;
         bit_errors_ += (wrong & 1) + (wrong >> 1);
     }
+    if (sweep_ && now.sel == 0) sweep_->count(receiver_, v, timing, now, sent.value);
     if (measuring_ && sent.falls) {
         auto ideal = [this](double t) { return ideal_line_(t); };
         auto clean = receiver_.launch(ideal, sent.rise_ideal, ripple_);
@@ -206,6 +229,7 @@ void Link::word_clock() {
     logic_->clk_word = 0;
     eval();
     ++word_clocks_;
+    if (word_clock_hook_) word_clock_hook_();
 }
 
 }  // namespace model

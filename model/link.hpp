@@ -3,9 +3,11 @@
 #include <array>
 #include <cstdint>
 #include <deque>
+#include <functional>
 #include <memory>
 #include <string>
 
+#include "model/bathtub.hpp"
 #include "model/frontend.hpp"
 #include "model/measure.hpp"
 #include "model/params.hpp"
@@ -32,6 +34,17 @@ struct LinkConfig {
     double t0 = 10e-9;         // first transmitter rise
     double host_period = 10e-9;
     int divider_phase = -1;    // 0..3, or drawn from the seed
+};
+
+// Sequencer registers, read from the Verilated model's internals without touching the host port.
+struct SequencerState {
+    bool busy = false;
+    bool done = false;
+    int phase_id = 0;       // 1 align, 2..4 trim, 5..7 search, 8 check, 9..11 vernier
+    int state = 0;
+    int pattern_phase = 0;  // PHASE register
+    long clocks = 0;        // CAL_CLOCKS
+    std::array<double, 4> edge{};  // codes, 0 until found
 };
 
 // The receiver below the word, the word divider and the Verilated logic, advanced in time by the
@@ -80,6 +93,13 @@ public:
     }
     const Margins &margins() const { return margins_; }
 
+    // Every launch in normal mode is also counted by the sweep while one is set.
+    void sweep(LatchSweep *sweep) { sweep_ = sweep; }
+
+    // Called after every clk_word edge while set.
+    void on_word_clock(std::function<void()> hook) { word_clock_hook_ = std::move(hook); }
+    SequencerState sequencer() const;
+
 private:
     void advance_to(double t);
     double next_event();
@@ -122,6 +142,8 @@ private:
     long bit_errors_ = 0;
     bool measuring_ = false;
     Margins margins_;
+    LatchSweep *sweep_ = nullptr;
+    std::function<void()> word_clock_hook_;
 };
 
 // Registers of the logic.

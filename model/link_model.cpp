@@ -3,6 +3,8 @@
 #include <fstream>
 #include <sstream>
 #include <stdexcept>
+#include <utility>
+#include <vector>
 
 #include "lira/options.hpp"
 #include "model/host.hpp"
@@ -17,6 +19,9 @@ const char *usage =
     "                  [--ripple-phase-deg P] [--t0-ns T] [--codes-out FILE]\n"
     "       link_model --params FILE --replay FILE --trace 8mm|25mm --codes C1,C2,C3 --trims T1,T2,T3\n"
     "                  [--t0-ns T] [--ripple-phase-deg P] [--replay-format symbols|bits] [--settle N]\n"
+    "       link_model --params FILE --bathtub FILE [--trace 8mm|25mm] [--bathtub-symbols N]\n"
+    "                  [--offset-span-ps S] [--offset-step-ps D] [--jitter-ps-rms J] [--noise-mv-rms N] [--seed S]\n"
+    "       link_model --params FILE --training-trace FILE [--trace 8mm|25mm] [--jitter-ps-rms J] ...\n"
     "\n"
     "Trains the logic on the 8 mm and 25 mm traces and runs N PRBS7 bits (default 1000000) on each,\n"
     "printing name = value figures. A trace whose calibration ends with fail set prints\n"
@@ -30,7 +35,25 @@ const char *usage =
     "tx_pwl. The ripple is 40 mVpp at 125 MHz on vdd, 0.02 * sin(2 pi 125e6 t + P) in volts.\n"
     "\n"
     "Defaults: jitter 3 ps rms on every transmitter edge, noise 1 mV rms at every latch decision,\n"
-    "seed 20261 (the 25 mm trace runs with seed + 1), ripple phase 0.\n";
+    "seed 20261 (the 25 mm trace runs with seed + 1), ripple phase 0.\n"
+    "\n"
+    "--bathtub trains on --trace (default 25mm) as above, waits for lock on PRBS7, then moves each\n"
+    "latch's sampling instant alone by every offset from -S to +S ps in steps of D (defaults 200 and\n"
+    "2.5) and counts that latch's wrong decisions over N PRBS7 symbols (default 2000000). A decision\n"
+    "is wrong when it differs from the thermometer bit of the symbol sent (latch k high for a symbol\n"
+    "of k or more). Every offset sees the same symbols and edge jitter, and noise is drawn afresh for\n"
+    "each decision from seed + 2. FILE gets offset_ps latch errors decisions rows. Each side of each\n"
+    "latch's bathtub is fitted in its tail (points with 10 errors or more, walking out from the\n"
+    "error-free centre up to the first rate above 0.1 of the side's share) by a straight line in\n"
+    "Q = Phi^-1(1 - rate / share), where share is the fraction of symbols whose falling edge that\n"
+    "side crosses. The fit, the counted opening (outermost error-free offsets) and the opening\n"
+    "extrapolated to 1e-12 are printed. A calibration that fails, a checker that never locks or a\n"
+    "side that cannot be fitted is an error.\n"
+    "\n"
+    "--training-trace trains on --trace (default 25mm) alone and writes one row per word clock from\n"
+    "the start to done or fail: the sequencer's phase, state and pattern phase, each latch's code and\n"
+    "trim, swap (bit k-1 for latch k), sel, the edges E0..E3 in codes as the search finds them (0\n"
+    "until found), busy and done. The calibration figures are printed as above.\n";
 
 std::vector<int> parse_triplet(const std::string &text, const std::string &what) {
     auto values = lira::parse_list(text, what);
@@ -75,26 +98,15 @@ struct TraceResult {
     model::PrbsRun prbs;
 };
 
-TraceResult run_trace(const model::Params &params, model::LinkConfig config, long bits) {
-    const std::string &trace = config.trace;
-    model::Link link(params, config);
-    model::power_up(link);
-    const int boost = static_cast<int>(params.scalar("boost"));
-
-    TraceResult result;
-    result.calibration = model::calibrate(link, boost);
-    const auto &cal = result.calibration;
-    if (!cal.finished) throw std::runtime_error(trace + ": calibration neither done nor failed within the limit");
-    if (link.boost() != boost) throw std::runtime_error(trace + ": the logic's boost differs from the parameter set's");
-
+// Calibration figures of one trace; false when it failed.
+bool print_calibration(model::Link &link, const model::Calibration &cal, const std::string &trace) {
     lira::print_figure("divider_phase_" + trace, static_cast<long>(link.divider_phase()));
     if (cal.fail || !cal.done) {
         lira::print_figure("cal_failed_" + trace, 1L);
         std::fprintf(stderr, "link_model: %s calibration failed, STATUS 0x%04x after %ld word clocks\n", trace.c_str(),
                      cal.status, cal.word_clocks_counted);
-        return result;
+        return false;
     }
-    result.calibrated = true;
     lira::print_figure("cal_word_clocks_" + trace, cal.word_clocks);
     lira::print_figure("cal_word_clocks_counted_" + trace, cal.word_clocks_counted);
     lira::print_figure("e0_extrapolated_" + trace, static_cast<long>(cal.e0_extrapolated));
@@ -103,6 +115,28 @@ TraceResult run_trace(const model::Params &params, model::LinkConfig config, lon
         lira::print_figure("trim_" + std::to_string(i + 1) + "_" + trace, static_cast<long>(cal.trim[i]));
     }
     for (int k = 0; k < 4; ++k) lira::print_figure("edge_" + std::to_string(k) + "_" + trace, cal.edge[k]);
+    return true;
+}
+
+model::Calibration train(model::Link &link, const model::Params &params) {
+    const int boost = static_cast<int>(params.scalar("boost"));
+    auto cal = model::calibrate(link, boost);
+    const std::string &trace = link.config().trace;
+    if (!cal.finished) throw std::runtime_error(trace + ": calibration neither done nor failed within the limit");
+    if (link.boost() != boost) throw std::runtime_error(trace + ": the logic's boost differs from the parameter set's");
+    return cal;
+}
+
+TraceResult run_trace(const model::Params &params, model::LinkConfig config, long bits) {
+    const std::string &trace = config.trace;
+    model::Link link(params, config);
+    model::power_up(link);
+
+    TraceResult result;
+    result.calibration = train(link, params);
+    const auto &cal = result.calibration;
+    result.calibrated = print_calibration(link, cal, trace);
+    if (!result.calibrated) return result;
 
     result.prbs = model::run_prbs(link, bits);
     const auto &prbs = result.prbs;
@@ -126,20 +160,150 @@ TraceResult run_trace(const model::Params &params, model::LinkConfig config, lon
     return result;
 }
 
-int train_and_run(const lira::Options &options, const model::Params &params) {
+model::LinkConfig link_config(const lira::Options &options) {
     model::LinkConfig config;
     config.jitter_rms = options.number("jitter-ps-rms", model::default_jitter_rms * 1e12) * 1e-12;
     config.noise_rms = options.number("noise-mv-rms", model::default_noise_rms * 1e3) * 1e-3;
     config.seed = static_cast<unsigned long>(options.integer("seed", static_cast<long>(model::default_seed)));
     config.ripple_phase = options.number("ripple-phase-deg", 0) * pi / 180;
     config.t0 = options.number("t0-ns", 10) * 1e-9;
-    long bits = options.integer("bits", 1000000);
-    if (bits < 2) throw std::runtime_error("--bits must be at least 2");
+    return config;
+}
 
+void print_conditions(const lira::Options &options, const model::LinkConfig &config) {
     lira::print_figure("jitter_ps_rms", config.jitter_rms * 1e12);
     lira::print_figure("noise_mv_rms", config.noise_rms * 1e3);
     lira::print_figure("seed", static_cast<long>(config.seed));
     lira::print_figure("ripple_phase_deg", options.number("ripple-phase-deg", 0));
+}
+
+// One trace alone, seeded as it is in the run of both traces, so its training is the same.
+model::LinkConfig single_trace(const lira::Options &options, model::LinkConfig config) {
+    config.trace = options.text("trace", "25mm");
+    if (config.trace != "8mm" && config.trace != "25mm") throw std::runtime_error("--trace must be 8mm or 25mm");
+    if (config.trace == "25mm") config.seed += 1;
+    return config;
+}
+
+// BATHTUB
+int bathtub(const lira::Options &options, const model::Params &params) {
+    auto base = link_config(options);
+    auto config = single_trace(options, base);
+    const std::string &trace = config.trace;
+    const long symbols = options.integer("bathtub-symbols", 2000000);
+    const double span = options.number("offset-span-ps", 200) * 1e-12;
+    const double step = options.number("offset-step-ps", 2.5) * 1e-12;
+    if (symbols < 1000) throw std::runtime_error("--bathtub-symbols must be at least 1000");
+    model::LatchSweep sweep(span, step, config.noise_rms, base.seed + 2);
+
+    print_conditions(options, base);
+    model::Link link(params, config);
+    model::power_up(link);
+    auto cal = train(link, params);
+    if (!print_calibration(link, cal, trace)) throw std::runtime_error(trace + ": no bathtub without a calibration");
+    if (model::wait_for_lock(link) < 0) throw std::runtime_error(trace + ": checker never locked on PRBS7");
+
+    link.sweep(&sweep);
+    const long limit = symbols / 2 + 1000;  // host cycles, five symbols each
+    for (long cycles = 0; sweep.symbols() < symbols; cycles += 16) {
+        if (cycles > limit) throw std::runtime_error("bathtub stalled: no symbols counted");
+        link.host_cycles(16);
+    }
+    link.sweep(nullptr);
+    sweep.write(options.text("bathtub"));
+
+    lira::print_figure("bathtub_symbols", sweep.symbols());
+    lira::print_figure("bathtub_offset_step_ps", step * 1e12);
+    lira::print_figure("bathtub_floor", 1.0 / static_cast<double>(sweep.symbols()));
+    const double total = static_cast<double>(sweep.symbols());
+    for (int i = 0; i < 3; ++i) {
+        std::vector<model::BathtubPoint> points;
+        for (std::size_t k = 0; k < sweep.offsets().size(); ++k)
+            points.push_back({sweep.offsets()[k], sweep.errors(i, k), sweep.symbols()});
+        const double early_share = static_cast<double>(sweep.symbols_of_value(i)) / total;
+        const double late_share = static_cast<double>(sweep.symbols_of_value(i + 1)) / total;
+        model::LatchBathtub tub;
+        try {
+            tub = model::analyse_bathtub(points, early_share, late_share);
+        } catch (const std::exception &error) {
+            throw std::runtime_error("latch " + std::to_string(i + 1) + " " + error.what());
+        }
+
+        const std::string latch = "_latch" + std::to_string(i + 1);
+        lira::print_figure("centre_ps" + latch, tub.centre * 1e12);
+        lira::print_figure("counted_early_ps" + latch, tub.counted_early * 1e12);
+        lira::print_figure("counted_late_ps" + latch, tub.counted_late * 1e12);
+        lira::print_figure("opening_counted_ps" + latch, tub.counted_opening() * 1e12);
+        for (const auto &[name, fit] : {std::pair{"early", tub.early}, std::pair{"late", tub.late}}) {
+            const std::string side = std::string("_") + name + latch;
+            lira::print_figure("share" + side, fit.share);
+            lira::print_figure("mean_ps" + side, fit.mean * 1e12);
+            lira::print_figure("sigma_ps" + side, fit.sigma * 1e12);
+            lira::print_figure("fit_first_ps" + side, fit.first * 1e12);
+            lira::print_figure("fit_last_ps" + side, fit.last * 1e12);
+            lira::print_figure("fit_points" + side, static_cast<long>(fit.points));
+            lira::print_figure("edge_1e12_ps" + side, fit.offset_at(1e-12, std::string(name) == "late") * 1e12);
+        }
+        lira::print_figure("opening_1e12_ps" + latch, tub.opening_at(1e-12) * 1e12);
+    }
+    return 0;
+}
+
+// TRAINING TRACE
+int training_trace(const lira::Options &options, const model::Params &params) {
+    auto base = link_config(options);
+    auto config = single_trace(options, base);
+    const std::string path = options.text("training-trace");
+    std::ofstream out(path);
+    if (!out) throw std::runtime_error("cannot write " + path);
+    out << "word_clock phase_id state pattern_phase code1 code2 code3 trim1 trim2 trim3 swap sel "
+           "edge0 edge1 edge2 edge3 busy done\n";
+
+    print_conditions(options, base);
+    model::Link link(params, config);
+    model::power_up(link);
+
+    // Rows run from the clock that takes the start, whose count is 0, to the one that sets done or fail.
+    long rows = 0;
+    bool started = false, finished = false;
+    link.on_word_clock([&] {
+        auto seq = link.sequencer();
+        if (finished || (!started && !seq.busy)) return;
+        started = true;
+        if (seq.clocks != rows)
+            throw std::runtime_error("CAL_CLOCKS reads " + std::to_string(seq.clocks) + " at word clock " +
+                                     std::to_string(rows) + " of the trace");
+        auto now = link.settings();
+        char line[256];
+        std::snprintf(line, sizeof line, "%ld %d %d %d %d %d %d %d %d %d %d %d %.4f %.4f %.4f %.4f %d %d\n", rows,
+                      seq.phase_id, seq.state, seq.pattern_phase, now.latch[0].code, now.latch[1].code,
+                      now.latch[2].code, now.latch[0].trim, now.latch[1].trim, now.latch[2].trim,
+                      now.latch[0].swap | now.latch[1].swap << 1 | now.latch[2].swap << 2, now.sel, seq.edge[0],
+                      seq.edge[1], seq.edge[2], seq.edge[3], seq.busy, seq.done);
+        out << line;
+        ++rows;
+        finished = !seq.busy;
+    });
+    auto cal = train(link, params);
+    link.on_word_clock(nullptr);
+    out.close();
+    if (!out) throw std::runtime_error("cannot write " + path);
+
+    bool calibrated = print_calibration(link, cal, config.trace);
+    lira::print_figure("trace_rows", rows);
+    if (!finished) throw std::runtime_error("the trace never saw the sequencer leave busy");
+    if (calibrated && rows - 1 != cal.word_clocks)
+        throw std::runtime_error("the trace ends at word clock " + std::to_string(rows - 1) + ", CAL_CLOCKS reads " +
+                                 std::to_string(cal.word_clocks));
+    return calibrated ? 0 : 1;
+}
+
+int train_and_run(const lira::Options &options, const model::Params &params) {
+    auto config = link_config(options);
+    long bits = options.integer("bits", 1000000);
+    if (bits < 2) throw std::runtime_error("--bits must be at least 2");
+
+    print_conditions(options, config);
 
     long bits_per_trace = -1;
     bool codes_found = false;
@@ -179,12 +343,28 @@ int main(int argc, char **argv) {
     try {
         lira::Options options(argc, argv,
                               {"params", "bits", "jitter-ps-rms", "noise-mv-rms", "seed", "codes-out", "replay", "trace",
-                               "codes", "trims", "t0-ns", "ripple-phase-deg", "replay-format", "settle"});
+                               "codes", "trims", "t0-ns", "ripple-phase-deg", "replay-format", "settle", "bathtub",
+                               "bathtub-symbols", "offset-span-ps", "offset-step-ps", "training-trace"});
         if (!options.positional().empty()) throw std::runtime_error("unexpected argument " + options.positional()[0]);
+        int modes = options.has("replay") + options.has("bathtub") + options.has("training-trace");
+        if (modes > 1) throw std::runtime_error("--replay, --bathtub and --training-trace exclude each other");
+        if (!options.has("bathtub"))
+            for (const char *name : {"bathtub-symbols", "offset-span-ps", "offset-step-ps"})
+                if (options.has(name)) throw std::runtime_error(std::string("--") + name + " needs --bathtub");
         auto params = model::read_params(options.text("params"));
         if (options.has("replay")) return replay(options, params);
-        for (const char *name : {"trace", "codes", "trims", "replay-format", "settle"})
+        for (const char *name : {"codes", "trims", "replay-format", "settle"})
             if (options.has(name)) throw std::runtime_error(std::string("--") + name + " needs --replay");
+        if (options.has("bathtub")) {
+            if (options.has("codes-out") || options.has("bits")) throw std::runtime_error("--bathtub takes no --codes-out or --bits");
+            return bathtub(options, params);
+        }
+        if (options.has("training-trace")) {
+            if (options.has("codes-out") || options.has("bits"))
+                throw std::runtime_error("--training-trace takes no --codes-out or --bits");
+            return training_trace(options, params);
+        }
+        if (options.has("trace")) throw std::runtime_error("--trace needs --replay, --bathtub or --training-trace");
         return train_and_run(options, params);
     } catch (const std::exception &error) {
         std::fprintf(stderr, "link_model: %s\n", error.what());

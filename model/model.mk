@@ -8,7 +8,7 @@ MODEL_VDIR := build/model/verilated
 VERILATOR ?= verilator
 VERILATOR_ROOT ?= $(shell $(VERILATOR) --getenv VERILATOR_ROOT 2>/dev/null)
 
-MODEL_CORE := params frontend source measure
+MODEL_CORE := params frontend source measure bathtub
 MODEL_LOGIC := link host cases
 MODEL_CORE_OBJECTS := $(patsubst %,build/model/obj/%.o,$(MODEL_CORE))
 MODEL_LOGIC_OBJECTS := $(patsubst %,build/model/obj/%.o,$(MODEL_LOGIC))

@@ -2,6 +2,7 @@
 #include <cstdio>
 #include <fstream>
 #include <iterator>
+#include <sstream>
 #include <string>
 
 #include "check.hpp"
@@ -125,6 +126,102 @@ TEST_CASE(missing_parameters_give_no_figure) {
     run = run_tool("link_model", "--params tests/cases/model/no_such_file.txt --bits 1000");
     CHECK(run.status != 0);
     CHECK(run.figures.empty());
+}
+
+// BATHTUB AND TRAINING TRACE
+TEST_CASE(bathtub_of_the_ideal_front_end) {
+    // trained to sample 12.5 codes of 10 ps from each falling edge, with 3 ps rms on both edges
+    std::string rows = scratch("bathtub_rows.txt");
+    std::remove(rows.c_str());
+    auto run = run_tool("link_model", "--params " + ideal + " --bathtub " + rows +
+                                          " --bathtub-symbols 10000 --offset-span-ps 160 --offset-step-ps 1");
+    CHECK(run.status == 0);
+    CHECK(figure(run, "bathtub_symbols") >= 10000);
+    for (int latch = 1; latch <= 3; ++latch) {
+        std::string l = "_latch" + std::to_string(latch);
+        CHECK_NEAR(figure(run, "mean_ps_early" + l), -125, 4);
+        CHECK_NEAR(figure(run, "mean_ps_late" + l), 125, 4);
+        CHECK_NEAR(figure(run, "sigma_ps_early" + l), 4.24, 1.0);
+        CHECK_NEAR(figure(run, "sigma_ps_late" + l), 4.24, 1.0);
+        CHECK_NEAR(figure(run, "share_early" + l), 0.25, 0.02);
+        CHECK(figure(run, "opening_1e12_ps" + l) > 180);
+        CHECK(figure(run, "opening_1e12_ps" + l) < figure(run, "opening_counted_ps" + l));
+    }
+
+    std::istringstream lines(slurp(rows));
+    std::string line;
+    std::getline(lines, line);
+    CHECK(line == "offset_ps latch errors decisions");
+    int count = 0;
+    double offset;
+    long latch, errors, decisions;
+    while (lines >> offset >> latch >> errors >> decisions) {
+        ++count;
+        CHECK(decisions == static_cast<long>(figure(run, "bathtub_symbols")));
+        if (offset == 0) CHECK(errors == 0);
+        // beyond the edge every symbol that falls there is wrong, about a quarter of them
+        if (std::fabs(offset) == 160) CHECK_NEAR(static_cast<double>(errors) / decisions, 0.25, 0.03);
+    }
+    CHECK(count == 3 * 321);
+}
+
+TEST_CASE(bathtub_rejects_bad_input) {
+    std::string rows = scratch("bathtub_bad.txt");
+    for (const std::string &arguments :
+         {"--params tests/cases/model/no_e3.txt --bathtub " + rows,
+          "--params tests/cases/model/missing_table.txt --bathtub " + rows,
+          "--params tests/cases/model/no_such_file.txt --bathtub " + rows,
+          "--params " + ideal + " --bathtub " + rows + " --bathtub-symbols 2000 --offset-step-ps 3",
+          "--params " + ideal + " --bathtub " + rows + " --bathtub-symbols 2000 --offset-span-ps 60",
+          "--params " + ideal + " --bathtub " + rows + " --bathtub-symbols 2000 --offset-step-ps 20",
+          "--params " + ideal + " --bathtub " + rows + " --bathtub-symbols 2000 --trace 12mm",
+          "--params " + ideal + " --bathtub " + rows + " --bits 1000",
+          "--params " + ideal + " --bathtub-symbols 2000"}) {
+        auto run = run_tool("link_model", arguments);
+        CHECK(run.status != 0);
+        CHECK(run.figures.count("opening_1e12_ps_latch1") == 0);
+    }
+}
+
+TEST_CASE(training_trace_of_the_ideal_front_end) {
+    std::string path = scratch("training_trace.txt");
+    std::remove(path.c_str());
+    auto run = run_tool("link_model", "--params " + ideal + " --training-trace " + path);
+    CHECK(run.status == 0);
+
+    std::istringstream lines(slurp(path));
+    std::string line;
+    std::getline(lines, line);
+    CHECK(line.rfind("word_clock phase_id state", 0) == 0);
+    std::vector<int> phases;
+    long clock = -1, rows = 0;
+    std::vector<double> last(18);
+    while (std::getline(lines, line)) {
+        std::istringstream fields(line);
+        for (double &value : last) fields >> value;
+        CHECK(!fields.fail());
+        CHECK(last[0] == clock + 1);
+        clock = static_cast<long>(last[0]);
+        if (phases.empty() || phases.back() != last[1]) phases.push_back(static_cast<int>(last[1]));
+        ++rows;
+    }
+    CHECK(rows == figure(run, "trace_rows"));
+    CHECK(clock == figure(run, "cal_word_clocks_25mm"));
+    CHECK((phases == std::vector<int>{1, 2, 9, 3, 10, 4, 11, 5, 6, 7, 8}));
+    for (int i = 0; i < 3; ++i) {
+        CHECK(last[4 + i] == figure(run, "code_" + std::to_string(i + 1) + "_25mm"));
+        CHECK(last[7 + i] == figure(run, "trim_" + std::to_string(i + 1) + "_25mm"));
+    }
+    for (int k = 0; k < 4; ++k) CHECK(last[12 + k] == figure(run, "edge_" + std::to_string(k) + "_25mm"));
+    CHECK(last[16] == 0 && last[17] == 1);
+
+    run = run_tool("link_model", "--params tests/cases/model/no_e3.txt --training-trace " + path);
+    CHECK(run.status != 0);
+    CHECK(figure(run, "cal_failed_25mm") == 1);
+    run = run_tool("link_model", "--params " + ideal + " --training-trace " + path + " --codes-out " + path);
+    CHECK(run.status != 0);
+    run = run_tool("link_model", "--params " + ideal + " --trace 25mm --bits 1000");
+    CHECK(run.status != 0);
 }
 
 // TRIM SEARCH

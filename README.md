@@ -244,6 +244,18 @@ offset of each latch against its trim, and the supply terms of the 125 MHz rippl
 from block benches that the `model` and `lane` benches run at their own corner. `model/params/` holds
 the tt, ss and ff sets of one `model` bench run each, which the `logic` and `latch_offset` benches read.
 
+Two more modes of `link_model` give the plots in `doc/`. `--bathtub` trains on one trace as above,
+waits for lock on PRBS7 and then moves each latch's sampling instant alone from -200 to +200 ps in
+2.5 ps steps. At every offset it counts the latch's wrong decisions, those that differ from the
+thermometer bit of the symbol sent, over the same 2,000,000 symbols with a fresh noise draw for
+each decision. That count keeps one corner at about 2 minutes of CPU and gives a counted floor of
+5e-7. Beyond each edge the rate levels at about a quarter, because only the symbols whose falling
+edge lies there can be misread. Each side's tail is fitted by a straight line in
+Q = Phi^-1(1 - rate / share), where share is the fraction of symbols of that edge's value, over the
+points with 10 errors or more up to a tenth of the share, and extrapolated to 1e-12. `--training-trace`
+writes the logic's codes, trims, swap and sel and the sequencer's phase, state and edges (read from
+the Verilated model's internal registers) at every word clock of one calibration.
+
 ## Running it
 
 The project needs the `signoff` command, ngspice, Verilator, Icarus Verilog, Yosys, OpenROAD with the
@@ -265,6 +277,10 @@ make lane CORNER=tt                        # one lane run at one corner, through
 `make logic`, `make flow-bench` and `make slice-delay` run the other benches the same way, and `make signoff` runs the
 whole sign-off of the receiver. `make flow` runs the logic's OpenROAD flow alone into `build/flow`. `make layout-plot` redraws `doc/tap_slice_layout.png` from the GDS.
 `make boost-step CORNER=tt` runs the lane with the boost register stepped, outside CI.
+`make bathtub` runs `link_model --bathtub` on the three committed sets into `build/bathtub` and redraws
+`doc/bathtub.png`, and `make training-trace` does the same for the ss training trace and
+`doc/training_ss.png`. Both name the commit they ran from in the plot's title, marked dirty when the
+tree holds changes.
 `make model-params` rewrites the committed parameter sets `model/params/{tt,ss,ff}.txt` from a model
 bench run at each corner, and must be run and committed after any change to a block that the model
 characterises, because the lane, delay, logic and latch_offset benches read those sets and the model bench
