@@ -1,5 +1,6 @@
 #include <cmath>
 #include <cstdio>
+#include <ctime>
 #include <fstream>
 #include <sstream>
 #include <stdexcept>
@@ -46,9 +47,9 @@ const char *usage =
     "latch's bathtub is fitted in its tail (points with 10 errors or more, walking out from the\n"
     "error-free centre up to the first rate above 0.1 of the side's share) by a straight line in\n"
     "Q = Phi^-1(1 - rate / share), where share is the fraction of symbols whose falling edge that\n"
-    "side crosses. The fit, the counted opening (outermost error-free offsets) and the opening\n"
-    "extrapolated to 1e-12 are printed. A calibration that fails, a checker that never locks or a\n"
-    "side that cannot be fitted is an error.\n"
+    "side crosses. The fit, the counted opening (outermost error-free offsets), the opening\n"
+    "extrapolated to 1e-12 and the CPU time (cpu_s) are printed. A calibration that fails, a checker\n"
+    "that never locks or a side that cannot be fitted is an error.\n"
     "\n"
     "--training-trace trains on --trace (default 25mm) alone and writes one row per word clock from\n"
     "the start to done or fail: the sequencer's phase, state and pattern phase, each latch's code and\n"
@@ -246,6 +247,7 @@ int bathtub(const lira::Options &options, const model::Params &params) {
         }
         lira::print_figure("opening_1e12_ps" + latch, tub.opening_at(1e-12) * 1e12);
     }
+    lira::print_figure("cpu_s", static_cast<double>(std::clock()) / CLOCKS_PER_SEC);
     return 0;
 }
 
@@ -291,6 +293,7 @@ int training_trace(const lira::Options &options, const model::Params &params) {
 
     bool calibrated = print_calibration(link, cal, config.trace);
     lira::print_figure("trace_rows", rows);
+    lira::print_figure("cpu_s", static_cast<double>(std::clock()) / CLOCKS_PER_SEC);
     if (!finished) throw std::runtime_error("the trace never saw the sequencer leave busy");
     if (calibrated && rows - 1 != cal.word_clocks)
         throw std::runtime_error("the trace ends at word clock " + std::to_string(rows - 1) + ", CAL_CLOCKS reads " +
