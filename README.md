@@ -256,6 +256,25 @@ points with 10 errors or more up to a tenth of the share, and extrapolated to 1e
 writes the logic's codes, trims, swap and sel and the sequencer's phase, state and edges (read from
 the Verilated model's internal registers) at every word clock of one calibration.
 
+![Bathtubs of the three latches, 25 mm trace](doc/bathtub.png)
+
+| Eye opening, 25 mm trace (`make bathtub` at a6045c1) | tt | ss | ff |
+|---|---|---|---|
+| Latch 1, counted to 5e-7 / extrapolated to 1e-12 | 190 / 160 ps | 188 / 157 ps | 192 / 164 ps |
+| Latch 2, counted to 5e-7 / extrapolated to 1e-12 | 188 / 162 ps | 185 / 158 ps | 192 / 166 ps |
+| Latch 3, counted to 5e-7 / extrapolated to 1e-12 | 190 / 161 ps | 188 / 160 ps | 190 / 165 ps |
+| Fitted sigma of the tails | 6.0 to 6.5 ps | 5.8 to 6.2 ps | 5.7 to 6.5 ps |
+| CPU time of the run | 118 s | 118 s | 113 s |
+
+The fitted sigma is above the 4.2 ps that the jitter of two edges gives alone, because the latch
+noise, the ripple on the line delay and the spread of the line are folded into the tail.
+
+![Training trace at ss, 25 mm trace](doc/training_ss.png)
+
+At ss on the 25 mm trace the calibration takes 2965 word clocks, the same as `cal_word_clocks_25mm`
+of the default run: alignment 166, trim and vernier of latches 1 to 3 with 445, 459 and 473 clocks
+of trim and 345 of vernier each, delay search 123 a latch, and the check from clock 2947 to done.
+
 ## Running it
 
 The project needs the `signoff` command, ngspice, Verilator, Icarus Verilog, Yosys, OpenROAD with the
