@@ -267,7 +267,7 @@ the Verilated model's internal registers) at every word clock of one calibration
 | CPU time of the run | 118 s | 118 s | 113 s |
 
 The fitted sigma is above the 4.2 ps that the jitter of two edges gives alone, because the latch
-noise, the ripple on the line delay and the spread of the line are folded into the tail.
+noise, the supply ripple and the line's spread also reach the tail. We have not separated them.
 
 ![Training trace at ss, 25 mm trace](doc/training_ss.png)
 
