@@ -244,6 +244,37 @@ offset of each latch against its trim, and the supply terms of the 125 MHz rippl
 from block benches that the `model` and `lane` benches run at their own corner. `model/params/` holds
 the tt, ss and ff sets of one `model` bench run each, which the `logic` and `latch_offset` benches read.
 
+Two more modes of `link_model` give the plots in `doc/`. `--bathtub` trains on one trace as above,
+waits for lock on PRBS7 and then moves each latch's sampling instant alone from -200 to +200 ps in
+2.5 ps steps. At every offset it counts the latch's wrong decisions, those that differ from the
+thermometer bit of the symbol sent, over the same 2,000,000 symbols with a fresh noise draw for
+each decision. That count keeps one corner at about 2 minutes of CPU and gives a counted floor of
+5e-7. Beyond each edge the rate levels at about a quarter, because only the symbols whose falling
+edge lies there can be misread. Each side's tail is fitted by a straight line in
+Q = Phi^-1(1 - rate / share), where share is the fraction of symbols of that edge's value, over the
+points with 10 errors or more up to a tenth of the share, and extrapolated to 1e-12. `--training-trace`
+writes the logic's codes, trims, swap and sel and the sequencer's phase, state and edges (read from
+the Verilated model's internal registers) at every word clock of one calibration.
+
+![Bathtubs of the three latches, 25 mm trace](doc/bathtub.png)
+
+| Eye opening, 25 mm trace (`make bathtub` at a6045c1) | tt | ss | ff |
+|---|---|---|---|
+| Latch 1, counted to 5e-7 / extrapolated to 1e-12 | 190 / 160 ps | 188 / 157 ps | 192 / 164 ps |
+| Latch 2, counted to 5e-7 / extrapolated to 1e-12 | 188 / 162 ps | 185 / 158 ps | 192 / 166 ps |
+| Latch 3, counted to 5e-7 / extrapolated to 1e-12 | 190 / 161 ps | 188 / 160 ps | 190 / 165 ps |
+| Fitted sigma of the tails | 6.0 to 6.5 ps | 5.8 to 6.2 ps | 5.7 to 6.5 ps |
+| CPU time of the run | 118 s | 118 s | 113 s |
+
+The fitted sigma is above the 4.2 ps that the jitter of two edges gives alone, because the latch
+noise, the supply ripple and the line's spread also reach the tail. We have not separated them.
+
+![Training trace at ss, 25 mm trace](doc/training_ss.png)
+
+At ss on the 25 mm trace the calibration takes 2965 word clocks, the same as `cal_word_clocks_25mm`
+of the default run: alignment 166, trim and vernier of latches 1 to 3 with 445, 459 and 473 clocks
+of trim and 345 of vernier each, delay search 123 a latch, and the check from clock 2947 to done.
+
 ## Running it
 
 The project needs the `signoff` command, ngspice, Verilator, Icarus Verilog, Yosys, OpenROAD with the
@@ -266,6 +297,10 @@ make lane CORNER=tt                        # one lane run at one corner, through
 whole sign-off of the receiver. `make flow` runs the logic's OpenROAD flow alone into `build/flow`. `make layout-plot` redraws `doc/tap_slice_layout.png` from the GDS.
 `make boost-step CORNER=tt` runs the lane with the boost register stepped, outside CI, and `make pin-loads`
 runs the pin_loads and pad_input decks at tt into `build/pin_loads`.
+`make bathtub` runs `link_model --bathtub` on the three committed sets into `build/bathtub` and redraws
+`doc/bathtub.png`, and `make training-trace` does the same for the ss training trace and
+`doc/training_ss.png`. Both name the commit they ran from in the plot's title, marked dirty when the
+tree holds changes.
 `make model-params` rewrites the committed parameter sets `model/params/{tt,ss,ff}.txt` from a model
 bench run at each corner, and must be run and committed after any change to a block that the model
 characterises, because the lane, delay, logic and latch_offset benches read those sets and the model bench
