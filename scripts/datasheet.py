@@ -10,12 +10,13 @@ import sys
 import tomllib
 from pathlib import Path
 
+import bench_figures
+
 ROOT = Path(__file__).resolve().parent.parent
 BEGIN = ".. BEGIN GENERATED RESULTS"
 END = ".. END GENERATED RESULTS"
 CORNERS = ("tt", "ss", "ff")
 CONFIGURATIONS = ("lira_rx", "tap_slice")
-FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 
 # Where a row's figure comes from, by bench. "transistors" becomes the slice's netlist below.
 BENCH_VIEW = {
@@ -89,16 +90,13 @@ def read_values(path):
 
 
 def read_figures(path):
-    """The name = number lines that a bench printed."""
-    if not path.is_file():
-        raise DatasheetError(f"{path} is missing")
-    figures = {}
-    for line_number, line in enumerate(path.read_text().splitlines(), start=1):
-        match = FIGURE_LINE.match(line.strip())
-        if match:
-            figures[match.group(1)] = number(match.group(2), f"{path}:{line_number}")
-        elif re.match(r"^[a-z][a-z0-9_]* =", line.strip()):
-            raise DatasheetError(f"{path}:{line_number}: cannot read '{line.strip()}'")
+    try:
+        figures = bench_figures.read_figures(path)
+    except bench_figures.FigureError as error:
+        raise DatasheetError(str(error)) from None
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise DatasheetError(f"{path}: {name} is not a finite number")
     return figures
 
 

@@ -8,6 +8,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
+from bench_figures import FigureError, figure, read_figures
+
 COLOURS = {1: "tab:red", 2: "tab:green", 3: "tab:purple"}
 TARGET = 1e-12
 
@@ -33,26 +35,6 @@ def read_rows(path):
         if len(points) < 3:
             raise SystemExit(f"{path}: latch {latch} has {len(points)} rows")
     return rows
-
-
-def read_figures(path):
-    figures = {}
-    with open(path) as source:
-        for line in source:
-            name, equals, value = line.partition(" = ")
-            if not equals:
-                continue
-            try:
-                figures[name.strip()] = float(value)
-            except ValueError:
-                raise SystemExit(f"{path}: {line.strip()!r} is not a figure")
-    return figures
-
-
-def figure(figures, name, path):
-    if name not in figures:
-        raise SystemExit(f"{path}: no figure {name}")
-    return figures[name]
 
 
 def trace_of(figures, path):
@@ -154,4 +136,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except FigureError as error:
+        raise SystemExit(f"plot_bathtub: {error}")

@@ -1,16 +1,14 @@
 #!/usr/bin/env python3
 import argparse
-import re
 from pathlib import Path
 
 import matplotlib
 import numpy
 
+from bench_figures import FigureError, read_figures
+
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
-
-FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
-
 
 def read_wave(path):
     with open(path) as source:
@@ -21,15 +19,6 @@ def read_wave(path):
     return {name: data[:, i] for i, name in enumerate(names)}
 
 
-def read_figures(path):
-    figures = {}
-    for line in Path(path).read_text().splitlines():
-        match = FIGURE_LINE.match(line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
-
-
 def crossings(time, value, level, rising):
     above = value > level
     index = numpy.where(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
@@ -38,7 +27,10 @@ def crossings(time, value, level, rising):
 
 
 def draw_corner(axes, folder, settle_ns):
-    figures = read_figures(folder / "command.log")
+    try:
+        figures = read_figures(folder / "command.log")
+    except FigureError as error:
+        raise SystemExit(f"plot_eye: {error}")
     needed = [f"{name}_{latch}" for name in ("code", "trim") for latch in (1, 2, 3)]
     needed += [f"aperture_ps_latch{latch}" for latch in (1, 2, 3)]
     missing = [name for name in needed if name not in figures]

@@ -6,6 +6,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
+import bench_figures
+
 COLUMNS = ["word_clock", "phase_id", "state", "pattern_phase", "code1", "code2", "code3", "trim1", "trim2", "trim3",
            "swap", "sel", "edge0", "edge1", "edge2", "edge3", "busy", "done"]
 PHASES = {1: "align", 2: "trim 1", 3: "trim 2", 4: "trim 3", 5: "search 1", 6: "search 2", 7: "search 3",
@@ -39,19 +41,9 @@ def read_trace(path):
 
 
 def read_figures(path):
-    figures = {}
-    with open(path) as source:
-        for line in source:
-            name, equals, value = line.partition(" = ")
-            if not equals:
-                continue
-            try:
-                figures[name.strip()] = float(value)
-            except ValueError:
-                raise SystemExit(f"{path}: {line.strip()!r} is not a figure")
+    figures = bench_figures.read_figures(path)
     for name in ("jitter_ps_rms", "noise_mv_rms", "seed"):
-        if name not in figures:
-            raise SystemExit(f"{path}: no figure {name}")
+        bench_figures.figure(figures, name, path)
     return figures
 
 
@@ -142,4 +134,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except bench_figures.FigureError as error:
+        raise SystemExit(f"plot_training: {error}")
