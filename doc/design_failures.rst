@@ -282,6 +282,11 @@ Benches
   sweep and the 2 ns deck at once. Removing the sweep's zero-valued PWL sources, and with them their
   breakpoints, moved the ss figures by up to 12 ps (code 127 from 2.0535 to 2.0417 ns), so the
   sweep, which has no step cap, is sensitive to its time grid at that level.
+- **AC measures lost beside a transient.** A first pad-input deck held a ``.tran`` and an ``.ac``
+  in one batch deck. ngspice 45 printed only the transient's measures and dropped the AC ones
+  without an error, and ``vr()`` and ``vi()`` gave parse warnings. The pad's input capacitance now
+  comes from a deck of its own (``benches/pad_input.sp``), which drives the pad 90 degrees out of
+  phase so that the real part of the current is the susceptance.
 
 - **The reset test read the host port too soon.** The reset test read host_rdata 1 ns after setting
   its address. On the routed netlist with the slow corner's delays the read path takes about 4 ns,

@@ -267,12 +267,13 @@ def specification_table(run, name):
 
 
 def corner_table(run, bench, entries):
-    """One line a figure, one column a corner: entries are (label, [names], unit)."""
+    """One line a figure, one column a corner: entries are (label, [names], unit), with the significant
+    digits as a fourth item where four are too few."""
     table = []
-    for label, names, unit in entries:
+    for label, names, unit, *digits in entries:
         cells = []
         for corner in CORNERS:
-            cells.append(", ".join(show(run.figure(bench, corner, figure)) for figure in names))
+            cells.append(", ".join(show(run.figure(bench, corner, figure), *digits) for figure in names))
         table.append([label, *cells, unit])
     return grid_table(["Figure", "tt", "ss", "ff", "Unit"], table)
 
@@ -289,25 +290,18 @@ def lane_table(run):
         ("Timing margin, latches 1 to 3", latches("margin_ps_latch"), "ps"),
         ("Model margin on the same symbols, latches 1 to 3", latches("model_margin_ps_latch"), "ps"),
         ("Model against transistors", ["margin_agreement_pct"], "%"),
-        ("Energy (vdd and reference current)", ["energy_pj_per_bit"], "pJ/bit"),
         ("Capture setup, hold against launch", ["capture_setup_ps", "capture_hold_ps"], "ps"),
     ])
 
 
-def energy_table(run, corner="tt"):
-    figures = run.figures("lane", corner)
-    table = []
-    for block, label in ENERGY_BLOCKS:
-        name = f"energy_pj_per_bit_{block}"
-        if name not in figures:
-            raise DatasheetError(f"the lane bench at {corner} printed no {name}")
-        table.append([label, show(figures[name], 3)])
-    for name, label in (("energy_pj_per_bit_blocks", "sum of the blocks"),
-                        ("energy_pj_per_bit", "lane figure (vdd source and reference current)")):
-        if name not in figures:
-            raise DatasheetError(f"the lane bench at {corner} printed no {name}")
-        table.append([label, show(figures[name], 4)])
-    return grid_table(["Block", f"pJ/bit at {corner}"], table)
+def energy_table(run):
+    entries = [(label, [f"energy_pj_per_bit_{block}"], "pJ/bit") for block, label in ENERGY_BLOCKS]
+    entries += [
+        ("Sum of the blocks", ["energy_pj_per_bit_blocks"], "pJ/bit", 6),
+        ("Lane figure (vdd source and reference current)", ["energy_pj_per_bit"], "pJ/bit", 6),
+        ("vtt mean current, power delivered", ["vtt_current_ua", "vtt_power_uw"], "uA, uW"),
+    ]
+    return corner_table(run, "lane", entries)
 
 
 def model_table(run):
@@ -422,44 +416,44 @@ def results(run, release):
         "They are not edited by hand.",
         "",
         "Sign-off verdicts",
-        "-----------------",
+        "~~~~~~~~~~~~~~~~~",
         "",
         *verdict_table(run, release),
         "",
         "Specification rows",
-        "------------------",
+        "~~~~~~~~~~~~~~~~~~",
         "",
         *specification_table(run, "lira_rx"),
         "",
         *specification_table(run, "tap_slice"),
         "",
         "Transistor lane",
-        "---------------",
+        "~~~~~~~~~~~~~~~",
         "",
         *lane_table(run),
         "",
         "Energy by block",
-        "---------------",
+        "~~~~~~~~~~~~~~~",
         "",
         *energy_table(run),
         "",
         "Link model",
-        "----------",
+        "~~~~~~~~~~",
         "",
         *model_table(run),
         "",
         "Block figures",
-        "-------------",
+        "~~~~~~~~~~~~~",
         "",
         *block_table(run),
         "",
         "Drawn slice",
-        "-----------",
+        "~~~~~~~~~~~",
         "",
         *slice_table(run),
         "",
         "Logic",
-        "-----",
+        "~~~~~",
         "",
         *logic_table(run),
         "",

@@ -161,17 +161,20 @@ class Tables(unittest.TestCase):
 
     def test_energy_split(self):
         text = "\n".join(datasheet.energy_table(self.run))
-        self.assertIn("| ctle ", text)
         ctle = next(line for line in text.splitlines() if line.startswith("| ctle "))
-        self.assertIn("| 3.6 ", ctle)
-        total = next(line for line in text.splitlines() if line.startswith("| lane figure"))
-        self.assertIn("14.74", total)
+        self.assertEqual([cell.strip() for cell in ctle.strip("|").split("|")], ["ctle", "3.6", "2.1", "4.2", "pJ/bit"])
+        total = next(line for line in text.splitlines() if line.startswith("| Lane figure"))
+        self.assertIn("| 14.7356 ", total)
+        total = next(line for line in text.splitlines() if line.startswith("| Sum of the blocks"))
+        self.assertIn("| 14.6 ", total)
+        vtt = next(line for line in text.splitlines() if line.startswith("| vtt mean"))
+        self.assertIn("| 26.6, 23.9 ", vtt)
 
     def test_energy_block_missing(self):
-        log = self.run.signoff / "lira_rx" / "spec" / "lane" / "tt" / "command.log"
+        log = self.run.signoff / "lira_rx" / "spec" / "lane" / "ff" / "command.log"
         log.write_text("\n".join(line for line in log.read_text().splitlines()
                                  if not line.startswith("energy_pj_per_bit_divider")) + "\n")
-        with self.assertRaisesRegex(datasheet.DatasheetError, "energy_pj_per_bit_divider"):
+        with self.assertRaisesRegex(datasheet.DatasheetError, "at ff printed no energy_pj_per_bit_divider"):
             datasheet.energy_table(self.run)
 
     def test_lane_figure_missing_at_one_corner(self):

@@ -7,6 +7,11 @@ edge is timed against the symbol's own rising edge, so no clock is forwarded and
 The technique follows "Self Referenced Edge Detection for CMOS PWM Transceiver" (K. Mounika,
 P. Chiranjeevi), sections II and III.
 
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the document to integrate the slice from:
+its pins, supplies, registers, training and host sequence, boost settings, operating conditions,
+every result of the last CI run with its view, the energy of each block, the drawn slice's area, and
+the known limits.
+
 ```
  TX model -- trace 8/25 mm -- pad --+-- rx_term (50 ohm to vtt)
  (50 ohm)   200 fF at each end      +-- ctle --+-- ct_comparator -- launch --+-- tap_slice x3 -- t1 t2 t3 -- thermo_decoder -- sym1 sym0
@@ -29,7 +34,7 @@ done. The host then switches the transmitter to PRBS7, and the checker counts er
 The slice is now drawn, and every bench of the receiver simulates the extracted slice (capacitance
 only) in place of its schematic; the other blocks stay schematic, which is why the sign-off's table
 calls these rows "on the schematic". The figures below come from the whole CI run on a clean clone
-(`signoff run signoff/lira_rx.toml`, commit 7944a5e). The lane carries 160 PRBS7 symbols through the
+(`signoff run signoff/lira_rx.toml`, commit 77cc4ab). The lane carries 160 PRBS7 symbols through the
 25 mm trace with 40 mVpp of 125 MHz ripple on vdd, using the codes and trims that the logic found on
 the link model at the same corner, on the committed parameter set of that corner (`model/params/`),
 which the model bench's own characterisation gave back in the same run, every number within 1e-5 of
@@ -64,24 +69,21 @@ on every transmitter edge and 1 mV rms of noise at every latch decision.
 | Latch residual after trim, worst of 16 mismatch samples (latch_offset) | 1.26 ps | | | 15 ps or less |
 | Logic bench cases failed, all sets / tt set (logic, no corner) | 4 of 48 / 0 of 16 | | | 0 |
 
-The sign-off runs the mismatch samples at tt alone. Against the CI run of 1e62e83 every row gave the
-same value but the lane's bits compared and its energy, which the two decks move: their joined
-halves give the same margins to the 0.1 ps given, and the energy moved by -0.05 to -0.06 pJ/bit
-(14.79, 13.27 and 16.11 before). The
-calibration, codes and trims did not move when the results began to reach the host once a
-calibration, because the sequencer is unchanged. The supply sensitivity is over its row at every
-corner. The logic
-bench fails four ss cases, whose trim table is not monotonic (block/latch_trim_range). These rows
-and every other open item stand in `signoff/pending` with their reasons.
+The sign-off runs the mismatch samples at tt alone. The supply sensitivity is over its row at every
+corner. The logic bench fails four ss cases, whose trim table is not monotonic
+(block/latch_trim_range). These rows and every other open item stand in `signoff/pending` with their
+reasons. The datasheet gives every figure of the same run, with the energy of each block, which the
+lane bench now takes from a current-sense source on each block's vdd terminal.
 
-![Eye at the latch inputs, ss](doc/lane_eye_ss.png)
+![Eye at the latch inputs, tt, ss and ff](doc/lane_eye.png)
 
-The eye above is from the schematic lane of the CI run at 8d624d7 (ss, both segments, 152 measured
-symbols), folded on each symbol's own rising crossing, with the mean sampling instant of each latch
-(latch clock plus the aperture at trim 0). It was not redrawn from the extracted slice. It is drawn
-by `scripts/plot_eye.py` from that run's `lane_wave.txt` files. `doc/channel_loss.png` shows the loss
-of both traces, drawn by `scripts/plot_channel.py` from a channel bench run. Both scripts need
-Debian's `python3-matplotlib` and run with `/usr/bin/python3`; CI does not redraw the plots.
+The eye above is from the extracted-slice lane of the CI run of 77cc4ab (both decks, 152 measured
+symbols a corner), folded on each symbol's own rising crossing, with the mean sampling instant of
+each latch (latch clock plus the aperture at its trim, which the lane bench prints). It is drawn by
+`scripts/plot_eye.py` (`make eye-plot RUN=clone`) from that run's `lane_wave.txt` files.
+`doc/channel_loss.png` shows the loss of both traces, drawn by `scripts/plot_channel.py` from a
+channel bench run. The plot scripts need Debian's `python3-matplotlib` and run with
+`/usr/bin/python3`; CI does not redraw the plots.
 
 ## Drawn tap slice
 
@@ -297,6 +299,10 @@ make lane CORNER=tt                        # one lane run at one corner, through
 whole sign-off of the receiver. `make flow` runs the logic's OpenROAD flow alone into `build/flow`. `make layout-plot` redraws `doc/tap_slice_layout.png` from the GDS.
 `make boost-step CORNER=tt` runs the lane with the boost register stepped, outside CI, and `make pin-loads`
 runs the pin_loads and pad_input decks at tt into `build/pin_loads`.
+`make datasheet RUN=clone RELEASE_RUN=clone` rewrites the results tables of `doc/datasheet.rst` from
+a CI run on a clean clone and a release run of the same commit in another (`scripts/datasheet.py`,
+which fails on any missing or unreadable figure and when the datasheet's known limits differ from
+`signoff/pending`), and `make eye-plot RUN=clone` redraws `doc/lane_eye.png` from that CI run.
 `make bathtub` runs `link_model --bathtub` on the three committed sets into `build/bathtub` and redraws
 `doc/bathtub.png`, and `make training-trace` does the same for the ss training trace and
 `doc/training_ss.png`. Both name the commit they ran from in the plot's title, marked dirty when the
@@ -333,6 +339,7 @@ together.
 | flow | command, no corners | the logic through the stock OpenROAD flow (`flow/run_flow.sh`) in `LIRA_FLOW_THREADS` threads: setup and hold slack at the slow and fast corners, each alone, the derate the timer holds, detailed-routing violations, antenna nets and pins after the last repair, slew, capacitance and fanout violations, `check_setup` warnings, cell counts and areas, the flow's wall and CPU time, and on the routed netlist with each corner's SDF the Icarus reset test and the training case compared with the RTL run |
 | pin_loads (`benches/pin_loads.toml`, outside CI) | deck | the receiver with the extracted slice, idle: the charge that each control pin of latch 1 (code, trim, swap), sel1, sel0, boost1 and boost0 draws over a 0 to vdd edge, over vdd (`<pin>_load_ff`), and iref's level at 20 uA |
 | pad_input (`benches/pin_loads.toml`, outside CI) | deck | the pad's capacitance beside the termination, from an AC run at 2 GHz with the pad at vtt |
+| pin_loads, pad_input (`benches/pin_loads.toml`, outside CI) | deck | the charge that a full swing draws from each control pin of latch 1 and the boost pins, divided by vdd, and iref's level, at tt; the pad's capacitance beside the termination from an AC run at 2 GHz |
 | slice_delay (`signoff/tap_slice.toml`) | command, folded deck | the drawn slice alone, launched by the comparator's output inverter, with 5 fF on t: delay from launch to dly at all 128 codes, largest step and non-monotonic steps |
 
 The command benches fold the extracted slice's parallel fingers into one device with m and join the
@@ -361,49 +368,43 @@ the plan in `doc/design_review.rst`.
 
 ## CI time
 
-The whole `.ci/run` of commit 7944a5e on a clean clone, with an empty HOME and 8 cores, exited 0. It
-printed 17.3 minutes of wall time, 85.7 CPU minutes in all (user and system, build and tests
-included) and a peak of 8.51 GiB for the ngspice processes together, against 30 minutes, 170 CPU
-minutes and 12 GiB. `lira_rx` spent 78.3 CPU minutes in 922 s (886 s of spec check, 35 s of faults)
-and ended `SIGNOFF OPEN`, and `tap_slice` spent 4.4 CPU minutes in 376 s and ended `SIGNOFF PASS`.
-The same commit run again on a clean clone pinned to 2 cores (`taskset -c 0,1`, so `nproc` reads 2)
-exited 0 and printed 49.2 minutes of wall time, 77.2 CPU minutes and 4.29 GiB, with every row's value
-the same as on 8 cores. There `lira_rx` took both cores and `tap_slice` a third job: the lanes at tt
-and ss ran first (12.6 minutes), `tap_slice` ended after 631 s, and the flow, in one thread then,
-started 24.5 minutes into the sign-off and took 21.3 minutes, the last job before the faults (71 s).
-`.ci/run` now gives the flow one thread a core up to four, so on 2 cores it routes in two; that was
-not run, and in a trial outside CI two threads took 577 s of wall time where four took 374 s.
+The whole `.ci/run` of commit 77cc4ab on a clean clone, with an empty HOME and 8 cores, exited 0. It
+printed 12.6 minutes of wall time, 56.5 CPU minutes in all (user and system, build and tests
+included) and a peak of 8.49 GiB for the ngspice processes together, against 30 minutes, 170 CPU
+minutes and 12 GiB. `lira_rx` spent 51.3 CPU minutes in 666 s (640 s of spec check, 25 s of faults)
+and ended `SIGNOFF OPEN`, and `tap_slice` spent 3.0 CPU minutes in 238 s and ended `SIGNOFF PASS`.
+Every row's value was the same as in the run of 7944a5e but the tt and ss margins (106.655 and
+89.0722 ps against 106.654 and 89.0723) and the tt agreement (1.305 % against 1.304 %), which the
+lane deck's current-sense sources moved. The run of 7944a5e printed 17.3 minutes, 85.7 CPU minutes
+and 8.51 GiB on 8 cores, and on a clean clone pinned to 2 cores (`taskset -c 0,1`) 49.2 minutes,
+77.2 CPU minutes and 4.29 GiB, with the flow in one thread; `.ci/run` now gives the flow one thread a
+core up to four, which was not run on 2 cores.
 
-The wall time is set by one path. The build and the unit tests took 1.9 minutes. The sign-off then
-starts its jobs in the order of the rows that judge them, the locked limits' rows first: the three
-lanes, the three delay sweeps and the first supply run took the seven jobs at once, and the flow
-started 3.9 minutes later, after the supply, latch_offset, model, channel and logic jobs had taken
-their turns. The lanes ended 8.2 to 8.6 minutes into the sign-off, and the flow, the last job of the
-spec check, 14.8 minutes in. The three faults then took 35 s, because each reruns a short bench
-(carries, or the logic bench after a model build). Six lane decks of 1.07 GB each ran together for about
-8 minutes, beside the delay, supply, latch_offset and model decks.
+The wall time is set by one path. The build and the unit tests took 1.5 minutes. The sign-off then
+starts its jobs in the order of the rows that judge them, the locked limits' rows first, so the three
+lanes start at once with the delay sweeps, and the flow started 2.7 minutes into the sign-off. The
+lanes ended 4.8 to 5.2 minutes in, and the flow, the last job of the spec check, 10.7 minutes in. The
+three faults then took 25 s, because each reruns a short bench (carries, or the logic bench after a
+model build).
 
-| Part | CPU each (7944a5e) | Wall each | Runs | Cap each (plan) |
+| Part | CPU each (77cc4ab) | Wall each | Runs | Cap each (plan) |
 |---|---|---|---|---|
-| lane, two decks of 84 symbols at once | 701 to 753 s | 8.2 to 8.6 min | 3 | 19.5 min |
-| model, characterisation | 94 to 111 s | | 3 | 6 min with training |
-| model, training and a million bits a trace | 24 to 28 s | | 3 | |
-| delay, spaced sweep halves | 69 to 80 s | 1.5 to 1.9 min | 3 | 2.5 min |
-| delay_supply | 32 to 34 s | 0.8 min | 3 | 1.1 min |
-| carries | 12 to 14 s | 0.3 min | 3, and 6 more for the two circuit faults | 0.5 min |
-| latch_offset, one mismatch sample | | 14 to 32 s | 16 | 0.45 min |
-| flow bench, the flow in 4 threads and the gate-level tests | 1358 s (flow 1291 s) | 10.9 min (flow 9.8) | 1 | 15 min |
-| slice_delay (`tap_slice`) | 80 to 85 s | | 3 | 8 min for the whole configuration |
-| build, unit tests, logic bench, channel | | 1.9 min, 19 s, 7 s | 1 | 6 min |
+| lane, two decks of 84 symbols at once | 404 to 447 s | 4.8 to 5.2 min | 3 | 19.5 min |
+| model, characterisation | 68 to 77 s | | 3 | 6 min with training |
+| model, training and a million bits a trace | 17 s | | 3 | |
+| delay, spaced sweep halves | 54 to 57 s | | 3 | 2.5 min |
+| delay_supply | 23 s | | 3 | 1.1 min |
+| carries | 7 s | | 3, and 6 more for the two circuit faults | 0.5 min |
+| latch_offset, one mismatch sample | | 8 to 20 s | 16 | 0.45 min |
+| flow bench, the flow in 4 threads and the gate-level tests | 1037 s (flow 990 s) | 8.0 min (flow 7.2) | 1 | 15 min |
+| slice_delay (`tap_slice`) | 54 to 57 s | | 3 | 8 min for the whole configuration |
 
 The flow bench misses its cap (`ci/flow_cpu` in `signoff/pending`), and the flow, not the lane, ends
 last, because of the order in which the sign-off starts its jobs (`ci/flow_ends_last`). The lane
 runs at the 10 ps step cap, and three quarters of its time is device evaluation: over 60 ns at tt the
-deserialiser and word divider took 40 % of it and the thermo decoder 10 %. Its two decks cost one
-more setup and 8 more settling symbols than one deck, and in this run they took 701 to 753 CPU s
-together, where the one deck of the run of 1e62e83 took 1030 to 1129 s; every block deck of this run
-also took about half the CPU time it took then (the model's characterisation 94 to 111 s against 183
-to 202 s), so CPU time on these machines differs by up to a factor of two between runs of the same
-deck, and these figures carry that spread. Before this run, the run of 1e62e83 took 44 minutes and
-142.0 CPU minutes with the flow in one thread, that of 50cd4fb 20 minutes and 99.0 CPU minutes
-without the flow, and those of 30cc71e and e21cc26 242.8 and about 380 CPU minutes.
+deserialiser and word divider took 40 % of it and the thermo decoder 10 %. CPU time on these
+machines differs by up to a factor of two between runs of the same deck: the lane's two decks took
+701 to 753 CPU s in the run of 7944a5e and 404 to 447 s in this one, on the same circuit, and every
+block deck moved in proportion. Earlier runs took 44 minutes and 142.0 CPU minutes (1e62e83, the
+flow in one thread), 20 minutes and 99.0 CPU minutes (50cd4fb, without the flow), and 242.8 and
+about 380 CPU minutes (30cc71e and e21cc26).
