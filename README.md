@@ -198,7 +198,7 @@ this case clk_host runs at 16 ns with every edge 4 ns from a clk_word edge, so t
 lands on the same clock with and without delays. Unknown output bits and output samples that differ
 from the RTL run are counted.
 
-| Figure (`flow` bench, CI run of 7944a5e, 4 threads, routed and extracted) | slow, ss_100C_1v60 | fast, ff_n40C_1v95 | Limit |
+| Figure (`flow` bench, CI run of 77cc4ab, 4 threads, routed and extracted) | slow, ss_100C_1v60 | fast, ff_n40C_1v95 | Limit |
 |---|---|---|---|
 | Worst setup slack, each corner alone | +0.468 ns | +3.121 ns | 0 or more |
 | Worst hold slack, each corner alone | +0.326 ns | +0.128 ns | 0 or more |
@@ -217,8 +217,8 @@ from the RTL run are counted.
 | Cells after placement | 5838 | |
 | Routed cells, cell area | 6039, 51788 um2 | 6511, 57007 um2 |
 | Core, die (`CORE_UTILIZATION` 50, 4 um core margin) | 89874 um2, 95388 um2 (309 by 309 um) | die 123830 um2 (352 by 352 um) |
-| Flow wall time, CPU time (`flow_wall_s`, `flow_cpu_s`) | 586 s, 1291 s (4 threads) | about 1900 s (1 thread) |
-| Flow bench wall time, CPU time with the gate-level tests (`wall_s`, `cpu_s`) | 652 s, 1358 s | 1941 s of CPU |
+| Flow wall time, CPU time (`flow_wall_s`, `flow_cpu_s`) | 433 s, 990 s (4 threads) | about 1900 s (1 thread) |
+| Flow bench wall time, CPU time with the gate-level tests (`wall_s`, `cpu_s`) | 479 s, 1037 s | 1941 s of CPU |
 
 The worst setup path at the slow corner ends on the sequencer's state register from word[1]
 (`sequencer.state[0]`), and the worst hold checks are reset releases (removal) of a sequencer
