@@ -432,7 +432,7 @@ def boost_sources(steps):
     return lines
 
 
-def lane_deck(folder, codes, trims, symbols, boost_steps=(), first_symbol=0):
+def lane_deck(folder, receiver, codes, trims, symbols, boost_steps=(), first_symbol=0):
     run([BIN / "tx_pwl", "--pattern", "prbs7", "--symbols", str(symbols), "--first-symbol", str(first_symbol),
          "--t0-ns", str(T0_NS), "--out-source", "tx_source.spice", "--out-bits", "sent_bits.txt"],
         folder / "tx_pwl.log", folder)
@@ -440,7 +440,7 @@ def lane_deck(folder, codes, trims, symbols, boost_steps=(), first_symbol=0):
     stop_ns = T0_NS + 2.0 * symbols + 4.0
     lines = header_lines("* lira-edge lane, PRBS7 through the 25 mm trace")
     lines += [
-        f".include {sensed_receiver()}",
+        f".include {receiver}",
         f".include {ROOT / 'channel' / (TRACE + '.spice')}",
         ".include tx_source.spice",
         "",
@@ -527,13 +527,14 @@ def lane_segments(folder, codes, trims):
          "--out-source", "tx_whole.spice", "--out-bits", "sent_bits.txt"], folder / "tx_pwl.log", folder)
     whole = (folder / "sent_bits.txt").read_text().split()
 
+    receiver = sensed_receiver()
     decks = []
     for segment in range(LANE_SEGMENTS):
         first = segment * per_segment
         place = folder / f"segment{segment + 1}"
         place.mkdir(exist_ok=True)
         one_thread(place)
-        decks.append(lane_deck(place, codes, trims, SETTLE_SYMBOLS + per_segment, first_symbol=first))
+        decks.append(lane_deck(place, receiver, codes, trims, SETTLE_SYMBOLS + per_segment, first_symbol=first))
         sent = (place / "sent_bits.txt").read_text().split()
         if sent != whole[2 * first:2 * (first + SETTLE_SYMBOLS + per_segment)]:
             fail(f"segment {segment + 1} does not send its part of the sequence")
@@ -638,7 +639,8 @@ def boost_step_bench(folder):
     note(f"boost register stepped through {BOOST_STEP_CODES} (ns, code); latch codes fixed at "
          f"{BOOST_STEP_LATCH_CODES}, trims 0, so only launch edges are judged")
     with Step("transistor lane, boost stepped"):
-        deck = lane_deck(folder, BOOST_STEP_LATCH_CODES, (0, 0, 0), BOOST_STEP_SYMBOLS, BOOST_STEP_CODES)
+        deck = lane_deck(folder, sensed_receiver(), BOOST_STEP_LATCH_CODES, (0, 0, 0), BOOST_STEP_SYMBOLS,
+                         BOOST_STEP_CODES)
         ngspice_all([deck])
         text, values = measure(folder, [0.0, 0.0, 0.0])
     sys.stdout.write(text)

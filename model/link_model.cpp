@@ -178,12 +178,18 @@ void print_conditions(const lira::Options &options, const model::LinkConfig &con
     lira::print_figure("ripple_phase_deg", options.number("ripple-phase-deg", 0));
 }
 
-// One trace alone, seeded as it is in the run of both traces, so its training is the same.
-model::LinkConfig single_trace(const lira::Options &options, model::LinkConfig config) {
-    config.trace = options.text("trace", "25mm");
-    if (config.trace != "8mm" && config.trace != "25mm") throw std::runtime_error("--trace must be 8mm or 25mm");
-    if (config.trace == "25mm") config.seed += 1;
+// Each trace runs on a seed of its own, the 25 mm trace on seed + 1, so that one trace alone trains
+// as it does in the run of both.
+model::LinkConfig for_trace(model::LinkConfig config, const std::string &trace) {
+    config.trace = trace;
+    if (trace == "25mm") config.seed += 1;
     return config;
+}
+
+model::LinkConfig single_trace(const lira::Options &options, const model::LinkConfig &config) {
+    const std::string trace = options.text("trace", "25mm");
+    if (trace != "8mm" && trace != "25mm") throw std::runtime_error("--trace must be 8mm or 25mm");
+    return for_trace(config, trace);
 }
 
 // BATHTUB
@@ -302,7 +308,7 @@ int training_trace(const lira::Options &options, const model::Params &params) {
 }
 
 int train_and_run(const lira::Options &options, const model::Params &params) {
-    auto config = link_config(options);
+    const auto config = link_config(options);
     long bits = options.integer("bits", 1000000);
     if (bits < 2) throw std::runtime_error("--bits must be at least 2");
 
@@ -311,11 +317,8 @@ int train_and_run(const lira::Options &options, const model::Params &params) {
     long bits_per_trace = -1;
     bool codes_found = false;
     std::ostringstream codes;
-    const unsigned long seed = config.seed;
     for (const char *trace : {"8mm", "25mm"}) {
-        config.trace = trace;
-        config.seed = std::string(trace) == "8mm" ? seed : seed + 1;
-        auto result = run_trace(params, config, bits);
+        auto result = run_trace(params, for_trace(config, trace), bits);
         // A trace without a calibration or a lock ran no bits.
         long ran = result.calibrated && result.prbs.locked ? result.prbs.bits : 0;
         bits_per_trace = bits_per_trace < 0 ? ran : std::min(bits_per_trace, ran);

@@ -8,6 +8,13 @@
 
 namespace lira {
 
+double mean_power(const std::vector<double> &time, const std::vector<double> &volts, const std::vector<double> &amps,
+                  double begin, double end) {
+    std::vector<double> power(time.size());
+    for (std::size_t i = 0; i < time.size(); ++i) power[i] = volts[i] * amps[i];
+    return mean_between(time, power, begin, end);
+}
+
 double energy_per_bit(const std::vector<double> &time, const std::vector<double> &vdd,
                       const std::vector<double> &supply_current, double begin, double end, double iref,
                       double bit_rate) {
@@ -23,10 +30,8 @@ double energy_per_bit(const std::vector<double> &time, const std::vector<double>
         throw std::runtime_error(text);
     }
 
-    std::vector<double> power(time.size());
-    for (std::size_t i = 0; i < time.size(); ++i) power[i] = -vdd[i] * supply_current[i];
-    double mean_power = mean_between(time, power, begin, end) + iref * mean_between(time, vdd, begin, end);
-    return mean_power / bit_rate;
+    double power = -mean_power(time, vdd, supply_current, begin, end) + iref * mean_between(time, vdd, begin, end);
+    return power / bit_rate;
 }
 
 double block_energy_per_bit(const std::string &block, const std::vector<double> &time,
@@ -45,10 +50,8 @@ double block_energy_per_bit(const std::string &block, const std::vector<double> 
         throw std::runtime_error(text);
     }
 
-    std::vector<double> power(time.size());
-    for (std::size_t i = 0; i < time.size(); ++i) power[i] = vdd[i] * sense_current[i];
-    double mean_power = mean_between(time, power, begin, end) + extra_current * mean_between(time, vdd, begin, end);
-    return mean_power / bit_rate;
+    double power = mean_power(time, vdd, sense_current, begin, end) + extra_current * mean_between(time, vdd, begin, end);
+    return power / bit_rate;
 }
 
 }  // namespace lira

@@ -5,6 +5,10 @@
 
 namespace lira {
 
+// Mean of volts times amps over [begin, end].
+double mean_power(const std::vector<double> &time, const std::vector<double> &volts, const std::vector<double> &amps,
+                  double begin, double end);
+
 // Energy per bit in joules over [begin, end], from the power that the vdd source delivers
 // and the bench reference current at the mean supply. The source's branch current reads
 // negative while it delivers power.

@@ -298,11 +298,8 @@ LaneReport measure_lane(const Wave &wave, const std::vector<int> &bits, const La
     // are current and power that the vtt source delivers, negative ones what it must sink.
     attempt("vtt", [&] {
         const auto &vtt_current = wave.column("i(vvtt)");
-        const auto &vtt = wave.column("v(vtt)");
-        std::vector<double> power(time.size());
-        for (std::size_t i = 0; i < time.size(); ++i) power[i] = -vtt[i] * vtt_current[i];
         add("vtt_current_ua", -mean_between(time, vtt_current, begin, stop) * 1e6);
-        add("vtt_power_uw", mean_between(time, power, begin, stop) * 1e6);
+        add("vtt_power_uw", -mean_power(time, wave.column("v(vtt)"), vtt_current, begin, stop) * 1e6);
     });
 
     // CAPTURE WINDOW OF THE SHIFT REGISTER
