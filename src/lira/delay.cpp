@@ -12,6 +12,8 @@
 
 #include "lira/options.hpp"
 #include "lira/params_file.hpp"
+#include "lira/prbs.hpp"
+#include "lira/transmitter.hpp"
 
 namespace lira {
 
@@ -139,6 +141,33 @@ std::vector<SymbolTiming> symbol_timings(const Wave &wave) {
         symbols.push_back(symbol);
     }
     return symbols;
+}
+
+HistoryDelays alternating_delays(const Wave &wave, double t0, std::size_t symbols, std::size_t settle) {
+    if (settle < 1 || settle + 3 > symbols)
+        throw std::runtime_error("an alternating run of " + std::to_string(symbols) + " symbols cannot time both "
+                                 "histories after " + std::to_string(settle) + " settling symbols");
+    auto timings = symbol_timings(wave);
+    if (timings.size() + 1 != symbols)
+        throw std::runtime_error(std::to_string(timings.size() + 1) + " launch edges for " + std::to_string(symbols) +
+                                 " symbols sent");
+    auto sent = alternating_symbols(symbols);
+
+    HistoryDelays worst{-INFINITY, -INFINITY, -INFINITY, -INFINITY};
+    for (std::size_t k = 0; k < timings.size(); ++k) {
+        double start = t0 + symbol_period * static_cast<double>(k);
+        if (!(timings[k].launch > start && timings[k].launch < start + symbol_period))
+            throw std::runtime_error("launch " + std::to_string(k) + " at " + std::to_string(timings[k].launch * 1e9) +
+                                     " ns lies outside its symbol's period");
+        if (k < settle) continue;
+        if (!std::isfinite(timings[k].sampling))
+            throw std::runtime_error("dly did not rise between launch " + std::to_string(k) + " and the next");
+        double &history = sent[k - 1] == 0 ? worst.after_symbol0 : worst.after_symbol3;
+        history = std::max(history, timings[k].sampling);
+        worst.comparator = std::max(worst.comparator, timings[k].sampling - timings[k].line);
+        worst.line = std::max(worst.line, timings[k].line);
+    }
+    return worst;
 }
 
 std::vector<PeriodRow> period_table(const std::vector<SymbolTiming> &symbols, std::size_t settle,

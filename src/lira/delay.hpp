@@ -37,6 +37,19 @@ struct SymbolTiming {
 
 std::vector<SymbolTiming> symbol_timings(const Wave &wave);
 
+// One latch at a fixed code while symbols 0 and 3 alternate from 0 (alternating_symbols) at the
+// symbol period, symbol k rising at t0 + k * period at the transmitter. The columns are those of
+// symbol_timings. Launch k must fall within symbol k's period, and every symbol from `settle` on
+// must clock the latch; the last symbol has no launch after it and is not timed.
+struct HistoryDelays {
+    double after_symbol0;  // largest sampling delay of a symbol 3 that follows a symbol 0, seconds
+    double after_symbol3;  // largest sampling delay of a symbol 0 that follows a symbol 3
+    double comparator;     // largest launch crossing minus input crossing
+    double line;           // largest dly crossing minus launch crossing
+};
+
+HistoryDelays alternating_delays(const Wave &wave, double t0, std::size_t symbols, std::size_t settle);
+
 struct PeriodRow {
     long code;
     double line_mean;  // seconds

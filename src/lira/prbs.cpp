@@ -24,6 +24,12 @@ std::vector<int> training_symbols(std::size_t count) {
     return symbols;
 }
 
+std::vector<int> alternating_symbols(std::size_t count) {
+    std::vector<int> symbols;
+    for (std::size_t k = 0; k < count; ++k) symbols.push_back(k % 2 ? 3 : 0);
+    return symbols;
+}
+
 std::vector<int> symbols_from_bits(const std::vector<int> &bits) {
     if (bits.size() % 2 != 0) throw std::runtime_error("odd number of bits, " + std::to_string(bits.size()));
     std::vector<int> symbols;

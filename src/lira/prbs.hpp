@@ -12,6 +12,9 @@ std::vector<int> prbs7(std::size_t count);
 // Symbols 0, 1, 2, 3, 3 repeated.
 std::vector<int> training_symbols(std::size_t count);
 
+// Symbols 0 and 3 in turn, from 0: the shortest and the longest pulse, each after the other.
+std::vector<int> alternating_symbols(std::size_t count);
+
 // Two bits a symbol, first bit the MSB.
 std::vector<int> symbols_from_bits(const std::vector<int> &bits);
 std::vector<int> bits_from_symbols(const std::vector<int> &symbols);

@@ -46,8 +46,10 @@ int main(int argc, char **argv) {
             symbols = lira::symbols_from_bits(bits);
         } else if (pattern == "training") {
             symbols = lira::training_symbols(static_cast<std::size_t>(count));
+        } else if (pattern == "alternate") {
+            symbols = lira::alternating_symbols(static_cast<std::size_t>(count));
         } else {
-            throw std::runtime_error("--pattern must be prbs7, training or step, not '" + pattern + "'");
+            throw std::runtime_error("--pattern must be prbs7, training, alternate or step, not '" + pattern + "'");
         }
         auto points = lira::pwm_points(symbols, settings);
 

@@ -39,6 +39,11 @@ TEST_CASE(training_pattern) {
     CHECK(training_symbols(7) == (std::vector<int>{0, 1, 2, 3, 3, 0, 1}));
 }
 
+TEST_CASE(alternating_pattern) {
+    CHECK(alternating_symbols(5) == (std::vector<int>{0, 3, 0, 3, 0}));
+    CHECK(alternating_symbols(0).empty());
+}
+
 TEST_CASE(prbs7_recognised) {
     CHECK(is_prbs7(prbs7(300)));
 

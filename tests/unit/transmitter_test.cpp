@@ -143,6 +143,19 @@ TEST_CASE(tool_training_pattern) {
     CHECK(read_bits(bits) == (std::vector<int>{0, 0, 0, 1, 1, 0, 1, 1, 1, 1, 0, 0}));
 }
 
+TEST_CASE(tool_alternating_pattern) {
+    std::string source = scratch("tx_alternate.sp");
+    std::string bits = scratch("tx_alternate_bits.txt");
+    auto run = run_tool("tx_pwl", "--pattern alternate --symbols 4 --t0-ns 1 --out-source " + source +
+                                      " --out-bits " + bits);
+    CHECK(run.status == 0);
+    CHECK(read_bits(bits) == (std::vector<int>{0, 0, 1, 1, 0, 0, 1, 1}));
+    auto found = read_back(slurp(source));
+    CHECK(found.size() == 8);
+    CHECK_NEAR(found[1].time - found[0].time, 0.625e-9, 1e-15);
+    CHECK_NEAR(found[3].time - found[2].time, 1.375e-9, 1e-15);
+}
+
 TEST_CASE(tool_step) {
     std::string source = scratch("tx_step.sp");
     auto run = run_tool("tx_pwl", "--pattern step --t0-ns 1 --out-source " + source);
