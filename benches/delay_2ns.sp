@@ -52,24 +52,24 @@ xother3p other3 launch vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.3
 cgo_b3 other3 vss 100f
 
 * CODE UNDER TEST
-* Codes 0, 8, ..., 112, eight symbols each, moved 0.3 ns before a rising crossing. The period table
+* Codes 0, 8, ..., 56, then every fourth code to 80, then 88, ..., 112, eight symbols each, moved
+* 0.3 ns before a rising crossing. Above 56 the line bends at ss, where it is no longer reset within
+* the period, and latch 3 trains there, so those codes are run closer together. The period table
 * ends at 112 or earlier at every corner: ff reaches a 1.5 ns sampling delay at 112, and dly misses
 * a launch at 120 at tt and at 96 at ss. delay_spread prints the last code and its sampling delay,
 * so a table cut short by the end of the record is seen.
 vcode0 code_drive0 0 0
 vcode1 code_drive1 0 0
-vcode2 code_drive2 0 0
-vcode3 code_drive3 0 pwl(0n 0 21.65n 0 21.75n {vdd} 37.65n {vdd} 37.75n 0
-+ 53.65n 0 53.75n {vdd} 69.65n {vdd} 69.75n 0 85.65n 0 85.75n {vdd}
-+ 101.65n {vdd} 101.75n 0 117.65n 0 117.75n {vdd} 133.65n {vdd} 133.75n 0
-+ 149.65n 0 149.75n {vdd} 165.65n {vdd} 165.75n 0 181.65n 0 181.75n {vdd}
-+ 197.65n {vdd} 197.75n 0 213.65n 0 213.75n {vdd} 229.65n {vdd} 229.75n 0)
-vcode4 code_drive4 0 pwl(0n 0 37.65n 0 37.75n {vdd} 69.65n {vdd} 69.75n 0
-+ 101.65n 0 101.75n {vdd} 133.65n {vdd} 133.75n 0 165.65n 0 165.75n {vdd}
-+ 197.65n {vdd} 197.75n 0 229.65n 0 229.75n {vdd})
-vcode5 code_drive5 0 pwl(0n 0 69.65n 0 69.75n {vdd} 133.65n {vdd} 133.75n 0
-+ 197.65n 0 197.75n {vdd})
-vcode6 code_drive6 0 pwl(0n 0 133.65n 0 133.75n {vdd})
+vcode2 code_drive2 0 pwl(0n 0 133.65n 0 133.75n {vdd} 149.65n {vdd} 149.75n 0
++ 165.65n 0 165.75n {vdd} 181.65n {vdd} 181.75n 0 197.65n 0 197.75n {vdd} 213.65n {vdd} 213.75n 0)
+vcode3 code_drive3 0 pwl(0n 0 21.65n 0 21.75n {vdd} 37.65n {vdd} 37.75n 0 53.65n 0 53.75n {vdd}
++ 69.65n {vdd} 69.75n 0 85.65n 0 85.75n {vdd} 101.65n {vdd} 101.75n 0 117.65n 0 117.75n {vdd}
++ 149.65n {vdd} 149.75n 0 181.65n 0 181.75n {vdd} 213.65n {vdd} 213.75n 0 229.65n 0 229.75n {vdd}
++ 245.65n {vdd} 245.75n 0 261.65n 0 261.75n {vdd} 277.65n {vdd} 277.75n 0)
+vcode4 code_drive4 0 pwl(0n 0 37.65n 0 37.75n {vdd} 69.65n {vdd} 69.75n 0 101.65n 0 101.75n {vdd}
++ 149.65n {vdd} 149.75n 0 213.65n 0 213.75n {vdd} 245.65n {vdd} 245.75n 0 277.65n 0 277.75n {vdd})
+vcode5 code_drive5 0 pwl(0n 0 69.65n 0 69.75n {vdd} 149.65n {vdd} 149.75n 0 245.65n 0 245.75n {vdd})
+vcode6 code_drive6 0 pwl(0n 0 149.65n 0 149.75n {vdd})
 rcode0 code_drive0 code0 1k
 rcode1 code_drive1 code1 1k
 rcode2 code_drive2 code2 1k
@@ -104,8 +104,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save i(vtap) v(inp) v(inn) v(launch) v(dly_under_test) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
-tran 20p 247n
-meas tran tap_supply_current avg i(vtap) from=6n to=246n
+tran 20p 295n
+meas tran tap_supply_current avg i(vtap) from=6n to=294n
 wrdata delay_period_wave.txt v(inp) v(inn) v(launch) v(dly_under_test) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 .endc
 

@@ -27,11 +27,12 @@ cwire_inp inp vss 15f
 cwire_inn inn vss 15f
 
 * LAUNCH DRIVER
-* The comparator's output inverter, fed by a source with 100 ps ramps, gives launch the lane's
-* source impedance and edges. Launch crosses about 0.2 ns after inp - inn, as behind the comparator.
-vlaunch drive_b 0 pulse({vdd} 0 20.1n 100p 100p 0.9n 4n)
-xdrivern launch drive_b vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.45 as=1.45 pd=11.4 ps=11.4
-xdriverp launch drive_b vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=4 ad=2.54 as=2.54 pd=18.9 ps=18.9
+* The comparator's output inverter, fed with out4's ramps at ss (60 ps falling, 120 ps rising), gives
+* launch the lane's source impedance and edges. Launch crosses about 0.2 ns after inp - inn, as behind
+* the comparator.
+vlaunch drive_b 0 pulse({vdd} 0 20.1n 60p 120p 0.9n 4n)
+xdrivern launch drive_b vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=8 ad=2.61 as=2.61 pd=20.61 ps=20.61
+xdriverp launch drive_b vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=0.15 nf=12 ad=6.6 as=6.6 pd=49.27 ps=49.27
 
 * LAUNCH LOAD
 cwire_launch launch vss 20f

@@ -72,14 +72,17 @@ xmld3 d3a d3a vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 xmmr3 out3 d3a vss vss sky130_fd_pr__nfet_01v8 w=5.15 l=0.15 ad=1.49 as=1.49 pd=10.88 ps=10.88
 
 * OUTPUT BUFFER
-* low threshold, a little wide for a fast fall of out4, which starts the rising launch edge
-xminv1n out4 out3 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
-* fanout of about 3 from out3, balances the falling launch edge
-xminv1p out4 out3 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
-* low threshold, 70 fF falls in 35 ps (20 to 80 %) at ss
-xminv2n launch out4 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.45 as=1.45 pd=11.4 ps=11.4
-* 70 fF rises in 50 ps (20 to 80 %) at ss
-xminv2p launch out4 vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=4 ad=2.54 as=2.54 pd=18.9 ps=18.9
+* Tapered for launch's load in the receiver, about 180 fF of slice gates and wire. launch's rising
+* edge starts every sampling delay and the launch catchers switch on its ramp, so its rise time is
+* part of code 0's delay.
+* low threshold, out4 falls in 37 ps at ss into the output stage's 58 um of gate
+xminv1n out4 out3 vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=2.18 as=2.18 pd=15.87 ps=15.87
+* out4 rises in 73 ps at ss, which times the falling launch edge only
+xminv1p out4 out3 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=2.61 as=2.61 pd=18.87 ps=18.87
+* low threshold, launch falls in 36 ps (20 to 80 %) at ss
+xminv2n launch out4 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=8 ad=2.61 as=2.61 pd=20.61 ps=20.61
+* launch rises in 36 ps (20 to 80 %) at ss
+xminv2p launch out4 vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=0.15 nf=12 ad=6.6 as=6.6 pd=49.27 ps=49.27
 
 * WIRES
 * estimated wire

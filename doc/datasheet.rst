@@ -228,6 +228,11 @@ Host sequence from reset to PRBS7
    seven zeros, and the seam between the pattern and PRBS7 can hold one.
 7. A change of boost needs a new calibration, since a boost write clears done. Loss of signal in
    STATUS means clk_word has stopped, and it clears lock.
+8. The codes and trims hold only near the temperature and supply at which they were found. Calibrate
+   again after the die temperature or vdd has moved. Codes trained at 27 °C and 1.8 V and held at
+   105 °C and 1.71 V put latch 3's clock on a falling edge over the 25 mm trace (tt devices, lane
+   bench in ``signoff sim`` outside CI, extracted slice: -3.8 ps of margin by the 27 °C aperture
+   table, no error in 288 bits).
 
 Boost settings
 --------------
@@ -290,9 +295,17 @@ Temperature
 ~~~~~~~~~~~
 
 The sign-off pairs slow devices with 105 °C and a low supply, and fast devices with -40 °C and a
-high supply. Slow devices when cold and fast devices when hot have not been run on the present slice
-(``crossed/temperature_ends`` in the known limits). The crossed-corner runs that exist are of earlier
-circuits, on the schematic and outside CI, and are kept in ``doc/crossed_corners.rst``:
+high supply. Slow devices at -40 °C and fast devices at 105 °C miss the delay rows on the present
+slice (``crossed/temperature_ends`` in the known limits; ``signoff sim`` runs outside CI, extracted
+slice):
+
+- slow-cold at 1.71 V keeps code 0 within 0.6 ns (0.552 ns on the delay sweep, 0.572 ns in the lane's
+  own drive), but its largest step is 20.7 ps, and at the 2 ns period its line stops rising below
+  1.4 ns (1.31 ns) and then falls and misfires at higher codes;
+- fast-hot keeps the highest code below 1.4 ns (1.174 ns at 1.89 V and 1.204 ns at 1.71 V).
+
+Slow-cold at 1.89 V was not run. The crossed-corner runs of earlier circuits, on the schematic and
+outside CI, are kept in ``doc/crossed_corners.rst``:
 
 - the reworked delay line of f3d0372 at ss, 1.71 V, -40 °C was monotonic over 0.520 to 2.741 ns, with
   34 steps over 20 ps (up to 25.0 ps at code 119);
@@ -718,13 +731,13 @@ list and ``signoff/pending`` differ.
 - ``model/boost_step``: no model run steps the boost register.
 - ``model/falling_step``: the model uses the rising step for falling edges, whose levels differ by 10 % at ss on 25 mm.
 - ``model/comparator_mismatch``: the comparator's trip spreads with σ 5.5 mV and its latency with σ 13.6 ps at tt, untrimmed and left out of the model.
-- ``block/line_period_spread``: at ss the line is not reset within the 2 ns period above code 80 (40 ps spread at code 80, 251 ps at 88), where the model extrapolates.
+- ``block/line_period_spread``: at ss the line is not reset within the 2 ns period above code 64 (7.3 ps spread at code 72, 18.5 ps at 80), and the model's table ends at code 68.
 - ``block/latch_trim_range``: on the drawn slice the trim moves the offset by -11.7 to +14.9 mV at ss, not monotonic, against ±83 mV on the schematic.
 - ``block/line_arming_code0``: the arming with a launch as long as a symbol is not shown by the latch decks.
 - ``block/latch_decision_time``: on the drawn slice the latch resolves 128 mV in 0.22 to 0.30 ns at ss, and t follows 0.63 to 1.0 ns after the latch clock.
 - ``block/latch_clock_fall``: the latch clock falls in 187 ps at ss, and no bench checks that precharge ends within symbol 0's low time.
 - ``block/comparator_zero_input``: the comparator's rising trip sits at 0 mV, so a pad floating at vtt can make launch chatter.
-- ``block/ct_comparator_small_input``: the comparator takes 234 ps at ±50 mV at ss with 250 ps input ramps, over 0.22 ns.
+- ``block/ct_comparator_small_input``: the comparator takes 237 ps at ±50 mV at ss with 250 ps input ramps, over 0.22 ns.
 - ``block/capture_window``: the lane times capture setup and hold against launch, not against the delayed capture clock.
 - ``block/ctle_plate_hold``: the CTLE's open boost plates are held at the midpoint of the two source levels, not at each plate's own.
 - ``bench/comparator_launch_load``: the comparator, delay and supply decks load launch unlike the lane.
@@ -735,7 +748,7 @@ list and ``signoff/pending`` differ.
 - ``crossed/delay_ff_hot_low_range``: an earlier line reached 1.319 ns at code 127 at ff, 1.71 V, 105 °C (schematic).
 - ``crossed/comparator_ss_lowrc``: an earlier comparator took 230 ps at ±50 mV at ss with low R and C (schematic).
 - ``crossed/comparator_hysteresis``: an earlier comparator's hysteresis was 2.5 mV at ff, 105 °C and 25.5 mV at ss, -40 °C (schematic).
-- ``crossed/temperature_ends``: slow-cold and fast-hot have not been run on the present slice.
+- ``crossed/temperature_ends``: slow devices at -40 °C and fast devices at 105 °C miss the delay rows on the present slice. Slow-cold has a 20.7 ps step, and at the 2 ns period its line stops rising below 1.4 ns. Fast-hot keeps the highest code below 1.4 ns.
 - ``bench/ngspice_mode``: the lane, model and delay benches run ngspice in its own device mode and the other decks under the kit's start-up.
 - ``bench/supply_crossing_level``: the supply deck crosses dly at half the instantaneous vdd; at a fixed 0.9 V it reads 0.78 to 0.84 ps/mV.
 - ``bench/latch_char_stability``: the latch table that the model reads moves by far more than its resolution on small changes of the line.

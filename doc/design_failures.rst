@@ -579,6 +579,39 @@ schematic.
   run on the extracted slice (README, CI time); slice_delay's is 60 minutes against its 1700 to
   1775 s there.
 
+Code 0 in the lane's own drive
+------------------------------
+
+The delay sweep times code 0 from an ideal differential pulse with symbols 4 ns apart, and read
+0.582 ns at ss. Fed as the receiver feeds it, from the transmitter through the 25 mm trace and the
+CTLE at boost 2 with symbols 0 and 3 in turn, code 0 sampled 0.602 ns after the input crossing at ss
+(0.598 ns over the 8 mm trace), over the specification's 0.6 ns. The ``lane_delay`` bench now holds
+that drive to the limit as ``delay_range_low_lane``. Every run below is a ``signoff sim`` run or a
+hand run of its deck, on the extracted slice, outside CI.
+
+- **Comparator output sized for 70 fF.** launch carries about 180 fF of slice gates and wire, and the
+  output inverter (8/14 um) raised it in 90 ps (20 to 80 %) at ss. From the input crossing at ss the
+  path took 121 ps to out3, 33 ps to out4, 77 ps to launch, 86 ps to go_b in the launch catcher, and
+  88, 132 and 65 ps through node1, node2 and the clock buffer. The slow launch edge cost twice, in the
+  last inverter and in the catcher that switches on its ramp. Larger output stages, timed on the
+  25 mm deck at ss, gave 0.570 ns (12/28 um), 0.563 ns (12/28 um after an 8 um pull-down), 0.550 ns
+  (16/42 um after 10/8 um, with out4 rising in 108 ps and the falling launch edge 44 ps later) and
+  0.546 ns (20/56 um after 12/8 um). The buffer is now 10/12 um then 16/42 um: launch rises in 36 ps
+  and falls in 36 ps, and code 0 reads 0.558 ns at ss over 25 mm (0.554 ns over 8 mm), 0.483 ns at
+  tt and 0.417 ns at ff. The delay sweep reads 0.543 ns at ss, and code 127 at ff fell from 1.477
+  to 1.456 ns (1.445 to 1.425 ns on the carries run).
+- **Latch 3 trained past the line table at ss.** With a faster comparator latch 3 needs a longer
+  line to sample at the same instant, and at ss the line is not reset within the period above code
+  64. Training at ss moved latch 3 from code 65 to 69, where the model extrapolated a table that ended
+  at 64: it put code 69 9 ps later than the lane's line, and the spread over the symbol history there
+  is not in it. The ss lane kept every bit (288 compared) but its margin fell from 89.1 to 76.1 ps
+  against 96.7 ps in the replay, and ``model_agreement`` read 27.0 %, over its 20 %. The line deck of
+  the characterisation now runs every fourth code from 56 to 80, so the table at ss reaches code 68
+  (3.3 ps of spread; 7.3 ps at 72). Training at ss then puts latch 3 at code 70, and the ss lane gave
+  86.8 ps against 96.7 ps (11.4 %), tt 95.3 ps (2.8 %) and ff 103.8 ps (3.4 %), all without error.
+  At tt the default seed now trains latch 2 at code 56, where seven of eight other seeds give 57; the
+  model's own margin at tt is 98.0 ps with these codes.
+
 Sign-off cost
 -------------
 

@@ -537,5 +537,23 @@ yet.
        toggling.
      - moderate
      - The comparator's output sized for its load, the reasons corrected, and a deliberate trip or
-       squelch. Not built yet.
+       squelch. The output buffer is resized; the trip or squelch is not built yet.
      - ``block/comparator_zero_input`` and ``bench/comparator_launch_load`` in ``signoff/pending``.
+
+Faults found in the built receiver
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - In the lane's own drive code 0 sampled 0.602 ns after the input crossing at ss, over 0.6 ns.
+     - moderate
+     - The comparator's output buffer tapered for launch's 180 fF.
+     - ``delay_range_low_lane`` on the ``lane_delay`` bench, every corner.

@@ -23,6 +23,7 @@ BENCH_VIEW = {
     "lane": "transistors",
     "model": "model",
     "delay": "transistors",
+    "lane_delay": "transistors",
     "delay_supply": "transistors",
     "carries": "transistors",
     "latch_offset": "transistors",
@@ -335,6 +336,11 @@ def block_table(run):
         ("Sampling delay at code 0, code 127", ["min_ns", "max_ns"], "ns"),
         ("Largest step, at code", ["step_max_ps", "step_max_code"], "ps, code"),
         ("Line against the model's 2 ns table", ["table_offset_ps"], "ps"),
+    ])
+    lines += [""]
+    lines += corner_table(run, "lane_delay", [
+        ("Sampling delay at code 0 in the lane's own drive, 8 mm and 25 mm", ["code0_ns_8mm", "code0_ns_25mm"], "ns"),
+        ("Comparator and line at code 0, 25 mm", ["comparator_ns_25mm", "line_ns_25mm"], "ns"),
     ])
     lines += [""]
     lines += corner_table(run, "delay_supply", [
