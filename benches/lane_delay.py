@@ -2,7 +2,7 @@
 import sys
 
 from folded_deck import signoff_start_up
-from lane import BENCHES, BIN, Step, bench_body, environment, fail, figures, ngspice_all, require, run, \
+from lane import BENCHES, BIN, DECKS_AT_ONCE, Step, bench_body, environment, fail, figures, ngspice_all, require, run, \
     write_deck
 
 T0_NS = 10.0
@@ -11,8 +11,9 @@ SETTLE_SYMBOLS = 4
 TRACES = ("8mm", "25mm")
 
 
-# One deck a trace, both run at once. The deck is written for the 25 mm trace, and the 8 mm copy
-# swaps the trace's subcircuit and the wave's name.
+# One deck a trace, both at once unless LIRA_DECKS_AT_ONCE is 1, as in CI, where each holds a whole
+# receiver beside the lanes. The deck is written for the 25 mm trace, and the 8 mm copy swaps the
+# trace's subcircuit and the wave's name.
 def trace_deck(folder, trace):
     source = require(BENCHES / "lane_delay.sp", "the lane delay deck")
     wave = f"lane_delay_{trace}.txt"
@@ -34,8 +35,9 @@ def main():
     run([BIN / "tx_pwl", "--pattern", "alternate", "--symbols", str(SYMBOLS), "--t0-ns", str(T0_NS),
          "--out-source", "tx_source.spice", "--out-bits", "sent_bits.txt"], folder / "tx_pwl.log", folder)
     decks = [trace_deck(folder, trace) for trace in TRACES]
-    with Step("both traces at once"):
-        ngspice_all([deck for deck, _ in decks], len(decks))
+    at_once = min(DECKS_AT_ONCE, len(decks))
+    with Step(f"both traces, {at_once} at once"):
+        ngspice_all([deck for deck, _ in decks], at_once)
     text, _ = figures([require(BIN / "lane_delay", "the lane_delay tool"),
                        "--wave-8mm", decks[0][1], "--wave-25mm", decks[1][1], "--t0-ns", str(T0_NS),
                        "--symbols", str(SYMBOLS), "--settle", str(SETTLE_SYMBOLS)], folder)

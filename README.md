@@ -331,7 +331,7 @@ together.
 | channel | deck and post | loss of both traces at 2 GHz, the 25 mm ladder's pulse against the inverse FFT of its S21 |
 | delay | command | sampling delay from the comparator input at all 128 codes (code 0, code 127, largest step, non-monotonic steps) in a spaced sweep run as two halves, and the line's offset against the 2 ns table of the committed parameter set (`table_offset_ps`, over the codes that table holds) |
 | carries | command, folded deck | sampling delay at each major carry (2^k - 1 to 2^k) and at codes 0 and 127, on a short run of its own: carries that do not rise, and the code-127 delay |
-| lane_delay | command | sampling delay at code 0 in the lane's own drive: the transmitter model through each trace into the receiver with every code, trim, swap and sel bit low and boost 2, symbols 0 and 3 in turn at the 2 ns period, no ripple, two decks (one a trace) run at once under the kit's start-up; from the rising zero crossing of outp - outn to each latch clock at vdd/2, the worst of the three latches for each trace and history, the comparator's and the line's share, and the worst of all (`code0_ns`, row `delay_range_low_lane`) |
+| lane_delay | command | sampling delay at code 0 in the lane's own drive: the transmitter model through each trace into the receiver with every code, trim, swap and sel bit low and boost 2, symbols 0 and 3 in turn at the 2 ns period, no ripple, one deck a trace under the kit's start-up, run as the block decks are (one at a time in CI); from the rising zero crossing of outp - outn to each latch clock at vdd/2, the worst of the three latches for each trace and history, the comparator's and the line's share, and the worst of all (`code0_ns`, row `delay_range_low_lane`) |
 | delay_supply | command, folded deck | supply sensitivity at the code nearest 1.25 ns, the larger of a +-20 mV step and a 40 mVpp 125 MHz ripple at eight phases, in one transient, with the latch inputs' common mode from the CTLE's own load |
 | latch_offset | deck and post, 16 mismatch samples | the latch's offset on transistors at the lane's 2 ns period in 19 decisions: a sign search for the pair of trims n and n+1 around the null in the logic's own order, two decisions at each trim from n-1 to n+3, and two at trims -15 and 15; then the logic's own trim search on that table through `trim_residual`, and the residual in time |
 | model | command | characterises the blocks, counts the numbers of the committed parameter set of its corner that its characterisation does not give back (`params_changed`), trains the logic on the link model on both traces, and runs a million PRBS7 bits on each |
