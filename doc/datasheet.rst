@@ -43,7 +43,7 @@ Features
   signed offset trim
 - self-training of delay codes and latch trims on a 5-symbol pattern, within 4096 word clocks
 - PRBS7 checker, error count, lock and loss-of-signal status on a host register port
-- one tap slice drawn in the kit's rules, DRC and LVS clean in the CI run of 77cc4ab
+- one tap slice drawn in the kit's rules, DRC and LVS clean in the CI run of c462ef3
 
 Pins
 ----
@@ -221,7 +221,7 @@ Host sequence from reset to PRBS7
 2. Run clk_host, hold rst_n low for a few host clocks, and release it.
 3. Write CONTROL with the boost setting and start clear, then again with start set.
 4. Poll STATUS until done or fail. The specification allows 4096 word clocks (33 µs), and the
-   model's calibrations took 2439 to 2968 in the CI run of 77cc4ab. On fail, read the failing phase
+   model's calibrations took 2426 to 2952 in the CI run of c462ef3. On fail, read the failing phase
    and start again, or stop.
 5. On done, tell the transmitter, out of band, to switch to PRBS7 (or data).
 6. Poll STATUS until lock. Read ERRORS at lock and later: before lock the checker counts every run of
@@ -327,7 +327,7 @@ Conditions of the figures
   the kit's start-up (``ngbehavior=hsa``), so multi-finger devices are binned differently between
   them (``bench/ngspice_mode``, design review finding R44).
 - A transistor run this short proves no low error rate, and ngspice's devices are noiseless in
-  transient. The lane compared 272 to 288 bits a corner in the CI run of 77cc4ab. The model's error
+  transient. The lane compared 272 to 288 bits a corner in the CI run of c462ef3. The model's error
   counts are estimates over a million bits a trace with 3 ps rms of jitter on every transmitter edge
   and 1 mV rms of noise at every latch decision.
 - The latch's residual offset is from 16 mismatch samples at tt only (design review finding R28).
@@ -698,11 +698,11 @@ and 5 fF on each output. The bias's figure includes the reference current at vdd
 drivers in the bench are the only vdd load outside the blocks, and their share is the difference
 between the lane's figure and the block sum, which agree within 0.0001 pJ/bit at every corner.
 
-At tt, in the CI run of 77cc4ab on the extracted slice, the receiver takes 14.74 pJ/bit against the
-specification's 20. Against the plan's budget the comparator (4.36 pJ/bit against 3.6) and the three
-slices (7.32 pJ/bit together against 2.7) are over, and the CTLE (2.33 against 3.6), the bias (0.36
+At tt, in the CI run of c462ef3 on the extracted slice, the receiver takes 14.97 pJ/bit against the
+specification's 20. Against the plan's budget the comparator (4.48 pJ/bit against 3.6) and the three
+slices (7.44 pJ/bit together against 2.7) are over, and the CTLE (2.33 against 3.6), the bias (0.36
 against 0.5) and the decoder, deserialiser and divider (0.36 together against 0.5) are under. A
-slice takes more energy at a higher code (2.08, 2.47 and 2.78 pJ/bit at codes 31, 54 and 76),
+slice takes more energy at a higher code (2.14, 2.50 and 2.81 pJ/bit at codes 34, 56 and 78),
 as its starved nodes then charge more of their switched load. vtt's power is not counted in the
 figure; it carries the termination current, whose mean is about 27 µA at tt.
 
@@ -720,13 +720,13 @@ Every item below stands open in ``signoff/pending``, which gives its figures wit
 that made them, its cause where known, and the attempts made. ``make datasheet`` fails when this
 list and ``signoff/pending`` differ.
 
-- ``lira_rx:spec:delay_supply``: the line's supply sensitivity at the 1.25 ns code is 0.71, 0.77 and 0.73 ps/mV at tt, ss and ff against 0.5, after five recorded attempts (CI run of 7944a5e, extracted slice).
-- ``lira_rx:spec:logic_bench``: 4 of the logic bench's 48 cases fail, all on the ss parameter set, whose latch trim table is not monotonic; three recorded attempts.
+- ``lira_rx:spec:delay_supply``: the line's supply sensitivity at the 1.25 ns code is 0.69, 0.76 and 0.72 ps/mV at tt, ss and ff against 0.5, after five recorded attempts (CI run of c462ef3, extracted slice).
+- ``lira_rx:spec:logic_bench``: 2 of the logic bench's 48 cases fail, both on the ss parameter set, whose latch trim table is not monotonic; three recorded attempts.
 - ``model/e0_sign``: the model's register read drops EDGE0's sign, so an extrapolated E0 of -1.5 codes would read 126.5.
 - ``logic/noise_free_trim_seeds``: the noise-free ±10 mV offset cases fail 43 of 120 runs at ss and ff over 30 shifted seeds, outside CI.
 - ``logic/prbs_lock_seam``: the Icarus case ``prbs_lock`` counts one error at the seam between pattern and PRBS7 before lock, a listed miss.
 - ``fault/model_row``: no circuit fault is judged on a row that the model computes.
-- ``ci/flow_cpu``: the flow bench took 1037 CPU s against the plan's 15 minutes.
+- ``ci/flow_cpu``: the flow bench took 2206 CPU s (1037 on a faster machine) against the plan's 15 minutes.
 - ``ci/flow_ends_last``: the sign-off starts the flow after the lanes, so it ends last (tool).
 - ``model/boost_step``: no model run steps the boost register.
 - ``model/falling_step``: the model uses the rising step for falling edges, whose levels differ by 10 % at ss on 25 mm.
@@ -743,7 +743,7 @@ list and ``signoff/pending`` differ.
 - ``bench/comparator_launch_load``: the comparator, delay and supply decks load launch unlike the lane.
 - ``bench/aperture_loads``: the aperture deck still loads launch with a 30 fF stand-in.
 - ``bench/delay_time_grid``: the delay sweep's time grid moves its ss figures by up to 12 ps.
-- ``bench/latch_offset_time``: a latch_offset sample takes 19 decisions and up to 29 s, over the 18 s its cap allows.
+- ``bench/latch_offset_time``: a latch_offset sample takes 19 decisions and up to 36 s, over the 18 s its cap allows.
 - ``crossed/delay_ss_cold_step``: an earlier line had 34 steps over 20 ps, up to 25.0 ps, at ss, 1.71 V, -40 °C (schematic).
 - ``crossed/delay_ff_hot_low_range``: an earlier line reached 1.319 ns at code 127 at ff, 1.71 V, 105 °C (schematic).
 - ``crossed/comparator_ss_lowrc``: an earlier comparator took 230 ps at ±50 mV at ss with low R and C (schematic).

@@ -34,7 +34,7 @@ done. The host then switches the transmitter to PRBS7, and the checker counts er
 The slice is now drawn, and every bench of the receiver simulates the extracted slice (capacitance
 only) in place of its schematic; the other blocks stay schematic, which is why the sign-off's table
 calls these rows "on the schematic". The figures below come from the whole CI run on a clean clone
-(`signoff run signoff/lira_rx.toml`, commit 77cc4ab). The lane carries 160 PRBS7 symbols through the
+(`signoff run signoff/lira_rx.toml`, commit c462ef3). The lane carries 160 PRBS7 symbols through the
 25 mm trace with 40 mVpp of 125 MHz ripple on vdd, using the codes and trims that the logic found on
 the link model at the same corner, on the committed parameter set of that corner (`model/params/`),
 which the model bench's own characterisation gave back in the same run, every number within 1e-5 of
@@ -49,35 +49,36 @@ on every transmitter edge and 1 mV rms of noise at every latch decision.
 |---|---|---|---|---|
 | PRBS7 bit errors (lane, extracted slice) | 0 | 0 | 0 | 0 |
 | Bits compared (lane) | 272 | 288 | 288 | 254 or more |
-| Timing margin, worst latch (lane, extracted slice) | 106.7 ps | 89.1 ps | 103.3 ps | 50 ps or more |
-| Model margin on the same symbols and codes (lane, model replay) | 105.3 ps | 99.8 ps | 107.1 ps | |
-| Model against transistors (lane) | 1.3 % | 12.1 % | 3.7 % | 20 % or less |
-| Receiver energy (lane, vdd and iref) | 14.7 pJ/bit | 13.2 pJ/bit | 16.1 pJ/bit | 20 pJ/bit at tt |
-| Codes, latches 1 to 3 (training on the model) | 31, 54, 76 | 21, 44, 65 | 42, 66, 88 | |
-| Trims, latches 1 to 3 (training on the model) | 2, 3, 4 | 11, -4, 12 | 4, 2, 3 | |
-| Calibration, 8 mm / 25 mm (model) | 2439 / 2809 | 2581 / 2965 | 2525 / 2968 | 4096 word clocks |
+| Timing margin, worst latch (lane, extracted slice) | 95.3 ps | 86.8 ps | 103.8 ps | 50 ps or more |
+| Model margin on the same symbols and codes (lane, model replay) | 98.0 ps | 96.7 ps | 107.4 ps | |
+| Model against transistors (lane) | 2.8 % | 11.4 % | 3.4 % | 20 % or less |
+| Receiver energy (lane, vdd and iref) | 15.0 pJ/bit | 13.5 pJ/bit | 16.3 pJ/bit | 20 pJ/bit at tt |
+| Codes, latches 1 to 3 (training on the model) | 34, 56, 78 | 25, 47, 70 | 44, 68, 90 | |
+| Trims, latches 1 to 3 (training on the model) | 4, 0, 2 | 9, 13, 10 | 0, 0, 2 | |
+| Calibration, 8 mm / 25 mm (model) | 2496 / 2426 | 2439 / 2952 | 2724 / 2825 | 4096 word clocks |
 | PRBS7 bit errors, 8 mm / 25 mm (model, 10^6 bits each) | 0 / 0 | 0 / 0 | 0 / 0 | 0 |
-| Model margin after training, 8 mm / 25 mm (model) | 105.6 / 104.9 ps | 95.5 / 99.7 ps | 112.1 / 106.4 ps | |
+| Model margin after training, 8 mm / 25 mm (model) | 110.7 / 97.6 ps | 100.8 / 96.6 ps | 111.0 / 106.8 ps | |
 | Committed parameter numbers not given back (model) | 0 | 0 | 0 | 0 |
-| Sampling delay at code 0 (delay, extracted slice) | 0.499 ns | 0.582 ns | 0.426 ns | 0.6 ns or less |
-| Sampling delay at code 127 (delay, extracted slice) | 1.710 ns | 1.945 ns | 1.477 ns | 1.4 ns or more |
-| Largest delay step (delay, extracted slice) | 11.8 ps | 14.2 ps | 10.3 ps | 20 ps or less |
+| Sampling delay at code 0 (delay, extracted slice) | 0.469 ns | 0.543 ns | 0.404 ns | 0.6 ns or less |
+| Sampling delay at code 0 in the lane's own drive, worst of both traces (lane_delay, extracted slice) | 0.483 ns | 0.558 ns | 0.417 ns | 0.6 ns or less |
+| Sampling delay at code 127 (delay, extracted slice) | 1.679 ns | 1.907 ns | 1.456 ns | 1.4 ns or more |
+| Largest delay step (delay, extracted slice) | 12.0 ps | 14.4 ps | 10.3 ps | 20 ps or less |
 | Non-monotonic steps (delay, extracted slice) | 0 | 0 | 0 | 0 |
-| Major carries not rising, code 127 (carries, extracted slice) | 0, 1.680 ns | 0, 1.910 ns | 0, 1.445 ns | 0, 1.4 ns or more |
-| Supply sensitivity, worst of step and ripple (delay_supply) | 0.713 ps/mV | 0.769 ps/mV | 0.732 ps/mV | 0.5 ps/mV or less |
-| Static supply term (delay_supply) | -0.425 ps/mV | -0.593 ps/mV | -0.288 ps/mV | |
-| Latch residual after trim, worst of 16 mismatch samples (latch_offset) | 1.26 ps | | | 15 ps or less |
-| Logic bench cases failed, all sets / tt set (logic, no corner) | 4 of 48 / 0 of 16 | | | 0 |
+| Major carries not rising, code 127 (carries, extracted slice) | 0, 1.650 ns | 0, 1.871 ns | 0, 1.425 ns | 0, 1.4 ns or more |
+| Supply sensitivity, worst of step and ripple (delay_supply) | 0.690 ps/mV | 0.761 ps/mV | 0.720 ps/mV | 0.5 ps/mV or less |
+| Static supply term (delay_supply) | -0.386 ps/mV | -0.559 ps/mV | -0.250 ps/mV | |
+| Latch residual after trim, worst of 16 mismatch samples (latch_offset) | 1.08 ps | | | 15 ps or less |
+| Logic bench cases failed, all sets / tt set (logic, no corner) | 2 of 48 / 0 of 16 | | | 0 |
 
 The sign-off runs the mismatch samples at tt alone. The supply sensitivity is over its row at every
-corner. The logic bench fails four ss cases, whose trim table is not monotonic
+corner. The logic bench fails two ss cases, whose trim table is not monotonic
 (block/latch_trim_range). These rows and every other open item stand in `signoff/pending` with their
 reasons. The datasheet gives every figure of the same run, with the energy of each block, which the
 lane bench now takes from a current-sense source on each block's vdd terminal.
 
 ![Eye at the latch inputs, tt, ss and ff](doc/lane_eye.png)
 
-The eye above is from the extracted-slice lane of the CI run of 77cc4ab (both decks, 152 measured
+The eye above is from the extracted-slice lane of the CI run of c462ef3 (both decks, 152 measured
 symbols a corner), folded on each symbol's own rising crossing, with the mean sampling instant of
 each latch (latch clock plus the aperture at its trim, which the lane bench prints). It is drawn by
 `scripts/plot_eye.py` (`make eye-plot RUN=clone`) from that run's `lane_wave.txt` files.
@@ -106,17 +107,18 @@ receiver does and t with 5 fF, and times every code from launch to dly on the fo
 netlist. `signoff/lira_rx.toml` gives the slice its layout key, so every bench of the receiver
 simulates the extracted netlist.
 
-| Figure (`signoff run signoff/tap_slice.toml`; area and wiring in the CI run of e21cc26, the rest in that of 50cd4fb) | tt | ss | ff |
+| Figure (`signoff run signoff/tap_slice.toml`, CI run of c462ef3) | tt | ss | ff |
 |---|---|---|---|
 | Area | 11844 um2 (76.8 by 154.2 um) | | |
 | Wiring capacitance, all nets | 1425 fF | | |
 | DRC (KLayout and Magic), LVS, extraction | pass | | |
-| Delay from launch to dly at code 0 (slice_delay, extracted) | 0.318 ns | 0.369 ns | 0.272 ns |
-| Delay from launch to dly at code 127 (slice_delay, extracted) | 1.529 ns | 1.739 ns | 1.312 ns |
-| Largest step (slice_delay, extracted; row slice_delay_step, 20 ps or less) | 11.8 ps | 14.4 ps | 10.2 ps |
+| Delay from launch to dly at code 0 (slice_delay, extracted) | 0.300 ns | 0.345 ns | 0.258 ns |
+| Delay from launch to dly at code 127 (slice_delay, extracted) | 1.511 ns | 1.716 ns | 1.299 ns |
+| Largest step (slice_delay, extracted; row slice_delay_step, 20 ps or less) | 12.2 ps | 15.0 ps | 10.2 ps |
 | Non-monotonic steps (slice_delay, extracted) | 0 | 0 | 0 |
 
-The slice's configuration ended `SIGNOFF PASS tap_slice` in both runs.
+The slice's configuration ended `SIGNOFF PASS tap_slice`. Its launch driver is the comparator's
+output stage fed with out4's ramps at ss, so launch's edges there are those of the receiver at ss.
 
 Drawing the slice moved the design. The open load units load their node through their floating
 plates, whose drawn fringe came to 1.1 fF each against the switch's junction alone in the schematic,
@@ -369,43 +371,47 @@ the plan in `doc/design_review.rst`.
 
 ## CI time
 
-The whole `.ci/run` of commit 77cc4ab on a clean clone, with an empty HOME and 8 cores, exited 0. It
-printed 12.6 minutes of wall time, 56.5 CPU minutes in all (user and system, build and tests
-included) and a peak of 8.49 GiB for the ngspice processes together, against 30 minutes, 170 CPU
-minutes and 12 GiB. `lira_rx` spent 51.3 CPU minutes in 666 s (640 s of spec check, 25 s of faults)
-and ended `SIGNOFF OPEN`, and `tap_slice` spent 3.0 CPU minutes in 238 s and ended `SIGNOFF PASS`.
-Every row's value was the same as in the run of 7944a5e but the tt and ss margins (106.655 and
-89.0722 ps against 106.654 and 89.0723) and the tt agreement (1.305 % against 1.304 %), which the
-lane deck's current-sense sources moved. The run of 7944a5e printed 17.3 minutes, 85.7 CPU minutes
-and 8.51 GiB on 8 cores, and on a clean clone pinned to 2 cores (`taskset -c 0,1`) 49.2 minutes,
-77.2 CPU minutes and 4.29 GiB, with the flow in one thread; `.ci/run` now gives the flow one thread a
-core up to four, which was not run on 2 cores.
+The whole `.ci/run` of commit c462ef3 on a clean clone, with an empty HOME and 8 cores, exited 0. It
+printed 29.6 minutes of wall time, 147.4 CPU minutes in all (user and system, build and tests
+included) and a peak of 10.96 GiB for the ngspice processes together, against 30 minutes, 170 CPU
+minutes and 12 GiB. `lira_rx` spent 134.5 CPU minutes in 1554 s (65 s of it faults) and ended
+`SIGNOFF OPEN`, and `tap_slice` spent 7.5 CPU minutes in 637 s and ended `SIGNOFF PASS`. This
+machine ran every deck about 2.4 times slower than the one that ran commit 77cc4ab (12.6 minutes,
+56.5 CPU minutes and 8.49 GiB): the lane's two decks took 1000 to 1092 CPU s against 404 to 447 s, and
+the flow 2102 CPU s against 990 s, with the same logic and the same slack. The new `lane_delay`
+bench took 260 to 273 CPU s a corner. In that run its two decks ran at once beside the lanes; they
+now run one at a time in CI, as the block decks do, to hold the memory peak down (commit 92680e9,
+which no whole CI has run). The run of 7944a5e on a clean clone pinned to 2 cores (`taskset -c 0,1`)
+took 49.2 minutes, 77.2 CPU minutes and 4.29 GiB, with the flow in one thread; `.ci/run` now gives
+the flow one thread a core up to four, which was not run on 2 cores.
 
-The wall time is set by one path. The build and the unit tests took 1.5 minutes. The sign-off then
+The wall time is set by one path. The build and the unit tests took 3.7 minutes. The sign-off then
 starts its jobs in the order of the rows that judge them, the locked limits' rows first, so the three
-lanes start at once with the delay sweeps, and the flow started 2.7 minutes into the sign-off. The
-lanes ended 4.8 to 5.2 minutes in, and the flow, the last job of the spec check, 10.7 minutes in. The
-three faults then took 25 s, because each reruns a short bench (carries, or the logic bench after a
-model build).
+lanes start at once with the delay sweeps, and the flow started 6.2 minutes into the sign-off. The
+lanes ended 12.8 to 13.9 minutes in, and the flow, the last job of the spec check, 24.8 minutes in.
+The three faults then took 65 s, because each reruns a short bench (carries, or the logic bench after
+a model build).
 
-| Part | CPU each (77cc4ab) | Wall each | Runs | Cap each (plan) |
+| Part | CPU each (c462ef3) | Wall each | Runs | Cap each (plan) |
 |---|---|---|---|---|
-| lane, two decks of 84 symbols at once | 404 to 447 s | 4.8 to 5.2 min | 3 | 19.5 min |
-| model, characterisation | 68 to 77 s | | 3 | 6 min with training |
-| model, training and a million bits a trace | 17 s | | 3 | |
-| delay, spaced sweep halves | 54 to 57 s | | 3 | 2.5 min |
-| delay_supply | 23 s | | 3 | 1.1 min |
-| carries | 7 s | | 3, and 6 more for the two circuit faults | 0.5 min |
-| latch_offset, one mismatch sample | | 8 to 20 s | 16 | 0.45 min |
-| flow bench, the flow in 4 threads and the gate-level tests | 1037 s (flow 990 s) | 8.0 min (flow 7.2) | 1 | 15 min |
-| slice_delay (`tap_slice`) | 54 to 57 s | | 3 | 8 min for the whole configuration |
+| lane, two decks of 84 symbols at once | 1000 to 1092 s | 12.8 to 13.9 min | 3 | 19.5 min |
+| model, characterisation | 193 to 215 s | | 3 | 6 min with training |
+| model, training and a million bits a trace | 46 to 47 s | | 3 | |
+| delay, spaced sweep halves | 123 to 128 s | | 3 | 2.5 min |
+| delay_supply | 45 to 62 s | | 3 | 1.1 min |
+| lane_delay, two decks at once in that run | 260 to 273 s | 3.0 to 3.6 min | 3 | |
+| carries | 18 to 19 s | | 3, and 6 more for the two circuit faults | 0.5 min |
+| latch_offset, one mismatch sample | | 24 to 36 s | 16 | 0.45 min |
+| flow bench, the flow in 4 threads and the gate-level tests | 2206 s (flow 2102 s) | 18.6 min (flow 16.9) | 1 | 15 min |
+| slice_delay (`tap_slice`) | 137 to 149 s | | 3 | 8 min for the whole configuration |
 
 The flow bench misses its cap (`ci/flow_cpu` in `signoff/pending`), and the flow, not the lane, ends
-last, because of the order in which the sign-off starts its jobs (`ci/flow_ends_last`). The lane
-runs at the 10 ps step cap, and three quarters of its time is device evaluation: over 60 ns at tt the
-deserialiser and word divider took 40 % of it and the thermo decoder 10 %. CPU time on these
-machines differs by up to a factor of two between runs of the same deck: the lane's two decks took
-701 to 753 CPU s in the run of 7944a5e and 404 to 447 s in this one, on the same circuit, and every
-block deck moved in proportion. Earlier runs took 44 minutes and 142.0 CPU minutes (1e62e83, the
-flow in one thread), 20 minutes and 99.0 CPU minutes (50cd4fb, without the flow), and 242.8 and
-about 380 CPU minutes (30cc71e and e21cc26).
+last, because of the order in which the sign-off starts its jobs (`ci/flow_ends_last`). On this
+machine the model's characterisation, the delay sweeps and delay_supply also ran over their caps, by
+the same factor as every other deck. The lane runs at the 10 ps step cap, and three quarters of its
+time is device evaluation: over 60 ns at tt the deserialiser and word divider took 40 % of it and the
+thermo decoder 10 %. CPU time on these machines differs by more than a factor of two between runs of
+the same deck: the lane's two decks took 701 to 753 CPU s in the run of 7944a5e, 404 to 447 s in that
+of 77cc4ab and 1000 to 1092 s in this one. Earlier runs took 44 minutes and 142.0 CPU minutes
+(1e62e83, the flow in one thread), 20 minutes and 99.0 CPU minutes (50cd4fb, without the flow), and
+242.8 and about 380 CPU minutes (30cc71e and e21cc26).
