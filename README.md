@@ -222,6 +222,10 @@ from the RTL run are counted.
 | Flow wall time, CPU time (`flow_wall_s`, `flow_cpu_s`) | 433 s, 990 s (4 threads) | about 1900 s (1 thread) |
 | Flow bench wall time, CPU time with the gate-level tests (`wall_s`, `cpu_s`) | 479 s, 1037 s | 1941 s of CPU |
 
+The logic did not change in the CI run of c462ef3, which gave the same slack, cell counts and areas,
+and took 1016 s of wall time and 2102 CPU s for the flow (1118 s and 2206 s for the bench) on a
+machine that ran every deck about 2.4 times slower.
+
 The worst setup path at the slow corner ends on the sequencer's state register from word[1]
 (`sequencer.state[0]`), and the worst hold checks are reset releases (removal) of a sequencer
 register at the slow corner (`sequencer.bracket_sum[3]`) and, at the fast corner, a host register's
@@ -262,22 +266,24 @@ the Verilated model's internal registers) at every word clock of one calibration
 
 ![Bathtubs of the three latches, 25 mm trace](doc/bathtub.png)
 
-| Eye opening, 25 mm trace (`make bathtub` at a6045c1) | tt | ss | ff |
+| Eye opening, 25 mm trace (`make bathtub` at a8909af) | tt | ss | ff |
 |---|---|---|---|
-| Latch 1, counted to 5e-7 / extrapolated to 1e-12 | 190 / 160 ps | 188 / 157 ps | 192 / 164 ps |
-| Latch 2, counted to 5e-7 / extrapolated to 1e-12 | 188 / 162 ps | 185 / 158 ps | 192 / 166 ps |
-| Latch 3, counted to 5e-7 / extrapolated to 1e-12 | 190 / 161 ps | 188 / 160 ps | 190 / 165 ps |
-| Fitted sigma of the tails | 6.0 to 6.5 ps | 5.8 to 6.2 ps | 5.7 to 6.5 ps |
-| CPU time of the run | 118 s | 118 s | 113 s |
+| Latch 1, counted to 5e-7 / extrapolated to 1e-12 | 190 / 161 ps | 185 / 160 ps | 195 / 166 ps |
+| Latch 2, counted to 5e-7 / extrapolated to 1e-12 | 190 / 163 ps | 187.5 / 160 ps | 190 / 166 ps |
+| Latch 3, counted to 5e-7 / extrapolated to 1e-12 | 192.5 / 162 ps | 185 / 157 ps | 195 / 166 ps |
+| Fitted sigma of the tails | 5.8 to 6.7 ps | 5.7 to 6.3 ps | 5.8 to 6.5 ps |
+| CPU time of the run | 259 s | 294 s | 269 s |
 
 The fitted sigma is above the 4.2 ps that the jitter of two edges gives alone, because the latch
 noise, the supply ripple and the line's spread also reach the tail. We have not separated them.
 
 ![Training trace at ss, 25 mm trace](doc/training_ss.png)
 
-At ss on the 25 mm trace the calibration takes 2965 word clocks, the same as `cal_word_clocks_25mm`
-of the default run: alignment 166, trim and vernier of latches 1 to 3 with 445, 459 and 473 clocks
-of trim and 345 of vernier each, delay search 123 a latch, and the check from clock 2947 to done.
+At ss on the 25 mm trace the calibration takes 2952 word clocks (`make training-trace` at f8e4dd2),
+the same as `cal_word_clocks_25mm` of the default run: alignment 181, trim and vernier of latches 1
+to 3 with 431, 473 and 445 clocks of trim and 345 of vernier each, delay search 123 a latch, and the
+check from clock 2934 to done. The bathtub runs took 2.2 to 2.5 times the CPU time of the earlier ones
+(113 to 118 s at a6045c1) on a slower machine, as every deck of the CI run of c462ef3 did.
 
 ## Running it
 
