@@ -608,7 +608,8 @@ hand run of its deck, on the extracted slice, outside CI.
   against 96.7 ps in the replay, and ``model_agreement`` read 27.0 %, over its 20 %. The line deck of
   the characterisation now runs every fourth code from 56 to 80, so the table at ss reaches code 68
   (3.3 ps of spread; 7.3 ps at 72). Training at ss then puts latch 3 at code 70, and the ss lane gave
-  86.8 ps against 96.7 ps (11.4 %), tt 95.3 ps (2.8 %) and ff 103.8 ps (3.4 %), all without error.
+  86.8 ps against 96.7 ps (11.4 %), tt 95.3 ps (2.8 %) and ff 103.8 ps (3.4 %), without error in
+  288, 272 and 288 bits.
   At tt the default seed now trains latch 2 at code 56, where seven of eight other seeds give 57; the
   model's own margin at tt is 98.0 ps with these codes.
 

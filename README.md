@@ -256,8 +256,8 @@ Two more modes of `link_model` give the plots in `doc/`. `--bathtub` trains on o
 waits for lock on PRBS7 and then moves each latch's sampling instant alone from -200 to +200 ps in
 2.5 ps steps. At every offset it counts the latch's wrong decisions, those that differ from the
 thermometer bit of the symbol sent, over the same 2,000,000 symbols with a fresh noise draw for
-each decision. That count keeps one corner at about 2 minutes of CPU and gives a counted floor of
-5e-7. Beyond each edge the rate levels at about a quarter, because only the symbols whose falling
+each decision. That count keeps one corner at 2 to 5 minutes of CPU, by machine, and gives a counted
+floor of 5e-7. Beyond each edge the rate levels at about a quarter, because only the symbols whose falling
 edge lies there can be misread. Each side's tail is fitted by a straight line in
 Q = Phi^-1(1 - rate / share), where share is the fraction of symbols of that edge's value, over the
 points with 10 errors or more up to a tenth of the share, and extrapolated to 1e-12. `--training-trace`
@@ -266,7 +266,7 @@ the Verilated model's internal registers) at every word clock of one calibration
 
 ![Bathtubs of the three latches, 25 mm trace](doc/bathtub.png)
 
-| Eye opening, 25 mm trace (`make bathtub` at a8909af) | tt | ss | ff |
+| Eye opening, 25 mm trace (link model estimate, 3 ps rms jitter, 1 mV rms noise, `make bathtub` at a8909af) | tt | ss | ff |
 |---|---|---|---|
 | Latch 1, counted to 5e-7 / extrapolated to 1e-12 | 190 / 161 ps | 185 / 160 ps | 195 / 166 ps |
 | Latch 2, counted to 5e-7 / extrapolated to 1e-12 | 190 / 163 ps | 187.5 / 160 ps | 190 / 166 ps |
