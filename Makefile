@@ -9,7 +9,7 @@ UNIT_TESTS := $(patsubst tests/unit/%.cpp,build/test/%,$(wildcard tests/unit/*_t
 
 SIGNOFF_CONFIG := signoff/lira_rx.toml
 
-.PHONY: all tools test rtl-test lane lane_delay model-bench delay carries delay_supply latch_offset channel logic flow flow-bench model-params boost-step pin-loads layout layout-plot slice-delay signoff datasheet eye-plot bathtub training-trace clean
+.PHONY: all tools test rtl-test lane lane_delay lane_range model-bench delay carries delay_supply latch_offset channel logic flow flow-bench model-params boost-step pin-loads layout layout-plot slice-delay signoff datasheet eye-plot bathtub training-trace clean
 all: tools
 
 tools: $(TOOLS)
@@ -49,7 +49,7 @@ rtl-test:
 
 # BENCHES, ONE CORNER
 CORNER ?= tt
-lane lane_delay delay carries delay_supply latch_offset channel: tools $(MODEL_TOOLS)
+lane lane_delay lane_range delay carries delay_supply latch_offset channel: tools $(MODEL_TOOLS)
 	signoff sim $(SIGNOFF_CONFIG) $@ --corner $(CORNER)
 
 model-bench: tools $(MODEL_TOOLS)

@@ -194,6 +194,25 @@ def write_deck(folder, name, title, body, params=None):
     deck.write_text("\n".join(lines) + "\n")
     return deck
 
+# A deck of lane_delay or lane_range for one trace. The source deck is written for the 25 mm trace
+# and writes STEM_wave.txt; each copy swaps the trace's subcircuit and the wave's name.
+def trace_deck(folder, stem, trace, title, needed=()):
+    source = require(BENCHES / f"{stem}.sp", f"the {stem} deck")
+    wave = f"{stem}_{trace}.txt"
+    body = []
+    for line in bench_body(source):
+        line = line.replace(f"{stem}_wave.txt", wave)
+        body.append(line.replace("trace_25mm", f"trace_{trace}"))
+    if not any(wave in line for line in body):
+        fail(f"{stem}.sp writes no {stem}_wave.txt")
+    if not any(f"xtrace tx_out pad trace_{trace}" in line for line in body):
+        fail(f"{stem}.sp has no 25 mm trace to swap")
+    for line in needed:
+        if line not in body:
+            fail(f"{stem}.sp has no line '{line}'")
+    return write_deck(folder, f"{stem}_{trace}.sp", f"* {title}, {trace} trace", body), wave
+
+
 
 # CHARACTERISATION
 # Every block deck is written first and all run at once, and then each tool reads its deck's waves.

@@ -24,6 +24,7 @@ BENCH_VIEW = {
     "model": "model",
     "delay": "transistors",
     "lane_delay": "transistors",
+    "lane_range": "transistors",
     "delay_supply": "transistors",
     "carries": "transistors",
     "latch_offset": "transistors",
@@ -341,6 +342,12 @@ def block_table(run):
     lines += corner_table(run, "lane_delay", [
         ("Sampling delay at code 0 in the lane's own drive, 8 mm and 25 mm", ["code0_ns_8mm", "code0_ns_25mm"], "ns"),
         ("Comparator and line at code 0, 25 mm", ["comparator_ns_25mm", "line_ns_25mm"], "ns"),
+    ])
+    lines += [""]
+    lines += corner_table(run, "lane_range", [
+        ("Largest delay that a held code gives to every symbol at 2 ns, 8 mm and 25 mm",
+         ["range_ns_8mm", "range_ns_25mm"], "ns"),
+        ("Code that gives it, 8 mm and 25 mm", ["range_code_8mm", "range_code_25mm"], "code"),
     ])
     lines += [""]
     lines += corner_table(run, "delay_supply", [

@@ -170,6 +170,51 @@ HistoryDelays alternating_delays(const Wave &wave, double t0, std::size_t symbol
     return worst;
 }
 
+std::vector<HeldCode> held_code_delays(const Wave &wave, double t0, const std::vector<long> &codes,
+                                       std::size_t settle, std::size_t timed) {
+    if (settle < 1 || timed < 1 || codes.empty())
+        throw std::runtime_error("a held-code run needs at least one code, one settling and one timed symbol a block");
+    std::size_t block = settle + timed;
+    std::size_t symbols = codes.size() * block + 1;
+    auto timings = symbol_timings(wave);
+    if (timings.size() + 1 != symbols)
+        throw std::runtime_error(std::to_string(timings.size() + 1) + " launch edges for " + std::to_string(symbols) +
+                                 " symbols sent");
+
+    std::vector<HeldCode> rows;
+    for (long code : codes) rows.push_back({code, NAN, NAN, timed, 0});
+    for (std::size_t k = 0; k < timings.size(); ++k) {
+        double start = t0 + symbol_period * static_cast<double>(k);
+        if (!(timings[k].launch >= start && timings[k].launch < start + symbol_period))
+            throw std::runtime_error("launch " + std::to_string(k) + " at " + std::to_string(timings[k].launch * 1e9) +
+                                     " ns lies outside its symbol's period");
+        if (k % block < settle) continue;
+
+        HeldCode &row = rows[k / block];
+        double sampling = timings[k].sampling;
+        if (!std::isfinite(sampling)) {
+            ++row.missed;
+            continue;
+        }
+        row.low = std::isfinite(row.low) ? std::min(row.low, sampling) : sampling;
+        row.high = std::isfinite(row.high) ? std::max(row.high, sampling) : sampling;
+    }
+    return rows;
+}
+
+double held_range(const std::vector<HeldCode> &rows, long &code) {
+    double range = 0;
+    code = -1;
+    for (const auto &row : rows) {
+        if (row.missed > 0 || !std::isfinite(row.low)) continue;
+        if (code < 0 || row.low > range) {
+            range = row.low;
+            code = row.code;
+        }
+    }
+    return range;
+}
+
 std::vector<PeriodRow> period_table(const std::vector<SymbolTiming> &symbols, std::size_t settle,
                                     double last_sampling) {
     std::vector<PeriodRow> rows;

@@ -50,6 +50,24 @@ struct HistoryDelays {
 
 HistoryDelays alternating_delays(const Wave &wave, double t0, std::size_t symbols, std::size_t settle);
 
+// One code held by one latch for a block of symbols, codes[b] in block b. Block b covers symbols
+// b * (settle + timed) on, and its first `settle` are dropped because the line still recalls the
+// previous code. One symbol follows the last block to give its last timed symbol a launch after it.
+// The columns are those of symbol_timings, and launch k must fall within symbol k's period.
+struct HeldCode {
+    long code;
+    double low;   // least sampling delay of the timed symbols clocked, seconds; NaN when none was clocked
+    double high;  // largest
+    std::size_t timed;
+    std::size_t missed;  // timed symbols whose latch saw no clock
+};
+
+std::vector<HeldCode> held_code_delays(const Wave &wave, double t0, const std::vector<long> &codes,
+                                       std::size_t settle, std::size_t timed);
+
+// Largest `low` over the rows that missed no symbol, and its code; 0 and code -1 when none is left.
+double held_range(const std::vector<HeldCode> &rows, long &code);
+
 struct PeriodRow {
     long code;
     double line_mean;  // seconds

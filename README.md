@@ -62,6 +62,7 @@ on every transmitter edge and 1 mV rms of noise at every latch decision.
 | Sampling delay at code 0 (delay, extracted slice) | 0.469 ns | 0.543 ns | 0.404 ns | 0.6 ns or less |
 | Sampling delay at code 0 in the lane's own drive, worst of both traces (lane_delay, extracted slice) | 0.483 ns | 0.558 ns | 0.417 ns | 0.6 ns or less |
 | Sampling delay at code 127 (delay, extracted slice) | 1.679 ns | 1.907 ns | 1.456 ns | 1.4 ns or more |
+| Largest sampling delay that a held code gives to every symbol at the 2 ns period, worst of both traces (lane_range, extracted slice, signoff sim outside CI) | 1.452 ns | 1.330 ns | 1.547 ns | 1.4 ns or more |
 | Largest delay step (delay, extracted slice) | 12.0 ps | 14.4 ps | 10.3 ps | 20 ps or less |
 | Non-monotonic steps (delay, extracted slice) | 0 | 0 | 0 | 0 |
 | Major carries not rising, code 127 (carries, extracted slice) | 0, 1.650 ns | 0, 1.871 ns | 0, 1.425 ns | 0, 1.4 ns or more |
@@ -302,7 +303,7 @@ make layout                                # the drawn tap slice, build/gds/tap_
 make lane CORNER=tt                        # one lane run at one corner, through signoff sim
 ```
 
-`make delay`, `make lane_delay`, `make carries`, `make delay_supply`, `make latch_offset`, `make channel`, `make model-bench`,
+`make delay`, `make lane_delay`, `make lane_range`, `make carries`, `make delay_supply`, `make latch_offset`, `make channel`, `make model-bench`,
 `make logic`, `make flow-bench` and `make slice-delay` run the other benches the same way, and `make signoff` runs the
 whole sign-off of the receiver. `make flow` runs the logic's OpenROAD flow alone into `build/flow`. `make layout-plot` redraws `doc/tap_slice_layout.png` from the GDS.
 `make boost-step CORNER=tt` runs the lane with the boost register stepped, outside CI, and `make pin-loads`
@@ -340,6 +341,7 @@ together.
 | delay | command | sampling delay from the comparator input at all 128 codes (code 0, code 127, largest step, non-monotonic steps) in a spaced sweep run as two halves, and the line's offset against the 2 ns table of the committed parameter set (`table_offset_ps`, over the codes that table holds) |
 | carries | command, folded deck | sampling delay at each major carry (2^k - 1 to 2^k) and at codes 0 and 127, on a short run of its own: carries that do not rise, and the code-127 delay |
 | lane_delay | command | sampling delay at code 0 in the lane's own drive: the transmitter model through each trace into the receiver with every code, trim, swap and sel bit low and boost 2, symbols 0 and 3 in turn at the 2 ns period, no ripple, one deck a trace under the kit's start-up, run as the block decks are (one at a time in CI); from the rising zero crossing of outp - outn to each latch clock at vdd/2, the worst of the three latches for each trace and history, the comparator's and the line's share, and the worst of all (`code0_ns`, row `delay_range_low_lane`) |
+| lane_range | command | sampling delay range at the 2 ns period in the lane's own drive: the transmitter model sends PRBS7 through each trace into the receiver with boost 2, no ripple, one deck a trace under the kit's start-up, run as lane_delay's; the three latches hold codes 84, 92 and 100, then 108, 116 and 124, for 15 symbols each, the first 3 dropped; for each code the smallest and largest sampling delay from the rising zero crossing of outp - outn to its latch clock at vdd/2 and the symbols without a latch clock, and for each trace the largest delay that a code gives to every timed symbol; the smaller of the two traces is `range_ns` (row `delay_range_high_lane`) |
 | delay_supply | command, folded deck | supply sensitivity at the code nearest 1.25 ns, the larger of a +-20 mV step and a 40 mVpp 125 MHz ripple at eight phases, in one transient, with the latch inputs' common mode from the CTLE's own load |
 | latch_offset | deck and post, 16 mismatch samples | the latch's offset on transistors at the lane's 2 ns period in 19 decisions: a sign search for the pair of trims n and n+1 around the null in the logic's own order, two decisions at each trim from n-1 to n+3, and two at trims -15 and 15; then the logic's own trim search on that table through `trim_residual`, and the residual in time |
 | model | command | characterises the blocks, counts the numbers of the committed parameter set of its corner that its characterisation does not give back (`params_changed`), trains the logic on the link model on both traces, and runs a million PRBS7 bits on each |
