@@ -53,11 +53,10 @@ cgo_b3 other3 vss 100f
 
 * CODE UNDER TEST
 * Codes 0, 8, ..., 56, then every fourth code to 80, then 88, ..., 112, eight symbols each, moved
-* 0.3 ns before a rising crossing. Above 56 the line bends at ss, where it is no longer reset within
-* the period, and latch 3 trains there, so those codes are run closer together. The period table
-* ends at 112 or earlier at every corner: ff reaches a 1.5 ns sampling delay at 112, and dly misses
-* a launch at 120 at tt and at 96 at ss. delay_spread prints the last code and its sampling delay,
-* so a table cut short by the end of the record is seen.
+* 0.3 ns before a rising crossing. Latch 3 trains between 56 and 80 at ss, so those codes are run
+* closer together. The run reaches a 1.5 ns sampling delay by code 112 at every corner (96 at ss,
+* 104 at tt, 112 at ff), and delay_spread stops there. It prints the last code and its sampling
+* delay, so a table cut short by the end of the record is seen.
 vcode0 code_drive0 0 0
 vcode1 code_drive1 0 0
 vcode2 code_drive2 0 pwl(0n 0 133.65n 0 133.75n {vdd} 149.65n {vdd} 149.75n 0

@@ -29,13 +29,16 @@ xgobla go_b launch go_b_mid vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3
 xgoblb go_b_mid armed vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xgoblc go_b go vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgobpa go_b_up launch vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xgobpb go_b_up armed vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* reset edge of node1
-xgobpc go_b go go_b_up vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* Reset edge of both nodes. After a symbol longer than the code's delay, armed alone lifts go_b, so
+* this pair is 16 and 24 um, which brings go_b up within 0.2 ns of dly at ss and resets the line
+* before the next launch at the codes that reach 1.5 ns at the 2 ns period.
+xgobpb go_b_up armed vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xgobpc go_b go go_b_up vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * go = not(dly + go_b); full swing before dly rises at code 0, because it clears armed. go_b's fall
 * kicks go below ground, so the pull-up pair is 8 um to lift it within the 0.25 ns before dly
-* rises at code 0 at ss.
-xgona go dly vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* rises at code 0 at ss. The dly pull-down is 4 um against go_b's 24 um pull-up gate, so go falls
+* within 0.1 ns of dly.
+xgona go dly vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xgonb go go_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgopa go_up dly vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xgopb go go_b go_up vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58

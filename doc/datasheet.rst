@@ -295,14 +295,14 @@ Temperature
 ~~~~~~~~~~~
 
 The sign-off pairs slow devices with 105 °C and a low supply, and fast devices with -40 °C and a
-high supply. Slow devices at -40 °C and fast devices at 105 °C miss the delay rows on the present
-slice (``crossed/temperature_ends`` in the known limits; ``signoff sim`` runs outside CI, extracted
+high supply. At the two other ends the present slice gives (``signoff sim`` runs outside CI, extracted
 slice):
 
-- slow-cold at 1.71 V keeps code 0 within 0.6 ns (0.552 ns on the delay sweep, 0.572 ns in the lane's
-  own drive), but its largest step is 20.7 ps, and at the 2 ns period its line stops rising below
-  1.4 ns (1.31 ns) and then falls and misfires at higher codes;
-- fast-hot keeps the highest code below 1.4 ns (1.174 ns at 1.89 V and 1.204 ns at 1.71 V).
+- slow-cold at 1.71 V: code 0 at 0.551 ns on the delay sweep and 0.581 ns in the lane's own drive,
+  the largest step 19.98 ps (code 63), and at the 2 ns period 1.53 ns of sampling delay at code 68 in
+  the model bench's line deck, with 11.4 ps of spread over the symbol history;
+- fast-hot: the highest code stays below 1.4 ns (1.157 ns at 1.89 V and 1.191 ns at 1.71 V), which
+  misses the range row (``crossed/temperature_ends`` in the known limits).
 
 Slow-cold at 1.89 V was not run. The crossed-corner runs of earlier circuits, on the schematic and
 outside CI, are kept in ``doc/crossed_corners.rst``:
@@ -337,8 +337,8 @@ Conditions of the figures
   line (R47, ``bench/latch_char_stability``), and the folded netlist of the command benches is not
   held to the extraction in CI (R46).
 - The capture setup and hold are timed against launch, not against the delayed capture clock (R30).
-- The delay line misses its supply row at every corner (R26, R39), and at ss it is not reset within
-  the period at codes above about 80 (R41).
+- The delay line misses its supply row at every corner (R26, R39). At the 2 ns period it is reset
+  before the next launch up to about code 95 at ss (R41, B2), and the model's ss table ends at code 80.
 - The supply is ideal apart from its ripple, the lane sees four ripple phases (R58), and some
   schematics and the wires between blocks lack estimated wire loads (R57).
 
@@ -731,7 +731,6 @@ that made them, its cause where known, and the attempts made. ``make datasheet``
 list and ``signoff/pending`` differ.
 
 - ``lira_rx:spec:delay_supply``: the line's supply sensitivity at the 1.25 ns code is 0.69, 0.76 and 0.72 ps/mV at tt, ss and ff against 0.5, after five recorded attempts (CI run of c462ef3, extracted slice).
-- ``lira_rx:spec:logic_bench``: 2 of the logic bench's 48 cases fail, both on the ss parameter set, whose latch trim table is not monotonic; three recorded attempts.
 - ``model/e0_sign``: the model's register read drops EDGE0's sign, so an extrapolated E0 of -1.5 codes would read 126.5.
 - ``logic/noise_free_trim_seeds``: the noise-free ±10 mV offset cases fail 43 of 120 runs at ss and ff over 30 shifted seeds, outside CI.
 - ``logic/prbs_lock_seam``: the Icarus case ``prbs_lock`` counts one error at the seam between pattern and PRBS7 before lock, a listed miss.
@@ -741,7 +740,6 @@ list and ``signoff/pending`` differ.
 - ``model/boost_step``: no model run steps the boost register.
 - ``model/falling_step``: the model uses the rising step for falling edges, whose levels differ by 10 % at ss on 25 mm.
 - ``model/comparator_mismatch``: the comparator's trip spreads with σ 5.5 mV and its latency with σ 13.6 ps at tt, untrimmed and left out of the model.
-- ``block/line_period_spread``: at ss the line is not reset within the 2 ns period above code 64 (7.3 ps spread at code 72, 18.5 ps at 80), and the model's table ends at code 68.
 - ``block/latch_trim_range``: on the drawn slice the trim moves the offset by -11.7 to +14.9 mV at ss, not monotonic, against ±83 mV on the schematic.
 - ``block/line_arming_code0``: the arming with a launch as long as a symbol is not shown by the latch decks.
 - ``block/latch_decision_time``: on the drawn slice the latch resolves 128 mV in 0.22 to 0.30 ns at ss, and t follows 0.63 to 1.0 ns after the latch clock.
@@ -758,7 +756,7 @@ list and ``signoff/pending`` differ.
 - ``crossed/delay_ff_hot_low_range``: an earlier line reached 1.319 ns at code 127 at ff, 1.71 V, 105 °C (schematic).
 - ``crossed/comparator_ss_lowrc``: an earlier comparator took 230 ps at ±50 mV at ss with low R and C (schematic).
 - ``crossed/comparator_hysteresis``: an earlier comparator's hysteresis was 2.5 mV at ff, 105 °C and 25.5 mV at ss, -40 °C (schematic).
-- ``crossed/temperature_ends``: slow devices at -40 °C and fast devices at 105 °C miss the delay rows on the present slice. Slow-cold has a 20.7 ps step, and at the 2 ns period its line stops rising below 1.4 ns. Fast-hot keeps the highest code below 1.4 ns.
+- ``crossed/temperature_ends``: fast devices at 105 °C keep the highest code below 1.4 ns (1.157 ns at 1.89 V, 1.191 ns at 1.71 V); slow-cold was run at 1.71 V only.
 - ``bench/ngspice_mode``: the lane, model and delay benches run ngspice in its own device mode and the other decks under the kit's start-up.
 - ``bench/supply_crossing_level``: the supply deck crosses dly at half the instantaneous vdd; at a fixed 0.9 V it reads 0.78 to 0.84 ps/mV.
 - ``bench/latch_char_stability``: the latch table that the model reads moves by far more than its resolution on small changes of the line.

@@ -613,6 +613,46 @@ hand run of its deck, on the extracted slice, outside CI.
   At tt the default seed now trains latch 2 at code 56, where seven of eight other seeds give 57; the
   model's own margin at tt is 98.0 ps with these codes.
 
+The line's range at the 2 ns period
+-----------------------------------
+
+The delay sweep and the carries run keep 4 ns between symbols and read 1.907 and 1.871 ns at code 127
+at ss. The receiver launches its lines every 2 ns, and at ss no held code gave 1.4 ns to every symbol
+of a PRBS7 run: the new ``lane_range`` bench (row ``delay_range_high_lane``) read 1.330 ns at code 84
+over 8 mm and 1.332 ns over 25 mm, and codes 92 to 124 left 2 to 7 of their 12 timed symbols without
+a latch clock. tt gave 1.452 ns at code 100 and ff 1.547 ns at code 116. The trials below ran a hand
+deck outside CI: one extracted slice and the comparator, driven as ``delay_2ns.sp`` drives them, with
+30 PRBS7 symbols at 2 ns and the code held, at ss. The base slice gave 1.307 ns at code 80 there.
+
+- **Reset waited on go_b.** Once dly rises, go falls through a 2 um pull-down and go_b rises through
+  two series PMOS (12 um on go, 8 um on armed, since launch is still high after a long symbol) into
+  about 100 fF of stage switch, reset and run inverter gates. At code 84 go_b took 0.35 ns to pass
+  1.3 V, node1 and node2 were reset 0.7 ns after dly, and at the next launch dly was still at 1.2 to
+  1.4 V and node2 90 mV short of vdd. The next delay came out short, the one after long, and past
+  code 86 the line aborted when launch fell before go had risen.
+- **Trials** (go pull-down, go_b pull-ups on go and on armed, in um; code 0 on the carries run at ss
+  against 0.5475 ns; the largest least delay over codes 84 to 100 by 4):
+
+  - 4, 24, 8: code 0 0.5517 ns, 1.402 ns at code 84, code 96 missing clocks;
+  - 4, 18, 12: code 0 0.5483 ns, 1.454 ns at code 92;
+  - 4, 24, 16: code 0 0.5552 ns, 1.522 ns at code 96;
+  - 4, 24, 16 with the run inverter at 6/12 um: code 0 0.5663 ns, 1.509 ns at code 96;
+  - 4, 32, 20: code 0 0.5670 ns, 1.556 ns at code 100.
+
+  We kept 4, 24 and 16 um, which gains as much range as the largest pair for less than half its cost
+  at code 0.
+- **Result** (``signoff sim`` outside CI, extracted slice). ``lane_range`` reads 1.514 ns at ss (code
+  92 over 25 mm, 1.519 ns at code 100 over 8 mm), 1.579 ns at tt (code 108) and 1.657 ns at ff (code
+  124). Code 0 in the lane's own drive moved from 0.558 to 0.570 ns at ss. With every code from 0
+  played at 2 ns in the hand deck (4 symbols timed each), the line stays monotonic with steps of at
+  most 18.9 ps up to code 95 at ss, 19.1 ps up to 111 at tt and 19.3 ps up to 127 at ff, the largest
+  each time at the carry into code 64 (19.4 and 20.9 ps at tt and ff on the base slice). The ss table
+  of the model now reaches code 80, and training puts latch 3 at code 66. At slow-cold (ss devices,
+  1.71 V, -40 °C) the model's line deck reaches 1.53 ns at the 2 ns period against 1.31 ns before, and
+  fast-hot code 127 moved from 1.174 and 1.204 ns to 1.157 and 1.191 ns (1.89 and 1.71 V). delay_supply
+  read 0.769 ps/mV at ss against 0.761, and the logic bench failed none of its 48 cases on the new
+  parameter sets.
+
 Sign-off cost
 -------------
 

@@ -383,8 +383,8 @@ None eased a limit.
    * - R41
      - The line is not reset within the period at codes that training visits at ss.
      - serious
-     - A period budget and an alignment bracket that stops at the first code past E3. Not built yet.
-     - ``block/line_period_spread`` in ``signoff/pending``.
+     - The launch catcher's reset edge widened (B2). The model's period table ends where the spread passes 5 ps.
+     - ``delay_range_high_lane`` on the ``lane_range`` bench, every corner.
    * - R42
      - The CI, flow and training work was too large for one piece.
      - serious
@@ -557,3 +557,8 @@ Faults found in the built receiver
      - moderate
      - The comparator's output buffer tapered for launch's 180 fF.
      - ``delay_range_low_lane`` on the ``lane_delay`` bench, every corner.
+   * - B2
+     - At 2 ns the ss line was not reset before the next launch above code 84, so no code gave 1.4 ns to every symbol.
+     - minor
+     - go and go_b's reset edge widened (4, 24 and 16 um).
+     - ``delay_range_high_lane`` on the ``lane_range`` bench, every corner.

@@ -368,8 +368,9 @@ because every line runs on about three times its current), `narrow_edge_sum` (th
 11 bits, caught by `logic_bench_tt`) and `layout_track_clearance` in `signoff/tap_slice.toml` (the
 layout script's track packing with the sign of its clearance turned, so two nets share a track,
 caught by LVS). `logic_bench_tt`, `carries_monotonic` and `carries_range_high` are rows of the
-project's own configuration. The first is the logic bench's failures on the tt parameter set, because
-`logic_bench` itself misses on the clean design. The other two hold the major carries and code 127 on
+project's own configuration. The first is the logic bench's failures on the tt parameter set, which
+the clean logic has passed on every parameter set so far, while `logic_bench` itself missed on earlier
+ss and ff sets. The other two hold the major carries and code 127 on
 the carries bench, so that the circuit faults rerun a bench of about a minute and not the delay or
 model bench.
 
