@@ -298,14 +298,14 @@ The sign-off pairs slow devices with 105 °C and a low supply, and fast devices 
 high supply. At the two other ends the present slice gives (``signoff sim`` runs outside CI, extracted
 slice):
 
-- slow-cold at 1.71 V: code 0 at 0.551 ns on the delay sweep and 0.581 ns in the lane's own drive,
-  the largest step 19.98 ps (code 63), and at the 2 ns period 1.53 ns of sampling delay at code 68 in
-  the model bench's line deck, with 11.4 ps of spread over the symbol history;
-- fast-hot: the highest code stays below 1.4 ns (1.157 ns at 1.89 V and 1.191 ns at 1.71 V), which
-  misses the range row (``crossed/temperature_ends`` in the known limits).
+- slow-cold at 1.71 V: code 0 at 0.561 ns on the delay sweep and 0.590 ns in the lane's own drive,
+  and at the 2 ns period 1.53 ns of sampling delay at code 68 in the model bench's line deck, with
+  11.8 ps of spread over the symbol history, but the largest step is 20.7 ps (code 63), over 20 ps;
+- fast-hot: the highest code stays below 1.4 ns (1.180 ns at 1.89 V and 1.212 ns at 1.71 V).
 
-Slow-cold at 1.89 V was not run. The crossed-corner runs of earlier circuits, on the schematic and
-outside CI, are kept in ``doc/crossed_corners.rst``:
+These two ends miss the delay rows (``crossed/temperature_ends`` in the known limits). Slow-cold at
+1.89 V was not run. The crossed-corner runs of earlier circuits, on the schematic and outside CI, are
+kept in ``doc/crossed_corners.rst``:
 
 - the reworked delay line of f3d0372 at ss, 1.71 V, -40 °C was monotonic over 0.520 to 2.741 ns, with
   34 steps over 20 ps (up to 25.0 ps at code 119);
@@ -756,7 +756,7 @@ list and ``signoff/pending`` differ.
 - ``crossed/delay_ff_hot_low_range``: an earlier line reached 1.319 ns at code 127 at ff, 1.71 V, 105 °C (schematic).
 - ``crossed/comparator_ss_lowrc``: an earlier comparator took 230 ps at ±50 mV at ss with low R and C (schematic).
 - ``crossed/comparator_hysteresis``: an earlier comparator's hysteresis was 2.5 mV at ff, 105 °C and 25.5 mV at ss, -40 °C (schematic).
-- ``crossed/temperature_ends``: fast devices at 105 °C keep the highest code below 1.4 ns (1.157 ns at 1.89 V, 1.191 ns at 1.71 V); slow-cold was run at 1.71 V only.
+- ``crossed/temperature_ends``: slow-cold has a 20.7 ps step, and fast-hot keeps the highest code below 1.4 ns (1.180 ns at 1.89 V, 1.212 ns at 1.71 V).
 - ``bench/ngspice_mode``: the lane, model and delay benches run ngspice in its own device mode and the other decks under the kit's start-up.
 - ``bench/supply_crossing_level``: the supply deck crosses dly at half the instantaneous vdd; at a fixed 0.9 V it reads 0.78 to 0.84 ps/mV.
 - ``bench/latch_char_stability``: the latch table that the model reads moves by far more than its resolution on small changes of the line.

@@ -446,6 +446,12 @@ def pack_tracks(row):
 # A net with pins in more than one row climbs between their channels on a met3 spine. Spines that
 # reach the load rows stay in the entry zone left of the MIMs. node1 and node2 turn to met4 below
 # the load rows and climb between the two halves, each to the met4 bars of its own half.
+# The bias nets climb between the node1 and node2 spines. pbias is kept beside node1 and ibias beside
+# node2, about 1.4 fF each, so each node's swing pushes the bias of the stage it feeds against its own
+# edge. Swapped, they shorten the line by about 39 ps at code 127 at ff.
+BIAS_SPINES = {"pbias": "node1", "ibias": "node2"}
+
+
 class Spine:
     def __init__(self, net, landings, x):
         self.net, self.landings, self.x = net, sorted(landings), x
@@ -469,6 +475,10 @@ def plan_spines(rows, load_rows, entry, node_x):
         xs = sorted(x for row_xs in nets[net].values() for x in row_xs)
         if net in node_x:
             candidates = [node_x[net]]
+        elif net in BIAS_SPINES:
+            node = BIAS_SPINES[net]
+            inward = 1 if node_x[node] < max(node_x.values()) else -1
+            candidates = [node_x[node] + inward * step * SPINE_PITCH for step in range(2, 6)]
         elif span[1] >= first_load:
             candidates = list(range(600, entry - MIM_CLEARANCE - 600, SPINE_PITCH))
         else:
