@@ -34,7 +34,7 @@ done. The host then switches the transmitter to PRBS7, and the checker counts er
 The slice is now drawn, and every bench of the receiver simulates the extracted slice (capacitance
 only) in place of its schematic; the other blocks stay schematic, which is why the sign-off's table
 calls these rows "on the schematic". The figures below come from the whole CI run on a clean clone
-(`signoff run signoff/lira_rx.toml`, commit c462ef3). The lane carries 160 PRBS7 symbols through the
+(`signoff run signoff/lira_rx.toml`, commit 1c4fead). The lane carries 160 PRBS7 symbols through the
 25 mm trace with 40 mVpp of 125 MHz ripple on vdd, using the codes and trims that the logic found on
 the link model at the same corner, on the committed parameter set of that corner (`model/params/`),
 which the model bench's own characterisation gave back in the same run, every number within 1e-5 of
@@ -49,37 +49,37 @@ on every transmitter edge and 1 mV rms of noise at every latch decision.
 |---|---|---|---|---|
 | PRBS7 bit errors (lane, extracted slice) | 0 | 0 | 0 | 0 |
 | Bits compared (lane) | 272 | 288 | 288 | 254 or more |
-| Timing margin, worst latch (lane, extracted slice) | 95.3 ps | 86.8 ps | 103.8 ps | 50 ps or more |
-| Model margin on the same symbols and codes (lane, model replay) | 98.0 ps | 96.7 ps | 107.4 ps | |
-| Model against transistors (lane) | 2.8 % | 11.4 % | 3.4 % | 20 % or less |
-| Receiver energy (lane, vdd and iref) | 15.0 pJ/bit | 13.5 pJ/bit | 16.3 pJ/bit | 20 pJ/bit at tt |
-| Codes, latches 1 to 3 (training on the model) | 34, 56, 78 | 25, 47, 70 | 44, 68, 90 | |
-| Trims, latches 1 to 3 (training on the model) | 4, 0, 2 | 9, 13, 10 | 0, 0, 2 | |
-| Calibration, 8 mm / 25 mm (model) | 2496 / 2426 | 2439 / 2952 | 2724 / 2825 | 4096 word clocks |
+| Timing margin, worst latch (lane, extracted slice) | 100.4 ps | 88.1 ps | 108.2 ps | 50 ps or more |
+| Model margin on the same symbols and codes (lane, model replay) | 104.9 ps | 90.8 ps | 111.1 ps | |
+| Model against transistors (lane) | 4.5 % | 3.1 % | 2.6 % | 20 % or less |
+| Receiver energy (lane, vdd and iref) | 14.9 pJ/bit | 13.3 pJ/bit | 16.3 pJ/bit | 20 pJ/bit at tt |
+| Codes, latches 1 to 3 (training on the model) | 33, 56, 77 | 21, 45, 65 | 43, 68, 90 | |
+| Trims, latches 1 to 3 (training on the model) | 1, 1, 3 | -4, -2, -1 | 2, 3, 2 | |
+| Calibration, 8 mm / 25 mm (model) | 2554 / 2652 | 2581 / 2651 | 2469 / 2839 | 4096 word clocks |
 | PRBS7 bit errors, 8 mm / 25 mm (model, 10^6 bits each) | 0 / 0 | 0 / 0 | 0 / 0 | 0 |
-| Model margin after training, 8 mm / 25 mm (model) | 110.7 / 97.6 ps | 100.8 / 96.6 ps | 111.0 / 106.8 ps | |
+| Model margin after training, 8 mm / 25 mm (model) | 109.6 / 104.5 ps | 100.0 / 90.7 ps | 113.1 / 110.2 ps | |
 | Committed parameter numbers not given back (model) | 0 | 0 | 0 | 0 |
-| Sampling delay at code 0 (delay, extracted slice) | 0.469 ns | 0.543 ns | 0.404 ns | 0.6 ns or less |
-| Sampling delay at code 0 in the lane's own drive, worst of both traces (lane_delay, extracted slice) | 0.483 ns | 0.558 ns | 0.417 ns | 0.6 ns or less |
-| Sampling delay at code 127 (delay, extracted slice) | 1.679 ns | 1.907 ns | 1.456 ns | 1.4 ns or more |
-| Largest sampling delay that a held code gives to every symbol at the 2 ns period, worst of both traces (lane_range, extracted slice, signoff sim outside CI) | 1.452 ns | 1.330 ns | 1.547 ns | 1.4 ns or more |
-| Largest delay step (delay, extracted slice) | 12.0 ps | 14.4 ps | 10.3 ps | 20 ps or less |
+| Sampling delay at code 0 (delay, extracted slice) | 0.477 ns | 0.557 ns | 0.410 ns | 0.6 ns or less |
+| Sampling delay at code 0 in the lane's own drive, worst of both traces (lane_delay, extracted slice) | 0.493 ns | 0.575 ns | 0.424 ns | 0.6 ns or less |
+| Sampling delay at code 127 (delay, extracted slice) | 1.681 ns | 1.912 ns | 1.456 ns | 1.4 ns or more |
+| Largest sampling delay that a held code gives to every symbol at the 2 ns period, worst of both traces, and its code (lane_range, extracted slice) | 1.578 ns, 108 | 1.514 ns, 92 | 1.659 ns, 124 | 1.4 ns or more |
+| Largest delay step (delay, extracted slice) | 12.0 ps | 14.2 ps | 10.2 ps | 20 ps or less |
 | Non-monotonic steps (delay, extracted slice) | 0 | 0 | 0 | 0 |
-| Major carries not rising, code 127 (carries, extracted slice) | 0, 1.650 ns | 0, 1.871 ns | 0, 1.425 ns | 0, 1.4 ns or more |
-| Supply sensitivity, worst of step and ripple (delay_supply) | 0.690 ps/mV | 0.761 ps/mV | 0.720 ps/mV | 0.5 ps/mV or less |
-| Static supply term (delay_supply) | -0.386 ps/mV | -0.559 ps/mV | -0.250 ps/mV | |
+| Major carries not rising, code 127 (carries, extracted slice) | 0, 1.661 ns | 0, 1.889 ns | 0, 1.432 ns | 0, 1.4 ns or more |
+| Supply sensitivity, worst of step and ripple (delay_supply) | 0.690 ps/mV | 0.768 ps/mV | 0.714 ps/mV | 0.5 ps/mV or less |
+| Static supply term (delay_supply) | -0.391 ps/mV | -0.571 ps/mV | -0.253 ps/mV | |
 | Latch residual after trim, worst of 16 mismatch samples (latch_offset) | 1.08 ps | | | 15 ps or less |
-| Logic bench cases failed, all sets / tt set (logic, no corner) | 2 of 48 / 0 of 16 | | | 0 |
+| Logic bench cases failed, all sets / tt set (logic, no corner) | 0 of 48 / 0 of 16 | | | 0 |
 
 The sign-off runs the mismatch samples at tt alone. The supply sensitivity is over its row at every
-corner. The logic bench fails two ss cases, whose trim table is not monotonic
-(block/latch_trim_range). These rows and every other open item stand in `signoff/pending` with their
-reasons. The datasheet gives every figure of the same run, with the energy of each block, which the
+corner, and stands in `signoff/pending` with every other open item and their reasons. On the
+parameter sets of this run the logic bench passes all 48 cases; on earlier sets it failed two ss
+cases, whose trim table is not monotonic (block/latch_trim_range). The datasheet gives every figure of the same run, with the energy of each block, which the
 lane bench now takes from a current-sense source on each block's vdd terminal.
 
 ![Eye at the latch inputs, tt, ss and ff](doc/lane_eye.png)
 
-The eye above is from the extracted-slice lane of the CI run of c462ef3 (both decks, 152 measured
+The eye above is from the extracted-slice lane of the CI run of 1c4fead (both decks, 152 measured
 symbols a corner), folded on each symbol's own rising crossing, with the mean sampling instant of
 each latch (latch clock plus the aperture at its trim, which the lane bench prints). It is drawn by
 `scripts/plot_eye.py` (`make eye-plot RUN=clone`) from that run's `lane_wave.txt` files.
@@ -108,14 +108,14 @@ receiver does and t with 5 fF, and times every code from launch to dly on the fo
 netlist. `signoff/lira_rx.toml` gives the slice its layout key, so every bench of the receiver
 simulates the extracted netlist.
 
-| Figure (`signoff run signoff/tap_slice.toml`, CI run of c462ef3) | tt | ss | ff |
+| Figure (`signoff run signoff/tap_slice.toml`, CI run of 1c4fead) | tt | ss | ff |
 |---|---|---|---|
 | Area | 11844 um2 (76.8 by 154.2 um) | | |
-| Wiring capacitance, all nets | 1425 fF | | |
+| Wiring capacitance, all nets | 1431 fF | | |
 | DRC (KLayout and Magic), LVS, extraction | pass | | |
-| Delay from launch to dly at code 0 (slice_delay, extracted) | 0.300 ns | 0.345 ns | 0.258 ns |
-| Delay from launch to dly at code 127 (slice_delay, extracted) | 1.511 ns | 1.716 ns | 1.299 ns |
-| Largest step (slice_delay, extracted; row slice_delay_step, 20 ps or less) | 12.2 ps | 15.0 ps | 10.2 ps |
+| Delay from launch to dly at code 0 (slice_delay, extracted) | 0.309 ns | 0.358 ns | 0.264 ns |
+| Delay from launch to dly at code 127 (slice_delay, extracted) | 1.513 ns | 1.720 ns | 1.299 ns |
+| Largest step (slice_delay, extracted; row slice_delay_step, 20 ps or less) | 12.0 ps | 15.0 ps | 10.0 ps |
 | Non-monotonic steps (slice_delay, extracted) | 0 | 0 | 0 |
 
 The slice's configuration ended `SIGNOFF PASS tap_slice`. Its launch driver is the comparator's
@@ -223,9 +223,8 @@ from the RTL run are counted.
 | Flow wall time, CPU time (`flow_wall_s`, `flow_cpu_s`) | 433 s, 990 s (4 threads) | about 1900 s (1 thread) |
 | Flow bench wall time, CPU time with the gate-level tests (`wall_s`, `cpu_s`) | 479 s, 1037 s | 1941 s of CPU |
 
-The logic did not change in the CI run of c462ef3, which gave the same slack, cell counts and areas,
-and took 1016 s of wall time and 2102 CPU s for the flow (1118 s and 2206 s for the bench) on a
-machine that ran every deck about 2.4 times slower.
+The logic did not change in the CI run of 1c4fead, which gave the same slack, cell counts and areas,
+and took 617 s of wall time and 1234 CPU s for the flow (679 s and 1296 s for the bench).
 
 The worst setup path at the slow corner ends on the sequencer's state register from word[1]
 (`sequencer.state[0]`), and the worst hold checks are reset releases (removal) of a sequencer
@@ -267,24 +266,24 @@ the Verilated model's internal registers) at every word clock of one calibration
 
 ![Bathtubs of the three latches, 25 mm trace](doc/bathtub.png)
 
-| Eye opening, 25 mm trace (link model estimate, 3 ps rms jitter, 1 mV rms noise, `make bathtub` at a8909af) | tt | ss | ff |
+| Eye opening, 25 mm trace (link model estimate, 3 ps rms jitter, 1 mV rms noise, `make bathtub` at 1c4fead) | tt | ss | ff |
 |---|---|---|---|
-| Latch 1, counted to 5e-7 / extrapolated to 1e-12 | 190 / 161 ps | 185 / 160 ps | 195 / 166 ps |
-| Latch 2, counted to 5e-7 / extrapolated to 1e-12 | 190 / 163 ps | 187.5 / 160 ps | 190 / 166 ps |
-| Latch 3, counted to 5e-7 / extrapolated to 1e-12 | 192.5 / 162 ps | 185 / 157 ps | 195 / 166 ps |
-| Fitted sigma of the tails | 5.8 to 6.7 ps | 5.7 to 6.3 ps | 5.8 to 6.5 ps |
-| CPU time of the run | 259 s | 294 s | 269 s |
+| Latch 1, counted to 5e-7 / extrapolated to 1e-12 | 190 / 162 ps | 185 / 158 ps | 195 / 166 ps |
+| Latch 2, counted to 5e-7 / extrapolated to 1e-12 | 187.5 / 161 ps | 185 / 159 ps | 195 / 167 ps |
+| Latch 3, counted to 5e-7 / extrapolated to 1e-12 | 190 / 163 ps | 185 / 158 ps | 192.5 / 166 ps |
+| Fitted sigma of the tails | 5.9 to 6.6 ps | 5.9 to 6.1 ps | 5.7 to 6.4 ps |
+| CPU time of the run | 126 s | 122 s | 138 s |
 
 The fitted sigma is above the 4.2 ps that the jitter of two edges gives alone, because the latch
 noise, the supply ripple and the line's spread also reach the tail. We have not separated them.
 
 ![Training trace at ss, 25 mm trace](doc/training_ss.png)
 
-At ss on the 25 mm trace the calibration takes 2952 word clocks (`make training-trace` at f8e4dd2),
-the same as `cal_word_clocks_25mm` of the default run: alignment 181, trim and vernier of latches 1
-to 3 with 431, 473 and 445 clocks of trim and 345 of vernier each, delay search 123 a latch, and the
-check from clock 2934 to done. The bathtub runs took 2.2 to 2.5 times the CPU time of the earlier ones
-(113 to 118 s at a6045c1) on a slower machine, as every deck of the CI run of c462ef3 did.
+At ss on the 25 mm trace the calibration takes 2651 word clocks (`make training-trace` at 1c4fead),
+the same as `cal_word_clocks_25mm` of the default run: alignment 166, trim of latches 1 to 3 with
+459, 459 and 473 clocks and vernier with 174, 345 and 174, delay search 123, 137 and 123, and the
+check from clock 2633 to done. The bathtub runs took 122 to 138 CPU s, against 113 to 118 s at
+a6045c1 and 259 to 294 s at a8909af on a machine about 2.4 times slower.
 
 ## Running it
 
@@ -380,47 +379,45 @@ the plan in `doc/design_review.rst`.
 
 ## CI time
 
-The whole `.ci/run` of commit c462ef3 on a clean clone, with an empty HOME and 8 cores, exited 0. It
-printed 29.6 minutes of wall time, 147.4 CPU minutes in all (user and system, build and tests
-included) and a peak of 10.96 GiB for the ngspice processes together, against 30 minutes, 170 CPU
-minutes and 12 GiB. `lira_rx` spent 134.5 CPU minutes in 1554 s (65 s of it faults) and ended
-`SIGNOFF OPEN`, and `tap_slice` spent 7.5 CPU minutes in 637 s and ended `SIGNOFF PASS`. This
-machine ran every deck about 2.4 times slower than the one that ran commit 77cc4ab (12.6 minutes,
-56.5 CPU minutes and 8.49 GiB): the lane's two decks took 1000 to 1092 CPU s against 404 to 447 s, and
-the flow 2102 CPU s against 990 s, with the same logic and the same slack. The new `lane_delay`
-bench took 260 to 273 CPU s a corner. In that run its two decks ran at once beside the lanes; they
-now run one at a time in CI, as the block decks do, to hold the memory peak down (commit 92680e9,
-which no whole CI has run). The run of 7944a5e on a clean clone pinned to 2 cores (`taskset -c 0,1`)
-took 49.2 minutes, 77.2 CPU minutes and 4.29 GiB, with the flow in one thread; `.ci/run` now gives
-the flow one thread a core up to four, which was not run on 2 cores.
+The whole `.ci/run` of commit 1c4fead on a clean clone, with an empty HOME and 8 cores, exited 0. It
+printed 17.9 minutes of wall time, 105.7 CPU minutes in all (user and system, build and tests
+included) and a peak of 8.65 GiB for the ngspice processes together, against 30 minutes, 170 CPU
+minutes and 12 GiB. `lira_rx` spent 98.4 CPU minutes in 948 s (36 s of it faults) and ended
+`SIGNOFF OPEN`, and `tap_slice` spent 4.2 CPU minutes in 385 s and ended `SIGNOFF PASS`. The run of
+c462ef3 took 29.6 minutes, 147.4 CPU minutes and 10.96 GiB on a machine that ran every deck about 2.4
+times slower than the one of 77cc4ab (12.6 minutes, 56.5 CPU minutes and 8.49 GiB); this machine ran
+the lane's two decks in 632 to 722 CPU s, between those two. The run of 7944a5e on a clean clone
+pinned to 2 cores (`taskset -c 0,1`) took 49.2 minutes, 77.2 CPU minutes and 4.29 GiB, with the flow
+in one thread; `.ci/run` now gives the flow one thread a core up to four, which was not run on 2
+cores.
 
-The wall time is set by one path. The build and the unit tests took 3.7 minutes. The sign-off then
+The wall time is set by one path. The build and the unit tests took 2.0 minutes. The sign-off then
 starts its jobs in the order of the rows that judge them, the locked limits' rows first, so the three
-lanes start at once with the delay sweeps, and the flow started 6.2 minutes into the sign-off. The
-lanes ended 12.8 to 13.9 minutes in, and the flow, the last job of the spec check, 24.8 minutes in.
-The three faults then took 65 s, because each reruns a short bench (carries, or the logic bench after
-a model build).
+lanes start at once with the delay sweeps, and the flow started 3.9 minutes into the sign-off. The
+lanes ended 8.1 to 8.7 minutes in, `lane_range` 14.3 minutes in, and the flow, the last job of the
+spec check, 15.2 minutes in. The three faults then took 36 s, because each reruns a short bench
+(carries, or the logic bench after a model build).
 
-| Part | CPU each (c462ef3) | Wall each | Runs | Cap each (plan) |
+| Part | CPU each (1c4fead) | Wall each | Runs | Cap each (plan) |
 |---|---|---|---|---|
-| lane, two decks of 84 symbols at once | 1000 to 1092 s | 12.8 to 13.9 min | 3 | 19.5 min |
-| model, characterisation | 193 to 215 s | | 3 | 6 min with training |
-| model, training and a million bits a trace | 46 to 47 s | | 3 | |
-| delay, spaced sweep halves | 123 to 128 s | | 3 | 2.5 min |
-| delay_supply | 45 to 62 s | | 3 | 1.1 min |
-| lane_delay, two decks at once in that run | 260 to 273 s | 3.0 to 3.6 min | 3 | |
-| carries | 18 to 19 s | | 3, and 6 more for the two circuit faults | 0.5 min |
-| latch_offset, one mismatch sample | | 24 to 36 s | 16 | 0.45 min |
-| flow bench, the flow in 4 threads and the gate-level tests | 2206 s (flow 2102 s) | 18.6 min (flow 16.9) | 1 | 15 min |
-| slice_delay (`tap_slice`) | 137 to 149 s | | 3 | 8 min for the whole configuration |
+| lane, two decks of 84 symbols at once | 632 to 722 s | 8.1 to 8.7 min | 3 | 19.5 min |
+| model, characterisation | 91 to 106 s | | 3 | 6 min with training |
+| model, training and a million bits a trace | 24 to 26 s | | 3 | |
+| delay, spaced sweep halves | 75 to 82 s | | 3 | 2.5 min |
+| delay_supply | 29 to 38 s | | 3 | 1.1 min |
+| lane_delay, one deck at a time | 183 to 187 s | | 3 | |
+| lane_range, one deck at a time | 303 to 321 s | 5.4 to 5.6 min | 3 | |
+| carries | 11 s | | 3, and 6 more for the two circuit faults | 0.5 min |
+| latch_offset, one mismatch sample | | 15 to 26 s | 16 | 0.45 min |
+| flow bench, the flow in 4 threads and the gate-level tests | 1296 s (flow 1234 s) | 11.3 min (flow 10.3) | 1 | 15 min |
+| slice_delay (`tap_slice`) | 70 to 93 s | | 3 | 8 min for the whole configuration |
 
 The flow bench misses its cap (`ci/flow_cpu` in `signoff/pending`), and the flow, not the lane, ends
-last, because of the order in which the sign-off starts its jobs (`ci/flow_ends_last`). On this
-machine the model's characterisation, the delay sweeps and delay_supply also ran over their caps, by
-the same factor as every other deck. The lane runs at the 10 ps step cap, and three quarters of its
+last, because of the order in which the sign-off starts its jobs (`ci/flow_ends_last`). The lane runs at the 10 ps step cap, and three quarters of its
 time is device evaluation: over 60 ns at tt the deserialiser and word divider took 40 % of it and the
 thermo decoder 10 %. CPU time on these machines differs by more than a factor of two between runs of
 the same deck: the lane's two decks took 701 to 753 CPU s in the run of 7944a5e, 404 to 447 s in that
-of 77cc4ab and 1000 to 1092 s in this one. Earlier runs took 44 minutes and 142.0 CPU minutes
+of 77cc4ab, 1000 to 1092 s in that of c462ef3 and 632 to 722 s in this one. Earlier runs took 44
+minutes and 142.0 CPU minutes
 (1e62e83, the flow in one thread), 20 minutes and 99.0 CPU minutes (50cd4fb, without the flow), and
 242.8 and about 380 CPU minutes (30cc71e and e21cc26).
