@@ -639,8 +639,8 @@ deck outside CI: one extracted slice and the comparator, driven as ``delay_2ns.s
   - 4, 24, 16 with the run inverter at 6/12 um: code 0 0.5663 ns, 1.509 ns at code 96;
   - 4, 32, 20: code 0 0.5670 ns, 1.556 ns at code 100.
 
-  We kept 4, 24 and 16 um, which gains as much range as the largest pair for less than half its cost
-  at code 0.
+  We kept 4, 24 and 16 um, which gains most of the largest pair's range (1.522 against 1.556 ns) for
+  less than half its cost at code 0.
 - **Bias spines swapped by the redraw.** The wider catcher devices moved the pins of the bias diodes,
   and the layout script then placed the pbias and ibias spines, which climb between the node1 and
   node2 spines, in the other order. node1 then coupled 1.4 fF into ibias and node2 1.7 fF into pbias,
@@ -648,14 +648,14 @@ deck outside CI: one extracted slice and the comparator, driven as ``delay_2ns.s
   1.417 ns on the delay sweep against 1.456 ns, and 1.392 ns on the carries run, under the 1.4 ns of
   ``carries_range_high`` (CI run of bfed7e7, which failed there). The script now keeps pbias beside
   node1 and ibias beside node2 (1.3 fF each), as the old placement had them by chance.
-- **Result** (``signoff sim`` outside CI, extracted slice). ``lane_range`` reads 1.514 ns at ss (code 92), 1.578 ns at tt (code
-  108) and 1.659 ns at ff (code 124).
-  Code 0 in the lane's own drive moved from 0.558 to 0.575 ns at ss, and on the carries run from
-  0.5475 to 0.5606 ns. Code 127 reads 1.4565 ns on the delay sweep at ff and 1.432 ns on the carries
-  run. With every code from 0 played at 2 ns in the hand deck (4 symbols timed each), the line stays
-  monotonic with steps of at most 18.5 ps up to code 95 at ss, and before the spines were put back
-  19.1 ps up to 111 at tt and 19.3 ps up to 127 at ff, the largest each time at the carry into code 64 (19.4
-  and 20.9 ps at tt and ff on the base slice). The ss table of the model now reaches code 80, and
+- **Result** (``signoff sim`` outside CI, extracted slice). ``lane_range`` reads 1.514 ns at ss (code
+  92), 1.578 ns at tt (code 108) and 1.659 ns at ff (code 124). Code 0 in the lane's own drive moved
+  from 0.558 to 0.575 ns at ss, and on the carries run from 0.5475 to 0.5606 ns. Code 127 reads
+  1.4565 ns on the delay sweep at ff and 1.432 ns on the carries run. With every code from 0 played
+  at 2 ns in the hand deck (4 symbols timed each), the line stays monotonic with steps of at most
+  18.5 ps up to code 95 at ss, and, before the spines were put back, 19.1 ps up to 111 at tt and
+  19.3 ps up to 127 at ff, the largest each time at the carry into code 64 (19.4 and 20.9 ps at tt
+  and ff on the base slice). The ss table of the model now reaches code 80, and
   training at ss puts latch 3 at code 65; the ss lane gave 88.1 ps of margin (3.1 % from the model)
   without error in 288 bits. At slow-cold (ss devices, 1.71 V, -40 °C) the model's line deck reaches
   1.53 ns at the 2 ns period against 1.31 ns before, and fast-hot code 127 reads 1.180 and 1.212 ns
