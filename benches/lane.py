@@ -194,6 +194,7 @@ def write_deck(folder, name, title, body, params=None):
     deck.write_text("\n".join(lines) + "\n")
     return deck
 
+
 # A deck of lane_delay or lane_range for one trace. The source deck is written for the 25 mm trace
 # and writes STEM_wave.txt; each copy swaps the trace's subcircuit and the wave's name.
 def trace_deck(folder, stem, trace, title, needed=()):
@@ -211,7 +212,6 @@ def trace_deck(folder, stem, trace, title, needed=()):
         if line not in body:
             fail(f"{stem}.sp has no line '{line}'")
     return write_deck(folder, f"{stem}_{trace}.sp", f"* {title}, {trace} trace", body), wave
-
 
 
 # CHARACTERISATION

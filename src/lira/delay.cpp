@@ -21,6 +21,22 @@ namespace {
 
 constexpr double pi = 3.14159265358979323846;
 
+// The timings of a run that sent `symbols` symbols from t0, one launch a symbol but the last, each
+// within its own symbol's period.
+std::vector<SymbolTiming> run_timings(const Wave &wave, double t0, std::size_t symbols) {
+    auto timings = symbol_timings(wave);
+    if (timings.size() + 1 != symbols)
+        throw std::runtime_error(std::to_string(timings.size() + 1) + " launch edges for " + std::to_string(symbols) +
+                                 " symbols sent");
+    for (std::size_t k = 0; k < timings.size(); ++k) {
+        double start = t0 + symbol_period * static_cast<double>(k);
+        if (!(timings[k].launch > start && timings[k].launch < start + symbol_period))
+            throw std::runtime_error("launch " + std::to_string(k) + " at " + std::to_string(timings[k].launch * 1e9) +
+                                     " ns lies outside its symbol's period");
+    }
+    return timings;
+}
+
 }  // namespace
 
 double settled_high(const std::vector<double> &time, const std::vector<double> &signal, const std::string &name) {
@@ -147,18 +163,11 @@ HistoryDelays alternating_delays(const Wave &wave, double t0, std::size_t symbol
     if (settle < 1 || settle + 3 > symbols)
         throw std::runtime_error("an alternating run of " + std::to_string(symbols) + " symbols cannot time both "
                                  "histories after " + std::to_string(settle) + " settling symbols");
-    auto timings = symbol_timings(wave);
-    if (timings.size() + 1 != symbols)
-        throw std::runtime_error(std::to_string(timings.size() + 1) + " launch edges for " + std::to_string(symbols) +
-                                 " symbols sent");
+    auto timings = run_timings(wave, t0, symbols);
     auto sent = alternating_symbols(symbols);
 
     HistoryDelays worst{-INFINITY, -INFINITY, -INFINITY, -INFINITY};
     for (std::size_t k = 0; k < timings.size(); ++k) {
-        double start = t0 + symbol_period * static_cast<double>(k);
-        if (!(timings[k].launch > start && timings[k].launch < start + symbol_period))
-            throw std::runtime_error("launch " + std::to_string(k) + " at " + std::to_string(timings[k].launch * 1e9) +
-                                     " ns lies outside its symbol's period");
         if (k < settle) continue;
         if (!std::isfinite(timings[k].sampling))
             throw std::runtime_error("dly did not rise between launch " + std::to_string(k) + " and the next");
@@ -175,19 +184,11 @@ std::vector<HeldCode> held_code_delays(const Wave &wave, double t0, const std::v
     if (settle < 1 || timed < 1 || codes.empty())
         throw std::runtime_error("a held-code run needs at least one code, one settling and one timed symbol a block");
     std::size_t block = settle + timed;
-    std::size_t symbols = codes.size() * block + 1;
-    auto timings = symbol_timings(wave);
-    if (timings.size() + 1 != symbols)
-        throw std::runtime_error(std::to_string(timings.size() + 1) + " launch edges for " + std::to_string(symbols) +
-                                 " symbols sent");
+    auto timings = run_timings(wave, t0, codes.size() * block + 1);
 
     std::vector<HeldCode> rows;
     for (long code : codes) rows.push_back({code, NAN, NAN, timed, 0});
     for (std::size_t k = 0; k < timings.size(); ++k) {
-        double start = t0 + symbol_period * static_cast<double>(k);
-        if (!(timings[k].launch >= start && timings[k].launch < start + symbol_period))
-            throw std::runtime_error("launch " + std::to_string(k) + " at " + std::to_string(timings[k].launch * 1e9) +
-                                     " ns lies outside its symbol's period");
         if (k % block < settle) continue;
 
         HeldCode &row = rows[k / block];

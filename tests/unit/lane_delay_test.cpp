@@ -6,6 +6,7 @@
 #include "lira/delay.hpp"
 #include "lira/prbs.hpp"
 #include "lira/transmitter.hpp"
+#include "lane_record.hpp"
 #include "tool_run.hpp"
 
 using namespace lira;
@@ -15,10 +16,7 @@ namespace {
 constexpr double t0 = 10e-9;
 constexpr double arrival = 0.3e-9;  // transmitter to the CTLE's zero crossing
 
-// A run of alternating symbols as the lane_delay deck records it. Symbol k crosses zero at
-// t0 + 2k ns + arrival and stays high for its own width, launch rises `comparator` later and the
-// latch clock of each latch lines[k][latch] after launch, all 40 ps ramps to 1.8 V. A launch or a
-// latch clock set to NaN is left out.
+// A run of alternating symbols, a line delay for each symbol and latch (lane_record).
 struct Run {
     std::size_t symbols = 10;
     double comparator = 0.2e-9;
@@ -35,34 +33,7 @@ Run even_run(double after_symbol0, double after_symbol3) {
 }
 
 Wave record(const Run &run) {
-    PwmSettings settings;
-    settings.t0 = t0 + arrival;
-    settings.amplitude = 0.2;
-    auto outp = pwm_points(alternating_symbols(run.symbols), settings);
-    for (auto &point : outp) point.value += 1.3;
-
-    auto pulse = [](std::vector<PwlPoint> &points, double edge, double width) {
-        points.insert(points.end(), {{edge - 20e-12, 0.0}, {edge + 20e-12, 1.8}, {edge + width - 20e-12, 1.8},
-                                     {edge + width + 20e-12, 0.0}});
-    };
-    std::vector<PwlPoint> launch{{0.0, 0.0}};
-    std::array<std::vector<PwlPoint>, 3> dly{{{{0.0, 0.0}}, {{0.0, 0.0}}, {{0.0, 0.0}}}};
-    for (std::size_t k = 0; k < run.symbols; ++k) {
-        double edge = t0 + arrival + symbol_period * static_cast<double>(k) + run.comparator;
-        if (std::isnan(run.lines[k][0]) && std::isnan(run.lines[k][1])) continue;
-        pulse(launch, edge, 0.3e-9);
-        for (int latch = 0; latch < 3; ++latch)
-            if (!std::isnan(run.lines[k][latch])) pulse(dly[latch], edge + run.lines[k][latch], 0.22e-9);
-    }
-
-    std::vector<double> time;
-    double stop = t0 + symbol_period * static_cast<double>(run.symbols + 1);
-    for (long i = 0; i * 5e-12 <= stop; ++i) time.push_back(static_cast<double>(i) * 5e-12);
-    Wave wave;
-    wave.names = {"time", "v(outp)", "v(outn)", "v(launch)", "v(dly1)", "v(dly2)", "v(dly3)"};
-    wave.columns = {time, sample_pwl(outp, time), std::vector<double>(time.size(), 1.3), sample_pwl(launch, time),
-                    sample_pwl(dly[0], time), sample_pwl(dly[1], time), sample_pwl(dly[2], time)};
-    return wave;
+    return lane_record(alternating_symbols(run.symbols), run.lines, t0, arrival, run.comparator);
 }
 
 // The five columns of one latch, as alternating_delays takes them.

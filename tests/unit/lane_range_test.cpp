@@ -6,6 +6,7 @@
 #include "lira/delay.hpp"
 #include "lira/prbs.hpp"
 #include "lira/transmitter.hpp"
+#include "lane_record.hpp"
 #include "tool_run.hpp"
 
 using namespace lira;
@@ -32,36 +33,9 @@ Lines held(const std::array<std::array<double, 3>, 2> &line) {
 
 const Lines even = held({{{0.9, 1.2, 1.0}, {1.1, 1.3, 0.8}}});
 
-// A PRBS7 run as the lane_range deck records it, 40 ps ramps to 1.8 V on launch and dly.
+// A PRBS7 run as the lane_range deck records it (lane_record).
 Wave record(const Lines &lines) {
-    PwmSettings settings;
-    settings.t0 = t0 + arrival;
-    settings.amplitude = 0.2;
-    auto outp = pwm_points(symbols_from_bits(prbs7(2 * symbols)), settings);
-    for (auto &point : outp) point.value += 1.3;
-
-    auto pulse = [](std::vector<PwlPoint> &points, double edge, double width) {
-        points.insert(points.end(), {{edge - 20e-12, 0.0}, {edge + 20e-12, 1.8}, {edge + width - 20e-12, 1.8},
-                                     {edge + width + 20e-12, 0.0}});
-    };
-    std::vector<PwlPoint> launch{{0.0, 0.0}};
-    std::array<std::vector<PwlPoint>, 3> dly{{{{0.0, 0.0}}, {{0.0, 0.0}}, {{0.0, 0.0}}}};
-    for (std::size_t k = 0; k < symbols; ++k) {
-        double edge = t0 + arrival + symbol_period * static_cast<double>(k) + comparator;
-        if (std::isnan(lines[k][0]) && std::isnan(lines[k][1]) && std::isnan(lines[k][2])) continue;
-        pulse(launch, edge, 0.3e-9);
-        for (std::size_t latch = 0; latch < 3; ++latch)
-            if (!std::isnan(lines[k][latch])) pulse(dly[latch], edge + lines[k][latch], 0.22e-9);
-    }
-
-    std::vector<double> time;
-    double stop = t0 + symbol_period * static_cast<double>(symbols + 1);
-    for (long i = 0; i * 5e-12 <= stop; ++i) time.push_back(static_cast<double>(i) * 5e-12);
-    Wave wave;
-    wave.names = {"time", "v(outp)", "v(outn)", "v(launch)", "v(dly1)", "v(dly2)", "v(dly3)"};
-    wave.columns = {time, sample_pwl(outp, time), std::vector<double>(time.size(), 1.3), sample_pwl(launch, time),
-                    sample_pwl(dly[0], time), sample_pwl(dly[1], time), sample_pwl(dly[2], time)};
-    return wave;
+    return lane_record(symbols_from_bits(prbs7(2 * symbols)), lines, t0, arrival, comparator);
 }
 
 // Latch 1 alone, holding codes 84 and 108.
